@@ -1,0 +1,35 @@
+# fandcf -- jobs.  Every simulation goes through the sign-off tool's simulator set-up
+# (signoff sim: one bench, one corner, kit models without the .lib call).
+#   make walk                  the walk curve at typical (table, docs/walk_tt.png)
+#   make test                  the walk script's tests, then the whole sign-off run
+#   make sim BENCH=x CORNER=y  one bench at one corner while designing
+#   make signoff               the sign-off run alone
+#   make plots                 the datasheet's plots from the last runs
+CONFIG  := signoff/fandcf.toml
+BENCH   ?= walk
+CORNER  ?= tt
+SIMDIR   = build/signoff/fandcf.sim.$(BENCH)/spec/$(BENCH)/$(CORNER)
+
+.PHONY: walk test unit signoff sim plots clean
+
+walk:
+	signoff sim $(CONFIG) walk --corner tt
+	tclsh tools/walk.tcl build/signoff/fandcf.sim.walk/spec/walk/tt | tee build/walk_tt.txt
+	gnuplot -e "datafile='build/walk_tt.txt'; outfile='docs/walk_tt.png'" tools/plot_walk.gp
+
+unit:
+	tclsh tests/all.tcl
+
+test: unit signoff
+
+signoff:
+	signoff run $(CONFIG)
+
+sim:
+	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
+
+plots:
+	gnuplot -e "datafile='build/walk_tt.txt'; outfile='docs/walk_tt.png'" tools/plot_walk.gp
+
+clean:
+	rm -rf build

@@ -1,0 +1,129 @@
+comp2 bench: delay against input slope (walk), injection gain k, supply current, input capacitance
+* Five copies of comp2 each see the lattice waveform of one pulse amplitude A:
+*   m(t) = S*(2*tau*(1 - exp(-t/tau)) - t),  S = 0.6*A/10 ns,  tau = 3.6 ns,
+* split +/- m/2 around a 0.9 V common mode from t0 = 5 ns. m is positive first (the lobe,
+* which saturates the preamps) and crosses zero at t* = 1.594*tau; the delay is from that
+* crossing to c2 rising through vdd/2. comp2_walk_ps is the spread of the five delays.
+* A sixth copy gives the offset and k by DC sweeps, a seventh the input capacitance by AC.
+
+.param vdd=1.8
+* input common mode follows the supply as the lattice's does: 0.9 V at tt, 0.72 V at 1.62 V
+.param cm={vdd - 0.9} tau=3.6n t0=5n
+* slopes S in V/s: 0.6*A/10 ns for A = 20, 50, 100, 300, 600 mV
+.param s20=1.2e6 s50=3e6 s100=6e6 s300=18e6 s600=36e6
+
+* ---- transient copies: one supply and one 20 uA sink each ----
+.subckt lat mp mn s=1
+* lattice output split around the common mode (behavioural, bench only)
+bp mp 0 v = {cm} + 0.5*(time > {t0} ? {s}*(2*{tau}*(1 - exp(-(time - {t0})/{tau})) - (time - {t0})) : 0)
+bn mn 0 v = {cm} - 0.5*(time > {t0} ? {s}*(2*{tau}*(1 - exp(-(time - {t0})/{tau})) - (time - {t0})) : 0)
+.ends lat
+
+vdd avdd 0 {vdd}
+vofr ofr 0 0
+vofd ofd 0 0
+
+xl20 mp20 mn20 lat s={s20}
+i20 ib20 0 20u
+x20 mp20 mn20 ofd ofr c20 ib20 avdd 0 comp2
+xl50 mp50 mn50 lat s={s50}
+i50 ib50 0 20u
+x50 mp50 mn50 ofd ofr c50 ib50 avdd 0 comp2
+xl100 mp100 mn100 lat s={s100}
+i100 ib100 0 20u
+x100 mp100 mn100 ofd ofr c100 ib100 avdd 0 comp2
+xl300 mp300 mn300 lat s={s300}
+i300 ib300 0 20u
+x300 mp300 mn300 ofd ofr c300 ib300 avdd 0 comp2
+xl600 mp600 mn600 lat s={s600}
+i600 ib600 0 20u
+x600 mp600 mn600 ofd ofr c600 ib600 avdd 0 comp2
+
+* ---- DC copy: offset and k; own supply for the current ----
+vddd avddd 0 {vdd}
+vcmd cmd 0 {cm}
+vdif dif 0 0
+epd mpd cmd dif 0 0.5
+end mnd cmd dif 0 -0.5
+vofdd ofdd 0 0
+idd ibd 0 20u
+xd mpd mnd ofdd ofr cd ibd avddd 0 comp2
+
+* ---- AC copy: differential drive, current into m_p gives C_in per side ----
+vddc avddc 0 {vdd}
+vcmc cmc 0 {cm}
+vdc dc 0 dc 0 ac 1
+epc mpc cmc dc 0 0.5
+enc mnc cmc dc 0 -0.5
+vip mpc mpci 0
+ic ibc 0 20u
+xc mpci mnc ofd ofr cc ibc avddc 0 comp2
+
+.save v(mp20) v(mn20) v(c20) v(mp50) v(mn50) v(c50) v(mp100) v(mn100) v(c100)
+.save v(mp300) v(mn300) v(c300) v(mp600) v(mn600) v(c600) v(cd) v(avddd) i(vddd) i(vip)
+
+.control
+* supply current of one copy at balance (static: the inverter idles at a rail)
+op
+let idd_ma = -i(vddd)*1000
+print idd_ma
+let half = v(avddd)/2
+set halfv = $&half
+
+* offset with ofd = ofr, then with ofd = +5 mV: k = -shift/5 mV
+* (coarse sweep, then 2 uV steps around the coarse crossing)
+dc vdif -4m 4m 100u
+meas dc vc0 when v(cd) = $halfv
+let lo = vc0 - 100u
+let hi = vc0 + 100u
+dc vdif $&lo $&hi 2u
+meas dc vos0 when v(cd) = $halfv
+set vos0v = $&vos0
+alter vofdd dc = 5m
+dc vdif -8m 0 100u
+meas dc vc5 when v(cd) = $halfv
+let lo = vc5 - 100u
+let hi = vc5 + 100u
+dc vdif $&lo $&hi 2u
+meas dc vos5 when v(cd) = $halfv
+let k = ($vos0v - vos5)/5m
+let sysvos_uv = $vos0v*1e6
+print k sysvos_uv
+
+* input capacitance per side at 100 MHz, differential drive, balanced and at 30 mV
+ac lin 1 100meg 100meg
+let cin_ff = imag(i(vip))/(2*pi*100e6*0.5)*1e15
+print cin_ff
+alter vdc dc = 30m
+ac lin 1 100meg 100meg
+let cin30_ff = imag(i(vip))/(2*pi*100e6*0.5)*1e15
+print cin30_ff
+
+* delays: m crosses zero at t*, c2 rises through vdd/2 after it
+tran 2p 18n
+let m20 = v(mp20) - v(mn20)
+meas tran tz20 when m20 = 0 fall = 1 td = 6n
+meas tran tc20 when v(c20) = $halfv rise = last
+let m50 = v(mp50) - v(mn50)
+meas tran tz50 when m50 = 0 fall = 1 td = 6n
+meas tran tc50 when v(c50) = $halfv rise = last
+let m100 = v(mp100) - v(mn100)
+meas tran tz100 when m100 = 0 fall = 1 td = 6n
+meas tran tc100 when v(c100) = $halfv rise = last
+let m300 = v(mp300) - v(mn300)
+meas tran tz300 when m300 = 0 fall = 1 td = 6n
+meas tran tc300 when v(c300) = $halfv rise = last
+let m600 = v(mp600) - v(mn600)
+meas tran tz600 when m600 = 0 fall = 1 td = 6n
+meas tran tc600 when v(c600) = $halfv rise = last
+let d20_ps = (tc20 - tz20)*1e12
+let d50_ps = (tc50 - tz50)*1e12
+let d100_ps = (tc100 - tz100)*1e12
+let d300_ps = (tc300 - tz300)*1e12
+let d600_ps = (tc600 - tz600)*1e12
+print d20_ps d50_ps d100_ps d300_ps d600_ps
+compose dall values $&d20_ps $&d50_ps $&d100_ps $&d300_ps $&d600_ps
+let comp2_walk_ps = vecmax(dall) - vecmin(dall)
+print comp2_walk_ps
+.endc
+.end

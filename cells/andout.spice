@@ -1,0 +1,63 @@
+* andout: output logic of fandcf, static CMOS on dvdd/dvss.
+* c1_d = c1 through an even chain of inverters whose delay matches COMP2's longer output
+* chain (R1): retune by the number of stages (keep it even) or their L.
+* out = c1_d AND c2: NAND2 (c2 on the NMOS next to the output, since c2 carries the timing
+* edge and arrives with c1_d already high) + three tapered inverters (x4 per stage) into 0.5 pF.
+* c1_mon buffers c1 (before the delay) and c2_mon buffers c2, two inverters each for 0.1 pF.
+* All devices L = 0.15 um: the kit's pfet_01v8 |Vth| grows to ~1 V at longer L.
+* Ports: c1 c2 (inputs, rail to rail from the comparators), out, c1_mon, c2_mon (outputs,
+* dvdd/dvss), dvdd, dvss.
+.subckt andout c1 c2 out c1_mon c2_mon dvdd dvss
+
+* ---- c1 delay: two inverters, L = 0.3 um for ~60 ps each; a minimum gate on c1 ----
+* delay stage 1: minimum-width input, long L for delay per stage
+XD1P c1_x c1 dvdd dvdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.3 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26
+* its NMOS half, half the PMOS width (pfet mobility ~1/2.5)
+XD1N c1_x c1 dvss dvss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* delay stage 2: drives the NAND's c1_d input
+XD2P c1_d c1_x dvdd dvdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.3 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26
+* its NMOS half
+XD2N c1_d c1_x dvss dvss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+
+* ---- NAND2: nd = not(c1_d and c2) ----
+* pull-up on c1_d, 2x minimum: equal rise strength to the 2-high NMOS stack
+XNP1 nd c1_d dvdd dvdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* pull-up on c2
+XNP2 nd c2 dvdd dvdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* stack top on c2 (the late, timing input): only nd is left to discharge when c2 rises; 2x for the stack
+XNN2 nd c2 nx dvss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* stack bottom on c1_d (early input: holds nx at dvss before c2 rises)
+XNN1 nx c1_d dvss dvss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* ---- AND inverter and tapered driver (x4 per stage), 0.5 pF on out ----
+* AND inverter: a = c1_d and c2; x2 of minimum, drives the 8/4 stage
+XA1P a nd dvdd dvdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* its NMOS half
+XA1N a nd dvss dvss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* driver stage 2, x4
+XA2P ab a dvdd dvdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 nf=2 ad=2.32 as=4.64 pd=16.6 ps=33.2
+* its NMOS half
+XA2N ab a dvss dvss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=1 ad=2.32 as=2.32 pd=16.6 ps=16.6
+* driver stage 3, x4: ~0.15 pF of gate against 0.5 pF of load
+XA3P out ab dvdd dvdd sky130_fd_pr__pfet_01v8 w=64 l=0.15 nf=8 ad=9.28 as=11.6 pd=74.3 ps=92.9
+* its NMOS half
+XA3N out ab dvss dvss sky130_fd_pr__nfet_01v8 w=32 l=0.15 nf=4 ad=4.64 as=6.96 pd=37.2 ps=55.7
+
+* ---- monitors: two inverters each, x5 taper into 0.1 pF ----
+* c1_mon input stage: minimum load on c1
+XM1P m1x c1 dvdd dvdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* its NMOS half
+XM1N m1x c1 dvss dvss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* c1_mon output stage for 0.1 pF
+XM2P c1_mon m1x dvdd dvdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=11.2 ps=22.3
+* its NMOS half
+XM2N c1_mon m1x dvss dvss sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=1 ad=1.45 as=1.45 pd=10.6 ps=10.6
+* c2_mon input stage: minimum load on c2
+XM3P m2x c2 dvdd dvdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* its NMOS half
+XM3N m2x c2 dvss dvss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* c2_mon output stage for 0.1 pF
+XM4P c2_mon m2x dvdd dvdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=11.2 ps=22.3
+* its NMOS half
+XM4N c2_mon m2x dvss dvss sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=1 ad=1.45 as=1.45 pd=10.6 ps=10.6
+.ends andout

@@ -1,0 +1,47 @@
+* diff: fandcf differentiator. NMOS source followers f_p <- o_p, f_n <- o_n,
+* each 0.70 mA from a sink mirrored (x35) from the 20 uA that flows into ib;
+* MIM C = 2.0 pF (four 0.5 pF units per side) from f_p to m_p and f_n to m_n.
+* With the mixer's R (cells/mix.spice) this is the all-pass lattice
+* m = f (s tau - 1)/(s tau + 1), tau ~ 3.6 ns.
+* Followers: nfet_01v8 with body tied to source (own p-well), no body effect,
+* gain ~0.98; R_o = 1/gm ~ 80 ohm, 2 R_o C = 0.32 ns <= 0.2 tau = 0.73 ns (R2).
+* 0.7 mA (not 0.35): the lattice loads each follower with ~R/2 at high frequency,
+* and a lower R_o keeps the chain's gain up to 1 GHz, where the input-referred
+* noise integral is decided (0.35 mA: 306 uV, 0.7 mA: 298 uV at m), and cuts the
+* lattice walk by ~20 ps at tt.
+* f common mode = o common mode - Vgs = avdd - 0.28 V - Vgs(0.7 mA):
+* 0.84 V tt, 0.60 V ss_cold, 0.70 V ss_hot, 1.09 V ff_hot (avdd - f = 0.89..1.02 V).
+.subckt diff o_p o_n f_p f_n m_p m_n ib avdd avss
+
+* bias diode: two 4 um fingers (2.5 uA/um) take the 20 uA from ib
+XMB ib ib avss avss sky130_fd_pr__nfet_01v8 w=8 l=1 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+* sink for f_p: 70 fingers of the diode's 4 um = 0.70 mA, vdsat ~0.13 V, L=1 for output resistance;
+* one wide device (nf, not m) so its mismatch averages over WL = 280 um2 (sink mismatch is follower offset)
+XMSP f_p ib avss avss sky130_fd_pr__nfet_01v8 w=280 l=1 nf=70 ad=40.6 as=41.76 pd=300.3 ps=309.1
+* sink for f_n: same as f_p (separate instance)
+XMSN f_n ib avss avss sky130_fd_pr__nfet_01v8 w=280 l=1 nf=70 ad=40.6 as=41.76 pd=300.3 ps=309.1
+
+* follower p: W/L=320/0.3 gives gm ~12 mS at 0.7 mA (R_o ~80 ohm); regular Vt keeps f low for the PMOS comparators
+XMFP avdd o_p f_p f_p sky130_fd_pr__nfet_01v8 w=320 l=0.3 nf=32 ad=46.4 as=49.3 pd=329.28 ps=349.86
+* follower n: same as p (separate instance)
+XMFN avdd o_n f_n f_n sky130_fd_pr__nfet_01v8 w=320 l=0.3 nf=32 ad=46.4 as=49.3 pd=329.28 ps=349.86
+
+* lattice C, p side: 4 x 0.5 pF (2 fF/um2 x 15.66+0.15 squared); top plate (c0) on the high-impedance m node,
+* bottom plate (met3) on the low-impedance follower output; units for a common-centroid array
+XCP1 m_p f_p sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
+* lattice C, p side, unit 2
+XCP2 m_p f_p sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
+* lattice C, p side, unit 3
+XCP3 m_p f_p sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
+* lattice C, p side, unit 4
+XCP4 m_p f_p sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
+* lattice C, n side, unit 1: same as p
+XCN1 m_n f_n sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
+* lattice C, n side, unit 2
+XCN2 m_n f_n sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
+* lattice C, n side, unit 3
+XCN3 m_n f_n sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
+* lattice C, n side, unit 4
+XCN4 m_n f_n sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
+
+.ends diff

@@ -1,0 +1,38 @@
+Design review: cases from the second review of the plan
+=======================================================
+
+Cases raised by a second reading of the plan and the specification (no simulation by the
+reviewers).  Each case that held for the plan is entered here in short, with what the
+project did about it.  The first review's findings R1..R12 are tabled in ``docs/review.md``.
+
+Case 1: a trimmed die can miss the 1 ns walk limit while every row passes
+-------------------------------------------------------------------------
+
+Held for the plan.  The walk rows run without mismatch, and the trim row judges the residual
+offset alone.  A residual r at the COMP2 input moves the 20 mV edge by about r / (0.594 G_m S)
+(1.3 ns/mV) and the 600 mV edge by 1/30 of that, so a corner walk of 800 ps plus the
+budgeted 0.3 mV residual gives about 1.2 ns, and 0.5 mV gives about 1.4 ns, with both rows
+passing.
+
+Rule: corner walk and the residual's cost share the 1 ns limit (for example 600 ps of walk
+with 0.3 mV of residual), and a project row runs walk and arming on the trimmed mismatch
+samples at every corner (trim at 27 C, 1.8 V as a die is trimmed, then the corner's walk).
+
+Status: not built yet.  It needs the trimmed mismatch walk bench, which comes with the
+corners-and-mismatch milestone; it stands on the pending list as ``trimmed_walk``.
+
+Case 2: calibrating vth against c1_mon depends on the sweep direction
+---------------------------------------------------------------------
+
+Held for the plan.  COMP1 has at least 2 mV of hysteresis (review finding R9), so with zero
+input a sweep that lowers vth until c1_mon rises nulls the rising threshold, while a sweep
+that raises vth until c1_mon falls nulls the falling one; adding 50 mV to the second gives a
+rising threshold 2 mV or more too high, and at ss_hot the arming margin falls under 0.5 ns.
+
+Rule: the calibration procedure is stated with the vth pin (README and datasheet port
+table): with zero input, lower vth from its maximum until c1_mon rises, then add 50 mV.  The
+vthcal bench uses the same procedure.  The comp1walk bench already measures COMP1's
+threshold on a rising sweep.
+
+Status: the procedure is stated; the vthcal bench is not built yet (it comes with
+mismatch) and stands on the pending list as ``vthcal``.

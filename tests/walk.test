@@ -1,0 +1,178 @@
+# Tests of tools/walk.tcl on synthetic waveforms with known edges.
+# Run: tclsh tests/all.tcl
+package require tcltest
+namespace import ::tcltest::*
+source [file join [file dirname [info script]] .. tools walk.tcl]
+
+set dvdd 1.8
+set dt 50e-12
+
+# Write one waveform file.  Options (seconds, volts):
+#   -amp   input amplitude          -t0   start of the input's rising edge
+#   -rise  input edge length        -flat length of the top
+#   -tout  out's dvdd/2 crossing     -trout out's 0-to-dvdd ramp length
+#   -tc1   c1d's rise                -tc2  c2's rise
+#   -extra list of further out rising crossings (double edge); -noout: out stays low
+#   -stop  last time written        -invert: input falls first; -outhigh: out starts high
+proc mkwave {path args} {
+    global dvdd dt
+    array set o {-amp 0.1 -t0 10e-9 -rise 10e-9 -flat 30e-9 -tout 15.7e-9 -trout 100e-12
+                 -tc1 11e-9 -tc2 15.6e-9 -extra {} -noout 0 -stop 120e-9 -invert 0 -outhigh 0}
+    array set o $args
+    set t1 [expr {$o(-t0) + $o(-rise)}]
+    set t2 [expr {$t1 + $o(-flat)}]
+    set t3 [expr {$t2 + $o(-rise)}]
+    set toff [expr {$t2 + 2e-9}]
+    set f [open $path w]
+    puts $f "time vin out c1d c2 dvdd"
+    set n [expr {int(round($o(-stop) / $dt))}]
+    for {set i 0} {$i <= $n} {incr i} {
+        set t [expr {$i * $dt}]
+        if {$t < $o(-t0)} { set v 0.0
+        } elseif {$t < $t1} { set v [expr {$o(-amp) * ($t - $o(-t0)) / $o(-rise)}]
+        } elseif {$t < $t2} { set v $o(-amp)
+        } elseif {$t < $t3} { set v [expr {$o(-amp) * (1 - ($t - $t2) / $o(-rise))}]
+        } else { set v 0.0 }
+        if {$o(-invert)} { set v [expr {-$v}] }
+        set out 0.0
+        if {!$o(-noout)} {
+            foreach te [concat [list $o(-tout)] $o(-extra)] {
+                set out [expr {max($out, [ramp $t $te $o(-trout)] - [ramp $t [expr {$te + 2e-9}] $o(-trout)] * ([llength $o(-extra)] > 0))}]
+            }
+            if {[llength $o(-extra)] == 0} { set out [expr {$out - [ramp $t $toff $o(-trout)]}] }
+        }
+        if {$o(-outhigh)} { set out [expr {$dvdd - $out}] }
+        set c1 [expr {[ramp $t $o(-tc1) 50e-12] - [ramp $t $toff 50e-12]}]
+        set c2 [ramp $t $o(-tc2) 50e-12]
+        puts $f [format "%.6e %.6e %.6e %.6e %.6e %.6e" $t $v [expr {max(0.0, min($dvdd, $out))}] [expr {$dvdd * $c1}] [expr {$dvdd * $c2}] $dvdd]
+    }
+    close $f
+}
+# 0..dvdd ramp centred on tc, of length tr (returns 0..dvdd).
+proc ramp {t tc tr} {
+    global dvdd
+    set x [expr {($t - $tc) / $tr + 0.5}]
+    return [expr {$dvdd * max(0.0, min(1.0, $x))}]
+}
+
+proc tmpdir {} {
+    set d [file join [temporaryDirectory] walk[incr ::tmpn]]
+    file delete -force $d
+    file mkdir $d
+    return $d
+}
+set tmpn 0
+
+test walk-1.1 {a linear edge with a known crossing is found within 1 ps} -body {
+    set d [tmpdir]
+    # input 50 % at 10 + 5 = 15 ns; out crosses dvdd/2 at 15.7 ns: edge 700 ps.
+    mkwave $d/walk_100.dat -tout 15.7e-9
+    set e [walk::edge $d/walk_100.dat]
+    expr {abs($e - 700e-12) < 1e-12}
+} -result 1
+
+test walk-1.2 {an off-grid crossing is interpolated within 1 ps} -body {
+    set d [tmpdir]
+    mkwave $d/walk_100.dat -tout 15.7123e-9 -t0 10.0211e-9
+    set e [walk::edge $d/walk_100.dat]
+    expr {abs($e - (15.7123e-9 - 15.0211e-9)) < 1e-12}
+} -result 1
+
+test walk-2.1 {halving the input slope moves the edge by half the edge length} -body {
+    set d [tmpdir]
+    mkwave $d/walk_100.dat -rise 10e-9 -tout 15.7e-9
+    set e1 [walk::edge $d/walk_100.dat]
+    # slope halved: the edge lasts 20 ns, the input's 50 % crossing moves 5 ns later.
+    mkwave $d/walk_100.dat -rise 20e-9 -tout 15.7e-9
+    set e2 [walk::edge $d/walk_100.dat]
+    expr {abs(($e1 - $e2) - 5e-9) < 1e-12}
+} -result 1
+
+test walk-3.1 {swapped edges fail: the input falls before it rises} -body {
+    set d [tmpdir]
+    mkwave $d/walk_100.dat -invert 1
+    walk::edge $d/walk_100.dat
+} -returnCodes error -match glob -result {*swapped edges*}
+
+test walk-3.2 {swapped edges fail: out starts high and falls} -body {
+    set d [tmpdir]
+    mkwave $d/walk_100.dat -outhigh 1
+    walk::edge $d/walk_100.dat
+} -returnCodes error -match glob -result {*swapped edges*}
+
+test walk-4.1 {a truncated waveform fails: cut before the trailing edge} -body {
+    set d [tmpdir]
+    mkwave $d/walk_100.dat -stop 30e-9
+    walk::edge $d/walk_100.dat
+} -returnCodes error -match glob -result {*truncated waveform*}
+
+test walk-4.2 {a truncated waveform fails: cut during the trailing edge} -body {
+    set d [tmpdir]
+    mkwave $d/walk_100.dat -stop 55.5e-9
+    walk::edge $d/walk_100.dat
+} -returnCodes error -match glob -result {*truncated waveform*}
+
+test walk-4.3 {a truncated waveform fails: a file cut in the middle of a line} -body {
+    set d [tmpdir]
+    mkwave $d/walk_100.dat
+    set f [open $d/walk_100.dat r]; set s [read $f]; close $f
+    set f [open $d/walk_100.dat w]; puts -nonewline $f [string range $s 0 end-30]; close $f
+    walk::edge $d/walk_100.dat
+} -returnCodes error -match glob -result {*unparsed*}
+
+test walk-5.1 {a pulse with no OUT edge fails} -body {
+    set d [tmpdir]
+    mkwave $d/walk_100.dat -noout 1
+    walk::edge $d/walk_100.dat
+} -returnCodes error -match glob -result {*no OUT edge*}
+
+test walk-5.2 {a pulse with two OUT edges fails} -body {
+    set d [tmpdir]
+    mkwave $d/walk_100.dat -tout 15.7e-9 -extra {30e-9}
+    walk::edge $d/walk_100.dat
+} -returnCodes error -match glob -result {*2 OUT edges*}
+
+test walk-5.3 {c1d rising after c2's crossing edge fails (late arming)} -body {
+    set d [tmpdir]
+    mkwave $d/walk_100.dat -tc1 15.65e-9 -tc2 15.5e-9 -tout 15.7e-9
+    walk::edge $d/walk_100.dat
+} -returnCodes error -match glob -result {*late arming*}
+
+test walk-6.1 {an unparsed value fails} -body {
+    set d [tmpdir]
+    mkwave $d/walk_100.dat
+    set f [open $d/walk_100.dat a]; puts $f "1.3e-7 0.0 nan 0 0 1.8"; close $f
+    walk::edge $d/walk_100.dat
+} -returnCodes error -match glob -result {*unparsed*}
+
+test walk-6.2 {a missing amplitude fails} -body {
+    set d [tmpdir]
+    mkwave $d/walk_20.dat
+    walk::measure $d {20 30}
+} -returnCodes error -match glob -result {*missing amplitude 30*}
+
+test walk-7.1 {walk is the spread of the edges over the amplitudes} -body {
+    set d [tmpdir]
+    mkwave $d/walk_20.dat -amp 0.02 -tout 15.9e-9 -tc1 13e-9
+    mkwave $d/walk_100.dat -amp 0.1 -tout 15.7e-9
+    mkwave $d/walk_600.dat -amp 0.6 -tout 15.6e-9 -tc1 10.5e-9
+    set r [walk::measure $d {20 100 600}]
+    expr {abs([dict get $r walk] - 300e-12) < 1e-12}
+} -result 1
+
+test walk-7.2 {the command prints walk_ps and exits 0 on good files} -body {
+    set d [tmpdir]
+    mkwave $d/walk_20.dat -amp 0.02 -tout 15.9e-9 -tc1 13e-9
+    mkwave $d/walk_600.dat -amp 0.6 -tout 15.6e-9
+    exec [info nameofexecutable] [file join [file dirname [info script]] .. tools walk.tcl] $d -amps {20 600}
+} -match glob -result {*walk_ps = 300.00}
+
+test walk-7.3 {the command prints no figure and exits 1 when a pulse fails} -body {
+    set d [tmpdir]
+    mkwave $d/walk_20.dat -amp 0.02 -noout 1
+    mkwave $d/walk_600.dat -amp 0.6
+    set rc [catch {exec [info nameofexecutable] [file join [file dirname [info script]] .. tools walk.tcl] $d -amps {20 600}} msg opts]
+    list $rc [string match *walk_ps* $msg] [dict get $opts -errorcode]
+} -match glob -result {1 0 {CHILDSTATUS * 1}}
+
+cleanupTests
