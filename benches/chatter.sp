@@ -1,5 +1,5 @@
 fandcf chatter: 20 pulses of 20 mV with seeded input noise, OUT edges per pulse (review finding R9)
-* Input noise: gaussian steps of 0.5 ns (about 1 GHz of bandwidth), 283 uV rms per side =
+* Input noise: gaussian steps of 0.5 ns, offset by 0.123 ns from the pulse corners, (about 1 GHz of bandwidth), 283 uV rms per side =
 * 400 uV rms differential, the noise row's limit, so the largest noise the specification
 * lets through; trrandom draws from the run's fixed seed (trnoise can't be seeded).
 * Pulses every 100 ns, each 10 ns up, 30 ns top, 10 ns down.  tools/chatter.tcl counts
@@ -9,8 +9,8 @@ fandcf chatter: 20 pulses of 20 mV with seeded input noise, OUT edges per pulse 
 .include benches/fixture.spice
 vsp spp 0 pulse(1.1 {1.1 + ampmv/2000} 20n 10n 10n 30n 100n)
 vsn snn 0 pulse(1.1 {1.1 - ampmv/2000} 20n 10n 10n 30n 100n)
-vnp sp spp dc 0 trrandom(2 0.5n 0 283u 0)
-vnn sn snn dc 0 trrandom(2 0.5n 0 283u 0)
+vnp sp spp dc 0 trrandom(2 0.5n 0.123n 283u 0)
+vnn sn snn dc 0 trrandom(2 0.5n 0.123n 283u 0)
 rsp sp inp 1k
 rsn sn inn 1k
 .save v(sp) v(sn) v(out) v(dvdd)

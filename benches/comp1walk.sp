@@ -15,25 +15,30 @@ fandcf comp1walk: COMP1's own walk at the 5 mV threshold against the peaking-tim
 dc vsp 1.09 1.12 0.00001
 meas dc vtrip when v(xdut.c1)=$&halfa rise=1
 let vth_eff_mv = (vtrip - 1.1) * 1e3
+set vthe = "$&vth_eff_mv"
 alterparam ampmv = 20
 reset
 run
 meas tran t20 when v(xdut.c1)=$&halfa rise=1
+set t20 = "$&t20"
 alterparam ampmv = 100
 reset
 run
 meas tran t100 when v(xdut.c1)=$&halfa rise=1
+set t100 = "$&t100"
 alterparam ampmv = 600
 reset
 run
 meas tran t600 when v(xdut.c1)=$&halfa rise=1
-let comp1_walk_ns = (t20 - t600) * 1e9
+set t600 = "$&t600"
+let vth_eff_mv = $vthe
+let comp1_walk_ns = ($t20 - $t600) * 1e9
 let predicted_ns = (5/20 - 5/600) * 10
 let predicted_eff_ns = (vth_eff_mv/20 - vth_eff_mv/600) * 10
 let delay_part_ns = comp1_walk_ns - predicted_eff_ns
-let fire_20_ns = (t20 - 20e-9) * 1e9
-let fire_100_ns = (t100 - 20e-9) * 1e9
-let fire_600_ns = (t600 - 20e-9) * 1e9
+let fire_20_ns = ($t20 - 20e-9) * 1e9
+let fire_100_ns = ($t100 - 20e-9) * 1e9
+let fire_600_ns = ($t600 - 20e-9) * 1e9
 print vth_eff_mv comp1_walk_ns predicted_ns predicted_eff_ns delay_part_ns fire_20_ns fire_100_ns fire_600_ns
 .endc
 .end

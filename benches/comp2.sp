@@ -1,78 +1,101 @@
-comp2 bench: delay against input slope (walk), injection gain k, supply current, input capacitance
+comp2 bench: in-circuit delay against pulse amplitude (walk), offset, k, current, input capacitance
 * Five copies of comp2 each see the lattice waveform of one pulse amplitude A:
-*   m(t) = S*(2*tau*(1 - exp(-t/tau)) - t),  S = 0.6*A/10 ns,  tau = 3.6 ns,
-* split +/- m/2 around a 0.9 V common mode from t0 = 5 ns. m is positive first (the lobe,
-* which saturates the preamps) and crosses zero at t* = 1.594*tau; the delay is from that
-* crossing to c2 rising through vdd/2. comp2_walk_ps is the spread of the five delays.
-* A sixth copy gives the offset and k by DC sweeps, a seventh the input capacitance by AC.
+*   m(t) = S*(2*tau*(1 - exp(-t/tau)) - t),  S = g_m*A/10 ns,  g_m = 0.83, tau = 3.6 ns,
+* as measured at the comp2 pins of the whole circuit at tt (lobe 1.8 mV at 20 mV, 53 mV at
+* 600 mV), split +/- m/2 around the front end's common mode from t0 = 5 ns. m is positive
+* first (the lobe) and crosses zero at t* = 1.594*tau; the delay is from that crossing to c2
+* rising through vdd/2. Each c2 drives an andout instance (c1 held high), the load it has in
+* the circuit. comp2_walk_ps is the spread of the five delays.
+* A sixth copy gives the systematic offset and k by DC sweeps, a seventh C_in by AC.
+* Common mode: the f/m DC level of the front end per corner (tt 0.836 V, ss_cold 0.595 V,
+* ss_hot 0.697 V, ff_hot 1.088 V), as avdd minus 0.964/1.025/0.923/0.892 V, picked by the
+* corner's supply and temperature.
 
 .param vdd=1.8
-* input common mode follows the supply as the lattice's does: 0.9 V at tt, 0.72 V at 1.62 V
-.param cm={vdd - 0.9} tau=3.6n t0=5n
-* slopes S in V/s: 0.6*A/10 ns for A = 20, 50, 100, 300, 600 mV
-.param s20=1.2e6 s50=3e6 s100=6e6 s300=18e6 s600=36e6
+.param tau=3.6n t0=5n
+* slopes S in V/s: 0.83*A/10 ns for A = 20, 50, 100, 300, 600 mV
+.param s20=1.66e6 s50=4.15e6 s100=8.3e6 s300=24.9e6 s600=49.8e6
+
+* front-end common mode (behavioural, bench only)
+bcm cm 0 v = {vdd} - ({vdd} > 1.9 ? 0.892 : ({vdd} > 1.7 ? 0.964 : (temper < 35 ? 1.025 : 0.923)))
 
 * ---- transient copies: one supply and one 20 uA sink each ----
-.subckt lat mp mn s=1
+.subckt lat mp mn cm s=1
 * lattice output split around the common mode (behavioural, bench only)
-bp mp 0 v = {cm} + 0.5*(time > {t0} ? {s}*(2*{tau}*(1 - exp(-(time - {t0})/{tau})) - (time - {t0})) : 0)
-bn mn 0 v = {cm} - 0.5*(time > {t0} ? {s}*(2*{tau}*(1 - exp(-(time - {t0})/{tau})) - (time - {t0})) : 0)
+bp mp 0 v = v(cm) + 0.5*(time > {t0} ? {s}*(2*{tau}*(1 - exp(-(time - {t0})/{tau})) - (time - {t0})) : 0)
+bn mn 0 v = v(cm) - 0.5*(time > {t0} ? {s}*(2*{tau}*(1 - exp(-(time - {t0})/{tau})) - (time - {t0})) : 0)
 .ends lat
 
 vdd avdd 0 {vdd}
 vofr ofr 0 0
 vofd ofd 0 0
 
-xl20 mp20 mn20 lat s={s20}
+xl20 mp20 mn20 cm lat s={s20}
 i20 ib20 0 20u
 x20 mp20 mn20 ofd ofr c20 ib20 avdd 0 comp2
-xl50 mp50 mn50 lat s={s50}
+xa20 avdd c20 o20 m1_20 m2_20 avdd 0 andout
+xl50 mp50 mn50 cm lat s={s50}
 i50 ib50 0 20u
 x50 mp50 mn50 ofd ofr c50 ib50 avdd 0 comp2
-xl100 mp100 mn100 lat s={s100}
+xa50 avdd c50 o50 m1_50 m2_50 avdd 0 andout
+xl100 mp100 mn100 cm lat s={s100}
 i100 ib100 0 20u
 x100 mp100 mn100 ofd ofr c100 ib100 avdd 0 comp2
-xl300 mp300 mn300 lat s={s300}
+xa100 avdd c100 o100 m1_100 m2_100 avdd 0 andout
+xl300 mp300 mn300 cm lat s={s300}
 i300 ib300 0 20u
 x300 mp300 mn300 ofd ofr c300 ib300 avdd 0 comp2
-xl600 mp600 mn600 lat s={s600}
+xa300 avdd c300 o300 m1_300 m2_300 avdd 0 andout
+xl600 mp600 mn600 cm lat s={s600}
 i600 ib600 0 20u
 x600 mp600 mn600 ofd ofr c600 ib600 avdd 0 comp2
+xa600 avdd c600 o600 m1_600 m2_600 avdd 0 andout
+* andout's loads as in the circuit: 0.5 pF on out, 0.1 pF on each monitor
+co20 o20 0 0.5p
+co50 o50 0 0.5p
+co100 o100 0 0.5p
+co300 o300 0 0.5p
+co600 o600 0 0.5p
+cm20 m2_20 0 0.1p
+cm50 m2_50 0 0.1p
+cm100 m2_100 0 0.1p
+cm300 m2_300 0 0.1p
+cm600 m2_600 0 0.1p
 
 * ---- DC copy: offset and k; own supply for the current ----
 vddd avddd 0 {vdd}
-vcmd cmd 0 {cm}
 vdif dif 0 0
-epd mpd cmd dif 0 0.5
-end mnd cmd dif 0 -0.5
+epd mpd cm dif 0 0.5
+end mnd cm dif 0 -0.5
 vofdd ofdd 0 0
 idd ibd 0 20u
 xd mpd mnd ofdd ofr cd ibd avddd 0 comp2
 
 * ---- AC copy: differential drive, current into m_p gives C_in per side ----
 vddc avddc 0 {vdd}
-vcmc cmc 0 {cm}
 vdc dc 0 dc 0 ac 1
-epc mpc cmc dc 0 0.5
-enc mnc cmc dc 0 -0.5
+epc mpc cm dc 0 0.5
+enc mnc cm dc 0 -0.5
 vip mpc mpci 0
 ic ibc 0 20u
 xc mpci mnc ofd ofr cc ibc avddc 0 comp2
 
 .save v(mp20) v(mn20) v(c20) v(mp50) v(mn50) v(c50) v(mp100) v(mn100) v(c100)
-.save v(mp300) v(mn300) v(c300) v(mp600) v(mn600) v(c600) v(cd) v(avddd) i(vddd) i(vip)
+.save v(mp300) v(mn300) v(c300) v(mp600) v(mn600) v(c600) v(cd) v(avddd) i(vddd) i(vip) v(cm)
 
 .control
-* supply current of one copy at balance (static: the inverter idles at a rail)
+* supply current of one copy at balance (c2 at its trip: includes the output inverter's
+* and its self-biased copy's static current)
 op
 let idd_ma = -i(vddd)*1000
-print idd_ma
+let cm_v = v(cm)
+print idd_ma cm_v
 let half = v(avddd)/2
 set halfv = $&half
 
 * offset with ofd = ofr, then with ofd = +5 mV: k = -shift/5 mV
 * (coarse sweep, then 2 uV steps around the coarse crossing)
-dc vdif -4m 4m 100u
+dc vdif -10m 10m 100u
 meas dc vc0 when v(cd) = $halfv
 let lo = vc0 - 100u
 let hi = vc0 + 100u
@@ -80,7 +103,7 @@ dc vdif $&lo $&hi 2u
 meas dc vos0 when v(cd) = $halfv
 set vos0v = $&vos0
 alter vofdd dc = 5m
-dc vdif -8m 0 100u
+dc vdif -15m 5m 100u
 meas dc vc5 when v(cd) = $halfv
 let lo = vc5 - 100u
 let hi = vc5 + 100u
@@ -100,7 +123,7 @@ let cin30_ff = imag(i(vip))/(2*pi*100e6*0.5)*1e15
 print cin30_ff
 
 * delays: m crosses zero at t*, c2 rises through vdd/2 after it
-tran 2p 18n
+tran 2p 16n
 let m20 = v(mp20) - v(mn20)
 meas tran tz20 when m20 = 0 fall = 1 td = 6n
 meas tran tc20 when v(c20) = $halfv rise = last

@@ -12,21 +12,26 @@ fandcf drift: output edge at 100 mV, 0 C against 70 C, with its lattice and comp
 .control
 option temp = 0
 run
-meas tran tin0 when v(sp,sn)=0.05 rise=1
+let vin = v(sp) - v(sn)
+let m = v(xdut.m_p) - v(xdut.m_n)
+meas tran tin0 when vin=0.05 rise=1
 meas tran tout0 when v(out)=$&halfd rise=1
-meas tran tm0 when v(xdut.m_p,xdut.m_n)=0 fall=1 td=21n
+meas tran tm0 when m=0 fall=1 td=21n
+set p0 = $curplot
 option temp = 70
 run
-meas tran tin70 when v(sp,sn)=0.05 rise=1
+let vin = v(sp) - v(sn)
+let m = v(xdut.m_p) - v(xdut.m_n)
+meas tran tin70 when vin=0.05 rise=1
 meas tran tout70 when v(out)=$&halfd rise=1
-meas tran tm70 when v(xdut.m_p,xdut.m_n)=0 fall=1 td=21n
-let e0 = tout0 - tin0
+meas tran tm70 when m=0 fall=1 td=21n
+let e0 = {$p0}.tout0 - {$p0}.tin0
 let e70 = tout70 - tin70
 let edge0_ps = e0 * 1e12
 let edge70_ps = e70 * 1e12
 let drift_ps_per_c = abs(e70 - e0) / 70 * 1e12
-let lattice_ps_per_c = ((tm70 - tin70) - (tm0 - tin0)) / 70 * 1e12
-let comparator_ps_per_c = ((tout70 - tm70) - (tout0 - tm0)) / 70 * 1e12
+let lattice_ps_per_c = ((tm70 - tin70) - ({$p0}.tm0 - {$p0}.tin0)) / 70 * 1e12
+let comparator_ps_per_c = ((tout70 - tm70) - ({$p0}.tout0 - {$p0}.tm0)) / 70 * 1e12
 print edge0_ps edge70_ps drift_ps_per_c lattice_ps_per_c comparator_ps_per_c
 .endc
 .end

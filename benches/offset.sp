@@ -1,16 +1,17 @@
 comp2 offset bench: input-referred offset of COMP2 alone, one mismatch sample a run
-* The differential input is swept around a 0.9 V common mode with ofd = ofr = 0 V; vos_mv
+* The differential input is swept around the front end's common mode (the f/m DC level:
+* tt 0.836 V, ss_cold 0.595 V, ss_hot 0.697 V, ff_hot 1.088 V, as avdd minus 0.964, 1.025,
+* 0.923, 0.892 V, picked by the corner's supply and temperature) with ofd = ofr = 0 V; vos_mv
 * is the differential input (m_p - m_n) at which c2 crosses avdd/2, signed, in mV. A coarse
 * sweep finds it to 0.1 mV, a 2 uV sweep around that point gives the figure.
 * Run: signoff sim signoff/fandcf.toml offset --corner tt --samples 30 (sigma: the
 * comp2_offset_sigma row).
 
 .param vdd=1.8
-* input common mode follows the supply as the lattice's does: 0.9 V at tt, 0.72 V at 1.62 V
-.param cm={vdd - 0.9}
 
 vdd avdd 0 {vdd}
-vcm cm 0 {cm}
+* front-end common mode (behavioural, bench only)
+bcm cm 0 v = {vdd} - ({vdd} > 1.9 ? 0.892 : ({vdd} > 1.7 ? 0.964 : (temper < 35 ? 1.025 : 0.923)))
 vdif dif 0 0
 * input split around the common mode (bench only)
 ep mp cm dif 0 0.5

@@ -1,0 +1,32 @@
+# Design failures
+
+One note a failure met while designing: symptom, cause, fix.  Newest at the end of each block.
+
+## inamp, diff, mix (front end)
+- **Tail node under 0.2 V at ss_cold.** Symptom: tail_v = 0.174 V at ss_cold with R_s = 520 Ohm (a scratch run had shown 0.23 V). Cause: the kit's res-high corner (+14 %) on top of the pair's body effect. Fix: R_s cut to 385 Ohm, pair sized for a low Vgs.
+- **Front-end noise far over budget.** Symptom: 540 uV at m. Cause: the 1 kOhm source against the pair's gate capacitance and the followers' R_o against the lattice load make poles under 1 GHz, and the integral of input-referred noise runs to 1 GHz. Fix: pair 100/0.25, followers at 0.7 mA each: 297 uV at m.
+- **Chain offset overstated.** Symptom: offset at m sigma 1.84 mV. Cause: sinks written with m = 35 share one mismatch draw. Fix: each sink one wide device with fingers (nf).
+- **Lattice crossing not found on mismatch samples.** Symptom: 10 of 30 samples gave no crossing. Cause: the offset at m exceeds the 1.4 mV lobe at 20 mV. Fix: the lattice bench subtracts m's value before the pulse.
+- **Deck traps.** `.param` values are not readable in `.control` (carried on a source's node); a `.save` list empties `.noise` (the deck saves all first).
+
+## comp2 and div10
+- **Stage-1 gain 1.4.** Cause: L = 0.15 pfet pairs have an output conductance (~0.35 mS each) like the loads'. Fix: injection pair L = 0.18, stages 2-3 L = 0.2-0.25; the main pair stays at L = 0.15 for headroom.
+- **Delay 1.3-2.2 ns, walk 930 ps.** Cause: the high-impedance mirror output and a current-source-loaded gain node integrated the positive lobe, then recovered at a rate set by the input slope. Fix: resistive clamps x-xa and y-ya (no current at balance, so no offset): bench walk 113 ps.
+- **Systematic offset 0.25 mV with an inverter on the mirror output.** Cause: the inverter's trip differs from the mirror's balance voltage. Fix: a replica NMOS stage and a self-biased copy of the inverter setting ya: 1 uV at tt.
+- **Offset sigma 3.0 mV.** Cause: small stage-2 and stage-3 pairs behind a stage-1 gain of ~2. Fix: stage-2 pair 80/0.25 with 2 x 22 um loads, stage-3 pair 40/0.25: 2.19 mV.
+- **Three-inverter output.** Tried and reverted: tt walk rose to 256 ps and the ff_hot offset did not improve; the cause is the replica copying the mirror current at a different drain voltage.
+
+## comp1 and andout
+- **f pair carried ~1 uA at Vsg = 0.9 V.** Cause: first cut W/L = 80/1; pfet_01v8 has |Vth| ~1.0 V at L >= 0.5 um in the kit's model (~0.65 V at L = 0.15). Fix: L = 0.15 for every PMOS whose gate sees signal; L = 1 only in mirrors.
+- **Decision stage with self-biased inverter loads: 6.9 ns.** Cause: gain ~1 from low-impedance loads and weak L = 0.5 PMOS. Fix: PMOS pair into an NMOS mirror, then a current comparator.
+- **c1 stuck high after the first pulse.** Cause: a 2 uA hysteresis current into d2 exceeded the threshold injection. Fix: sized from Ih/gm: 0.45 uA.
+- **c1 high at idle at ff_hot.** Cause: an inverter after the mirror trips at 0.77-0.97 V over corners while g_a sits at 0.84-0.89 V. Fix: the current comparator copies the mirror's output device.
+- **Copy at a quarter width tripped off balance at ff_hot.** Cause: narrow-width Vth shift. Fix: the copy has the mirror device's W/L.
+- **Mirror at L = 0.15 failed at ff_hot.** Cause: short-channel drain-voltage effect. Fix: L = 0.3.
+- **First cut offset sigma ~5 mV.** Cause: preamp-1 gain 1.5 let preamp 2's 2.4 um^2 pair dominate. Fix: 6 kOhm preamp-1 load, 15 um^2 preamp-2 pair (cost ~0.4 ns).
+- **comp1 bench missed mismatch samples' thresholds.** Cause: the slow ramp spanned only 0..8 mV. Fix: -10..+14 mV at f.
+
+## Whole circuit and benches
+- **Walk 860 ps at tt with comp2's first draft.** Symptom: c2 rose 2.0 ns after m's crossing at 20 mV, 1.24 ns at 600 mV. Cause: comp2's unclamped high-impedance nodes (see comp2 above). Fix: the clamped comp2: 411 ps.
+- **Trim bench: 6 minutes a sample and no result.** Symptom: whole-circuit DC sweeps stepped gmin at many points and a sweep's measure found no crossing. Cause: DC sweeps through two high-gain comparators. Fix: bisection on operating points (16 halvings per toggle point): 12 s a sample.
+- **Measures lost between analyses.** Symptom: `RHS invalid` after a second run in drift and comp1walk. Cause: a measure lives in its analysis's plot, and each run makes a new current plot. Fix: each value is carried in a control variable (or by plot name) at once.
