@@ -1,8 +1,18 @@
 fandcf walk: one transient per amplitude, waveforms measured by tools/walk.tcl
 * One transient per amplitude (the lattice remembers a pulse for ~25 ns: review finding
 * R10), 20 ns of idle from the operating point, a 10 ns edge, 30 ns top, 10 ns fall and
-* 15 ns of tail.  Also written, for diagnosis: m at the COMP2 input and c1.  Untrimmed: vofs = 0, nominal threshold vth = 50 mV.
-.param ampmv=20 vth=0.05 vofs=0 tdel=20n trise=10n tflat=30n
+* 15 ns of tail.  Also written, for diagnosis: m at the COMP2 input and c1.
+* trimmed = 0 (rows walk_full_width, walk_typical): the design as drawn, nominal pins
+* vth = 50 mV and vofs = 0.
+* trimmed = 1 (row trimmed_walk, mismatch samples; second review, case 1): the die is set
+* up as the datasheet says, at 27 C and 1.8 V, before the walk at the corner's supply and
+* temperature: (1) vth calibration, zero input, vth lowered from its maximum (200 mV) until
+* c1 rises, then 50 mV added (second review, case 2; a DC sweep, so COMP1's hysteresis is
+* met from the right side); (2) offset trim, zero input, vofs moved until c2 toggles
+* (bisection on operating points, 16 halvings over the pin's +/-100 mV).
+.param ampmv=20 vth=0.05 vofs=0 tdel=20n trise=10n tflat=30n trimmed=0
+.csparam trimc = {trimmed}
+.csparam vcorner = {vdd}
 .include cells/fandcf.spice
 .include benches/fixture.spice
 .include benches/pulse.spice
@@ -11,9 +21,47 @@ fandcf walk: one transient per amplitude, waveforms measured by tools/walk.tcl
 .control
 set wr_singlescale
 set wr_vecnames
+set vthv = 0.05
+set vofv = 0
+set vc = "$&vcorner"
+if trimc = 1
+  alterparam vdd = 1.8
+  alterparam dvdd = 1.8
+  reset
+  option temp = 27
+  alter vvofs dc = 0
+  dc vvth 0.2 -0.15 -0.0005
+  meas dc vtrip when v(xdut.c1)=0.9 rise=1
+  let vcal = vtrip + 0.05
+  set vthv = "$&vcal"
+  let vth_cal_mv = vcal * 1e3
+  print vth_cal_mv
+  alter vvth dc = $vthv
+  set lo = -0.1
+  set hi = 0.1
+  repeat 16
+    let mid = ($lo + $hi) / 2
+    set mid = "$&mid"
+    alter vvofs dc = $mid
+    op
+    if v(xdut.c2) > 0.9
+      set lo = "$mid"
+    else
+      set hi = "$mid"
+    end
+  end
+  let vt = ($lo + $hi) / 2
+  set vofv = "$&vt"
+  let vofs_trim_mv = vt * 1e3
+  print vofs_trim_mv
+  alterparam vdd = $vc
+  alterparam dvdd = $vc
+end
 foreach a 20 30 50 70 100 150 200 300 400 500 600
   alterparam ampmv = $a
   reset
+  alter vvth dc = $vthv
+  alter vvofs dc = $vofv
   run
   let vin = v(sp) - v(sn)
   let out = v(out)
