@@ -14,7 +14,7 @@
 * Delay budget at ss_hot on the 20 mV ramp (1.93 mV/ns at f): input RC 0.1 ns, preamp 1 0.63
 * (its drains carry ~300 fF of the two 0.5-mm-wide pairs on ~1.6 kOhm: gm/C of preamp 1 is the
 * limit), preamp 2 0.13, follower + stage 3 0.13, stages 4-5 0.15, decision + inverters 0.4:
-* 1.56 ns from the threshold crossing to c1 (1.38 ns at tt, 1.17 ff_hot, 1.56 ss_cold).
+* 1.56 ns from the threshold crossing to c1 (1.38 ns at tt, 1.18 ff_hot, 1.57 ss_cold).
 * Rising-threshold sigma 2.7 mV pin-referred (30 mismatch samples at tt), inside the vth range.
 * Hysteresis: while c1 is high 3.5 uA is steered into d2, which holds the decision and lowers
 * the falling threshold by I/gm(f pair) (~3 mV pin-referred); while c1 is low the current goes
@@ -24,7 +24,8 @@
 * a PMOS pair at the f common mode (0.60 V ss_cold .. 1.09 V ff_hot).
 * Bias: 20 uA flows out of ib from the diode-connected PMOS XMB; PMOS sources mirror it (unit
 * W/L = 20 per 20 uA, L = 1 um for ratio accuracy); one unit into XNB gives the NMOS sinks
-* (unit nfet W/L = 2/0.5 per 20 uA).
+* (unit nfet W/L = 4/0.5 per 20 uA: Vdsat ~0.15 V, so the stage-3 tail keeps > 50 mV of margin
+* at ff_hot, where the followers put h at only ~0.84 V).
 * Junction areas from the finger rule (0.29 um diffusion): ad = int((nf+1)/2)*W/nf*0.29,
 * as = (int(nf/2)+1)*W/nf*0.29 for even nf.
 * Ports: f_p f_n (input, CM 0.60..1.09 V over corners), thd thr (threshold, near avss),
@@ -36,8 +37,8 @@
 XMB ib ib avdd avdd sky130_fd_pr__pfet_01v8 w=20 l=1 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
 * one unit (20 uA) into the NMOS reference diode
 XMP nb ib avdd avdd sky130_fd_pr__pfet_01v8 w=20 l=1 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
-* NMOS reference diode, 2/0.5 at 20 uA; L = 0.5 so the sinks copy it closely
-XNB nb nb avss avss sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* NMOS reference diode, 4/0.5 at 20 uA; L = 0.5 so the sinks copy it closely
+XNB nb nb avss avss sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
 
 * ---- preamp 1 (0.39 mA) ----
 * f-pair tail, 10 units = 200 uA: preamp 1's gm/C sets most of the delay, so it gets half the current
@@ -84,7 +85,7 @@ XFb avss e_b h_b h_b sky130_fd_pr__pfet_01v8 w=30 l=0.15 nf=2 ad=4.35 as=8.7 pd=
 
 * ---- stages 3-5: NMOS pairs, poly loads to avdd ----
 * stage-3 tail, 3 NMOS units = 60 uA
-XT3 t3 nb avss avss sky130_fd_pr__nfet_01v8 w=6 l=0.5 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XT3 t3 nb avss avss sky130_fd_pr__nfet_01v8 w=12 l=0.5 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16
 * stage-3 pair 10/0.15 (1.5 um^2, 3.9 mV pair sigma, /3.6 at f); gain ~4
 XN3a o3a h_a t3 avss sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
 * stage-3 pair, second device
@@ -94,7 +95,7 @@ XR3a o3a avdd avss sky130_fd_pr__res_high_po w=0.35 l=10.7
 * load, second device
 XR3b o3b avdd avss sky130_fd_pr__res_high_po w=0.35 l=10.7
 * stage-4 tail, 2 units = 40 uA
-XT4 t4 nb avss avss sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XT4 t4 nb avss avss sky130_fd_pr__nfet_01v8 w=8 l=0.5 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
 * stage-4 pair 2/0.15: behind a gain of ~15 its offset no longer matters; gain ~3, ~70 ps
 XN4a o4a o3a t4 avss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * stage-4 pair, second device
@@ -104,7 +105,7 @@ XR4a o4a avdd avss sky130_fd_pr__res_high_po w=0.35 l=16
 * load, second device
 XR4b o4b avdd avss sky130_fd_pr__res_high_po w=0.35 l=16
 * stage-5 tail, 2 units = 40 uA
-XT5 t5 nb avss avss sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XT5 t5 nb avss avss sky130_fd_pr__nfet_01v8 w=8 l=0.5 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
 * stage-5 pair 2/0.15, as stage 4
 XN5a o5a o4a t5 avss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * stage-5 pair, second device
@@ -117,7 +118,7 @@ XR5b o5b avdd avss sky130_fd_pr__res_high_po w=0.35 l=16
 * ---- decision: NMOS pair into a PMOS mirror, replica stage, inverters ----
 * gb idles near avdd (o5a above o5b before the threshold) and falls when the input crosses it.
 * tail, 2 units = 40 uA
-XT9 t9 nb avss avss sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XT9 t9 nb avss avss sky130_fd_pr__nfet_01v8 w=8 l=0.5 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
 * pair 2/0.15 at 20 uA: small load on stage 5
 XD1 ga o5a t9 avss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * pair, second device (drives gb)
@@ -130,7 +131,7 @@ XQ2 gb ga avdd avdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4
 * it and the low-trip inverter fire a little before gb = ga: -0.02 mV at f (tt, ss), -0.27 at ff_hot
 XQ3 y gb avdd avdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
 * sink, one NMOS unit = 20 uA, half the tail (the diode's current at balance); holds y low at idle
-XS3 y nb avss avss sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XS3 y nb avss avss sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
 * inverter 1, NMOS-heavy (trip ~0.6 V): y rises from avss, so a low trip shortens its travel
 XI0P z0 y avdd avdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * its NMOS half, 3x wide

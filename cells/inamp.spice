@@ -1,62 +1,84 @@
 * inamp: fandcf input stage. Source-degenerated NMOS differential pair with
-* res_high_po loads: o_p - o_n = +G (inp - inn), G = 0.98 at tt (0.93..1.01 over
-* corners): gain ahead of the lattice keeps later noise small when referred to the
-* input (G_m ~ 0.83 at the comp2 input); output common mode avdd - 0.28 V.
-* o_p rises with inp.
-* Tail 1.0 mA mirrored (x53) from the 20 uA that flows into ib.
+* res_high_po loads: o_p - o_n = +G (inp - inn), G = 1.12 at tt (1.01..1.18 over
+* corners); output common mode avdd - 0.32 V. o_p rises with inp.
+* Second cut, for noise (front end at m, 1 kHz..1 GHz, input-referred: 298 -> 199 uV tt).
+* The integral is decided between 100 MHz and 1 GHz, so every choice below is about
+* resistance (thermal density) and about poles under 1 GHz ahead of the noise sources:
+* - tail 1.0 -> 1.77 mA (x94 from the 20 uA into ib), R_s and R_L scaled down with it:
+*   same I*R drops (tail headroom, output CM), lower resistor noise, and the output pole
+*   (R_L against the followers' gates) moves up;
+* - G 0.98 -> 1.12 (R_L drops 0.32 V, not 0.28 V): later sources count less; compression
+*   10.3 % tt, 8.0 % ss_cold, 11.9 % ff_hot at 600 mV; the lattice walk stays at -95 ps.
 * Pair: nfet_01v8_lvt in its own p-well, body at the common source (the tail node),
 * so the low-Vt pair leaves the tail >= 0.2 V at ss_cold 1.62 V with the gates at
-* 1.4/0.8 V (R3). Degeneration R_s = 385 ohm per side to the common tail
-* (I*R_s = 0.19 V): compression 10 % at 600 mV (tt), 7 % ss_cold, 14.7 % ff_hot;
-* headroom first (R3). The pair is small (WL = 25 um2) because the 1 kohm source
-* and the gate capacitance make an input pole whose roll-off multiplies the
-* input-referred noise integrated to 1 GHz (a 300x0.35 pair gave 540 uV at m).
-* Noise 6.5 nV/rtHz input-referred at tt (R_s, loads and pair; the tail is common mode).
-* Every resistor is a 2 x 2 series-parallel array of one unit (area x4, mismatch / 2).
+* 1.4/0.8 V (0.224 V, R3). L = 0.15 keeps the gate area, and with it the input pole
+* (1 kohm source against the pair's gate capacitance), small for the width.
+* R_s arrays are 2 x 2 series-parallel of one unit; the loads are 3 x 3 (area x9,
+* mismatch / 3), since R_L's mismatch appears as offset at o.
 .subckt inamp inp inn o_p o_n ib avdd avss
 
-* bias diode: 20 uA at 2.5 uA/um keeps the tail's vdsat ~0.13 V at 1 mA
+* bias diode: 20 uA at 2.5 uA/um keeps the tail's vdsat ~0.13 V
 XMB ib ib avss avss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-* tail: 53 fingers of the diode's 8 um = 1.0 mA (53 not 50: the diode sits at a higher Vds); L=1 for output resistance
-XMT tail ib avss avss sky130_fd_pr__nfet_01v8 w=424 l=1 nf=53 ad=62.64 as=62.64 pd=447.66 ps=447.66
+* tail: 94 fingers of the diode's 8 um = 1.77 mA; L=1 for output resistance; vdsat 0.12 V leaves 0.1 V margin at ss_cold
+XMT tail ib avss avss sky130_fd_pr__nfet_01v8 w=752 l=1 nf=94 ad=109.04 as=111.36 pd=779.26 ps=795.84
 
-* pair: W/L=100/0.25 holds 0.5 mA near weak inversion (low Vgs for tail headroom) with little gate area (input pole); 1.5 mV pair sigma
-XM1 o_n inp s1 tail sky130_fd_pr__nfet_01v8_lvt w=100 l=0.25 nf=10 ad=14.5 as=17.4 pd=102.9 ps=123.48
+* pair: W/L=160/0.15 holds 0.89 mA near weak inversion (low Vgs: tail 0.224 V at ss_cold) with 24 um2 of gate (input pole at ~1.4 GHz)
+XM1 o_n inp s1 tail sky130_fd_pr__nfet_01v8_lvt w=160 l=0.15 nf=16 ad=23.2 as=26.1 pd=164.64 ps=185.22
 * pair, second half: a separate instance so each half draws its own mismatch
-XM2 o_p inn s2 tail sky130_fd_pr__nfet_01v8_lvt w=100 l=0.25 nf=10 ad=14.5 as=17.4 pd=102.9 ps=123.48
+XM2 o_p inn s2 tail sky130_fd_pr__nfet_01v8_lvt w=160 l=0.15 nf=16 ad=23.2 as=26.1 pd=164.64 ps=185.22
 
-* degeneration side 1, unit a: 385 ohm (58.7 head + 56.7 ohm/um x (5.5+0.247) at w=5.73); 2s x 2p = 385 ohm, largest that keeps tail >= 0.2 V at ss_cold
-XRS1A s1 s1m avss sky130_fd_pr__res_high_po w=5.73 l=5.5
+* degeneration side 1, unit a: 205 ohm (58.7 head + 56.7 ohm/um x (2.333+0.247) at w=5.73); 2s x 2p = 205 ohm: I*R_s = 0.18 V at 0.89 mA as in the first cut, tail >= 0.2 V at ss_cold
+XRS1A s1 s1m avss sky130_fd_pr__res_high_po w=5.73 l=2.333
 * degeneration side 1, unit b: parallel to a
-XRS1B s1 s1m avss sky130_fd_pr__res_high_po w=5.73 l=5.5
+XRS1B s1 s1m avss sky130_fd_pr__res_high_po w=5.73 l=2.333
 * degeneration side 1, unit c: in series, to the tail
-XRS1C s1m tail avss sky130_fd_pr__res_high_po w=5.73 l=5.5
+XRS1C s1m tail avss sky130_fd_pr__res_high_po w=5.73 l=2.333
 * degeneration side 1, unit d: parallel to c
-XRS1D s1m tail avss sky130_fd_pr__res_high_po w=5.73 l=5.5
+XRS1D s1m tail avss sky130_fd_pr__res_high_po w=5.73 l=2.333
 * degeneration side 2, unit a: same unit as side 1
-XRS2A s2 s2m avss sky130_fd_pr__res_high_po w=5.73 l=5.5
-* degeneration side 2, unit b
-XRS2B s2 s2m avss sky130_fd_pr__res_high_po w=5.73 l=5.5
-* degeneration side 2, unit c
-XRS2C s2m tail avss sky130_fd_pr__res_high_po w=5.73 l=5.5
-* degeneration side 2, unit d
-XRS2D s2m tail avss sky130_fd_pr__res_high_po w=5.73 l=5.5
+XRS2A s2 s2m avss sky130_fd_pr__res_high_po w=5.73 l=2.333
+* degeneration side 2, unit b: parallel to a
+XRS2B s2 s2m avss sky130_fd_pr__res_high_po w=5.73 l=2.333
+* degeneration side 2, unit c: in series, to the tail
+XRS2C s2m tail avss sky130_fd_pr__res_high_po w=5.73 l=2.333
+* degeneration side 2, unit d: parallel to c
+XRS2D s2m tail avss sky130_fd_pr__res_high_po w=5.73 l=2.333
 
-* load side n, unit a: 565 ohm (l=8.679 at w=5.73); array drops 0.28 V at 0.5 mA, G = 565/(385 + 1/gm + heads) ~ 0.98
-XRL1A avdd o_nm avss sky130_fd_pr__res_high_po w=5.73 l=8.679
-* load side n, unit b: parallel to a
-XRL1B avdd o_nm avss sky130_fd_pr__res_high_po w=5.73 l=8.679
-* load side n, unit c: in series, to o_n
-XRL1C o_nm o_n avss sky130_fd_pr__res_high_po w=5.73 l=8.679
-* load side n, unit d: parallel to c
-XRL1D o_nm o_n avss sky130_fd_pr__res_high_po w=5.73 l=8.679
-* load side p, unit a: same unit as side n
-XRL2A avdd o_pm avss sky130_fd_pr__res_high_po w=5.73 l=8.679
-* load side p, unit b
-XRL2B avdd o_pm avss sky130_fd_pr__res_high_po w=5.73 l=8.679
-* load side p, unit c
-XRL2C o_pm o_p avss sky130_fd_pr__res_high_po w=5.73 l=8.679
-* load side p, unit d
-XRL2D o_pm o_p avss sky130_fd_pr__res_high_po w=5.73 l=8.679
+* load side n, unit a0: 362 ohm (l=5.102 at w=5.73); 3s x 3p = 362 ohm drops 0.32 V at 0.89 mA; G = 362/(205 + 1/gm + heads) ~ 1.12
+XRL1A0 avdd o_nm1 avss sky130_fd_pr__res_high_po w=5.73 l=5.102
+* load side n, unit a1: parallel to a0
+XRL1A1 avdd o_nm1 avss sky130_fd_pr__res_high_po w=5.73 l=5.102
+* load side n, unit a2: parallel to a0
+XRL1A2 avdd o_nm1 avss sky130_fd_pr__res_high_po w=5.73 l=5.102
+* load side n, unit b0: row 2 of 3 in series
+XRL1B0 o_nm1 o_nm2 avss sky130_fd_pr__res_high_po w=5.73 l=5.102
+* load side n, unit b1: parallel to b0
+XRL1B1 o_nm1 o_nm2 avss sky130_fd_pr__res_high_po w=5.73 l=5.102
+* load side n, unit b2: parallel to b0
+XRL1B2 o_nm1 o_nm2 avss sky130_fd_pr__res_high_po w=5.73 l=5.102
+* load side n, unit c0: row 3 of 3 in series
+XRL1C0 o_nm2 o_n avss sky130_fd_pr__res_high_po w=5.73 l=5.102
+* load side n, unit c1: parallel to c0
+XRL1C1 o_nm2 o_n avss sky130_fd_pr__res_high_po w=5.73 l=5.102
+* load side n, unit c2: parallel to c0
+XRL1C2 o_nm2 o_n avss sky130_fd_pr__res_high_po w=5.73 l=5.102
+* load side p, unit a0: row 1 of 3 in series, same unit as side n
+XRL2A0 avdd o_pm1 avss sky130_fd_pr__res_high_po w=5.73 l=5.102
+* load side p, unit a1: parallel to a0
+XRL2A1 avdd o_pm1 avss sky130_fd_pr__res_high_po w=5.73 l=5.102
+* load side p, unit a2: parallel to a0
+XRL2A2 avdd o_pm1 avss sky130_fd_pr__res_high_po w=5.73 l=5.102
+* load side p, unit b0: row 2 of 3 in series, same unit as side n
+XRL2B0 o_pm1 o_pm2 avss sky130_fd_pr__res_high_po w=5.73 l=5.102
+* load side p, unit b1: parallel to b0
+XRL2B1 o_pm1 o_pm2 avss sky130_fd_pr__res_high_po w=5.73 l=5.102
+* load side p, unit b2: parallel to b0
+XRL2B2 o_pm1 o_pm2 avss sky130_fd_pr__res_high_po w=5.73 l=5.102
+* load side p, unit c0: row 3 of 3 in series, same unit as side n
+XRL2C0 o_pm2 o_p avss sky130_fd_pr__res_high_po w=5.73 l=5.102
+* load side p, unit c1: parallel to c0
+XRL2C1 o_pm2 o_p avss sky130_fd_pr__res_high_po w=5.73 l=5.102
+* load side p, unit c2: parallel to c0
+XRL2C2 o_pm2 o_p avss sky130_fd_pr__res_high_po w=5.73 l=5.102
 
 .ends inamp

@@ -25,6 +25,13 @@ One note a failure met while designing: symptom, cause, fix.  Newest at the end 
 - **Mirror at L = 0.15 failed at ff_hot.** Cause: short-channel drain-voltage effect. Fix: L = 0.3.
 - **First cut offset sigma ~5 mV.** Cause: preamp-1 gain 1.5 let preamp 2's 2.4 um^2 pair dominate. Fix: 6 kOhm preamp-1 load, 15 um^2 preamp-2 pair (cost ~0.4 ns).
 - **comp1 bench missed mismatch samples' thresholds.** Cause: the slow ramp spanned only 0..8 mV. Fix: -10..+14 mV at f.
+- **Second cut: five resistively loaded PMOS stages still 1.8-2.0 ns at ss_hot.** Cause: PMOS stages at a 0.3 V common mode gave a gain of ~2 per 80-100 ps, and the clamped back end needed ~60 mV of input. Fix: PMOS followers lift the signal to ~1 V and NMOS stages follow (gain 3-4 per ~70 ps): 1.56 ns at ss_hot.
+- **A resistor clamp on gb looked 0.1-0.2 ns faster but vth_rise fell to 4.5 mV at ff_hot.** Cause: the clamp cut gb's gain, so the replica's trip offset reached the input. Fix: no clamp on gb.
+- **Falling threshold below 0 at ff_hot (c1 stayed high after a 20 mV pulse).** Cause: 5 uA of hysteresis current against a preamp-1 gm that falls with temperature. Fix: 3.5 uA.
+- **11 of 30 mismatch samples failed the comp1 bench's 600 mV measure.** Cause: the bench returned to 0 V after the 20 mV pulse, and untrimmed dies whose falling threshold is below 0 stayed high. Fix: the bench rests at -10 mV between pulses (a die is calibrated with vth).
+- **Stage-3 tail at 41 mV of margin at ff_hot.** Cause: the followers set h to only 0.84 V there. Fix: NMOS unit 4/0.5 with all sinks doubled in width.
+- **A feedback resistor from preamp 2 back to d looked 0.1 ns faster and oscillated at low values.** Cause: the gain came from a lower static threshold; from the die's own threshold it was ~0.04 ns. Fix: not used.
+- **A pfet_01v8_lvt cascode under preamp 1 gave no gain.** Cause: at the same current its source pole is as slow, and the injection pair (gates near 0 V) needs its drains at 0.5 V or below. Fix: not used.
 
 ## Whole circuit and benches
 - **Walk 860 ps at tt with comp2's first draft.** Symptom: c2 rose 2.0 ns after m's crossing at 20 mV, 1.24 ns at 600 mV. Cause: comp2's unclamped high-impedance nodes (see comp2 above). Fix: the clamped comp2: 411 ps.
