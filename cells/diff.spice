@@ -4,27 +4,28 @@
 * With the mixer's R (cells/mix.spice) this is the all-pass lattice
 * m = f (s tau - 1)/(s tau + 1), tau ~ 3.6 ns.
 * Followers: nfet_01v8 with body tied to source (own p-well), no body effect,
-* gain ~0.96; R_o = 1/gm ~ 70 ohm, 2 R_o C = 0.28 ns <= 0.2 tau = 0.73 ns (R2).
+* gain ~0.96; R_o = 1/gm ~ 80 ohm, 2 R_o C = 0.32 ns <= 0.2 tau = 0.73 ns (R2).
 * Second cut, for noise: above ~500 MHz a follower's output impedance rises from
 * 1/gm toward the inamp's R_L (zero at 1/(R_L C_gs)), and its own and its sink's noise
 * currents rise with it. Minimum L (0.15, was 0.3) halves C_gs per gm: followers
-* 136 -> 74 uV, sinks 124 -> 64 uV at m (tt, input-referred). More follower current
+* 136 -> 74 uV, sinks 124 -> 63 uV at m (tt, input-referred, with the new inamp). More follower current
 * with more width did not help (C_gs grows with gm). Sinks at L = 2.8 (was 1): lower
-* gm/I, so less noise current for the same 0.7 mA, with the headroom left at ss_cold.
+* gm/I (5.8 mS at 0.7 mA), so less noise current, with the headroom left at ss_cold.
 * f common mode = o common mode - Vgs = avdd - 0.32 V - Vgs(0.7 mA):
-* 0.83 V tt, 0.57 V ss_cold, 0.68 V ss_hot, 1.11 V ff_hot (avdd - f = 0.87..1.05 V).
+* 0.83 V tt, 0.57 V ss_cold, 0.68 V ss_hot, 1.11 V ff_hot (avdd - f = 0.87..1.05 V;
+* 1.05 V at ss_cold, where the first cut gave 1.02 V).
 .subckt diff o_p o_n f_p f_n m_p m_n ib avdd avss
 
 * bias diode: two 4 um fingers (2.5 uA/um) take the 20 uA from ib; L as the sinks' so the ratio holds
 XMB ib ib avss avss sky130_fd_pr__nfet_01v8 w=8 l=2.8 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
-* sink for f_p: 70 fingers of the diode's 4 um = 0.70 mA; L=2.8: low gm/I (noise current), vdsat ~0.2 V leaves
-* Vds - vdsat = 57 mV at ss_cold with the inputs at 1.1 V -/+ 0.3 V (limit 50 mV);
-* one wide device (nf, not m) so its mismatch averages over WL = 280 um2 (sink mismatch is follower offset)
+* sink for f_p: 70 fingers of the diode's 4 um = 0.70 mA; L=2.8: low gm/I (noise current), vdsat 0.21 V leaves
+* Vds - vdsat = 66 mV at ss_cold with the inputs at 1.1 V -/+ 0.3 V (limit 50 mV);
+* one wide device (nf, not m) so its mismatch averages over WL = 784 um2 (sink mismatch is follower offset)
 XMSP f_p ib avss avss sky130_fd_pr__nfet_01v8 w=280 l=2.8 nf=70 ad=40.6 as=41.76 pd=300.3 ps=309.1
 * sink for f_n: same as f_p (separate instance)
 XMSN f_n ib avss avss sky130_fd_pr__nfet_01v8 w=280 l=2.8 nf=70 ad=40.6 as=41.76 pd=300.3 ps=309.1
 
-* follower p: W/L=300/0.15 gives gm ~14 mS at 0.7 mA with half the gate area of 320/0.3 (HF noise); regular Vt keeps f low for the PMOS comparators
+* follower p: W/L=300/0.15 gives gm ~12.6 mS at 0.7 mA with half the gate area of 320/0.3 (HF noise); regular Vt keeps f low for the PMOS comparators
 XMFP avdd o_p f_p f_p sky130_fd_pr__nfet_01v8 w=300 l=0.15 nf=30 ad=43.5 as=46.4 pd=308.7 ps=329.28
 * follower n: same as p (separate instance)
 XMFN avdd o_n f_n f_n sky130_fd_pr__nfet_01v8 w=300 l=0.15 nf=30 ad=43.5 as=46.4 pd=308.7 ps=329.28

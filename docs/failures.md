@@ -8,6 +8,12 @@ One note a failure met while designing: symptom, cause, fix.  Newest at the end 
 - **Chain offset overstated.** Symptom: offset at m sigma 1.84 mV. Cause: sinks written with m = 35 share one mismatch draw. Fix: each sink one wide device with fingers (nf).
 - **Lattice crossing not found on mismatch samples.** Symptom: 10 of 30 samples gave no crossing. Cause: the offset at m exceeds the 1.4 mV lobe at 20 mV. Fix: the lattice bench subtracts m's value before the pulse.
 - **Deck traps.** `.param` values are not readable in `.control` (carried on a source's node); a `.save` list empties `.noise` (the deck saves all first).
+- **Second cut: more follower current made noise worse (306 against 298 uV).** Cause: the follower's output impedance has a zero at 1/(R_L C_gs), and C_gs grows with W. Fix: minimum L (0.15) for the followers instead of more current or width.
+- **Gain from a lower R_s alone: 198 uV but -125 ps of lattice walk.** Cause: less degeneration compresses more at 600 mV (14.7 %). Fix: more tail current (1.77 mA), each pair half's body on its own source, R_s = 237 Ohm.
+- **Chain offset ~2.4 mV with a 2 x 2 array of short R_s units.** Cause: small units mismatch. Fix: four long units in parallel, at no noise cost.
+- **A 50 um^2 pair for offset gave 225 uV.** Cause: the input pole (1 kOhm against the gate capacitance) falls under 1 GHz. Kept 24 um^2; the chain offset at m stays at sigma ~2.0 mV (budget 1.5 for the front end).
+- **Sinks at L = 3 left exactly 50 mV of margin at ss_cold.** Fix: L = 2.8 (66 mV).
+- **Mismatch statistics from 40 samples: 1.25 and 2.24 mV on two identical chains.** Cause: too few samples for a sigma. Fix: 200 samples, both chains pooled, for design figures.
 
 ## comp2 and div10
 - **Stage-1 gain 1.4.** Cause: L = 0.15 pfet pairs have an output conductance (~0.35 mS each) like the loads'. Fix: injection pair L = 0.18, stages 2-3 L = 0.2-0.25; the main pair stays at L = 0.15 for headroom.
