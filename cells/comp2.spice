@@ -10,11 +10,11 @@
 * about 0.65 V at L = 0.15 (0.9 V at L = 0.25), so only L = 0.15 and no body effect fit
 * a low input common mode under a 1.62 V supply: the main tail keeps Vsd >= 0.18 V down to
 * the front end's 0.6 V common mode at ss_cold (1.62 V, 0 C).
-* Second cut: stage 1 at twice the current (noise), stages 2-3 and the back end at twice the
-* current into half the load (same gain, half the time constants: walk), and a back end
+* Second cut: stage 1 at twice the current (noise), stages 2-3 and the back end at 1.7 to
+* 2.7 times the current into lower loads (same gain, shorter time constants: walk), a back end
 * whose pull-up and pull-down copy the mirror at its own Vds (cascodes XD10, XK10), which
 * holds the systematic offset within +/-40 uV over corners.
-* Current: 2.43 mA at tt (stage 1 1.53, stages 2-3 0.58, back end 0.3, inverters 0.12).
+* Current: 2.48 mA at tt (stage 1 1.53, stages 2-3 0.63, back end 0.2, inverters 0.12).
 * Junction areas from the kit's finger rule (0.29 um diffusion): ad = int((nf+1)/2)*W/nf*0.29.
 .subckt comp2 m_p m_n ofd ofr c2 ib avdd avss
 
@@ -39,38 +39,38 @@ XT0 cs0 ib avdd avdd sky130_fd_pr__pfet_01v8 w=760 l=1 nf=52 ad=110.2 as=114.4 p
 XI1 o1_n ofd cs0 cs0 sky130_fd_pr__pfet_01v8 w=270 l=0.3 nf=18 ad=39.15 as=43.5 pd=275.2 ps=305.8
 * injection pair, second device
 XI2 o1_p ofr cs0 cs0 sky130_fd_pr__pfet_01v8 w=270 l=0.3 nf=18 ad=39.15 as=43.5 pd=275.2 ps=305.8
-* stage-1 load: 0.77 mA x ~0.37 kOhm = 0.28 V CM (injection drains need Vsd > Vdsat at
-* ff_hot, gates at avss); half the first cut's R at twice the current, drawn 2x wide at
-* the same length (w = 11.46 x l = 11.9) to keep the pair's dR/R sigma under 0.5%
-XR1 o1_p avss avss sky130_fd_pr__res_high_po w=11.46 l=11.9
+* stage-1 load: 0.77 mA x ~0.42 kOhm = 0.32 V CM (the injection drains keep Vsd > 0.5 V
+* at ff_hot with L = 0.3); gain A1 ~2.3 keeps stage 2's noise down at ss_hot; drawn
+* 11.46 wide x 13.6 to keep the pair's dR/R sigma near 0.25%
+XR1 o1_p avss avss sky130_fd_pr__res_high_po w=11.46 l=13.6
 * stage-1 load, second device
-XR2 o1_n avss avss sky130_fd_pr__res_high_po w=11.46 l=11.9
+XR2 o1_n avss avss sky130_fd_pr__res_high_po w=11.46 l=13.6
 
-* ---- stage 2 (0.3 mA) ----
-* tail: 15 units = 0.3 mA (was 0.15): twice the gm against stage 2's own noise, and half
-* the load resistance, so half the o2 time constant (stage 2 was the slowest node)
-XT2 cs2 ib avdd avdd sky130_fd_pr__pfet_01v8 w=300 l=1 nf=20 ad=43.5 as=47.85 pd=305.8 ps=336.4
-* pair: W/L = 80/0.25 (20 um^2: 1.9 mV pair sigma, /A1 ~2 at the input) at 0.15 mA;
-* L = 0.25 cuts gds 4x against L = 0.15; ~0.15 pF on stage 1
-XM3 o2_n o1_p cs2 cs2 sky130_fd_pr__pfet_01v8 w=80 l=0.25 nf=8 ad=11.6 as=14.5 pd=82.32 ps=102.9
+* ---- stage 2 (0.4 mA) ----
+* tail: 20 units = 0.4 mA (was 0.15): 2.7x the current against stage 2's own noise (the
+* largest comp2 term at ss_hot), at a third of the load R: a third of the o2 time constant
+XT2 cs2 ib avdd avdd sky130_fd_pr__pfet_01v8 w=400 l=1 nf=26 ad=58 as=62.46 pd=407.5 ps=438.9
+* pair: W/L = 160/0.25 (40 um^2: 1.3 mV pair sigma, /A1 ~2.3 at the input) at 0.2 mA;
+* L = 0.25 cuts gds 4x against L = 0.15; ~0.3 pF on stage 1 (80 ps of delay, no walk)
+XM3 o2_n o1_p cs2 cs2 sky130_fd_pr__pfet_01v8 w=160 l=0.25 nf=16 ad=23.2 as=26.1 pd=164.6 ps=185.2
 * pair, second device
-XM4 o2_p o1_n cs2 cs2 sky130_fd_pr__pfet_01v8 w=80 l=0.25 nf=8 ad=11.6 as=14.5 pd=82.32 ps=102.9
-* load: 0.15 mA x ~1.95 kOhm = 0.28 V CM (next tail's headroom); w = 4 x l = 22: 0.25%
-XR3 o2_p avss avss sky130_fd_pr__res_high_po w=4 l=22
+XM4 o2_p o1_n cs2 cs2 sky130_fd_pr__pfet_01v8 w=160 l=0.25 nf=16 ad=23.2 as=26.1 pd=164.6 ps=185.2
+* load: 0.2 mA x ~1.45 kOhm = 0.29 V CM (next tail's headroom); w = 4 x l = 16.5: 0.35% pair
+XR3 o2_p avss avss sky130_fd_pr__res_high_po w=4 l=16.5
 * load, second device
-XR4 o2_n avss avss sky130_fd_pr__res_high_po w=4 l=22
+XR4 o2_n avss avss sky130_fd_pr__res_high_po w=4 l=16.5
 
-* ---- stage 3 (0.3 mA), outputs d_p, d_n ----
-* tail: 15 units = 0.3 mA (was 0.15): halves the d time constant at the same gain
-XT3 cs3 ib avdd avdd sky130_fd_pr__pfet_01v8 w=300 l=1 nf=20 ad=43.5 as=47.85 pd=305.8 ps=336.4
-* pair: W/L = 40/0.25 (10 um^2: 2.6 mV pair sigma, /A1A2 ~4 at the input) at 0.15 mA
+* ---- stage 3 (0.25 mA), outputs d_p, d_n ----
+* tail: 12.5 units = 0.25 mA (was 0.15): a shorter d time constant at the same gain
+XT3 cs3 ib avdd avdd sky130_fd_pr__pfet_01v8 w=250 l=1 nf=16 ad=36.25 as=40.78 pd=254.6 ps=286.5
+* pair: W/L = 40/0.25 (10 um^2: 2.6 mV pair sigma, /A1A2 ~6 at the input) at 0.125 mA
 XM5 d_n o2_p cs3 cs3 sky130_fd_pr__pfet_01v8 w=40 l=0.25 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
 * pair, second device
 XM6 d_p o2_n cs3 cs3 sky130_fd_pr__pfet_01v8 w=40 l=0.25 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
-* load: 0.15 mA x ~1.95 kOhm = 0.28 V CM, w = 2 x l = 11 (behind gain ~4), tau < 0.1 ns
-XR5 d_p avss avss sky130_fd_pr__res_high_po w=2 l=11
+* load: 0.125 mA x ~2.3 kOhm = 0.29 V CM, w = 2 x l = 13.2 (behind gain ~6), tau ~0.1 ns
+XR5 d_p avss avss sky130_fd_pr__res_high_po w=2 l=13.2
 * load, second device
-XR6 d_n avss avss sky130_fd_pr__res_high_po w=2 l=11
+XR6 d_n avss avss sky130_fd_pr__res_high_po w=2 l=13.2
 * CM tap of d (~40 kOhm each side, 20x the load: ~2.5% of stage-3 gain), gate of XD10
 XRT1 d_p dcm avss sky130_fd_pr__res_high_po w=0.35 l=40
 * CM tap, second half
@@ -82,7 +82,7 @@ XRT2 d_n dcm avss sky130_fd_pr__res_high_po w=0.35 l=40
 * impedance node integrates the positive lobe and recovers in a slope-dependent time.
 * tail: 6 units = 0.12 mA (was 60 uA): twice the gm into half the clamp, x twice as fast
 XT4 cs4 ib avdd avdd sky130_fd_pr__pfet_01v8 w=120 l=1 nf=8 ad=17.4 as=21.75 pd=122.3 ps=152.9
-* pair: W/L = 12/0.2 at 60 uA (5.4 mV pair sigma, /A1A2A3 ~10), small load on stage 3
+* pair: W/L = 12/0.2 at 60 uA (5.4 mV pair sigma, /A1A2A3 ~15), small load on stage 3
 XM7 xa d_n cs4 cs4 sky130_fd_pr__pfet_01v8 w=12 l=0.2 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16
 * pair, second device (drives x)
 XM8 x d_p cs4 cs4 sky130_fd_pr__pfet_01v8 w=12 l=0.2 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16
@@ -99,16 +99,16 @@ XRC x xa avss sky130_fd_pr__res_high_po w=0.69 l=15
 * Balance needs the pull-up to equal the pull-down at x = xa. Both are copies of the
 * mirror's half current, each held at the Vds of what it copies by a cascode: XP10 at
 * cs4 (XT4's drain) through XD10, XN10 at xa (XN1's drain) through XK10.
-* pull-up source: 3 units = 59 uA, set in simulation to XN1's 60 uA less the residual
+* pull-up source: 3 units = 59.5 uA, set in simulation to XN1's 60 uA less the residual
 * systematic error (its width moves the offset ~25 uV per %); L = 1 as XT4
-XP10 c10 ib avdd avdd sky130_fd_pr__pfet_01v8 w=59.3 l=1 nf=4 ad=8.598 as=12.9 pd=60.46 ps=90.69
+XP10 c10 ib avdd avdd sky130_fd_pr__pfet_01v8 w=59.5 l=1 nf=4 ad=8.627 as=12.94 pd=60.66 ps=90.99
 * pull-up cascode, copy of XM7 with its gate at d's CM: holds XP10's drain at cs4, so XP10
 * copies half of XT4 at XT4's own Vsd at every corner (the ss offset of the first cut)
 XD10 y dcm c10 c10 sky130_fd_pr__pfet_01v8 w=12 l=0.2 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16
 * pull-down: copy of XN1 (lvt 6/0.3), gate at x
 XN10 n10d x avss avss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.3 ad=1.74 as=1.74 pd=12.58 ps=12.58
 * cascode of XN10: holds its drain at the replica's nr = xa, not at ya (the ff offset of
-* the first cut); lvt W/L = 24/0.15 at 59 uA, weak inversion, Vds ~0.07..0.33 V over corners
+* the first cut); lvt W/L = 24/0.15 at 59 uA, weak inversion, Vds ~0.07..0.36 V over corners
 XK10 y vk n10d avss sky130_fd_pr__nfet_01v8_lvt w=24 l=0.15 ad=6.96 as=6.96 pd=48.58 ps=48.58
 * replica bias: 1 unit = 20 uA into the cascode replica
 XPK vk ib avdd avdd sky130_fd_pr__pfet_01v8 w=20 l=1 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16

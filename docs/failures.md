@@ -21,6 +21,13 @@ One note a failure met while designing: symptom, cause, fix.  Newest at the end 
 - **Systematic offset 0.25 mV with an inverter on the mirror output.** Cause: the inverter's trip differs from the mirror's balance voltage. Fix: a replica NMOS stage and a self-biased copy of the inverter setting ya: 1 uV at tt.
 - **Offset sigma 3.0 mV.** Cause: small stage-2 and stage-3 pairs behind a stage-1 gain of ~2. Fix: stage-2 pair 80/0.25 with 2 x 22 um loads, stage-3 pair 40/0.25: 2.19 mV.
 - **Three-inverter output.** Tried and reverted: tt walk rose to 256 ps and the ff_hot offset did not improve; the cause is the replica copying the mirror current at a different drain voltage.
+- **Second cut: bench walk 113 ps, circuit ~250 ps.** Cause: c2 drove no load in the bench, which used g_m = 0.6 and a 0.9 V common mode. Fix: the bench drives andout with its loads, with the real lobe (g_m = 0.83) and each corner's common mode; it now predicts the circuit within ~1 ps.
+- **Systematic offset -97..+198 uV over corners.** Cause: XN10's drain sat at ya while XN1's sat at xa, and XP10 ran at a higher Vsd than XT4 (near triode at ss). Fix: cascodes XK10 (replica-biased) and XD10 (gate on the common-mode tap of d), an lvt mirror to make room, XP10 width set by simulation: within +/-33 uV.
+- **+100 uV left at ff_hot.** Cause: with a P:N ratio of 3.5 the output inverter trips 40 mV above avdd/2 at ff_hot and the y stage has little gain to absorb it. Fix: ratio 2.5.
+- **A three-inverter buffer on c2 added 100-190 ps of walk.** Cause: inverters idling at their trip point are slow on small signals. Fix: one larger inverter drives andout.
+- **Without the x/y clamps the delay at 20 mV was 3 ns.** Confirms the first cut's note on high-impedance nodes.
+- **Faster preamps alone left the walk near 200 ps.** Cause: the walk was made at y (9.7 kOhm, 30 uA, the pull-up's drain capacitance) and at the loaded output inverter. Fix: a 2 kOhm clamp, and the pull-up's capacitance moved off y by the cascode.
+- **Scratch corner headers with nominal resistor files disagreed with signoff's noise.** Fix: figures taken from signoff's own runs only.
 
 ## comp1 and andout
 - **f pair carried ~1 uA at Vsg = 0.9 V.** Cause: first cut W/L = 80/1; pfet_01v8 has |Vth| ~1.0 V at L >= 0.5 um in the kit's model (~0.65 V at L = 0.15). Fix: L = 0.15 for every PMOS whose gate sees signal; L = 1 only in mirrors.
