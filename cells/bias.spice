@@ -1,23 +1,64 @@
-* bias -- fandcf's bias distribution (first cut).
-* ibias: 20 uA from the SoC into a diode-connected NMOS.  One 20 uA branch a block:
-*   ib_comp1, ib_comp2: NMOS sinks that pull 20 uA out of each comparator's PMOS diode;
-*   ib_inamp, ib_diff:  PMOS sources that push 20 uA into each NMOS block's diode.
-* All devices L = 2 um: output resistance (the comparator diodes sit near avdd - 0.7 V
-* while the master diode sits at one Vgs, so channel-length modulation sets the ratio
-* error) and matching (Pelgrom area).  Current: 20 uA (master, from the pin) + 2 x 20 uA
-* sinks + 20 uA to the PMOS diode + 2 x 20 uA sources = 100 uA from avdd, 120 uA with
-* the pin's own, inside the architecture's 0.15 mA.
-* Open: the comparator branches are plain mirrors of an external reference, so they do
-* not yet hold gm over temperature (the architecture's bias row, review finding R11).
+* bias -- fandcf's bias distribution (second cut).
+* ibias: 20 uA from the SoC into a diode-connected NMOS, mirrored 1:1 into PMOS sources
+*   ib_inamp, ib_diff (20 uA pushed into each NMOS block's diode), as in the first cut.
+* ib_comp1, ib_comp2: NMOS sinks pulling 20 uA (27 C, tt) out of each comparator's PMOS diode,
+*   now copies of a self-biased constant-gm reference (beta multiplier), not of ibias (R11):
+*     XQ1 (1 unit) and XQ2 (4 units, K = 4) share a gate; XR1 in XQ2's source takes
+*     Vgs1 - Vgs2, which in weak inversion is n*(kT/q)*ln K, so I = n*(kT/q)*ln(4)/R: current
+*     rises with T (PTAT) and falls with R. A weak-inversion PMOS pair then has
+*     gm = I/(n kT/q) = ln(4)/R, flat over temperature, and gm*R_load of the comparators'
+*     res_high_po loads is flat over temperature and the res corners too. The units sit in
+*     moderate inversion (Vgs ~ 0.66 V at 20 uA), which bends I(T) a little under PTAT:
+*     I(70 C)/I(0 C) = 1.19 against T ratio 1.26 and R ratio 1.035, so a weak-inversion
+*     pair's gm moves -2.6 %..+2.1 % over 0..70 C (target +/- 5 %).
+*   Supply: L = 4 um on the core keeps the mirror's Vds errors small: +/-1.3 % over
+*     1.62..1.98 V. Headroom: XK1/XK2 saturate above ~0.15 V; the pins sit at >= 0.40 V.
+*   Start-up: with zero current n1 = 0, so XS2 is off, the weak PMOS stack XS1a..c pulls sx
+*     high and XS3 pulls the PMOS mirror's gate n2 low: the PMOS mirror pushes current into
+*     XQ1 until n1 rises, XS2 pulls sx to a few mV and XS3 is off (sx << Vth).
+* Current from avdd: 20 (pin) + 20 (PMOS diode) + 2 x 20 (sources) + 2 x 20 (core)
+*   + ~2 (start-up stack) = ~122 uA, plus the 2 x 20 uA the sinks take through the comparators.
 .subckt bias ibias ib_inamp ib_diff ib_comp1 ib_comp2 avdd avss
+* ---- ibias distribution to the NMOS-diode blocks (unchanged) ----
 * master diode: W/L = 4/2 gives Vov ~ 0.15 V at 20 uA, Vgs ~ 0.7 V at tt
 XMN0 ibias ibias avss avss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.2 as=1.2 pd=8.6 ps=8.6
-* comparator sinks: copies of the master (1:1), drains at a comparator PMOS diode
-XMN1 ib_comp1 ibias avss avss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.2 as=1.2 pd=8.6 ps=8.6 ; 1:1 sink for comp1
-XMN2 ib_comp2 ibias avss avss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.2 as=1.2 pd=8.6 ps=8.6 ; 1:1 sink for comp2
-XMN3 pd ibias avss avss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.2 as=1.2 pd=8.6 ps=8.6 ; 1:1 sink feeding the PMOS diode
+* 1:1 sink feeding the PMOS diode
+XMN3 pd ibias avss avss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.2 as=1.2 pd=8.6 ps=8.6
 * PMOS diode and sources: W/L = 12/2 (pfet mobility ~1/3), Vov ~ 0.15 V at 20 uA
 XMP0 pd pd avdd avdd sky130_fd_pr__pfet_01v8 w=12 l=2 ad=3.6 as=3.6 pd=24.6 ps=24.6 ; PMOS diode of the source mirror
 XMP1 ib_inamp pd avdd avdd sky130_fd_pr__pfet_01v8 w=12 l=2 ad=3.6 as=3.6 pd=24.6 ps=24.6 ; 1:1 source into inamp's diode
 XMP2 ib_diff pd avdd avdd sky130_fd_pr__pfet_01v8 w=12 l=2 ad=3.6 as=3.6 pd=24.6 ps=24.6 ; 1:1 source into diff's diode
+* ---- constant-gm core (beta multiplier), 20 uA a branch at 27 C ----
+* unit 40/4: W/L = 10 for low inversion at 20 uA; L = 4 for output resistance (supply) and matching
+XQ1 n1 n1 avss avss sky130_fd_pr__nfet_01v8 w=40 l=4 ad=11.6 as=11.6 pd=80.6 ps=80.6
+* K = 4: four units, each a separate instance so the ratio carries four mismatch draws
+XQ2a n2 n1 rs avss sky130_fd_pr__nfet_01v8 w=40 l=4 ad=11.6 as=11.6 pd=80.6 ps=80.6
+* K = 4, unit 2 of 4
+XQ2b n2 n1 rs avss sky130_fd_pr__nfet_01v8 w=40 l=4 ad=11.6 as=11.6 pd=80.6 ps=80.6
+* K = 4, unit 3 of 4
+XQ2c n2 n1 rs avss sky130_fd_pr__nfet_01v8 w=40 l=4 ad=11.6 as=11.6 pd=80.6 ps=80.6
+* K = 4, unit 4 of 4
+XQ2d n2 n1 rs avss sky130_fd_pr__nfet_01v8 w=40 l=4 ad=11.6 as=11.6 pd=80.6 ps=80.6
+* R sets I: 64 mV / 20 uA = 3.2 kohm at tt, 27 C (trimmed by length: 8.6 squares of w = 1 um plus heads)
+XR1 rs avss avss sky130_fd_pr__res_high_po w=1 l=8.6
+* PMOS mirror 80/4: wide for a small Vsg (n2 >= 0.39 V at 1.62 V leaves XQ2 saturated), L = 4 for supply rejection
+XP1 n1 n2 avdd avdd sky130_fd_pr__pfet_01v8 w=80 l=4 ad=23.2 as=23.2 pd=160.6 ps=160.6
+* PMOS mirror diode, matched to XP1
+XP2 n2 n2 avdd avdd sky130_fd_pr__pfet_01v8 w=80 l=4 ad=23.2 as=23.2 pd=160.6 ps=160.6
+* ---- start-up ----
+* weak pull-up: three 1/4 PMOS in series, ~1.8 uA at 1.8 V (the 0.42/20 bin fails model checks at ss)
+XS1a sxa avss avdd avdd sky130_fd_pr__pfet_01v8 w=1 l=4
+* pull-up stack, device 2 of 3
+XS1b sxb avss sxa avdd sky130_fd_pr__pfet_01v8 w=1 l=4
+* pull-up stack, device 3 of 3
+XS1c sx avss sxb avdd sky130_fd_pr__pfet_01v8 w=1 l=4
+* sense: 20/1 on n1 sinks far more than the pull-up once the core runs, sx falls to a few mV
+XS2 sx n1 avss avss sky130_fd_pr__nfet_01v8 w=20 l=1
+* kick: 1/1 pulls n2 low while sx is high (zero-current state); off in operation
+XS3 n2 sx avss avss sky130_fd_pr__nfet_01v8 w=1 l=1
+* ---- comparator sinks: 1:1 copies of XQ1 (same unit), drains at the comparator PMOS diodes ----
+* sink for comp1, unit as XQ1 (its own instance for its own mismatch draw)
+XK1 ib_comp1 n1 avss avss sky130_fd_pr__nfet_01v8 w=40 l=4 ad=11.6 as=11.6 pd=80.6 ps=80.6
+* sink for comp2, unit as XQ1
+XK2 ib_comp2 n1 avss avss sky130_fd_pr__nfet_01v8 w=40 l=4 ad=11.6 as=11.6 pd=80.6 ps=80.6
 .ends bias
