@@ -46,6 +46,13 @@ One note a failure met while designing: symptom, cause, fix.  Newest at the end 
 - **A feedback resistor from preamp 2 back to d looked 0.1 ns faster and oscillated at low values.** Cause: the gain came from a lower static threshold; from the die's own threshold it was ~0.04 ns. Fix: not used.
 - **A pfet_01v8_lvt cascode under preamp 1 gave no gain.** Cause: at the same current its source pole is as slow, and the injection pair (gates near 0 V) needs its drains at 0.5 V or below. Fix: not used.
 
+## bias
+- **Start-up settled in a wrong state (0.8 uA at tt, 0 C, 1.62 V, n2 = n1 = 0.52 V).** Cause: the first start-up device ran from n2 to n1, tying the PMOS gate to the NMOS diode where the PMOS is nearly off. Fix: XS3 pulls n2 to avss, XS2 (20/1) shuts it off once the core runs.
+- **ngspice stopped with "Pclm = -0.00102 is not positive" at ss.** Cause: a single 0.42/20 pull-up PMOS falls in a model bin that is broken at ss. Fix: three 1/4 PMOS in series.
+- **Start-up leaked current at 1.98 V (up to 40 % extra at ss_cold).** Cause: the pull-up was stronger than the sense device, so sx rose to 0.7-0.8 V. Fix: XS2 widened to 20/1; sx <= 8 mV everywhere.
+- **Power 12.014 mW at tt with XR1 l = 8.6.** Cause: the comparator sinks ran at 20.2 uA and the core adds ~42 uA. Fix: l = 8.7 (11.94 mW).
+- **Bench figures blank.** Cause: a `let` made in one plot can't be seen after the next `op`. Fix: each figure made in its own plot and the others named by `{$plot}.name`.
+
 ## Whole circuit and benches
 - **Walk 860 ps at tt with comp2's first draft.** Symptom: c2 rose 2.0 ns after m's crossing at 20 mV, 1.24 ns at 600 mV. Cause: comp2's unclamped high-impedance nodes (see comp2 above). Fix: the clamped comp2: 411 ps.
 - **Trim bench: 6 minutes a sample and no result.** Symptom: whole-circuit DC sweeps stepped gmin at many points and a sweep's measure found no crossing. Cause: DC sweeps through two high-gain comparators. Fix: bisection on operating points (16 halvings per toggle point): 12 s a sample.
