@@ -59,8 +59,10 @@ XS2 sx n1 avss avss sky130_fd_pr__nfet_01v8 w=20 l=1
 * kick: 1/1 pulls n2 low while sx is high (zero-current state); off in operation
 XS3 n2 sx avss avss sky130_fd_pr__nfet_01v8 w=1 l=1
 * ---- comparator sinks: 1:1 copies of XQ1 (same unit), drains at the comparator PMOS diodes ----
-* sink for comp1, unit as XQ1 (its own instance for its own mismatch draw)
-XK1 ib_comp1 n1 avss avss sky130_fd_pr__nfet_01v8 w=40 l=4 ad=11.6 as=11.6 pd=80.6 ps=80.6
+* sink for comp1: 0.8 of XQ1's width (32/4, its own instance), 16 uA at tt: COMP1 runs at 0.8 of
+* its drawn currents (0.66 mA), which keeps power under 12 mW with margin; COMP1 only arms, so
+* its speed costs arming margin (checked at every corner by the arming rows), not walk
+XK1 ib_comp1 n1 avss avss sky130_fd_pr__nfet_01v8 w=32 l=4 ad=9.28 as=9.28 pd=64.6 ps=64.6
 * sink for comp2, unit as XQ1
 XK2 ib_comp2 n1 avss avss sky130_fd_pr__nfet_01v8 w=40 l=4 ad=11.6 as=11.6 pd=80.6 ps=80.6
 .ends bias
