@@ -30,6 +30,9 @@
 * as = (int(nf/2)+1)*W/nf*0.29 for even nf.
 * Ports: f_p f_n (input, CM 0.60..1.09 V over corners), thd thr (threshold, near avss),
 * c1 (output, avdd/avss), ib (bias, 20 uA out of the pin), avdd, avss. About 0.82 mA.
+* In fandcf the bias block draws 16 uA from ib (constant-gm, 0.8 of a unit): every current
+* written beside a device below is then 0.8 of it (0.66 mA in all at tt), thresholds and
+* hysteresis keep their ratios.
 .subckt comp1 f_p f_n thd thr c1 ib avdd avss
 
 * ---- bias ----

@@ -1,8 +1,8 @@
 Design review: cases from the second review of the plan
 =======================================================
 
-Cases raised by a second reading of the plan and the specification (no simulation by the
-reviewers).  Each case that held for the plan is entered here in short, with what the
+Cases raised by a second reading of the plan and the specification (that review ran no
+simulation).  Each case that held for the plan is entered here in short, with what the
 project did about it.  The first review's findings R1..R12 are tabled in ``docs/review.md``.
 
 Case 1: a trimmed die can miss the 1 ns walk limit while every row passes
@@ -18,8 +18,12 @@ Rule: corner walk and the residual's cost share the 1 ns limit (for example 600 
 with 0.3 mV of residual), and a project row runs walk and arming on the trimmed mismatch
 samples at every corner (trim at 27 C, 1.8 V as a die is trimmed, then the corner's walk).
 
-Status: not built yet.  It needs the trimmed mismatch walk bench, which comes with the
-corners-and-mismatch milestone; it stands on the pending list as ``trimmed_walk``.
+Status: built, still open.  The walk bench has a trimmed mode: each mismatch sample is set
+up at 27 C and 1.8 V as a die is (vth calibration, then the offset trim) and its walk is
+measured at the corner, with the walk script's own checks (one OUT edge, c1_d before c2's
+crossing edge).  The project row ``trimmed_walk`` runs it on 10 samples at each of the four
+corners.  One sample at ss_cold walks 1039 ps; the row stands on the pending list with its
+figure (``docs/attempts/trimmed_walk.md``).
 
 Case 2: calibrating vth against c1_mon depends on the sweep direction
 ---------------------------------------------------------------------
@@ -29,10 +33,11 @@ input a sweep that lowers vth until c1_mon rises nulls the rising threshold, whi
 that raises vth until c1_mon falls nulls the falling one; adding 50 mV to the second gives a
 rising threshold 2 mV or more too high, and at ss_hot the arming margin falls under 0.5 ns.
 
-Rule: the calibration procedure is stated with the vth pin (README and datasheet port
-table): with zero input, lower vth from its maximum until c1_mon rises, then add 50 mV.  The
-vthcal bench uses the same procedure.  The comp1walk bench already measures COMP1's
-threshold on a rising sweep.
+Rule: the calibration procedure is stated with the vth pin (the README's calibration
+steps): with zero input, lower vth from its maximum until c1_mon rises, then add 50 mV.
 
-Status: the procedure is stated; the vthcal bench is not built yet (it comes with
-mismatch) and stands on the pending list as ``vthcal``.
+Status: fixed.  The walk bench's trimmed mode calibrates vth by that procedure (a DC sweep
+of vth downward from 200 mV, so COMP1's hysteresis is met from the right side), and the
+project row ``vth_cal_in_range`` checks on 10 mismatch samples at each corner that the vth
+it sets lies inside the pin's -100..+200 mV.  The comp1walk bench also measures COMP1's
+threshold on a rising sweep.

@@ -1,7 +1,7 @@
 # plot_walk.gp -- draws the walk curve (edge time against amplitude) from the lines
 # "edge_<mV>_ps = <ps>" that tools/walk.tcl prints.  Generator of docs/walk_tt.png:
 #   gnuplot -e "datafile='build/walk_tt.txt'; outfile='docs/walk_tt.png'" tools/plot_walk.gp
-set terminal pngcairo size 640,400 font ",10"
+set terminal pngcairo size 640,400 font ",10" noenhanced
 set output outfile
 set logscale x
 set xlabel "input amplitude (mV, differential)"

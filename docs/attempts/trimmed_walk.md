@@ -1,0 +1,25 @@
+# trimmed_walk: attempts
+
+Project row (second review, case 1): walk 20 to 600 mV of trimmed mismatch samples at every
+corner, each set up at 27 C and 1.8 V as the datasheet says (vth calibration, offset trim),
+at most 1000 ps. Bench: the walk deck's trimmed mode (`trimmed = 1`), 10 fixed-seed samples
+a corner.
+
+## Attempt 1: the design as of the constant-gm bias
+Run: `.ci/run` on a clean clone (commit 99a7f71's cells with the bias cell's resistor at
+l = 8.6), the sign-off run inside it.
+Figure: 1039 ps at ss_cold, sample 3; 39 of 40 samples within 1000 ps; tt 242..294 ps.
+Reading: the nominal walk at ss_cold is 908 ps (it was 792 ps before the constant-gm bias):
+COMP2's delay spread between 20 and 600 mV is largest at ss_cold (about 0.5 ns on the comp2
+bench), and the constant-gm bias, whose current goes as 1/R, gives the comparator branches
+about 15 uA at ss_cold against 20 at tt. A trimmed die adds its residual's cost at 20 mV
+(1.3 ns/mV there).
+Open ways: a faster COMP2 at ss_cold (its stage-2 and single-ended stages), comparator bias
+partly from the ibias pin (less 1/R), or a lattice gain g_m higher at ss_cold.
+
+## Attempt 2: COMP1's branch at 16 uA (power margin), otherwise as attempt 1 with l = 8.7
+Run: `.ci/run` on a clean clone of commit 17fe489.
+Figure: 1048 ps at ss_cold, sample 3; 39 of 40 within 1000 ps; nominal ss_cold 907 ps.
+Reading: COMP1 only arms, so its current does not move the walk; the bias resistor's
+l = 8.6 -> 8.7 slowed COMP2 slightly at every corner. Nothing aimed at this row yet: it
+stays pending with its figure.
