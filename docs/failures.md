@@ -57,3 +57,4 @@ One note a failure met while designing: symptom, cause, fix.  Newest at the end 
 - **Walk 860 ps at tt with comp2's first draft.** Symptom: c2 rose 2.0 ns after m's crossing at 20 mV, 1.24 ns at 600 mV. Cause: comp2's unclamped high-impedance nodes (see comp2 above). Fix: the clamped comp2: 411 ps.
 - **Trim bench: 6 minutes a sample and no result.** Symptom: whole-circuit DC sweeps stepped gmin at many points and a sweep's measure found no crossing. Cause: DC sweeps through two high-gain comparators. Fix: bisection on operating points (16 halvings per toggle point): 12 s a sample.
 - **Measures lost between analyses.** Symptom: `RHS invalid` after a second run in drift and comp1walk. Cause: a measure lives in its analysis's plot, and each run makes a new current plot. Fix: each value is carried in a control variable (or by plot name) at once.
+- **Chatter transient stopped with "timestep too small" at 30 ns.** Cause: a trrandom step fell on the pulse's corner. Fix: the noise steps start 0.123 ns late, so none meets a pulse corner.
