@@ -1,8 +1,8 @@
 fandcf chatter: 20 pulses of 20 mV with seeded input noise, OUT edges per pulse (review finding R9)
 * Input noise: gaussian steps of 0.5 ns (about 1 GHz of bandwidth), offset by 0.123 ns so
 * that no step falls on a pulse corner (a shared breakpoint stopped the transient with
-* "timestep too small"), 283 uV rms per side = 400 uV rms differential, the noise row's limit, so the largest noise the specification
-* lets through; trrandom draws from the run's fixed seed (trnoise can't be seeded).
+* "timestep too small"), 283 uV rms per side = 400 uV rms differential: the noise row's
+* limit, so the largest noise the specification lets through; trrandom draws from the run's fixed seed (trnoise can't be seeded).
 * Pulses every 100 ns, each 10 ns up, 30 ns top, 10 ns down.  tools/chatter.tcl counts
 * the rising OUT edges in each 100 ns window.
 .param ampmv=20 vth=0.05 vofs=0
