@@ -22,14 +22,16 @@
 *   + ~2 (start-up stack) = ~122 uA, plus the 2 x 20 uA the sinks take through the comparators.
 .subckt bias ibias ib_inamp ib_diff ib_comp1 ib_comp2 avdd avss
 * ---- ibias distribution to the NMOS-diode blocks (unchanged) ----
-* master diode: W/L = 4/2 gives Vov ~ 0.15 V at 20 uA, Vgs ~ 0.7 V at tt
-XMN0 ibias ibias avss avss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.2 as=1.2 pd=8.6 ps=8.6
-* 1:1 sink feeding the PMOS diode
-XMN3 pd ibias avss avss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.2 as=1.2 pd=8.6 ps=8.6
-* PMOS diode and sources: W/L = 12/2 (pfet mobility ~1/3), Vov ~ 0.15 V at 20 uA
-XMP0 pd pd avdd avdd sky130_fd_pr__pfet_01v8 w=12 l=2 ad=3.6 as=3.6 pd=24.6 ps=24.6 ; PMOS diode of the source mirror
-XMP1 ib_inamp pd avdd avdd sky130_fd_pr__pfet_01v8 w=12 l=2 ad=3.6 as=3.6 pd=24.6 ps=24.6 ; 1:1 source into inamp's diode
-XMP2 ib_diff pd avdd avdd sky130_fd_pr__pfet_01v8 w=12 l=2 ad=3.6 as=3.6 pd=24.6 ps=24.6 ; 1:1 source into diff's diode
+* master diode: W/L = 16/2 keeps Vov ~0.13 V at 20 uA (0.27 V at 4/2 at ss_cold, which left
+* XMN3 only 22 mV above Vdsat under the PMOS diode's 1.37 V of Vsg there)
+XMN0 ibias ibias avss avss sky130_fd_pr__nfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
+* 1:1 sink feeding the PMOS diode: same W/L as XMN0; its drain sits at avdd - Vsg(XMP0)
+XMN3 pd ibias avss avss sky130_fd_pr__nfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
+* PMOS diode and sources: L = 2 for output resistance and matching, but pfet_01v8 |Vth| is
+* ~1.1 V at long L at ss_cold, so W = 48 holds Vov to ~0.13 V and Vsg to ~1.25 V at 1.62 V
+XMP0 pd pd avdd avdd sky130_fd_pr__pfet_01v8 w=48 l=2 ad=13.92 as=13.92 pd=96.58 ps=96.58 ; PMOS diode of the source mirror
+XMP1 ib_inamp pd avdd avdd sky130_fd_pr__pfet_01v8 w=48 l=2 ad=13.92 as=13.92 pd=96.58 ps=96.58 ; 1:1 source into inamp's diode
+XMP2 ib_diff pd avdd avdd sky130_fd_pr__pfet_01v8 w=48 l=2 ad=13.92 as=13.92 pd=96.58 ps=96.58 ; 1:1 source into diff's diode
 * ---- constant-gm core (beta multiplier), 20 uA a branch at 27 C ----
 * unit 40/4: W/L = 10 for low inversion at 20 uA; L = 4 for output resistance (supply) and matching
 XQ1 n1 n1 avss avss sky130_fd_pr__nfet_01v8 w=40 l=4 ad=11.6 as=11.6 pd=80.6 ps=80.6

@@ -51,6 +51,7 @@ One note a failure met while designing: symptom, cause, fix.  Newest at the end 
 - **ngspice stopped with "Pclm = -0.00102 is not positive" at ss.** Cause: a single 0.42/20 pull-up PMOS falls in a model bin that is broken at ss. Fix: three 1/4 PMOS in series.
 - **Start-up leaked current at 1.98 V (up to 40 % extra at ss_cold).** Cause: the pull-up was stronger than the sense device, so sx rose to 0.7-0.8 V. Fix: XS2 widened to 20/1; sx <= 8 mV everywhere.
 - **Power 12.014 mW at tt with XR1 l = 8.6.** Cause: the comparator sinks ran at 20.2 uA and the core adds ~42 uA. Fix: l = 8.7 (11.94 mW).
+- **XMN3 22 mV above Vdsat at ss_cold; inamp and diff references 7 % low.** Symptom: an operating-point listing of every device at ss_cold showed XMN3 at Vds 0.25 V against Vdsat 0.23 V and 18.6 uA into inamp and diff. Cause: the PMOS diode 12/2 needs 1.37 V of Vsg at ss_cold (pfet_01v8 |Vth| ~1.1 V at long L), and the 4/2 NMOS ran at 0.27 V of Vov. Fix: NMOS 16/2, PMOS 48/2 (Vov ~0.13 V each); power at tt 11.65 -> 11.76 mW.
 - **Bench figures blank.** Cause: a `let` made in one plot can't be seen after the next `op`. Fix: each figure made in its own plot and the others named by `{$plot}.name`.
 
 ## Whole circuit and benches

@@ -20,3 +20,11 @@ results table (schematic netlists: no layout is drawn yet); other figures name t
 | R10 | lattice memory after a large pulse | `pileup` bench: 600 mV, then 20 mV 20/30/50/80 ns after its trailing edge; stretch row `pileup_recovery` prints recovery_ns | 30..50 ns over the corners (50 at tt); sign-off run | a datasheet figure; the walk bench runs one transient per amplitude |
 | R11 | drift at the slow corners; comparator bias should hold gm | row `edge_drift` at every corner; the drift bench prints its lattice and comparator parts | drift 0.61..3.06 ps/C over the corners (limit 10, per-corner budget 8), worst at tt; comparator part at tt -0.08, ss_cold -1.35, ss_hot -1.84, ff_hot +0.32 ps/C (`signoff sim signoff/fandcf.toml drift` at each corner on commit 89387b8's constant-gm bias, before COMP1's branch went to 16 uA); the bias block's comparator branches come from a constant-gm reference: a weak-inversion pair's gm holds within +2.1/-2.9 % over 0..70 C at every corner (`signoff sim signoff/fandcf.toml bias`) | met; stretch 3 ps/C missed at tt (3.06) |
 | R12 | COMP2's input capacitance moves t* and costs walk | row `comp2_cin` (C_in ≤ 300 fF a side, alpha ≤ 0.15 against 2 pF); t* at 20 and 600 mV in the lattice bench | C_in 293 fF at ss_cold (most), 268 at ff_hot; sign-off run | met, with 2 % margin at ss_cold |
+
+Headroom (the architecture's budgets): an operating-point listing of every device in the
+whole circuit (ngspice `show all : vds vdsat` on the power bench's circuit, idle, at ss_cold
+1.62 V and ff_hot 1.98 V) finds every biasing and signal device at least 50 mV above Vdsat
+but three kinds of device: the bias block's start-up devices (off or in triode by design),
+COMP1's decision pair XD1/XD2 (a decided comparator at idle: one side carries the whole
+tail current in triode), and COMP2's cascode XK10 at ss_cold (Vds 80 mV against 69 mV, weak
+inversion). The last is on the pending list as `headroom_comp2_cascode`.
