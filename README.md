@@ -30,24 +30,24 @@ whatever the amplitude.
 
 ## Results
 
-Run: `bash .ci/run` on a clean clone of commit 17fe489 (`signoff run signoff/fandcf.toml`
-inside it; every block simulated from its schematic netlist, no layout yet; 16.6 minutes on
-8 cores). Verdict: **SIGNOFF OPEN**: every failed item stands on `signoff/pending`; not
+Run: `bash .ci/run` on a clean clone of commit 4a4cd20 (`signoff run signoff/fandcf.toml`
+inside it, with a read-only copy of shared/ beside the clone as CI lays it; every block
+simulated from its schematic netlist, no layout yet; 15.4 minutes on 8 cores). Verdict: **SIGNOFF OPEN**: every failed item stands on `signoff/pending`; not
 signed off. Worst value over the corners (or samples) and where:
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
-| Walk full width 20..600 mV, every corner | ≤ 1000 ps | 907 ps | ss_cold (tt 295, ss_hot 486, ff_hot 71) | met (schematic; the extracted core is not drawn yet) |
-| Walk full width, typical | ≤ 400 ps | 295 ps | tt | met |
-| Input-referred noise, 1 kHz..1 GHz | ≤ 400 uV | 331 uV | ss_hot (tt 309, ss_cold 289) | met |
-| Jitter estimate (noise / 10 mV/ns) | ≤ 40 ps | 33.1 ps | ss_hot | met |
+| Walk full width 20..600 mV, every corner | ≤ 1000 ps | 886 ps | ss_cold (tt 291, ss_hot 479, ff_hot 70) | met (schematic; the extracted core is not drawn yet) |
+| Walk full width, typical | ≤ 400 ps | 291 ps | tt | met |
+| Input-referred noise, 1 kHz..1 GHz | ≤ 400 uV | 325 uV | ss_hot (tt 307, ss_cold 285) | met |
+| Jitter estimate (noise / 10 mV/ns) | ≤ 40 ps | 32.5 ps | ss_hot | met |
 | COMP2 offset sigma, 30 samples | ≤ 3 mV | 2.10 mV | tt | met |
-| Trim residual, 30 samples, 3 V x 3 T | ≤ 0.5 mV | 0.269 mV | tt sample 4 (1.62 V, 70 C) | met |
-| Edge drift at 100 mV, 0..70 C | ≤ 10 ps/C | 3.06 ps/C | tt (ss_cold 2.68, ss_hot 0.61, ff_hot 2.84) | met |
-| Power, typical | ≤ 12 mW | 11.65 mW | tt | met |
+| Trim residual, 30 samples, 3 V x 3 T | ≤ 0.5 mV | 0.263 mV | tt sample 4 | met |
+| Edge drift at 100 mV, 0..70 C | ≤ 10 ps/C | 3.05 ps/C | tt (ss_cold 2.70, ss_hot 0.71, ff_hot 2.83) | met |
+| Power, typical | ≤ 12 mW | 11.76 mW | tt | met |
 | Model against extracted transistors | ≤ 150 ps | — | — | not built (milestone 3), pending |
-| Stretch: walk at typical | ≤ 100 ps | 295 ps | tt | missed (gates nothing) |
-| Stretch: drift | ≤ 3 ps/C | 3.06 ps/C | tt | missed at tt only (gates nothing) |
+| Stretch: walk at typical | ≤ 100 ps | 291 ps | tt | missed (gates nothing) |
+| Stretch: drift | ≤ 3 ps/C | 3.05 ps/C | tt | missed at tt only (gates nothing) |
 
 Project rows (design review; `signoff/fandcf.toml`), same run:
 
@@ -55,32 +55,32 @@ Project rows (design review; `signoff/fandcf.toml`), same run:
 |---|---|---|---|
 | R1: one OUT edge per pulse, 20/30/600 mV, COMP2 idle forced high and low | exactly 1 | 1 at every corner | met |
 | R1: COMP2 settled to m > 0 before c1_d rises | ≥ 0.2 ns | 0.70 ns (ff_hot) | met |
-| R7: arm margin at 20 and 30 mV with ±0.3 mV at COMP2 | ≥ 0.5 ns | 0.68 ns (ff_hot; ss_hot 0.90) | met |
+| R7: arm margin at 20 and 30 mV with ±0.3 mV at COMP2 | ≥ 0.5 ns | 0.70 ns (ff_hot; ss_hot 0.93) | met |
 | R9: one OUT edge per noisy 20 mV pulse (20 pulses, 400 uV rms) | exactly 1 | 1 at every corner | met |
 | R3: inamp tail, gates at 1.4/0.8 V | ≥ 0.2 V | 0.212 V (ss_cold) | met |
 | R12: COMP2 input capacitance a side | ≤ 300 fF | 293 fF (ss_cold) | met |
 | R6: vth set by the calibration, 10 samples a corner | -100..+200 mV | -8..+167 mV | met |
-| Trimmed walk, 10 samples a corner (second review, case 1) | ≤ 1000 ps | 1048 ps (ss_cold sample 3) | **missed**, pending |
+| Trimmed walk, 10 samples a corner (second review, case 1) | ≤ 1000 ps | 1020 ps (ss_cold sample 3) | **missed**, pending |
 | R10: pileup recovery after 600 mV (stretch) | ≤ 80 ns | 50 ns at every corner | printed |
-| COMP1's own walk at 5 mV against the peaking-time equation (stretch) | 2.42 ns | 2.99 ns tt, 3.16 ff_hot | printed; see below |
+| COMP1's own walk at 5 mV against the peaking-time equation (stretch) | 2.42 ns | 2.97 ns tt, 3.14 ff_hot | printed; see below |
 
 The walk curve at typical (`make walk`: `signoff sim signoff/fandcf.toml walk --corner tt
---samples 0`, then `tools/walk.tcl`; cells of commit 17fe489), edge = OUT's dvdd/2 crossing
+--samples 0`, then `tools/walk.tcl`; cells of commit 4a4cd20), edge = OUT's dvdd/2 crossing
 minus the input's own 50 % crossing:
 
 | mV | 20 | 30 | 50 | 70 | 100 | 150 | 200 | 300 | 400 | 500 | 600 |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| edge, ps | 2381 | 2355 | 2321 | 2297 | 2271 | 2244 | 2228 | 2200 | 2168 | 2131 | 2086 |
+| edge, ps | 2378 | 2352 | 2317 | 2294 | 2268 | 2241 | 2225 | 2198 | 2166 | 2130 | 2087 |
 
 ![walk curve at tt](docs/walk_tt.png)
 
 One pulse of that bench at 20 mV and at 600 mV (COMP1 arms, COMP2 leaves its idle state,
 then one OUT edge): `docs/wave_20mV.png`, `docs/wave_600mV.png`.
 
-COMP1's own walk (comp1walk bench, tt, same run): c1 fires 4.31 ns after the edge starts
-at 20 mV and 1.32 ns at 600 mV, a walk of 2.99 ns. The peaking-time equation
+COMP1's own walk (comp1walk bench, tt, same run): c1 fires 4.30 ns after the edge starts
+at 20 mV and 1.32 ns at 600 mV, a walk of 2.97 ns. The peaking-time equation
 dt = (Vth/Vmin - Vth/Vmax) x 10 ns gives 2.42 ns at 5 mV; with the threshold measured on a
-rising DC sweep (4.78 mV) it gives 2.31 ns. The remaining 0.68 ns is COMP1's own delay,
+rising DC sweep (4.76 mV) it gives 2.30 ns. The remaining 0.67 ns is COMP1's own delay,
 longer at the small overdrive of a 20 mV ramp than at 600 mV.
 
 ## Set-up

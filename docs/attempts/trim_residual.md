@@ -31,7 +31,7 @@ rises with T (I(70 C)/I(0 C) = 1.195 at tt), so a weak-inversion pair's gm holds
 +2.1/-2.9 % over 0..70 C (`signoff sim signoff/fandcf.toml bias`, every corner).
 Run: `signoff sim signoff/fandcf.toml trim --corner tt --samples 30` on the new bias cell
 on the bias cell of commit 89387b8, then the sign-off run named in the README (commit
-17fe489: 0.269 mV).
+17fe489: 0.269 mV; commit 4a4cd20: 0.263 mV).
 Figure: 0.269 mV worst (sample 4, 1.62 V 70 C); sample 1 from 0.579 to 0.061 mV; every
 sample under 0.5 mV: met.
 Cost: the comparators' current now follows the resistor corner (gm ~ 1/R): ~17 uA a branch

@@ -23,3 +23,7 @@ Figure: 1048 ps at ss_cold, sample 3; 39 of 40 within 1000 ps; nominal ss_cold 9
 Reading: COMP1 only arms, so its current does not move the walk; the bias resistor's
 l = 8.6 -> 8.7 slowed COMP2 slightly at every corner. Nothing aimed at this row yet: it
 stays pending with its figure.
+
+## Run of commit 4a4cd20 (bias reference mirrors widened for ss_cold headroom)
+Not an attempt at this row: the inamp and diff references at ss_cold rose from 18.6 to
+~20 uA. Figure: 1020 ps at ss_cold, sample 3 (nominal ss_cold 886 ps); 39 of 40 within.
