@@ -26,7 +26,7 @@
 * comp2 input capacitance stand-in: 0.25 pF per side (comp2 is built elsewhere)
 .param cin=0.25p
 * lattice C as drawn in cells/diff.spice: 4 MIM units of 15.66 um square, kit formula and corner
-.param cmim={4*sw_cap_mim_ca*(15.66+sw_cap_mim_dw*1e6)*(15.66+sw_cap_mim_dw*1e6)}
+.param cmim={4*sw_cap_mim_ca*(17.17+sw_cap_mim_dw*1e6)*(17.17+sw_cap_mim_dw*1e6)}
 * carries alpha = cin/cmim into the measurements as a node voltage
 valpha kalpha 0 {cin/cmim}
 

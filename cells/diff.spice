@@ -1,10 +1,10 @@
 * diff: fandcf differentiator. NMOS source followers f_p <- o_p, f_n <- o_n,
 * each 0.70 mA from a sink mirrored (x35) from the 20 uA that flows into ib;
-* MIM C = 2.0 pF (four 0.5 pF units per side) from f_p to m_p and f_n to m_n.
+* MIM C = 2.4 pF (four 0.6 pF units per side) from f_p to m_p and f_n to m_n.
 * With the mixer's R (cells/mix.spice) this is the all-pass lattice
 * m = f (s tau - 1)/(s tau + 1), tau ~ 3.6 ns.
 * Followers: nfet_01v8 with body tied to source (own p-well), no body effect,
-* gain ~0.96; R_o = 1/gm ~ 80 ohm, 2 R_o C = 0.32 ns <= 0.2 tau = 0.73 ns (R2).
+* gain ~0.96; R_o = 1/gm ~ 80 ohm, 2 R_o C = 0.38 ns <= 0.2 tau = 0.73 ns (R2).
 * Second cut, for noise: above ~500 MHz a follower's output impedance rises from
 * 1/gm toward the inamp's R_L (zero at 1/(R_L C_gs)), and its own and its sink's noise
 * currents rise with it. Minimum L (0.15, was 0.3) halves C_gs per gm: followers
@@ -30,22 +30,23 @@ XMFP avdd o_p f_p f_p sky130_fd_pr__nfet_01v8 w=300 l=0.15 nf=30 ad=43.5 as=46.4
 * follower n: same as p (separate instance)
 XMFN avdd o_n f_n f_n sky130_fd_pr__nfet_01v8 w=300 l=0.15 nf=30 ad=43.5 as=46.4 pd=308.7 ps=329.28
 
-* lattice C, p side: 4 x 0.5 pF (2 fF/um2 x 15.66+0.15 squared); top plate (c0) on the high-impedance m node,
+* lattice C, p side: 4 x 0.6 pF (2 fF/um2 x 17.17+0.15 squared); 2.4 pF rather than 2 pF so that COMP2's input
+* capacitance with its drawn gate straps stays under 0.15 of C (R21); top plate (c0) on the high-impedance m node,
 * bottom plate (met3) on the low-impedance follower output; units for a common-centroid array
-XCP1 m_p f_p sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
+XCP1 m_p f_p sky130_fd_pr__cap_mim_m3_1 w=17.17 l=17.17
 * lattice C, p side, unit 2
-XCP2 m_p f_p sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
+XCP2 m_p f_p sky130_fd_pr__cap_mim_m3_1 w=17.17 l=17.17
 * lattice C, p side, unit 3
-XCP3 m_p f_p sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
+XCP3 m_p f_p sky130_fd_pr__cap_mim_m3_1 w=17.17 l=17.17
 * lattice C, p side, unit 4
-XCP4 m_p f_p sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
+XCP4 m_p f_p sky130_fd_pr__cap_mim_m3_1 w=17.17 l=17.17
 * lattice C, n side, unit 1: same as p
-XCN1 m_n f_n sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
+XCN1 m_n f_n sky130_fd_pr__cap_mim_m3_1 w=17.17 l=17.17
 * lattice C, n side, unit 2
-XCN2 m_n f_n sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
+XCN2 m_n f_n sky130_fd_pr__cap_mim_m3_1 w=17.17 l=17.17
 * lattice C, n side, unit 3
-XCN3 m_n f_n sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
+XCN3 m_n f_n sky130_fd_pr__cap_mim_m3_1 w=17.17 l=17.17
 * lattice C, n side, unit 4
-XCN4 m_n f_n sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
+XCN4 m_n f_n sky130_fd_pr__cap_mim_m3_1 w=17.17 l=17.17
 
 .ends diff
