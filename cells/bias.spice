@@ -10,7 +10,7 @@
 *     res_high_po loads is flat over temperature and the res corners too. The units sit in
 *     moderate inversion (Vgs ~ 0.66 V at 20 uA), which bends I(T) a little under PTAT:
 *     I(70 C)/I(0 C) = 1.195 against T ratio 1.256 and R ratio 1.036, so a weak-inversion
-*     pair's gm moves -2.9 %..+2.1 % over 0..70 C against 27 C (target +/- 5 %) at every corner.
+*     pair's gm moves -3.0 %..+2.1 % over 0..70 C against 27 C (target +/- 5 %) at every corner.
 *   Supply: L = 4 um on the core keeps the mirror's Vds errors small: -1.5 %..+1.3 % over
 *     1.62..1.98 V at tt (2.8 % span at ss and ff).  The current follows the res corner
 *     (17 uA res high, 25 uA res low at 27 C): gm ~ 1/R, as the comparators' poly loads need.
@@ -43,8 +43,9 @@ XQ2b n2 n1 rs avss sky130_fd_pr__nfet_01v8 w=40 l=4 ad=11.6 as=11.6 pd=80.6 ps=8
 XQ2c n2 n1 rs avss sky130_fd_pr__nfet_01v8 w=40 l=4 ad=11.6 as=11.6 pd=80.6 ps=80.6
 * K = 4, unit 4 of 4
 XQ2d n2 n1 rs avss sky130_fd_pr__nfet_01v8 w=40 l=4 ad=11.6 as=11.6 pd=80.6 ps=80.6
-* R sets I: 64 mV / 20 uA = 3.2 kohm at tt, 27 C (set by length: 8.7 squares of w = 1 um plus heads; 19.7 uA at a 0.40 V pin, 20.2 uA at 0.89 V)
-XR1 rs avss avss sky130_fd_pr__res_high_po w=1 l=8.7
+* R sets I: 64 mV / 20 uA = 3.2 kohm at tt, 27 C, set by length at the kit's drawn width 1.41 um (R17):
+* 221 ohm head + 226 ohm/um x (12.715 + 0.247) um = 3.206 kohm, as the first cut's w = 1, l = 8.7 (lone units simulated at every corner: within 0.4 %)
+XR1 rs avss avss sky130_fd_pr__res_high_po w=1.41 l=12.715
 * PMOS mirror 80/4: wide for a small Vsg (n2 >= 0.39 V at 1.62 V leaves XQ2 saturated), L = 4 for supply rejection
 XP1 n1 n2 avdd avdd sky130_fd_pr__pfet_01v8 w=80 l=4 ad=23.2 as=23.2 pd=160.6 ps=160.6
 * PMOS mirror diode, matched to XP1
