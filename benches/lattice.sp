@@ -1,6 +1,11 @@
-* lattice bench: inamp + diff + mix driven like the top level, at 20 mV and 600 mV
+* lattice bench: bias + inamp + diff + mix + comp2 driven like the top level, at 20 mV and 600 mV
 * Two complete chains in one transient (one per amplitude, no shared node but the
-* supplies). Each input: differential trapezoid, 10 ns edge starting at t0 = 5 ns,
+* supplies), each the real thing as in the top level (cells/fandcf.spice): its own bias
+* instance feeds inamp, diff and comp2, and COMP2 loads the mixer nodes with its own input
+* capacitance (the design review, R23). COMP2's offset pins ofd/ofr sit at avss, where the
+* top level's div10 holds them at vofs = 0; c2 is left unloaded (the lattice ends at m).
+* The bias block's COMP1 sink (ib_comp1) drains avdd directly, as no COMP1 is here.
+* Each input: differential trapezoid, 10 ns edge starting at t0 = 5 ns,
 * 1.1 V common mode, 1 kohm source resistance per side. The time reference
 * ("input's 50 % crossing") is the source voltage, i.e. t0 + 5 ns.
 * Prints:
@@ -10,58 +15,52 @@
 *   tau_ns       (t* - t_peak)/(1.594 - 0.693), from m's lobe peak and zero crossing (20 mV)
 *   tstar_20_ns, tstar_600_ns            m's zero crossing after the input's 50 % crossing
 *   tstar_20_edge_ns, tstar_600_edge_ns  the same measured from the edge start t0
-*   walk_lattice_ps  tstar_600 - tstar_20 (the lattice's own walk)
+*   walk_lattice_ps  tstar_600 - tstar_20 (the lattice's own walk, COMP2's input capacitance included)
 *   lobe_20_mv   peak of m = m_p - m_n in the 20 mV pulse
-*   alpha        comp2 input capacitance (bench stand-in) over the lattice C
+*   c_lattice_pf the lattice C a side at the corner: 4 MIM units of 17.17 um square as drawn in
+*                cells/diff.spice, by the kit's formula 4*sw_cap_mim_ca*(17.17+sw_cap_mim_dw*1e6)^2
+*                (alpha = C_in/C is the comp2 bench's figure)
 *   f_delay_ns   (f_p - f_n) 50 % crossing after the input's 50 % crossing (20 mV)
 *   fcm_v        f common mode (f_p + f_n)/2 before the pulse
 *   m_ofs_mv     m = m_p - m_n before the pulse: the chain's offset at the comp2 input (mismatch runs)
 *   m_low_600_v, m_high_600_v  lowest and highest single-ended m_p/m_n in the 600 mV pulse (comp2 input range)
 *   undershoot_600_mv          most negative m in the 600 mV pulse (to 40 ns)
 *   noise_m_uv   input-referred noise at m (1 kHz..1 GHz, ngspice inoise_total, 1 kohm noiseless),
-*                a third, DC-only chain; comp2 (stand-in C only) adds its own
+*                a third, DC-only chain with COMP2 in place; COMP2's own noise is not in it
 
 .param vcm=1.1 t0=5n tr=10n
 .param a1=0.02 a2=0.6
-* comp2 input capacitance stand-in: 0.25 pF per side (comp2 is built elsewhere)
-.param cin=0.25p
-* lattice C as drawn in cells/diff.spice: 4 MIM units of 15.66 um square, kit formula and corner
+* lattice C as drawn in cells/diff.spice: 4 MIM units of 17.17 um square, kit formula and corner
 .param cmim={4*sw_cap_mim_ca*(17.17+sw_cap_mim_dw*1e6)*(17.17+sw_cap_mim_dw*1e6)}
-* carries alpha = cin/cmim into the measurements as a node voltage
-valpha kalpha 0 {cin/cmim}
+* carries the lattice C (in pF) into the control block as a node voltage
+vclat kclat 0 {cmim*1e12}
 
 vdd avdd 0 {vdd}
 vss avss 0 0
-* bench bias: ideal 20 uA into each ib (the bias block's PMOS sources in the product)
-vbb bsup 0 {vdd}
-ib1a bsup iba1 20u
-ib1d bsup ibd1 20u
-ib2a bsup iba2 20u
-ib2d bsup ibd2 20u
 
 * ---- chain 1: A = 20 mV ----
 vp1 sp1 0 pulse({vcm} {vcm+a1/2} {t0} {tr} {tr} 40n 200n)
 vn1 sn1 0 pulse({vcm} {vcm-a1/2} {t0} {tr} {tr} 40n 200n)
 rp1 sp1 inp1 1k
 rn1 sn1 inn1 1k
+ib1 avdd ibias1 20u
+xb1 ibias1 iba1 ibd1 avdd ibc1 avdd avss bias
 xa1 inp1 inn1 op1 on1 iba1 avdd avss inamp
 xd1 op1 on1 fp1 fn1 mp1 mn1 ibd1 avdd avss diff
 xm1 fp1 fn1 mp1 mn1 avss mix
-* comp2 input stand-in (bench capacitor, not part of any cell)
-cip1 mp1 avss {cin}
-cin1 mn1 avss {cin}
+xc1 mp1 mn1 avss avss c2o1 ibc1 avdd avss comp2
 
 * ---- chain 2: A = 600 mV ----
 vp2 sp2 0 pulse({vcm} {vcm+a2/2} {t0} {tr} {tr} 40n 200n)
 vn2 sn2 0 pulse({vcm} {vcm-a2/2} {t0} {tr} {tr} 40n 200n)
 rp2 sp2 inp2 1k
 rn2 sn2 inn2 1k
+ib2 avdd ibias2 20u
+xb2 ibias2 iba2 ibd2 avdd ibc2 avdd avss bias
 xa2 inp2 inn2 op2 on2 iba2 avdd avss inamp
 xd2 op2 on2 fp2 fn2 mp2 mn2 ibd2 avdd avss diff
 xm2 fp2 fn2 mp2 mn2 avss mix
-* comp2 input stand-in (bench capacitor, not part of any cell)
-cip2 mp2 avss {cin}
-cin2 mn2 avss {cin}
+xc2 mp2 mn2 avss avss c2o2 ibc2 avdd avss comp2
 
 * ---- chain 3: DC only, for .noise (input-referred noise of the front end at m) ----
 vcm3 cm3 0 {vcm}
@@ -71,16 +70,14 @@ en3 sn3 cm3 d3 0 -0.5
 * the shaper's 1 kohm is noiseless here (its noise belongs to the shaper)
 rp3 sp3 inp3 1k noisy=0
 rn3 sn3 inn3 1k noisy=0
-ib3a bsup iba3 20u
-ib3d bsup ibd3 20u
+ib3 avdd ibias3 20u
+xb3 ibias3 iba3 ibd3 avdd ibc3 avdd avss bias
 xa3 inp3 inn3 op3 on3 iba3 avdd avss inamp
 xd3 op3 on3 fp3 fn3 mp3 mn3 ibd3 avdd avss diff
 xm3 fp3 fn3 mp3 mn3 avss mix
-* comp2 input stand-in (bench capacitor, not part of any cell)
-cip3 mp3 avss {cin}
-cin3 mn3 avss {cin}
+xc3 mp3 mn3 avss avss c2o3 ibc3 avdd avss comp2
 
-.save v(kalpha) v(sp1) v(sn1) v(fp1) v(fn1) v(mp1) v(mn1) v(sp2) v(sn2) v(fp2) v(fn2) v(mp2) v(mn2)
+.save v(kclat) v(sp1) v(sn1) v(fp1) v(fn1) v(mp1) v(mn1) v(sp2) v(sn2) v(fp2) v(fn2) v(mp2) v(mn2)
 
 .control
 set num_threads=1
@@ -126,7 +123,7 @@ let g_m = -sl1 / (0.594 * 0.02 / 10e-9)
 let g_m_600 = -sl2 / (0.594 * 0.6 / 10e-9)
 let g_f = (vfb - vfa) / 0.02
 let lobe_20_mv = lobe1 * 1000
-meas tran alpha find v(kalpha) at=1n
+meas tran c_lattice_pf find v(kclat) at=1n
 echo "g_m = $&g_m"
 echo "g_m_600 = $&g_m_600"
 echo "g_f = $&g_f"
@@ -138,6 +135,7 @@ echo "tstar_20_edge_ns = $&tstar_20_edge_ns"
 echo "tstar_600_edge_ns = $&tstar_600_edge_ns"
 echo "walk_lattice_ps = $&walk_lattice_ps"
 echo "lobe_20_mv = $&lobe_20_mv"
+echo "c_lattice_pf = $&c_lattice_pf"
 echo "fcm_v = $&fcm"
 let m_ofs_mv = floor(1e6 * mofs + 0.5) / 1000
 echo "m_ofs_mv = $&m_ofs_mv"
