@@ -25,6 +25,8 @@
 *   m_ofs_mv     m = m_p - m_n before the pulse: the chain's offset at the comp2 input (mismatch runs)
 *   m_low_600_v, m_high_600_v  lowest and highest single-ended m_p/m_n in the 600 mV pulse (comp2 input range)
 *   undershoot_600_mv          most negative m in the 600 mV pulse (to 40 ns)
+*   gm_follower_ms  a follower's gm at idle (chain 3); r2_ratio = 2 R_o C / (0.2 tau), R_o = 1/gm,
+*                C = c_lattice_pf, tau = tau_ns: R2 asks <= 1
 *   noise_m_uv   input-referred noise at m (1 kHz..1 GHz, ngspice inoise_total, 1 kohm noiseless),
 *                a third, DC-only chain with COMP2 in place; COMP2's own noise is not in it
 
@@ -145,6 +147,14 @@ let undershoot_600_mv = vm2min * 1000
 echo "m_low_600_v = $&m_low_600_v"
 echo "m_high_600_v = $&m_high_600_v"
 echo "undershoot_600_mv = $&undershoot_600_mv"
+* R2: the followers' R_o = 1/gm (chain 3, idle) against the lattice, 2 R_o C <= 0.2 tau
+set tauv = "$&tau_ns"
+set clv = "$&c_lattice_pf"
+op
+let gm_follower_ms = @m.xd3.xmfp.msky130_fd_pr__nfet_01v8[gm] * 1e3
+let r2_ratio = 2 * $clv * 1e-12 / (gm_follower_ms * 1e-3 * 0.2 * $tauv * 1e-9)
+echo "gm_follower_ms = $&gm_follower_ms"
+echo "r2_ratio = $&r2_ratio"
 * .save above keeps the transient small; the noise run needs everything
 save all
 noise v(mp3,mn3) vd3 dec 20 1k 1g
