@@ -24,7 +24,8 @@
 *   fcm_v        f common mode (f_p + f_n)/2 before the pulse
 *   m_ofs_mv     m = m_p - m_n before the pulse: the chain's offset at the comp2 input (mismatch runs)
 *   m_low_600_v, m_high_600_v  lowest and highest single-ended m_p/m_n in the 600 mV pulse (comp2 input range)
-*   undershoot_600_mv          most negative m in the 600 mV pulse (to 40 ns)
+*   m_top_600_mv               most negative m in the 600 mV pulse (to 40 ns: m tends to -f on the
+*                              pulse top, the lattice's DC gain being -1; COMP2's input range)
 *   gm_follower_ms  a follower's gm at idle (chain 3); r2_ratio = 2 R_o C / (0.2 tau), R_o = 1/gm,
 *                C = c_lattice_pf, tau = tau_ns: R2 asks <= 1
 *   noise_m_uv   input-referred noise at m (1 kHz..1 GHz, ngspice inoise_total, 1 kohm noiseless),
@@ -143,10 +144,10 @@ let m_ofs_mv = floor(1e6 * mofs + 0.5) / 1000
 echo "m_ofs_mv = $&m_ofs_mv"
 let m_low_600_v = min(mpmin, mnmin)
 let m_high_600_v = max(mpmax, mnmax)
-let undershoot_600_mv = vm2min * 1000
+let m_top_600_mv = vm2min * 1000
 echo "m_low_600_v = $&m_low_600_v"
 echo "m_high_600_v = $&m_high_600_v"
-echo "undershoot_600_mv = $&undershoot_600_mv"
+echo "m_top_600_mv = $&m_top_600_mv"
 * R2: the followers' R_o = 1/gm (chain 3, idle) against the lattice, 2 R_o C <= 0.2 tau
 set tauv = "$&tau_ns"
 set clv = "$&c_lattice_pf"
