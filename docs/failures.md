@@ -14,6 +14,10 @@ One note a failure met while designing: symptom, cause, fix.  Newest at the end 
 - **A 50 um^2 pair for offset gave 225 uV.** Cause: the input pole (1 kOhm against the gate capacitance) falls under 1 GHz. Kept 24 um^2; the chain offset at m stays at sigma ~2.0 mV (budget 1.5 for the front end).
 - **Sinks at L = 3 left exactly 50 mV of margin at ss_cold.** Fix: L = 2.8 (66 mV).
 - **Mismatch statistics from 40 samples: 1.25 and 2.24 mV on two identical chains.** Cause: too few samples for a sigma. Fix: 200 samples, both chains pooled, for design figures.
+- **Milestone 2: tail under 0.2 V in the whole circuit (R15).** Symptom: 0.196 V at ss_cold idle in the whole circuit while the inamp block bench said 0.212 V. Cause: the block bench read the tail only with the gates at 1.4/0.8 V, where it sits highest, with an ideal bias. Fix: the tail bench (least tail voltage over a +/-600 mV sweep and idle, whole circuit, every corner) and R_s 237 -> 218 Ohm: 0.212 V at ss_cold.
+- **Milestone 2: the R_s cut cost walk.** Symptom: walk +19 ps at tt and +28.5 ps at ss_cold. Cause: more compression at 600 mV (10.9 % tt, 8.6 before) and a larger swing at COMP2's input, whose capacitance moves with amplitude. Fix: none; accepted under R3 (linearity yields to headroom).
+- **Milestone 2: follower current cut by sink width alone raised f.** Symptom: f common mode up 17..19 mV at 0.5 mA. Cause: a lower Vgs at the old follower width. Fix: follower width scaled with the current (300 -> 240 um at 0.55 mA): f within 2 mV of before at every corner.
+- **Milestone 2: 0.5 mA followers miss R2.** Symptom: follower gm 8.38 mS at ss_hot against the 8.6 mS that 2 R_o C <= 0.2 tau needs with C = 2.4 pF. Fix: 0.55 mA (9.27 mS least).
 
 ## comp2 and div10
 - **Stage-1 gain 1.4.** Cause: L = 0.15 pfet pairs have an output conductance (~0.35 mS each) like the loads'. Fix: injection pair L = 0.18, stages 2-3 L = 0.2-0.25; the main pair stays at L = 0.15 for headroom.
@@ -59,3 +63,4 @@ One note a failure met while designing: symptom, cause, fix.  Newest at the end 
 - **Trim bench: 6 minutes a sample and no result.** Symptom: whole-circuit DC sweeps stepped gmin at many points and a sweep's measure found no crossing. Cause: DC sweeps through two high-gain comparators. Fix: bisection on operating points (16 halvings per toggle point): 12 s a sample.
 - **Measures lost between analyses.** Symptom: `RHS invalid` after a second run in drift and comp1walk. Cause: a measure lives in its analysis's plot, and each run makes a new current plot. Fix: each value is carried in a control variable (or by plot name) at once.
 - **Chatter transient stopped with "timestep too small" at 30 ns.** Cause: a trrandom step fell on the pulse's corner. Fix: the noise steps start 0.123 ns late, so none meets a pulse corner.
+- **Two runs of one bench at two corners clobbered each other.** Symptom: one of two walk runs printed no figure. Cause: both used the same build folder, which each `signoff sim` empties first. Fix: one run folder a worker (a worktree each), one corner of a bench at a time.
