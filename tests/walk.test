@@ -14,17 +14,18 @@ set dt 50e-12
 #   -tc1   c1d's rise                -tc2  c2's rise
 #   -extra list of further out rising crossings (double edge); -noout: out stays low
 #   -stop  last time written        -invert: input falls first; -outhigh: out starts high
+#   -tm    m's falling zero crossing: adds an m column (1 mV/ns, held at +/-5 mV); none if {}
 proc mkwave {path args} {
     global dvdd dt
     array set o {-amp 0.1 -t0 10e-9 -rise 10e-9 -flat 30e-9 -tout 15.7e-9 -trout 100e-12
-                 -tc1 11e-9 -tc2 15.6e-9 -extra {} -noout 0 -stop 120e-9 -invert 0 -outhigh 0}
+                 -tc1 11e-9 -tc2 15.6e-9 -extra {} -noout 0 -stop 120e-9 -invert 0 -outhigh 0 -tm {}}
     array set o $args
     set t1 [expr {$o(-t0) + $o(-rise)}]
     set t2 [expr {$t1 + $o(-flat)}]
     set t3 [expr {$t2 + $o(-rise)}]
     set toff [expr {$t2 + 2e-9}]
     set f [open $path w]
-    puts $f "time vin out c1d c2 dvdd"
+    puts $f "time vin out c1d c2 dvdd[expr {$o(-tm) eq {} ? {} : { m}}]"
     set n [expr {int(round($o(-stop) / $dt))}]
     for {set i 0} {$i <= $n} {incr i} {
         set t [expr {$i * $dt}]
@@ -44,7 +45,11 @@ proc mkwave {path args} {
         if {$o(-outhigh)} { set out [expr {$dvdd - $out}] }
         set c1 [expr {[ramp $t $o(-tc1) 50e-12] - [ramp $t $toff 50e-12]}]
         set c2 [ramp $t $o(-tc2) 50e-12]
-        puts $f [format "%.6e %.6e %.6e %.6e %.6e %.6e" $t $v [expr {max(0.0, min($dvdd, $out))}] [expr {$dvdd * $c1}] [expr {$dvdd * $c2}] $dvdd]
+        set line [format "%.6e %.6e %.6e %.6e %.6e %.6e" $t $v [expr {max(0.0, min($dvdd, $out))}] $c1 $c2 $dvdd]
+        if {$o(-tm) ne {}} {
+            append line [format " %.6e" [expr {max(-0.005, min(0.005, 1e6 * ($o(-tm) - $t)))}]]
+        }
+        puts $f $line
     }
     close $f
 }
@@ -174,5 +179,56 @@ test walk-7.3 {the command prints no figure and exits 1 when a pulse fails} -bod
     set rc [catch {exec [info nameofexecutable] [file join [file dirname [info script]] .. tools walk.tcl] $d -amps {20 600}} msg opts]
     list $rc [string match *walk_ps* $msg] [dict get $opts -errorcode]
 } -match glob -result {1 0 {CHILDSTATUS * 1}}
+
+# The walk split (the design review, R13, R24): diagnostic figures beside the walk.
+set walkcmd [list [info nameofexecutable] [file join [file dirname [info script]] .. tools walk.tcl]]
+
+test walk-8.1 {split: m's falling zero crossing and c2's rising edge are found within 1 ps} -body {
+    set d [tmpdir]
+    # input 50 % at 15 ns; m crosses zero at 15.3123 ns, c2 rises at 15.6 ns, out at 15.7 ns
+    mkwave $d/walk_100.dat -tm 15.3123e-9 -tc2 15.6e-9 -tout 15.7e-9
+    set s [walk::split_times [walk::pulse $d/walk_100.dat]]
+    list [expr {abs([dict get $s tm] - 312.3e-12) < 1e-12}] [expr {abs([dict get $s tc2] - 600e-12) < 1e-12}]
+} -result {1 1}
+
+test walk-8.2 {split: the command prints tm, tc2, the three parts and their walk} -body {
+    set d [tmpdir]
+    mkwave $d/walk_20.dat -amp 0.02 -tm 15.5e-9 -tc2 15.8e-9 -tout 15.9e-9 -tc1 13e-9
+    mkwave $d/walk_600.dat -amp 0.6 -tm 15.3e-9 -tc2 15.45e-9 -tout 15.6e-9
+    set o [exec {*}$walkcmd $d -amps {20 600}]
+    set r {}
+    foreach k {tm_20_ps tc2_20_ps tm_600_ps tc2_600_ps walk_m_ps walk_m_c2_ps walk_c2_out_ps walk_ps} {
+        regexp "(?n)^$k = (\\S+)$" $o -> v
+        lappend r $v
+    }
+    set r
+} -result {500.00 800.00 300.00 450.00 200.00 150.00 -50.00 300.00}
+
+test walk-8.3 {split: without an m column tm is printed as missing, never as zero, and the walk stands} -body {
+    set d [tmpdir]
+    mkwave $d/walk_20.dat -amp 0.02 -tout 15.9e-9 -tc1 13e-9
+    mkwave $d/walk_600.dat -amp 0.6 -tout 15.6e-9
+    set o [exec {*}$walkcmd $d -amps {20 600}]
+    list [regexp {(?n)^tm_20_ps missing \(no m column\)$} $o] [regexp {tm_20_ps =} $o] \
+        [regexp {(?n)^tc2_20_ps = 600.00$} $o] [regexp {(?n)^walk_m_ps missing} $o] \
+        [regexp {(?n)^walk_ps = 300.00$} $o]
+} -result {1 0 1 1 1}
+
+test walk-8.4 {split: m that never falls through zero before OUT's edge is missing; the walk stands} -body {
+    set d [tmpdir]
+    # m crosses only after out's edge
+    mkwave $d/walk_20.dat -amp 0.02 -tm 40e-9 -tout 15.9e-9 -tc1 13e-9
+    mkwave $d/walk_600.dat -amp 0.6 -tm 15.3e-9 -tout 15.6e-9
+    set o [exec {*}$walkcmd $d -amps {20 600}]
+    list [regexp {(?n)^tm_20_ps missing \(m has no falling} $o] [regexp {tm_20_ps =} $o] \
+        [regexp {(?n)^tm_600_ps = 300.00$} $o] [regexp {(?n)^walk_ps = 300.00$} $o]
+} -result {1 0 1 1}
+
+test walk-8.5 {split: c2 with no rising edge before OUT's edge is missing (c2 idled high)} -body {
+    set d [tmpdir]
+    mkwave $d/walk_100.dat -tm 15.3e-9 -tc2 5e-9 -tc1 4e-9 -tout 15.7e-9
+    set s [walk::split_times [walk::pulse $d/walk_100.dat]]
+    list [dict get $s tc2] [string match {*no rising edge*} [dict get $s tc2_why]]
+} -result {{} 1}
 
 cleanupTests

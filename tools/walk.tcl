@@ -4,10 +4,10 @@
 # Reads one waveform file a pulse amplitude, written by the walk deck as
 #   DIR/walk_<mV>.dat
 # with a header line of column names and then one row a time point:
-#   time vin out c1d c2 dvdd
+#   time vin out c1d c2 dvdd [m ...]
 # vin is the differential input at the source (before the shaper's 1 kOhm), out the
 # output pin, c1d COMP1's output after its matching delay (andout's c1_d), c2 COMP2's
-# output, dvdd the digital supply node.
+# output, dvdd the digital supply node; m (optional) is COMP2's input m_p - m_n.
 #
 # For each amplitude:
 #   t_in   = vin's own 50 % crossing on its rising edge, level (min + max) / 2, linear
@@ -15,6 +15,15 @@
 #   t_out  = out's crossing of dvdd/2 on its one rising edge;
 #   edge   = t_out - t_in.
 # walk_ps = largest edge - smallest edge over the amplitudes.
+#
+# The walk split (the design review, R13 and R24), diagnostic only: per amplitude, times
+# after t_in of
+#   tm   = m's first falling zero crossing after t_in (m < 0 is COMP2's "cross"), and
+#   tc2  = c2's last rising crossing of dvdd/2 after t_in and at or before t_out,
+# and from them the parts m crossing (tm), m -> c2 (tc2 - tm) and c2 -> OUT (edge - tc2),
+# and each part's walk between the smallest and the largest amplitude.  The walk figure
+# and its guards never use them; a split time that can't be found is printed as missing
+# (no "name = number" line), never as zero.
 #
 # It prints no figure and exits 1 when any pulse fails one of:
 #   - every expected amplitude has a file, every line parses, times increase;
@@ -96,8 +105,9 @@ proc walk::crossings {t y lev} {
 
 proc walk::half {l} { set r {}; foreach x $l { lappend r [expr {$x / 2.0}] }; return $r }
 
-# Measure one pulse; returns the edge time in seconds or raises an error saying why not.
-proc walk::edge {path} {
+# Measure one pulse; returns a dict of t_in, t_out (seconds) and the waveform (data), or
+# raises an error saying why not.
+proc walk::pulse {path} {
     variable tail_s
     set d [read_dat $path]
     set t [dict get $d time]
@@ -136,22 +146,103 @@ proc walk::edge {path} {
     if {[llength $c2r] > 0 && [lindex $c1r 0] > [lindex $c2r end]} {
         error "$path: late arming (c1d rises [format %.0f [expr {([lindex $c1r 0] - [lindex $c2r end]) * 1e12}]] ps after c2's crossing edge)"
     }
-    return [expr {$t_out - $t_in}]
+    return [dict create t_in $t_in t_out $t_out data $d]
 }
 
-# Measure every amplitude in dir.  Returns a dict: edges (amp -> seconds), walk (seconds).
+# The edge time of one pulse, t_out - t_in, in seconds.
+proc walk::edge {path} {
+    set p [pulse $path]
+    return [expr {[dict get $p t_out] - [dict get $p t_in]}]
+}
+
+# The walk split of one measured pulse (a dict from walk::pulse).  Returns a dict with
+# tm and tc2, each a time after t_in in seconds, or {} and a reason under tm_why / tc2_why.
+proc walk::split_times {p} {
+    set t_in [dict get $p t_in]
+    set t_out [dict get $p t_out]
+    set d [dict get $p data]
+    set t [dict get $d time]
+    set r [dict create tm {} tc2 {}]
+    if {![dict exists $d m]} {
+        dict set r tm_why "no m column"
+    } else {
+        foreach e [crossings $t [dict get $d m] 0.0] {
+            lassign $e tc dir
+            if {$dir == -1 && $tc > $t_in && $tc <= $t_out} { dict set r tm [expr {$tc - $t_in}]; break }
+        }
+        if {[dict get $r tm] eq {}} {
+            dict set r tm_why "m has no falling zero crossing between the input's 50 % crossing and OUT's edge"
+        }
+    }
+    set tc2 {}
+    foreach e [crossings $t [dict get $d c2] [half [dict get $d dvdd]]] {
+        lassign $e tc dir
+        if {$dir == 1 && $tc > $t_in && $tc <= $t_out} { set tc2 $tc }
+    }
+    if {$tc2 eq {}} {
+        dict set r tc2_why "c2 has no rising edge between the input's 50 % crossing and OUT's edge"
+    } else {
+        dict set r tc2 [expr {$tc2 - $t_in}]
+    }
+    return $r
+}
+
+# Measure every amplitude in dir.  Returns a dict: edges (amp -> seconds), walk (seconds),
+# split (amp -> the dict of walk::split_times; diagnostic, not used by the walk).
 proc walk::measure {dir {amplist {}}} {
     variable amps
     if {$amplist eq {}} { set amplist $amps }
     set edges [dict create]
+    set splits [dict create]
     foreach a $amplist {
         set p [file join $dir walk_$a.dat]
         if {![file exists $p]} { error "$p: missing amplitude $a mV" }
-        dict set edges $a [edge $p]
+        set m [pulse $p]
+        dict set edges $a [expr {[dict get $m t_out] - [dict get $m t_in]}]
+        if {[catch {split_times $m} s]} { set s [dict create tm {} tc2 {} tm_why $s tc2_why $s] }
+        dict set splits $a $s
     }
     set v [dict values $edges]
-    return [dict create edges $edges \
+    return [dict create edges $edges split $splits \
         walk [expr {[tcl::mathfunc::max {*}$v] - [tcl::mathfunc::min {*}$v]}]]
+}
+
+# Lines that print the walk split of a measure result: tm_A_ps and tc2_A_ps per amplitude,
+# the three parts per amplitude, and each part's walk between the smallest and largest
+# amplitude.  A time that is missing is said so, with no figure.
+proc walk::split_lines {r} {
+    set lines {}
+    set edges [dict get $r edges]
+    set parts [dict create]
+    dict for {a s} [dict get $r split] {
+        foreach k {tm tc2} {
+            if {[dict get $s $k] eq {}} {
+                lappend lines "${k}_${a}_ps missing ([dict get $s ${k}_why])"
+            } else {
+                lappend lines [format "%s_%s_ps = %.2f" $k $a [expr {[dict get $s $k] * 1e12}]]
+            }
+        }
+        if {[dict get $s tm] ne {} && [dict get $s tc2] ne {}} {
+            set tm [expr {[dict get $s tm] * 1e12}]
+            set tc2 [expr {[dict get $s tc2] * 1e12}]
+            set e [expr {[dict get $edges $a] * 1e12}]
+            dict set parts $a [list $tm [expr {$tc2 - $tm}] [expr {$e - $tc2}]]
+            lappend lines [format "split %s mV: m crossing %.2f ps, m -> c2 %.2f ps, c2 -> OUT %.2f ps" \
+                $a $tm [expr {$tc2 - $tm}] [expr {$e - $tc2}]]
+        }
+    }
+    set amps [lsort -real [dict keys $edges]]
+    set lo [lindex $amps 0]
+    set hi [lindex $amps end]
+    foreach name {walk_m_ps walk_m_c2_ps walk_c2_out_ps} i {0 1 2} {
+        if {[llength $amps] > 1 && [dict exists $parts $lo] && [dict exists $parts $hi]} {
+            lappend lines [format "%s = %.2f" $name \
+                [expr {[lindex [dict get $parts $lo] $i] - [lindex [dict get $parts $hi] $i]}]]
+        } else {
+            lappend lines "$name missing (no split at $lo and $hi mV)"
+        }
+    }
+    return $lines
 }
 
 proc walk::main {argv} {
@@ -173,6 +264,7 @@ proc walk::main {argv} {
     dict for {a e} [dict get $r edges] {
         puts [format "edge_%s_ps = %.2f" $a [expr {$e * 1e12}]]
     }
+    foreach line [split_lines $r] { puts $line }
     puts [format "walk_ps = %.2f" [expr {[dict get $r walk] * 1e12}]]
     return 0
 }
