@@ -4,19 +4,26 @@ fandcf walk: one transient per amplitude, waveforms measured by tools/walk.tcl
 * 15 ns of tail.  Also written, for diagnosis: m at the COMP2 input and c1.
 * trimmed = 0 (rows walk_full_width, walk_typical): the design as drawn, nominal pins
 * vth = 50 mV and vofs = 0.
-* trimmed = 1 (row trimmed_walk, mismatch samples; second review, case 1): the die is set
-* up as the datasheet says, at 27 C and 1.8 V, before the walk at the corner's supply and
-* temperature: (1) vth calibration, zero input, vth lowered from its maximum (200 mV) until
-* c1 rises, then 50 mV added (second review, case 2; a DC sweep, so COMP1's hysteresis is
-* met from the right side); (2) offset trim, zero input, vofs moved until c2 toggles
-* (bisection on operating points, 16 halvings over the pin's +/-100 mV).
+* trimmed = 1 (rows trimmed_walk and vth_cal_in_range, mismatch samples; second review,
+* case 1): the die is set up as the datasheet says (README, "Using the IP"), at 27 C and
+* 1.8 V, before the walk at the corner's supply and temperature: (1) vth calibration, zero
+* input, vth lowered from its maximum (200 mV) until c1_mon rises, then 50 mV added (second
+* review, case 2; a DC sweep, so COMP1's hysteresis is met from the right side); (2) offset
+* trim, zero input, vth at its lowest (-100 mV) so that COMP1 is held armed, vofs moved
+* until c2_mon toggles (bisection on operating points, 16 halvings over the pin's
+* +/-100 mV; the design review, R22); (3) vth set to the value of (1).  The corner's
+* temperature is read first by an operating point (btemp: v = temper) and set again after
+* every reset of the walk; each walk run echoes the temperature and supply it ran at.
 .param ampmv=20 vth=0.05 vofs=0 tdel=20n trise=10n tflat=30n trimmed=0
 .csparam trimc = {trimmed}
 .csparam vcorner = {vdd}
 .include cells/fandcf.spice
 .include benches/fixture.spice
 .include benches/pulse.spice
+* the simulator's temperature on a node, to read the corner's and log the walk's
+btemp tcorner 0 v = temper
 .save v(sp) v(sn) v(out) v(xdut.xand.c1_d) v(xdut.c2) v(dvdd) v(xdut.m_p) v(xdut.m_n) v(xdut.c1)
++ v(c1_mon) v(c2_mon) v(tcorner)
 .tran 5p 85n 0 10p
 .control
 set wr_singlescale
@@ -25,18 +32,22 @@ set vthv = 0.05
 set vofv = 0
 set vc = "$&vcorner"
 if trimc = 1
+  op
+  let tcv = v(tcorner)
+  set tcn = "$&tcv"
+  echo "corner: $tcn C, $vc V"
   alterparam vdd = 1.8
   alterparam dvdd = 1.8
   reset
   option temp = 27
   alter vvofs dc = 0
   dc vvth 0.2 -0.15 -0.0005
-  meas dc vtrip when v(xdut.c1)=0.9 rise=1
+  meas dc vtrip when v(c1_mon)=0.9 rise=1
   let vcal = vtrip + 0.05
   set vthv = "$&vcal"
   let vth_cal_mv = vcal * 1e3
   print vth_cal_mv
-  alter vvth dc = $vthv
+  alter vvth dc = -0.1
   set lo = -0.1
   set hi = 0.1
   repeat 16
@@ -44,7 +55,7 @@ if trimc = 1
     set mid = "$&mid"
     alter vvofs dc = $mid
     op
-    if v(xdut.c2) > 0.9
+    if v(c2_mon) > 0.9
       set lo = "$mid"
     else
       set hi = "$mid"
@@ -60,9 +71,15 @@ end
 foreach a 20 30 50 70 100 150 200 300 400 500 600
   alterparam ampmv = $a
   reset
+  if trimc = 1
+    option temp = $tcn
+  end
   alter vvth dc = $vthv
   alter vvofs dc = $vofv
   run
+  let tw = v(tcorner)[0]
+  let vw = v(dvdd)[0]
+  echo "walk $a mV: $&tw C, $&vw V"
   let vin = v(sp) - v(sn)
   let out = v(out)
   let c1d = v(xdut.xand.c1_d)

@@ -14,7 +14,8 @@ set dt 50e-12
 #   -tc1   c1d's rise                -tc2  c2's rise
 #   -extra list of further out rising crossings (double edge); -noout: out stays low
 #   -stop  last time written        -invert: input falls first; -outhigh: out starts high
-#   -tm    m's falling zero crossing: adds an m column (1 mV/ns, held at +/-5 mV); none if {}
+#   -tm    m's falling crossing of its idle value: adds an m column, 0 until the input's start,
+#          then 1 mV/ns through 0 at tm, held at +/-5 mV; none if {}
 proc mkwave {path args} {
     global dvdd dt
     array set o {-amp 0.1 -t0 10e-9 -rise 10e-9 -flat 30e-9 -tout 15.7e-9 -trout 100e-12
@@ -47,7 +48,8 @@ proc mkwave {path args} {
         set c2 [ramp $t $o(-tc2) 50e-12]
         set line [format "%.6e %.6e %.6e %.6e %.6e %.6e" $t $v [expr {max(0.0, min($dvdd, $out))}] $c1 $c2 $dvdd]
         if {$o(-tm) ne {}} {
-            append line [format " %.6e" [expr {max(-0.005, min(0.005, 1e6 * ($o(-tm) - $t)))}]]
+            set m [expr {$t < $o(-t0) ? 0.0 : max(-0.005, min(0.005, 1e6 * ($o(-tm) - $t)))}]
+            append line [format " %.6e" $m]
         }
         puts $f $line
     }
@@ -183,9 +185,9 @@ test walk-7.3 {the command prints no figure and exits 1 when a pulse fails} -bod
 # The walk split (the design review, R13, R24): diagnostic figures beside the walk.
 set walkcmd [list [info nameofexecutable] [file join [file dirname [info script]] .. tools walk.tcl]]
 
-test walk-8.1 {split: m's falling zero crossing and c2's rising edge are found within 1 ps} -body {
+test walk-8.1 {split: m's falling crossing of its idle value and c2's rising edge are found within 1 ps} -body {
     set d [tmpdir]
-    # input 50 % at 15 ns; m crosses zero at 15.3123 ns, c2 rises at 15.6 ns, out at 15.7 ns
+    # input 50 % at 15 ns; m falls through its idle value (0) at 15.3123 ns, c2 rises at 15.6 ns, out at 15.7 ns
     mkwave $d/walk_100.dat -tm 15.3123e-9 -tc2 15.6e-9 -tout 15.7e-9
     set s [walk::split_times [walk::pulse $d/walk_100.dat]]
     list [expr {abs([dict get $s tm] - 312.3e-12) < 1e-12}] [expr {abs([dict get $s tc2] - 600e-12) < 1e-12}]
@@ -214,13 +216,13 @@ test walk-8.3 {split: without an m column tm is printed as missing, never as zer
         [regexp {(?n)^walk_ps = 300.00$} $o]
 } -result {1 0 1 1 1}
 
-test walk-8.4 {split: m that never falls through zero before OUT's edge is missing; the walk stands} -body {
+test walk-8.4 {split: m that never falls through its idle value before OUT's edge is missing; the walk stands} -body {
     set d [tmpdir]
     # m crosses only after out's edge
     mkwave $d/walk_20.dat -amp 0.02 -tm 40e-9 -tout 15.9e-9 -tc1 13e-9
     mkwave $d/walk_600.dat -amp 0.6 -tm 15.3e-9 -tout 15.6e-9
     set o [exec {*}$walkcmd $d -amps {20 600}]
-    list [regexp {(?n)^tm_20_ps missing \(m has no falling} $o] [regexp {tm_20_ps =} $o] \
+    list [regexp {(?n)^tm_20_ps missing \(m does not fall} $o] [regexp {tm_20_ps =} $o] \
         [regexp {(?n)^tm_600_ps = 300.00$} $o] [regexp {(?n)^walk_ps = 300.00$} $o]
 } -result {1 0 1 1}
 

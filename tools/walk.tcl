@@ -18,7 +18,11 @@
 #
 # The walk split (the design review, R13 and R24), diagnostic only: per amplitude, times
 # after t_in of
-#   tm   = m's first falling zero crossing after t_in (m < 0 is COMP2's "cross"), and
+#   tm   = m's first falling crossing of its idle value (its first sample, zero input)
+#          after t_in: the trim nulls the chain's and COMP2's offsets at zero input, so on
+#          a trimmed die COMP2 decides where m passes its idle value, not zero (a mismatch
+#          sample's m idles millivolts off zero, more than a 20 mV pulse's lobe); on the
+#          nominal design m idles within microvolts of zero, the zero crossing of R13, and
 #   tc2  = c2's last rising crossing of dvdd/2 after t_in and at or before t_out,
 # and from them the parts m crossing (tm), m -> c2 (tc2 - tm) and c2 -> OUT (edge - tc2),
 # and each part's walk between the smallest and the largest amplitude.  The walk figure
@@ -166,12 +170,13 @@ proc walk::split_times {p} {
     if {![dict exists $d m]} {
         dict set r tm_why "no m column"
     } else {
-        foreach e [crossings $t [dict get $d m] 0.0] {
+        set m [dict get $d m]
+        foreach e [crossings $t $m [lindex $m 0]] {
             lassign $e tc dir
             if {$dir == -1 && $tc > $t_in && $tc <= $t_out} { dict set r tm [expr {$tc - $t_in}]; break }
         }
         if {[dict get $r tm] eq {}} {
-            dict set r tm_why "m has no falling zero crossing between the input's 50 % crossing and OUT's edge"
+            dict set r tm_why "m does not fall through its idle value between the input's 50 % crossing and OUT's edge"
         }
     }
     set tc2 {}
