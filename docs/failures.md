@@ -64,3 +64,7 @@ One note a failure met while designing: symptom, cause, fix.  Newest at the end 
 - **Measures lost between analyses.** Symptom: `RHS invalid` after a second run in drift and comp1walk. Cause: a measure lives in its analysis's plot, and each run makes a new current plot. Fix: each value is carried in a control variable (or by plot name) at once.
 - **Chatter transient stopped with "timestep too small" at 30 ns.** Cause: a trrandom step fell on the pulse's corner. Fix: the noise steps start 0.123 ns late, so none meets a pulse corner.
 - **Two runs of one bench at two corners clobbered each other.** Symptom: one of two walk runs printed no figure. Cause: both used the same build folder, which each `signoff sim` empties first. Fix: one run folder a worker (a worktree each), one corner of a bench at a time.
+- **Walk split: m's crossing missing or scattered on mismatch samples.** Symptom: at ss_cold trimmed, tm_20_ps missing and tm_30_ps from 810 to 3283 ps. Cause: a sample's m idles millivolts off zero, more than a 20 mV pulse's lobe, because the trim nulls the offset inside COMP2, not at m. Fix: the split takes m's crossing of its own idle value.
+- **Every walk test failed ("wrong # args").** Cause: a procedure named `walk::split` hid Tcl's `split` inside the namespace. Fix: renamed `walk::split_times`.
+- **Test waveforms: c2's crossing 22 ps off.** Cause: the tests' waveform maker scaled c1d and c2 by dvdd twice (0 to 3.24 V). Fix: written at 0 to dvdd; the earlier tests still pass.
+- **Suspected: trimmed walks at 27 C whatever the corner.** Symptom: the trimmed mode set `option temp = 27` for the trim and never set the corner's temperature back. Cause, on reading the logs: none; `alterparam` with `reset` restores the deck's `.temp` (every walk transient of the old ss_cold log shows TEMP = 0), so an `option temp` set before a reset is lost. Fix: the walk now reads the corner's temperature at its start, sets it after every reset and logs it.
