@@ -124,10 +124,14 @@ Calibration of a die, at 27 C and 1.8 V, in this order:
    rises, then add 50 mV. COMP1 has hysteresis (its falling threshold lies at least 2 mV
    under its rising one), so the sweep must come down from above: raising vth until c1_mon
    falls would null the falling threshold and leave the rising one 2 mV or more too high.
-2. **Offset (vofs).** With zero input, move vofs until c2_mon toggles, and hold it there.
+2. **Offset (vofs).** With zero input and vth at its lowest (-100 mV), so that COMP1 is
+   held armed, move vofs until c2_mon toggles, and hold it there; then set vth to the value
+   of step 1. c2_mon is COMP2's decision seen through a gate matched to the AND's, so the
+   trim is made where the timing decision is made (design review, R16 and R22).
 
-The walk bench's trimmed mode (`trimmed = 1`, rows `trimmed_walk` and `vth_cal_in_range`)
-sets up each mismatch sample in just this way.
+The walk bench's trimmed mode (`trimmed = 1`, rows `trimmed_walk` and `vth_cal_in_range`),
+the trim bench (rows `trim_residual`, `mon_gap`) and the arming bench set up each mismatch
+sample in just this way: vth on c1_mon, then vofs on c2_mon with vth at -100 mV.
 
 ## Layout of the project
 
