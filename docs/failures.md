@@ -68,3 +68,5 @@ One note a failure met while designing: symptom, cause, fix.  Newest at the end 
 - **Every walk test failed ("wrong # args").** Cause: a procedure named `walk::split` hid Tcl's `split` inside the namespace. Fix: renamed `walk::split_times`.
 - **Test waveforms: c2's crossing 22 ps off.** Cause: the tests' waveform maker scaled c1d and c2 by dvdd twice (0 to 3.24 V). Fix: written at 0 to dvdd; the earlier tests still pass.
 - **Suspected: trimmed walks at 27 C whatever the corner.** Symptom: the trimmed mode set `option temp = 27` for the trim and never set the corner's temperature back. Cause, on reading the logs: none; `alterparam` with `reset` restores the deck's `.temp` (every walk transient of the old ss_cold log shows TEMP = 0), so an `option temp` set before a reset is lost. Fix: the walk now reads the corner's temperature at its start, sets it after every reset and logs it.
+- **A scratch copy of a bench gave another operating point.** Symptom: the same `run.sp` run by hand at ss_cold put ib_diff at 0.799 V against 0.806 V under signoff, and c2 idled at 0.40 V against 0.135 V. Cause: signoff's start-up file also sets `ngbehavior=hsa` (and `num_threads=1`); a bare `ngspice -b` does not. Fix: scratch runs use the run folder's own start-up file (`SPICE_USERINIT_DIR=build/signoff/<config>.sim.<bench>/spice`).
+- **Device names cut short in an operating-point listing.** Symptom: `show m` cut names such as `m.xdut.xcomp2.xk10.ms...` to 21 characters. Cause: ngspice's fixed column width. Fix: `set altshow` (headroom bench).
