@@ -40,11 +40,16 @@ XI1 o1_n ofd cs0 cs0 sky130_fd_pr__pfet_01v8 w=270 l=0.3 nf=18 ad=39.15 as=43.5 
 * injection pair, second device
 XI2 o1_p ofr cs0 cs0 sky130_fd_pr__pfet_01v8 w=270 l=0.3 nf=18 ad=39.15 as=43.5 pd=275.2 ps=305.8
 * stage-1 load: 0.77 mA x ~0.42 kOhm = 0.32 V CM (the injection drains keep Vsd > 0.5 V
-* at ff_hot with L = 0.3); gain A1 ~2.3 keeps stage 2's noise down at ss_hot; drawn
-* 11.46 wide x 13.6 to keep the pair's dR/R sigma near 0.25%
-XR1 o1_p avss avss sky130_fd_pr__res_high_po w=11.46 l=13.6
-* stage-1 load, second device
-XR2 o1_n avss avss sky130_fd_pr__res_high_po w=11.46 l=13.6
+* at ff_hot with L = 0.3); gain A1 ~2.3 keeps stage 2's noise down at ss_hot; each load
+* is two kit-width units of 5.73 x 13.61 in parallel (0.845 kOhm each, head included: the
+* first cut's 11.46 x 13.6), 156 um^2 a load for a pair dR/R sigma near 0.25% (R17)
+XR1A o1_p avss avss sky130_fd_pr__res_high_po w=5.73 l=13.61
+* stage-1 load o1_p, second unit (separate instance: own mismatch draw)
+XR1B o1_p avss avss sky130_fd_pr__res_high_po w=5.73 l=13.61
+* stage-1 load o1_n, first unit
+XR2A o1_n avss avss sky130_fd_pr__res_high_po w=5.73 l=13.61
+* stage-1 load o1_n, second unit
+XR2B o1_n avss avss sky130_fd_pr__res_high_po w=5.73 l=13.61
 
 * ---- stage 2 (0.4 mA) ----
 * tail: 20 units = 0.4 mA (was 0.15): 2.7x the current against stage 2's own noise (the
@@ -55,10 +60,11 @@ XT2 cs2 ib avdd avdd sky130_fd_pr__pfet_01v8 w=400 l=1 nf=26 ad=58 as=62.46 pd=4
 XM3 o2_n o1_p cs2 cs2 sky130_fd_pr__pfet_01v8 w=160 l=0.25 nf=16 ad=23.2 as=26.1 pd=164.6 ps=185.2
 * pair, second device
 XM4 o2_p o1_n cs2 cs2 sky130_fd_pr__pfet_01v8 w=160 l=0.25 nf=16 ad=23.2 as=26.1 pd=164.6 ps=185.2
-* load: 0.2 mA x ~1.45 kOhm = 0.29 V CM (next tail's headroom); w = 4 x l = 16.5: 0.35% pair
-XR3 o2_p avss avss sky130_fd_pr__res_high_po w=4 l=16.5
+* load: 0.2 mA x ~1.45 kOhm = 0.29 V CM (next tail's headroom); kit width 5.73 x 24.18
+* (1.444 kOhm with its head, as the first cut's 4 x 16.5; R17): 0.3% pair
+XR3 o2_p avss avss sky130_fd_pr__res_high_po w=5.73 l=24.18
 * load, second device
-XR4 o2_n avss avss sky130_fd_pr__res_high_po w=4 l=16.5
+XR4 o2_n avss avss sky130_fd_pr__res_high_po w=5.73 l=24.18
 
 * ---- stage 3 (0.25 mA), outputs d_p, d_n ----
 * tail: 12.5 units = 0.25 mA (was 0.15): a shorter d time constant at the same gain
@@ -67,10 +73,11 @@ XT3 cs3 ib avdd avdd sky130_fd_pr__pfet_01v8 w=250 l=1 nf=16 ad=36.25 as=40.78 p
 XM5 d_n o2_p cs3 cs3 sky130_fd_pr__pfet_01v8 w=40 l=0.25 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
 * pair, second device
 XM6 d_p o2_n cs3 cs3 sky130_fd_pr__pfet_01v8 w=40 l=0.25 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
-* load: 0.125 mA x ~2.3 kOhm = 0.29 V CM, w = 2 x l = 13.2 (behind gain ~6), tau ~0.1 ns
-XR5 d_p avss avss sky130_fd_pr__res_high_po w=2 l=13.2
+* load: 0.125 mA x ~2.3 kOhm = 0.29 V CM, kit width 2.85 x 19.31 (2.347 kOhm with its
+* head, as the first cut's 2 x 13.2; R17), behind gain ~6, tau ~0.1 ns
+XR5 d_p avss avss sky130_fd_pr__res_high_po w=2.85 l=19.31
 * load, second device
-XR6 d_n avss avss sky130_fd_pr__res_high_po w=2 l=13.2
+XR6 d_n avss avss sky130_fd_pr__res_high_po w=2.85 l=19.31
 * CM tap of d (~40 kOhm each side, 20x the load: ~2.5% of stage-3 gain), gate of XD10
 XRT1 d_p dcm avss sky130_fd_pr__res_high_po w=0.35 l=40
 * CM tap, second half
