@@ -3,11 +3,11 @@
 * chain (R1): retune by the number of stages (keep it even) or their L.
 * out = c1_d AND c2: NAND2 (c2 on the NMOS next to the output, since c2 carries the timing
 * edge and arrives with c1_d already high) + three tapered inverters (x4 per stage) into 0.5 pF.
-* c1_mon buffers c1 (before the delay), two inverters for 0.1 pF.  c2_mon is a minimum NAND2
-* of c2 and c1_d, half the AND's NAND with its P/N ratio and stack, then one inverter for
-* 0.1 pF: c2_mon shows c2 while COMP1 is armed (c1_d high), and the trim point on c2_mon is
-* the AND's own threshold on c2 (the design review, R16, R22).  At idle c1_d is low: both
-* NAND stacks are open and no gate conducts a crowbar current (R14).
+* c1_mon buffers c1 (before the delay), two inverters for 0.1 pF.  c2_mon is a NAND2 of c2
+* and c1_d, a copy of the AND's NAND (same devices, same stack), then three inverters at the
+* AND chain's P/N ratio, tapered for 0.1 pF: c2_mon shows c2 while COMP1 is armed (c1_d
+* high), and its toggle point on c2 is the AND's own (the design review, R16, R22).  At idle
+* c1_d is low: both NAND stacks are open and no gate conducts a crowbar current (R14).
 * All devices L = 0.15 um: the kit's pfet_01v8 |Vth| grows to ~1 V at longer L.
 * Ports: c1 c2 (inputs, rail to rail from the comparators), out, c1_mon, c2_mon (outputs,
 * dvdd/dvss), dvdd, dvss.
@@ -26,8 +26,9 @@ XD2N c1_d c1_x dvss dvss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 nf=1 ad=0.122 as=0
 * ---- NAND2: nd = not(c1_d and c2) ----
 * pull-up on c1_d, 2x minimum: equal rise strength to the 2-high NMOS stack
 XNP1 nd c1_d dvdd dvdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* pull-up on c2
-XNP2 nd c2 dvdd dvdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* pull-up on c2, 4 um: puts the gate's toggle point on c2 within -60..+10 mV of dvdd/2
+* over corners (-80..-40 mV at 2 um), where COMP2 holds c2 at balance
+XNP2 nd c2 dvdd dvdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * stack top on c2 (the late, timing input): only nd is left to discharge when c2 rises; 2x for the stack
 XNN2 nd c2 nx dvss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * stack bottom on c1_d (early input: holds nx at dvss before c2 rises)
@@ -56,17 +57,27 @@ XM1N m1x c1 dvss dvss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd
 XM2P c1_mon m1x dvdd dvdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=11.2 ps=22.3
 * its NMOS half
 XM2N c1_mon m1x dvss dvss sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=1 ad=1.45 as=1.45 pd=10.6 ps=10.6
-* ---- c2 monitor: NAND2 (c2, c1_d) + inverter into 0.1 pF ----
-* pull-up on c1_d: half of XNP1 (same P/N ratio and stack as the AND's NAND: same trip)
-XMNP1 m2n c1_d dvdd dvdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* pull-up on c2: half of XNP2
-XMNP2 m2n c2 dvdd dvdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* stack top on c2, half of XNN2: c2 sees the same device order as in the AND
-XMNN2 m2n c2 m2s dvss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* stack bottom on c1_d, half of XNN1
-XMNN1 m2s c1_d dvss dvss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* c2_mon driver: 6/3 (fanout ~4.5 from the NAND) into 0.1 pF; a monitor, not a timing path
-XM4P c2_mon m2n dvdd dvdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+* ---- c2 monitor: NAND2 (c2, c1_d), a copy of the AND's NAND, + three inverters ----
+* A copy, not a smaller gate: a half-width NAND toggled 20 mV higher on c2 (narrow-width
+* Vth), 0.1 mV at the COMP2 input at the hot corners.
+* pull-up on c1_d, as XNP1
+XMNP1 m2n c1_d dvdd dvdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* pull-up on c2, as XNP2
+XMNP2 m2n c2 dvdd dvdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* stack top on c2, as XNN2: c2 sees the same device order as in the AND
+XMNN2 m2n c2 m2s dvss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* stack bottom on c1_d, as XNN1
+XMNN1 m2s c1_d dvss dvss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* first inverter, as XA1 (the NAND sees the same load as in the AND)
+XM4P m2a m2n dvdd dvdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * its NMOS half
-XM4N c2_mon m2n dvss dvss sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XM4N m2a m2n dvss dvss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* second inverter, x2
+XM5P m2b m2a dvdd dvdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* its NMOS half
+XM5N m2b m2a dvss dvss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* c2_mon driver, x2 again, into 0.1 pF (a monitor, not a timing path)
+XM6P c2_mon m2b dvdd dvdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 nf=2 ad=2.32 as=4.64 pd=16.6 ps=33.2
+* its NMOS half
+XM6N c2_mon m2b dvss dvss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=1 ad=2.32 as=2.32 pd=16.6 ps=16.6
 .ends andout

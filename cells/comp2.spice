@@ -1,20 +1,20 @@
 * comp2: COMP2 of fandcf, the zero-crossing comparator of the CFD sum m = m_p - m_n.
-* Three continuous-time preamps (pfet_01v8 pairs, res_high_po loads), a differential-to-
-* single-ended stage (inputs d_p, d_n), a clamped gain stage and an inverter; no latch,
-* no hysteresis.
+* Four continuous-time preamps (pfet_01v8 pairs, res_high_po loads) and a symmetric OTA
+* whose output c2 is held at avdd/2 by a resistive divider; no latch, no hysteresis.
 * c2 = avdd when (m_p - m_n) + k*(ofd - ofr) < 0, avss otherwise; k = gm(inj)/gm(main).
 * ib: 20 uA flows OUT of ib (into the bias block's NMOS sink) from the diode XPB.
 * Every stage inverts per side: the drain a gate drives is the opposite-sign output, so
-* (o1_p - o1_n) = +A1*(m_p - m_n) and so on to (d_p - d_n).
+* (o1_p - o1_n) = +A1*(m_p - m_n) and so on to (e_p - e_n).
 * Pairs sit in their own n-well with body at the common source: sky130 pfet_01v8 |Vth| is
 * about 0.65 V at L = 0.15 (0.9 V at L = 0.25), so only L = 0.15 and no body effect fit
 * a low input common mode under a 1.62 V supply: the main tail keeps Vsd >= 0.18 V down to
 * the front end's 0.6 V common mode at ss_cold (1.62 V, 0 C).
-* Second cut: stage 1 at twice the current (noise), stages 2-3 and the back end at 1.7 to
-* 2.7 times the current into lower loads (same gain, shorter time constants: walk), a back end
-* whose pull-up and pull-down copy the mirror at its own Vds (cascodes XD10, XK10), which
-* holds the systematic offset within +/-40 uV over corners.
-* Current: 2.48 mA at tt (stage 1 1.53, stages 2-3 0.63, back end 0.2, inverters 0.12).
+* Third cut (the design review, R13, R17, R18): the back end after stage 3 (a clamped
+* mirror stage, a clamped gain stage and an inverter biased only by the supply) is replaced
+* by a fourth preamp and a current-biased symmetric OTA into a resistive c2: every node is
+* resistive up to and including c2, and no current in the back end depends on avdd.
+* Resistors at the kit's drawn widths only (0.69, 2.85, 5.73 um; R17).
+* Current: ~2.48 mA at tt (stage 1 1.53, stages 2-3 0.63, stage 4 0.08, OTA 0.2, divider 0.04).
 * Junction areas from the kit's finger rule (0.29 um diffusion): ad = int((nf+1)/2)*W/nf*0.29.
 .subckt comp2 m_p m_n ofd ofr c2 ib avdd avss
 
@@ -78,65 +78,73 @@ XM6 d_p o2_n cs3 cs3 sky130_fd_pr__pfet_01v8 w=40 l=0.25 nf=4 ad=5.8 as=8.7 pd=4
 XR5 d_p avss avss sky130_fd_pr__res_high_po w=2.85 l=19.31
 * load, second device
 XR6 d_n avss avss sky130_fd_pr__res_high_po w=2.85 l=19.31
-* CM tap of d (~40 kOhm each side, 20x the load: ~2.5% of stage-3 gain), gate of XD10
-XRT1 d_p dcm avss sky130_fd_pr__res_high_po w=0.35 l=40
-* CM tap, second half
-XRT2 d_n dcm avss sky130_fd_pr__res_high_po w=0.35 l=40
 
-* ---- differential-to-single-ended stage (120 uA): PMOS pair, NMOS mirror ----
-* x rises when d_p < d_n (m < 0): M8 (on x) takes d_p, the mirror diode side takes d_n.
-* Every node from here on is resistive (short time constant, bounded swing): a high-
-* impedance node integrates the positive lobe and recovers in a slope-dependent time.
-* tail: 6 units = 0.12 mA (was 60 uA): twice the gm into half the clamp, x twice as fast
-XT4 cs4 ib avdd avdd sky130_fd_pr__pfet_01v8 w=120 l=1 nf=8 ad=17.4 as=21.75 pd=122.3 ps=152.9
-* pair: W/L = 12/0.2 at 60 uA (5.4 mV pair sigma, /A1A2A3 ~15), small load on stage 3
-XM7 xa d_n cs4 cs4 sky130_fd_pr__pfet_01v8 w=12 l=0.2 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16
-* pair, second device (drives x)
-XM8 x d_p cs4 cs4 sky130_fd_pr__pfet_01v8 w=12 l=0.2 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16
-* mirror diode: lvt W/L = 6/0.3 at 60 uA puts xa near 0.67 V (0.8 V with nfet_01v8),
-* the room XK10 needs under y at ss_cold; lvt sigma 5.5 mV x 10 gm/Id is /A1A2A3 small
-XN1 xa xa avss avss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.3 ad=1.74 as=1.74 pd=12.58 ps=12.58
-* mirror output, matched to XN1
-XN2 x xa avss avss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.3 ad=1.74 as=1.74 pd=12.58 ps=12.58
-* swing clamp x to xa (~7 kOhm): no current at balance (no offset), bounds x to +/-I*R,
-* tau = R*C(x) ~ 0.1 ns; w = 0.69 keeps its capacitance small
-XRC x xa avss sky130_fd_pr__res_high_po w=0.69 l=15
+* ---- stage 4 (80 uA), outputs e_p, e_n ----
+* A fourth resistive preamp: the back end's gain, not a high-impedance node, makes c2 move
+* fast at the 1 mV/ns crossing of a 20 mV pulse (the design review, R13).
+* tail: 4 units = 80 uA
+XT5 cs5 ib avdd avdd sky130_fd_pr__pfet_01v8 w=80 l=1 nf=6 ad=11.6 as=15.47 pd=81.74 ps=108.99
+* pair: W/L = 24/0.2 at 40 uA (gm ~0.6 mS); its mismatch is divided by A1A2A3 ~15
+XM9 e_n d_p cs5 cs5 sky130_fd_pr__pfet_01v8 w=24 l=0.2 nf=2 ad=3.48 as=6.96 pd=24.58 ps=49.16
+* pair, second device
+XM10 e_p d_n cs5 cs5 sky130_fd_pr__pfet_01v8 w=24 l=0.2 nf=2 ad=3.48 as=6.96 pd=24.58 ps=49.16
+* load: 40 uA x 7.2 kOhm = 0.29 V CM (the OTA tail's headroom, as d); gain ~4, tau ~0.25 ns
+XR7 e_p avss avss sky130_fd_pr__res_high_po w=0.69 l=14.2
+* load, second device
+XR8 e_n avss avss sky130_fd_pr__res_high_po w=0.69 l=14.2
 
-* ---- clamped gain stage: y = ya when x = xa, i.e. c2 at its trip at balance ----
-* Balance needs the pull-up to equal the pull-down at x = xa. Both are copies of the
-* mirror's half current, each held at the Vds of what it copies by a cascode: XP10 at
-* cs4 (XT4's drain) through XD10, XN10 at xa (XN1's drain) through XK10.
-* pull-up source: 3 units = 59.5 uA, set in simulation to XN1's 60 uA less the residual
-* systematic error (its width moves the offset ~25 uV per %); L = 1 as XT4
-XP10 c10 ib avdd avdd sky130_fd_pr__pfet_01v8 w=59.5 l=1 nf=4 ad=8.627 as=12.94 pd=60.66 ps=90.99
-* pull-up cascode, copy of XM7 with its gate at d's CM: holds XP10's drain at cs4, so XP10
-* copies half of XT4 at XT4's own Vsd at every corner (the ss offset of the first cut)
-XD10 y dcm c10 c10 sky130_fd_pr__pfet_01v8 w=12 l=0.2 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16
-* pull-down: copy of XN1 (lvt 6/0.3), gate at x
-XN10 n10d x avss avss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.3 ad=1.74 as=1.74 pd=12.58 ps=12.58
-* cascode of XN10: holds its drain at the replica's nr = xa, not at ya (the ff offset of
-* the first cut); lvt W/L = 24/0.15 at 59 uA, weak inversion, Vds ~0.07..0.36 V over corners
-XK10 y vk n10d avss sky130_fd_pr__nfet_01v8_lvt w=24 l=0.15 ad=6.96 as=6.96 pd=48.58 ps=48.58
-* replica bias: 1 unit = 20 uA into the cascode replica
-XPK vk ib avdd avdd sky130_fd_pr__pfet_01v8 w=20 l=1 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
-* replica of XK10 at its current density (1/3 of 24/0.15): vk = nr + Vgs
-XKR vk vk nr avss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
-* replica of XN1/XN10 at their density (1/3 of 6/0.3): nr = xa
-XNR nr nr avss avss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* swing clamp y to ya (~2 kOhm, gain ~1.2 from x, tau ~50 ps): y recovers fast from
-* the lobe at any amplitude (the first cut's 9.7 kOhm made y the walk-setting node);
-* ya = the output inverter's own trip point: no current at balance
-XRY y ya avss sky130_fd_pr__res_high_po w=0.69 l=4
-* self-biased copy of the output inverter (input tied to output): ya = its trip point,
-* 5/0.15 as XP9 (60 uA static at tt)
-XP11 ya ya avdd avdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
-* NMOS of the self-biased copy, matched to XN9
-XN11 ya ya avss avss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-
-* ---- output inverter: c2 = not y ----
-* PMOS 5/0.15 against NMOS 2/0.15 (ratio 2.5): trip within 35 mV of avdd/2 at every
-* corner (3.5 gave +40 mV at ff_hot, ~100 uV of offset); drives andout on c2
-XP9 c2 y avdd avdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
-* NMOS of the inverter
-XN9 c2 y avss avss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* ---- output stage: symmetric OTA into a resistive c2 (80 uA tail, 80 uA out) ----
+* Each side of the pair feeds an NMOS diode; the side that conducts more when m < 0 (xb)
+* is folded through an NMOS copy and a PMOS diode into the pull-up XP9, the other side (xa)
+* into the pull-down XN9. Both copy the tail's half current x2, so the output stage's
+* current is set by ib at every corner (not by avdd - Vtn - |Vtp|: R13), and the largest
+* pull on c2 is the whole tail x2.
+* c2 is held by a divider of two equal resistors (12.5 kOhm Thevenin, tau ~0.6 ns with c2's
+* load): it sits at avdd/2 when pull-up = pull-down, with no reference node to move (R18),
+* and swings to the rails (x2 tail x 12.5 kOhm > avdd/2) on every edge.
+* Mirrors: L = 0.75 and 5 kOhm of source resistance (0.2 V) each keep the copy ratios
+* within ~2% of 2 over corners, where the drains sit at avdd/2 and the diodes at Vgs.
+* tail: 4 units = 80 uA (was 120: the gain now comes from stage 4)
+XT4 cs4 ib avdd avdd sky130_fd_pr__pfet_01v8 w=80 l=1 nf=6 ad=11.6 as=15.47 pd=81.74 ps=108.99
+* pair: W/L = 24/0.2 at 40 uA; M8 takes e_p and carries more when m < 0 (pull-up side)
+XM7 xa e_n cs4 cs4 sky130_fd_pr__pfet_01v8 w=24 l=0.2 nf=2 ad=3.48 as=6.96 pd=24.58 ps=49.16
+* pair, second device (xb side)
+XM8 xb e_p cs4 cs4 sky130_fd_pr__pfet_01v8 w=24 l=0.2 nf=2 ad=3.48 as=6.96 pd=24.58 ps=49.16
+* diode, pull-down side: lvt 6/0.75 at 40 uA (xa ~0.85 V with its source resistor)
+XN1 xa xa s1 avss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.75 ad=1.74 as=1.74 pd=12.58 ps=12.58
+* its source resistor, 5 kOhm (0.2 V): degeneration, the copies' ratio set by resistors
+XS1 s1 avss avss sky130_fd_pr__res_high_po w=0.69 l=9.5
+* diode, pull-up side, matched to XN1
+XN2 xb xb s2 avss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.75 ad=1.74 as=1.74 pd=12.58 ps=12.58
+* its source resistor
+XS2 s2 avss avss sky130_fd_pr__res_high_po w=0.69 l=9.5
+* pull-down: x2 copy of XN1 (80 uA at balance), drain at c2
+XN9 c2 xa s9 avss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.75 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16
+* its source resistance: two 5 kOhm units in parallel (2.5 kOhm for the x2 copy)
+XS9A s9 avss avss sky130_fd_pr__res_high_po w=0.69 l=9.5
+* second unit
+XS9B s9 avss avss sky130_fd_pr__res_high_po w=0.69 l=9.5
+* fold: x1 copy of XN2 into the PMOS diode
+XN3 n3 xb s3 avss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.75 ad=1.74 as=1.74 pd=12.58 ps=12.58
+* its source resistor
+XS3 s3 avss avss sky130_fd_pr__res_high_po w=0.69 l=9.5
+* cascode of XN3, gate at the pair's tail node: holds XN3's drain near 0.5 V whatever avdd
+* (without it the copy gained ~2% at ff_hot, where the PMOS diode leaves it at 1.3 V);
+* 4x wide for a low Vgs
+XK3 pg cs4 n3 avss sky130_fd_pr__nfet_01v8_lvt w=24 l=0.15 ad=6.96 as=6.96 pd=48.58 ps=48.58
+* PMOS diode: lvt 24/0.75 at 40 uA, Vsg ~0.75 V at ss_cold (room for XK3 and XN3 below)
+XP3 pg pg t3 t3 sky130_fd_pr__pfet_01v8_lvt w=24 l=0.75 nf=4 ad=3.48 as=5.22 pd=25.16 ps=37.74
+* its source resistor, 5 kOhm from avdd
+XT3R avdd t3 avss sky130_fd_pr__res_high_po w=0.69 l=9.5
+* pull-up: x2 copy of XP3, 49 not 48 (set in simulation: the systematic offset over corners
+* moves ~20 uV per % of this width at the hot corners)
+XP9 c2 pg t9 t9 sky130_fd_pr__pfet_01v8_lvt w=49 l=0.75 nf=8 ad=7.105 as=8.881 pd=51.32 ps=64.15
+* its source resistance: two 5 kOhm units in parallel
+XT9A avdd t9 avss sky130_fd_pr__res_high_po w=0.69 l=9.5
+* second unit
+XT9B avdd t9 avss sky130_fd_pr__res_high_po w=0.69 l=9.5
+* c2 clamp, upper half: 25 kOhm to avdd (36 uA through the pair at tt)
+XRU c2 avdd avss sky130_fd_pr__res_high_po w=0.69 l=52
+* c2 clamp, lower half: 25 kOhm to avss, matched to XRU (c2 = avdd/2 at balance)
+XRD c2 avss avss sky130_fd_pr__res_high_po w=0.69 l=52
 .ends comp2
