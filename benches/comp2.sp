@@ -1,8 +1,9 @@
 comp2 bench: in-circuit delay against pulse amplitude (walk), offset, k, current, input capacitance
 * Five copies of comp2 each see the lattice waveform of one pulse amplitude A:
-*   m(t) = S*(2*tau*(1 - exp(-t/tau)) - t),  S = g_m*A/10 ns,  g_m = 0.83, tau = 3.6 ns,
-* as measured at the comp2 pins of the whole circuit at tt (lobe 1.8 mV at 20 mV, 53 mV at
-* 600 mV), split +/- m/2 around the front end's common mode from t0 = 5 ns. m is positive
+*   m(t) = S*(2*tau*(1 - exp(-t/tau)) - t),  S = g_m*A/10 ns,  g_m = 0.86, tau = 3.9 ns,
+* as measured at the comp2 pins of the whole circuit at tt with the 2.4 pF lattice (walk
+* bench, 20 mV: slope at the crossing over 0.594*S, and t* = 1.594*tau from the edge start,
+* the front end's delay included; lobe 1.9 mV), split +/- m/2 around the front end's common mode from t0 = 5 ns. m is positive
 * first (the lobe) and crosses zero at t* = 1.594*tau; the delay is from that crossing to c2
 * rising through vdd/2. Each c2 drives an andout instance (c1 held high), the load it has in
 * the circuit. comp2_walk_ps is the spread of the five delays.
@@ -11,17 +12,28 @@ comp2 bench: in-circuit delay against pulse amplitude (walk), offset, k, current
 * capacitor at the corner, four cap_mim_m3_1 units of 17.17 um square a side, as the
 * lattice bench computes it; C_strap = 30 fF a side is an ESTIMATE of the undrawn pair's gate
 * straps, and goes once COMP2 is extracted.
-* Common mode: the f/m DC level of the front end per corner (tt 0.836 V, ss_cold 0.595 V,
-* ss_hot 0.697 V, ff_hot 1.088 V), as avdd minus 0.964/1.025/0.923/0.892 V, picked by the
-* corner's supply and temperature.
+* Common mode: (m_p + m_n)/2 of a front end (bias, inamp, diff, mix) at zero input at the
+* corner (the design review, R23); the lattice waveform stays behavioural, with the whole
+* circuit's g_m and tau stated above.
 
 .param vdd=1.8
-.param tau=3.6n t0=5n
-* slopes S in V/s: 0.83*A/10 ns for A = 20, 50, 100, 300, 600 mV
-.param s20=1.66e6 s50=4.15e6 s100=8.3e6 s300=24.9e6 s600=49.8e6
+.param tau=3.9n t0=5n
+* slopes S in V/s: 0.86*A/10 ns for A = 20, 50, 100, 300, 600 mV
+.param s20=1.72e6 s50=4.3e6 s100=8.6e6 s300=25.8e6 s600=51.6e6
 
-* front-end common mode (behavioural, bench only)
-bcm cm 0 v = {vdd} - ({vdd} > 1.9 ? 0.892 : ({vdd} > 1.7 ? 0.964 : (temper < 35 ? 1.025 : 0.923)))
+* ---- front end at zero input: its m common mode drives COMP2 (the design review, R23) ----
+* bias + inamp + diff + mix as in the top level, 1.1 V at both inputs through 1 kOhm each,
+* ibias 20 uA from avdd; cm = (m_p + m_n)/2 of this chain at the corner (and sample).
+vfe sfe 0 1.1
+rfep sfe inp0 1k
+rfen sfe inn0 1k
+iibias0 avdd ibias0 20u
+xbias0 ibias0 ib_in0 ib_di0 ib_c10 ib_c20 avdd 0 bias
+xin0 inp0 inn0 o_p0 o_n0 ib_in0 avdd 0 inamp
+xdf0 o_p0 o_n0 f_p0 f_n0 m_p0 m_n0 ib_di0 avdd 0 diff
+xmx0 f_p0 f_n0 m_p0 m_n0 0 mix
+* the chain's common mode, buffered (bench only)
+ecm cm 0 vol = '(v(m_p0) + v(m_n0))/2'
 
 * ---- transient copies: one supply and one 20 uA sink each ----
 .subckt lat mp mn cm s=1
@@ -135,7 +147,7 @@ let cin30_ff = imag(i(vip))/(2*pi*100e6*0.5)*1e15
 print cin30_ff
 
 * delays: m crosses zero at t*, c2 rises through vdd/2 after it
-tran 2p 16n
+tran 2p 18n
 let m20 = v(mp20) - v(mn20)
 meas tran tz20 when m20 = 0 fall = 1 td = 6n
 meas tran tc20 when v(c20) = $halfv rise = last

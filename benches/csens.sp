@@ -7,8 +7,10 @@ fandcf walk sensitivity: walk 20 -> 600 mV against added capacitance at each bac
 *   sens_NODE_ps_per_ff = (w with 10 fF at NODE - w as is) / 10 fF
 *   sens_max_ps_per_ff  = the largest magnitude over the nodes.
 * Nodes: c2 (COMP2's output, with the estimated route of the top level already on it) and
-* every node of COMP2 after stage 3 (d_p, d_n): x, xa, y, ya, c10, n10d.
-* Transients: 2 x (1 + 7) = 16.  `reset` restores the deck's values, so each capacitor is
+* every node of COMP2 after stage 3 (d_p, d_n): stage 4's outputs e_p, e_n and tail cs5, the
+* OTA's tail cs4, diodes xa, xb, fold n3, pg, and the mirrors' source nodes s1, s2, s9, s3,
+* t3, t9.
+* Transients: 2 x (1 + 15) = 32.  `reset` restores the deck's values, so each capacitor is
 * altered after it and is back at 0 F for the next node.
 .param ampmv=20 vth=0.05 vofs=0 tdel=20n trise=10n tflat=30n
 .csparam vt50 = {tdel + trise/2}
@@ -17,12 +19,20 @@ fandcf walk sensitivity: walk 20 -> 600 mV against added capacitance at each bac
 .include benches/pulse.spice
 * probe capacitors, 0 F until altered
 cp_c2 xdut.c2 0 0
-cp_x xdut.xcomp2.x 0 0
+cp_e_p xdut.xcomp2.e_p 0 0
+cp_e_n xdut.xcomp2.e_n 0 0
+cp_cs5 xdut.xcomp2.cs5 0 0
+cp_cs4 xdut.xcomp2.cs4 0 0
 cp_xa xdut.xcomp2.xa 0 0
-cp_y xdut.xcomp2.y 0 0
-cp_ya xdut.xcomp2.ya 0 0
-cp_c10 xdut.xcomp2.c10 0 0
-cp_n10d xdut.xcomp2.n10d 0 0
+cp_xb xdut.xcomp2.xb 0 0
+cp_s1 xdut.xcomp2.s1 0 0
+cp_s2 xdut.xcomp2.s2 0 0
+cp_s9 xdut.xcomp2.s9 0 0
+cp_n3 xdut.xcomp2.n3 0 0
+cp_s3 xdut.xcomp2.s3 0 0
+cp_pg xdut.xcomp2.pg 0 0
+cp_t3 xdut.xcomp2.t3 0 0
+cp_t9 xdut.xcomp2.t9 0 0
 .save v(out) v(dvdd)
 .tran 5p 40n 0 10p
 .control
@@ -43,7 +53,7 @@ let w0 = $e0_20 - $e0_600
 set w0v = "$&w0"
 echo "walk_base_ps = $w0v"
 set smax = 0
-foreach n c2 x xa y ya c10 n10d
+foreach n c2 e_p e_n cs5 cs4 xa xb s1 s2 s9 n3 s3 pg t3 t9
   foreach a 20 600
     alterparam ampmv = $a
     reset

@@ -1,7 +1,6 @@
 comp2 offset bench: input-referred offset of COMP2 alone, one mismatch sample a run
-* The differential input is swept around the front end's common mode (the f/m DC level:
-* tt 0.836 V, ss_cold 0.595 V, ss_hot 0.697 V, ff_hot 1.088 V, as avdd minus 0.964, 1.025,
-* 0.923, 0.892 V, picked by the corner's supply and temperature) with ofd = ofr = 0 V; vos_mv
+* The differential input is swept around the front end's common mode, taken from a front
+* end (bias, inamp, diff, mix) at zero input at the corner, with ofd = ofr = 0 V; vos_mv
 * is the differential input (m_p - m_n) at which c2 crosses avdd/2, signed, in mV. A coarse
 * sweep finds it to 0.1 mV, a 2 uV sweep around that point gives the figure.
 * Run: signoff sim signoff/fandcf.toml offset --corner tt --samples 30 (sigma: the
@@ -10,8 +9,19 @@ comp2 offset bench: input-referred offset of COMP2 alone, one mismatch sample a 
 .param vdd=1.8
 
 vdd avdd 0 {vdd}
-* front-end common mode (behavioural, bench only)
-bcm cm 0 v = {vdd} - ({vdd} > 1.9 ? 0.892 : ({vdd} > 1.7 ? 0.964 : (temper < 35 ? 1.025 : 0.923)))
+* ---- front end at zero input: its m common mode drives COMP2 (the design review, R23) ----
+* bias + inamp + diff + mix as in the top level, 1.1 V at both inputs through 1 kOhm each,
+* ibias 20 uA from avdd; cm = (m_p + m_n)/2 of this chain at the corner (and sample).
+vfe sfe 0 1.1
+rfep sfe inp0 1k
+rfen sfe inn0 1k
+iibias0 avdd ibias0 20u
+xbias0 ibias0 ib_in0 ib_di0 ib_c10 ib_c20 avdd 0 bias
+xin0 inp0 inn0 o_p0 o_n0 ib_in0 avdd 0 inamp
+xdf0 o_p0 o_n0 f_p0 f_n0 m_p0 m_n0 ib_di0 avdd 0 diff
+xmx0 f_p0 f_n0 m_p0 m_n0 0 mix
+* the chain's common mode, buffered (bench only)
+ecm cm 0 vol = '(v(m_p0) + v(m_n0))/2'
 vdif dif 0 0
 * input split around the common mode (bench only)
 ep mp cm dif 0 0.5
@@ -23,7 +33,7 @@ vofr ofr 0 0
 iib ib 0 20u
 xdut mp mn ofd ofr c2 ib avdd 0 comp2
 
-.save v(c2) v(avdd)
+.save v(c2) v(avdd) v(cm)
 
 .control
 op

@@ -128,17 +128,17 @@ XS9B s9 avss avss sky130_fd_pr__res_high_po w=0.69 l=9.5
 XN3 n3 xb s3 avss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.75 ad=1.74 as=1.74 pd=12.58 ps=12.58
 * its source resistor
 XS3 s3 avss avss sky130_fd_pr__res_high_po w=0.69 l=9.5
-* cascode of XN3, gate at the pair's tail node: holds XN3's drain near 0.5 V whatever avdd
-* (without it the copy gained ~2% at ff_hot, where the PMOS diode leaves it at 1.3 V);
-* 4x wide for a low Vgs
-XK3 pg cs4 n3 avss sky130_fd_pr__nfet_01v8_lvt w=24 l=0.15 ad=6.96 as=6.96 pd=48.58 ps=48.58
+* cascode of XN3, gate at the pair's tail node: holds XN3's drain near 0.45 V whatever
+* avdd (without it the copy gained ~2% at ff_hot, where the PMOS diode leaves it at 1.3 V);
+* nfet_01v8 (not lvt) for a Vgs that leaves both XN3 and XK3 >= 70 mV over Vdsat at ss_cold
+XK3 pg cs4 n3 avss sky130_fd_pr__nfet_01v8 w=24 l=0.15 ad=6.96 as=6.96 pd=48.58 ps=48.58
 * PMOS diode: lvt 24/0.75 at 40 uA, Vsg ~0.75 V at ss_cold (room for XK3 and XN3 below)
 XP3 pg pg t3 t3 sky130_fd_pr__pfet_01v8_lvt w=24 l=0.75 nf=4 ad=3.48 as=5.22 pd=25.16 ps=37.74
 * its source resistor, 5 kOhm from avdd
 XT3R avdd t3 avss sky130_fd_pr__res_high_po w=0.69 l=9.5
-* pull-up: x2 copy of XP3, 49 not 48 (set in simulation: the systematic offset over corners
-* moves ~20 uV per % of this width at the hot corners)
-XP9 c2 pg t9 t9 sky130_fd_pr__pfet_01v8_lvt w=49 l=0.75 nf=8 ad=7.105 as=8.881 pd=51.32 ps=64.15
+* pull-up: x2 copy of XP3, 49.7 not 48 (set in simulation to centre the systematic offset
+* between ss_hot and ff_hot: it moves ~20 uV per % of this width at the hot corners)
+XP9 c2 pg t9 t9 sky130_fd_pr__pfet_01v8_lvt w=49.7 l=0.75 nf=8 ad=7.207 as=9.008 pd=52.02 ps=65.03
 * its source resistance: two 5 kOhm units in parallel
 XT9A avdd t9 avss sky130_fd_pr__res_high_po w=0.69 l=9.5
 * second unit
