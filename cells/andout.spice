@@ -13,15 +13,26 @@
 * dvdd/dvss), dvdd, dvss.
 .subckt andout c1 c2 out c1_mon c2_mon dvdd dvss
 
-* ---- c1 delay: two inverters, L = 0.3 um for ~60 ps each; a minimum gate on c1 ----
+* ---- c1 delay: four inverters, L = 0.3 um for ~60-100 ps each; a minimum gate on c1 ----
+* Four, not two: COMP2's third cut is ~1 ns slower from m to c2 (its fourth preamp and the
+* OTA's mirrors), and c2_ready at ff_hot fell to 0.31 ns with two (R1); arm_margin had
+* 1.6..1.8 ns to give.
 * delay stage 1: minimum-width input, long L for delay per stage
 XD1P c1_x c1 dvdd dvdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.3 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26
 * its NMOS half, half the PMOS width (pfet mobility ~1/2.5)
 XD1N c1_x c1 dvss dvss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-* delay stage 2: drives the NAND's c1_d input
-XD2P c1_d c1_x dvdd dvdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.3 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26
+* delay stage 2
+XD2P c1_y c1_x dvdd dvdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.3 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26
 * its NMOS half
-XD2N c1_d c1_x dvss dvss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XD2N c1_y c1_x dvss dvss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* delay stage 3
+XD3P c1_z c1_y dvdd dvdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.3 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26
+* its NMOS half
+XD3N c1_z c1_y dvss dvss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* delay stage 4: drives both NANDs' c1_d inputs
+XD4P c1_d c1_z dvdd dvdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.3 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26
+* its NMOS half
+XD4N c1_d c1_z dvss dvss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * ---- NAND2: nd = not(c1_d and c2) ----
 * pull-up on c1_d, 2x minimum: equal rise strength to the 2-high NMOS stack
