@@ -27,6 +27,8 @@ xdivof vofs ofd ofr avss div10
 xcomp1 f_p f_n thd thr c1 ib_comp1 a_comp1 avss comp1
 xcomp2 m_p m_n ofd ofr c2 ib_comp2 a_comp2 avss comp2
 xand   c1 c2 out c1_mon c2_mon d_and dvss andout
+* the estimated c2 route, as in cells/fandcf.spice (no DC current; kept so the copy is the same)
+cc2route c2 avss 20f
 .ends fandcf_pm
 vpa pa 0 {vdd}
 vpd pd 0 {dvdd}

@@ -23,7 +23,7 @@ set ioff 1e-9
 
 # Devices not meant to be saturated: notsat block.device STATES reason.  STATES is "all" or
 # a list of idle, pos, neg.  Names are matched case-insensitively.  Edit here when a netlist
-# changes (COMP2's back end is being redesigned); a name that is not in the listing is
+# changes; a name that is not in the listing is
 # printed as a note, not an error.
 set notsat {}
 proc notsat {dev sts why} {
@@ -48,12 +48,15 @@ notsat xcomp1.xi9n  all "COMP1's inverter to c1b, logic level"
 notsat xcomp1.xq2   {idle neg} "COMP1's decision mirror output, decided low: its side of the pair (XD2) carries nothing, Vds ~ 0"
 notsat xcomp1.xs3   {idle neg} "COMP1's current-comparator sink, decided low: holds y at avss in triode against XQ3's leakage"
 notsat xcomp1.xq3   pos "COMP1's current-comparator output, decided high: pulls y to avdd in triode against XS3"
-notsat xcomp2.xm8   pos "COMP2's fourth-stage pair device, decided: carries the whole XT4 tail into x, which rises until it is in triode"
-notsat xcomp2.xn2   neg "COMP2's fourth-stage mirror output, decided: its side of the pair (XM8) carries nothing, x pulled down until it leaves saturation"
-notsat xcomp2.xp9   all "COMP2's output inverter to c2, logic level"
-notsat xcomp2.xn9   all "COMP2's output inverter to c2, logic level"
-notsat xcomp2.xp11  all "COMP2's replica of the output inverter (diode-connected at ya)"
-notsat xcomp2.xn11  all "COMP2's replica of the output inverter (diode-connected at ya)"
+notsat xcomp1.xm4   pos "COMP1's injection device on the loaded side, preamp 1 fully steered at +600 mV: its drain d2 rises (19..20 mV over Vdsat at ff_hot); at idle, where the threshold is made, 127 mV or more"
+notsat xcomp1.xm3   neg "COMP1's injection device on the loaded side at -600 mV, as XM4 at +600 mV"
+notsat xcomp2.xm9   pos "COMP2's stage-4 pair device, fully steered: m is -0.58 V on the pulse top (the lattice's DC gain is -1), so every stage is decided"
+notsat xcomp2.xm10  neg "COMP2's stage-4 pair device, fully steered at -600 mV, as XM9"
+notsat xcomp2.xm8   pos "COMP2's output-stage pair device carrying the whole tail into its diode and 5 kOhm: decided"
+notsat xcomp2.xm7   neg "COMP2's output-stage pair device, decided at -600 mV, as XM8"
+notsat xcomp2.xn3   pos "COMP2's fold copy: its cascode's gate follows the output pair's tail node, which falls when the pair is fully steered; only with c2 at its rail"
+notsat xcomp2.xp9   pos "COMP2's pull-up copy with c2 decided high at avdd, in triode by design"
+notsat xcomp2.xn9   neg "COMP2's pull-down copy with c2 decided low at avss, in triode by design"
 
 # Read one listing: a dict device -> dict of parameters (device = block.instance, lower case).
 proc read_listing {path} {
