@@ -32,6 +32,15 @@ One note a failure met while designing: symptom, cause, fix.  Newest at the end 
 - **Without the x/y clamps the delay at 20 mV was 3 ns.** Confirms the first cut's note on high-impedance nodes.
 - **Faster preamps alone left the walk near 200 ps.** Cause: the walk was made at y (9.7 kOhm, 30 uA, the pull-up's drain capacitance) and at the loaded output inverter. Fix: a 2 kOhm clamp, and the pull-up's capacitance moved off y by the cascode.
 - **Scratch corner headers with nominal resistor files disagreed with signoff's noise.** Fix: figures taken from signoff's own runs only.
+- **Milestone 2, third cut: an OTA with no fourth stage.** Symptom: gain 80 at tt, offset -820 uV. Cause: an OTA into a resistive clamp gives gm B R_th of ~15 at most, and a pfet_01v8 fold diode left the copy at 0.35 V at ss_cold. Fix: a fourth resistive preamp and an lvt fold.
+- **Third cut: ff_hot offset +150..+650 uV.** Cause: the output copies sit at avdd/2 while their diodes sit at Vgs; an lvt PMOS at L = 0.5 gained 12 %, and the fold copy gained 2 % at 1.3 V. Fix: L = 0.75, 5 kOhm source degeneration, cascode XK3, XP9's width set in simulation.
+- **Third cut: L = 1 mirrors slow.** Symptom: COMP2 delay 2.1..2.8 ns. Cause: ~0.8 pF on the PMOS diode node. Fix: L = 0.75.
+- **Third cut: lvt cascode XK3 in triode at ss_cold.** Symptom: Vds 60 mV against Vdsat 68 mV. Fix: nfet_01v8 (78 mV of margin).
+- **Third cut: comp2 bench walk -430..-960 ps at ff_hot.** Cause: the AND's NAND toggled 42..80 mV below dvdd/2 at a COMP2 gain of ~180. Fix: the NAND's pull-up on c2 at 4 um.
+- **Main tail XT1 33 mV over Vdsat at ss_cold** (from the first cut, found by an operating-point listing). Fix: PMOS mirror unit 30/1 per 20 uA (Vdsat 0.13 V).
+- **A single 1260 um device: "could not find a valid modelname".** Cause: the kit's model bins stop below that width. Fix: two halves.
+- **csens printed zero sensitivities.** Cause: `reset` undoes an `alter` made before it. Fix: alter after reset.
+- **Stage-1 tail XT1 2.9 mV over Vdsat at ss_hot idle** (second cut, found by the first whole-circuit listing at ss_hot). Fix: the same 30/1 mirror unit (92 mV at ss_cold idle in the headroom bench).
 
 ## comp1 and andout
 - **f pair carried ~1 uA at Vsg = 0.9 V.** Cause: first cut W/L = 80/1; pfet_01v8 has |Vth| ~1.0 V at L >= 0.5 um in the kit's model (~0.65 V at L = 0.15). Fix: L = 0.15 for every PMOS whose gate sees signal; L = 1 only in mirrors.
@@ -49,6 +58,9 @@ One note a failure met while designing: symptom, cause, fix.  Newest at the end 
 - **Stage-3 tail at 41 mV of margin at ff_hot.** Cause: the followers set h to only 0.84 V there. Fix: NMOS unit 4/0.5 with all sinks doubled in width.
 - **A feedback resistor from preamp 2 back to d looked 0.1 ns faster and oscillated at low values.** Cause: the gain came from a lower static threshold; from the die's own threshold it was ~0.04 ns. Fix: not used.
 - **A pfet_01v8_lvt cascode under preamp 1 gave no gain.** Cause: at the same current its source pole is as slow, and the injection pair (gates near 0 V) needs its drains at 0.5 V or below. Fix: not used.
+- **Milestone 2: the c2 monitor conducted a crowbar current at idle.** Symptom: 26 + 136 uA at tt in the monitor's two inverters (the design review, R14). Cause: c2 idles at its trip point, and the monitor buffered c2 directly. Fix: c2_mon through a NAND2 of c2 and c1_d: at idle c1_d is low and both NAND stacks are open.
+- **A half-size monitor NAND toggled 20 mV above the AND.** Cause: narrow-width threshold shift at W = 1 um. Fix: the monitor NAND is a full copy of the AND's (c2 toggle points within 0.9 mV, under 1 uV at the COMP2 input).
+- **c2_ready at ff_hot 0.31 ns after COMP2's third cut.** Cause: COMP2 about 1 ns slower from m to c2 (fourth preamp, OTA mirrors). Fix: c1 delay of four inverters (0.42 ns).
 
 ## bias
 - **Start-up settled in a wrong state (0.8 uA at tt, 0 C, 1.62 V, n2 = n1 = 0.52 V).** Cause: the first start-up device ran from n2 to n1, tying the PMOS gate to the NMOS diode where the PMOS is nearly off. Fix: XS3 pulls n2 to avss, XS2 (20/1) shuts it off once the core runs.
