@@ -233,4 +233,12 @@ test walk-8.5 {split: c2 with no rising edge before OUT's edge is missing (c2 id
     list [dict get $s tc2] [string match {*no rising edge*} [dict get $s tc2_why]]
 } -result {{} 1}
 
+test walk-8.6 {split: m crossing before the input's 50 % point (short tau, ss_hot) is found, tm negative} -body {
+    set d [tmpdir]
+    # input edge from 10 ns, 50 % at 15 ns; m falls through its idle value at 14.6 ns
+    mkwave $d/walk_100.dat -tm 14.6e-9 -tc2 15.6e-9 -tout 15.7e-9
+    set s [walk::split_times [walk::pulse $d/walk_100.dat]]
+    expr {abs([dict get $s tm] + 400e-12) < 1e-12}
+} -result 1
+
 cleanupTests

@@ -19,11 +19,13 @@
 # The walk split (the design review, R13 and R24), diagnostic only: per amplitude, times
 # after t_in of
 #   tm   = m's first falling crossing of its idle value (its first sample, zero input)
-#          after t_in: the trim nulls the chain's and COMP2's offsets at zero input, so on
+#          after the input's edge starts (vin's 10 % crossing: at ss_hot, where the lattice's
+#          tau is shortest, m crosses before the input's 50 % point and tm is negative): the trim nulls the chain's and COMP2's offsets at zero input, so on
 #          a trimmed die COMP2 decides where m passes its idle value, not zero (a mismatch
 #          sample's m idles millivolts off zero, more than a 20 mV pulse's lobe); on the
 #          nominal design m idles within microvolts of zero, the zero crossing of R13, and
-#   tc2  = c2's last rising crossing of dvdd/2 after t_in and at or before t_out,
+#   tc2  = c2's last rising crossing of dvdd/2 after the input's edge starts and at or
+#          before t_out,
 # and from them the parts m crossing (tm), m -> c2 (tc2 - tm) and c2 -> OUT (edge - tc2),
 # and each part's walk between the smallest and the largest amplitude.  The walk figure
 # and its guards never use them; a split time that can't be found is printed as missing
@@ -167,25 +169,34 @@ proc walk::split_times {p} {
     set d [dict get $p data]
     set t [dict get $d time]
     set r [dict create tm {} tc2 {}]
+    # the input's edge starts where vin first rises through 10 % of its swing
+    set vin [dict get $d vin]
+    set vlo [tcl::mathfunc::min {*}$vin]
+    set vhi [tcl::mathfunc::max {*}$vin]
+    set t_start $t_in
+    foreach e [crossings $t $vin [expr {$vlo + 0.1 * ($vhi - $vlo)}]] {
+        lassign $e tc dir
+        if {$dir == 1} { set t_start $tc; break }
+    }
     if {![dict exists $d m]} {
         dict set r tm_why "no m column"
     } else {
         set m [dict get $d m]
         foreach e [crossings $t $m [lindex $m 0]] {
             lassign $e tc dir
-            if {$dir == -1 && $tc > $t_in && $tc <= $t_out} { dict set r tm [expr {$tc - $t_in}]; break }
+            if {$dir == -1 && $tc > $t_start && $tc <= $t_out} { dict set r tm [expr {$tc - $t_in}]; break }
         }
         if {[dict get $r tm] eq {}} {
-            dict set r tm_why "m does not fall through its idle value between the input's 50 % crossing and OUT's edge"
+            dict set r tm_why "m does not fall through its idle value between the start of the input's edge and OUT's edge"
         }
     }
     set tc2 {}
     foreach e [crossings $t [dict get $d c2] [half [dict get $d dvdd]]] {
         lassign $e tc dir
-        if {$dir == 1 && $tc > $t_in && $tc <= $t_out} { set tc2 $tc }
+        if {$dir == 1 && $tc > $t_start && $tc <= $t_out} { set tc2 $tc }
     }
     if {$tc2 eq {}} {
-        dict set r tc2_why "c2 has no rising edge between the input's 50 % crossing and OUT's edge"
+        dict set r tc2_why "c2 has no rising edge between the start of the input's edge and OUT's edge"
     } else {
         dict set r tc2 [expr {$tc2 - $t_in}]
     }
