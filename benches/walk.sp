@@ -8,7 +8,9 @@ fandcf walk: one transient per amplitude, waveforms measured by tools/walk.tcl
 * case 1): the die is set up as the datasheet says (README, "Using the IP"), at 27 C and
 * 1.8 V, before the walk at the corner's supply and temperature: (1) vth calibration, zero
 * input, vth lowered from its maximum (200 mV) until c1_mon rises, then 50 mV added (second
-* review, case 2; a DC sweep, so COMP1's hysteresis is met from the right side); (2) offset
+* review, case 2; a DC sweep, so COMP1's hysteresis is met from the right side; the sweep stops
+* at the pin's lowest, -100 mV: a die whose c1_mon has not risen by then can't be calibrated,
+* and its run prints neither vth_cal_mv nor a walk, so both rows fail on it); (2) offset
 * trim, zero input, vth at its lowest (-100 mV) so that COMP1 is held armed, vofs moved
 * until c2_mon toggles (bisection on operating points, 16 halvings over the pin's
 * +/-100 mV; the design review, R22); (3) vth set to the value of (1).  The corner's
@@ -31,6 +33,7 @@ set wr_vecnames
 set vthv = 0.05
 set vofv = 0
 set vc = "$&vcorner"
+set cal = 1
 if trimc = 1
   op
   let tcv = v(tcorner)
@@ -41,12 +44,19 @@ if trimc = 1
   reset
   option temp = 27
   alter vvofs dc = 0
-  dc vvth 0.2 -0.15 -0.0005
-  meas dc vtrip when v(c1_mon)=0.9 rise=1
-  let vcal = vtrip + 0.05
-  set vthv = "$&vcal"
-  let vth_cal_mv = vcal * 1e3
-  print vth_cal_mv
+* the pin's own range: a die whose c1_mon does not rise by vth = -100 mV can't be calibrated
+  dc vvth 0.2 -0.1 -0.0005
+  let c1top = vecmax(v(c1_mon))
+  if c1top < 0.9
+    echo "c1_mon does not rise within the vth pin's range (down to -100 mV): this die can't be calibrated; no vth_cal_mv and no walk"
+    set cal = 0
+  else
+    meas dc vtrip when v(c1_mon)=0.9 rise=1
+    let vcal = vtrip + 0.05
+    set vthv = "$&vcal"
+    let vth_cal_mv = vcal * 1e3
+    print vth_cal_mv
+  end
   alter vvth dc = -0.1
   set lo = -0.1
   set hi = 0.1
@@ -68,6 +78,7 @@ if trimc = 1
   alterparam vdd = $vc
   alterparam dvdd = $vc
 end
+if $cal = 1
 foreach a 20 30 50 70 100 150 200 300 400 500 600
   alterparam ampmv = $a
   reset
@@ -90,6 +101,7 @@ foreach a 20 30 50 70 100 150 200 300 400 500 600
   set fn = "walk_{$a}.dat"
   wrdata $fn vin out c1d c2 dvdd m c1
   destroy all
+end
 end
 .endc
 .end

@@ -14,8 +14,13 @@
 * Delay budget at ss_hot on the 20 mV ramp (1.93 mV/ns at f): input RC 0.1 ns, preamp 1 0.63
 * (its drains carry ~300 fF of the two 0.5-mm-wide pairs on ~1.6 kOhm: gm/C of preamp 1 is the
 * limit), preamp 2 0.13, follower + stage 3 0.13, stages 4-5 0.15, decision + inverters 0.4:
-* 1.56 ns from the threshold crossing to c1 (1.38 ns at tt, 1.18 ff_hot, 1.57 ss_cold).
-* Rising-threshold sigma 2.7 mV pin-referred (30 mismatch samples at tt), inside the vth range.
+* 1.56 ns from the threshold crossing to c1 (1.38 ns at tt, 1.18 ff_hot, 1.57 ss_cold) at
+* milestone 1.  Milestone 2 doubled the preamp-2 pair and made the stage-3 pair four times as
+* wide, for the whole COMP1 path's offset against the vth pin's range (one of 30 trim samples
+* needed vth = -103 mV for a 0 mV threshold, beyond the pin's -100 mV): comp1 bench delay at
+* 20 mV 1.94 ns ss_hot, 1.74 tt, 1.52 ff_hot, 1.98 ss_cold (the arming rows judge it: 1.24 ns
+* of margin at ss_hot, 0.5 needed).  Rising-threshold sigma of COMP1 alone 2.1 mV pin-referred
+* (comp1 bench, 30 samples at tt; 2.7 mV at milestone 1), inside the vth range.
 * Hysteresis: while c1 is high 3.5 uA is steered into d2, which holds the decision and lowers
 * the falling threshold by I/gm(f pair) (~3 mV pin-referred); while c1 is low the current goes
 * to avss, so the rising threshold is unchanged.
@@ -67,10 +72,11 @@ XR2 d2 avss avss sky130_fd_pr__res_high_po w=5.73 l=28.7
 * ---- preamp 2 (0.10 mA) ----
 * tail, 5 units = 100 uA
 XT2 s2 ib avdd avdd sky130_fd_pr__pfet_01v8 w=100 l=1 nf=2 ad=14.5 as=29 pd=100.6 ps=201.2
-* pair 60/0.15 (9 um^2, 2.8 mV pair sigma, /1.4 at f): a larger pair loads d and slows preamp 1
-XP2a e_a d1 s2 s2 sky130_fd_pr__pfet_01v8 w=60 l=0.15 nf=4 ad=8.7 as=13.05 pd=61.16 ps=91.74
+* pair 120/0.15 (18 um^2, 1.95 mV pair sigma, /1.4 at f): twice milestone 1's 60/0.15, for the path
+* offset against the vth pin's range (R6); its load on d slows preamp 1, which the arming margin affords
+XP2a e_a d1 s2 s2 sky130_fd_pr__pfet_01v8 w=120 l=0.15 nf=8 ad=17.4 as=21.75 pd=122.32 ps=152.9
 * pair, second device
-XP2b e_b d2 s2 s2 sky130_fd_pr__pfet_01v8 w=60 l=0.15 nf=4 ad=8.7 as=13.05 pd=61.16 ps=91.74
+XP2b e_b d2 s2 s2 sky130_fd_pr__pfet_01v8 w=120 l=0.15 nf=8 ad=17.4 as=21.75 pd=122.32 ps=152.9
 * load ~5.9 kOhm: 50 uA puts e at ~0.28 V, which the followers lift into the NMOS stages' range
 XR2a e_a avss avss sky130_fd_pr__res_high_po w=1.41 l=27
 * load, second device
@@ -89,17 +95,19 @@ XFb avss e_b h_b h_b sky130_fd_pr__pfet_01v8 w=30 l=0.15 nf=2 ad=4.35 as=8.7 pd=
 * ---- stages 3-5: NMOS pairs, poly loads to avdd ----
 * stage-3 tail, 3 NMOS units = 60 uA
 XT3 t3 nb avss avss sky130_fd_pr__nfet_01v8 w=12 l=0.5 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16
-* stage-3 pair 10/0.15 (1.5 um^2, 3.9 mV pair sigma, /3.6 at f); gain ~4
-XN3a o3a h_a t3 avss sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+* stage-3 pair 40/0.15 (6 um^2, 1.94 mV pair sigma, /3.6 at f; 10/0.15 at milestone 1 gave 3.9 mV,
+* the path offset's second term); gain ~4; a lower Vgs at the same current also lifts t3
+XN3a o3a h_a t3 avss sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
 * stage-3 pair, second device
-XN3b o3b h_b t3 avss sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+XN3b o3b h_b t3 avss sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
 * load ~11.7 kOhm at 30 uA: o3 ~0.35 V below avdd; w = 0.35 for the least capacitance
 XR3a o3a avdd avss sky130_fd_pr__res_high_po w=0.35 l=10.7
 * load, second device
 XR3b o3b avdd avss sky130_fd_pr__res_high_po w=0.35 l=10.7
 * stage-4 tail, 2 units = 40 uA
 XT4 t4 nb avss avss sky130_fd_pr__nfet_01v8 w=8 l=0.5 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
-* stage-4 pair 2/0.15: behind a gain of ~15 its offset no longer matters; gain ~3, ~70 ps
+* stage-4 pair 2/0.15: behind a gain of ~15 its offset matters little (8/0.15 took 0.5 mV off a
+* 10 mV sample but put the decided pair 6 mV under Vdsat at ff_hot: headroom rule); gain ~3, ~70 ps
 XN4a o4a o3a t4 avss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * stage-4 pair, second device
 XN4b o4b o3b t4 avss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58

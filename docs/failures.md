@@ -61,6 +61,7 @@ One note a failure met while designing: symptom, cause, fix.  Newest at the end 
 - **Milestone 2: the c2 monitor conducted a crowbar current at idle.** Symptom: 26 + 136 uA at tt in the monitor's two inverters (the design review, R14). Cause: c2 idles at its trip point, and the monitor buffered c2 directly. Fix: c2_mon through a NAND2 of c2 and c1_d: at idle c1_d is low and both NAND stacks are open.
 - **A half-size monitor NAND toggled 20 mV above the AND.** Cause: narrow-width threshold shift at W = 1 um. Fix: the monitor NAND is a full copy of the AND's (c2 toggle points within 0.9 mV, under 1 uV at the COMP2 input).
 - **c2_ready at ff_hot 0.31 ns after COMP2's third cut.** Cause: COMP2 about 1 ns slower from m to c2 (fourth preamp, OTA mirrors). Fix: c1 delay of four inverters (0.42 ns).
+- **Milestone 2: one trim sample could not be set up (COMP1 path offset).** Symptom: in the first whole run with the die's trim (vth at -100 mV, vofs on c2_mon), trim sample 14 gave no residual: its trim ran to the pin's end. Cause: COMP1 was not armed at vth = -100 mV; the sample's COMP1 path offset put its rising threshold at vth = -102.75 mV, just beyond the pin's range, so step 1 of the calibration (lower vth until c1_mon rises) would fail on that die too. Scratch runs of that sample with one pair enlarged at a time (COMP1's preamp-2 pair x4: -89.75 mV; stage-3 pair x4: -88.25; stage-4 pair x4: -97.25; level-shift followers x4: -97.75; the inamp pair x2: -100.75) showed COMP1's later stages as the cause. Fix: preamp-2 pair 60 -> 120 um and stage-3 pair 10 -> 40 um (that sample at -81.75 mV; COMP1 alone 2.1 mV sigma, was 2.7); stage 4 kept at 2 um, since 8 um put its decided pair 6 mV under Vdsat at ff_hot. The walk bench's vth sweep now stops at the pin's -100 mV (it went to -150 mV, beyond the pin).
 
 ## bias
 - **Start-up settled in a wrong state (0.8 uA at tt, 0 C, 1.62 V, n2 = n1 = 0.52 V).** Cause: the first start-up device ran from n2 to n1, tying the PMOS gate to the NMOS diode where the PMOS is nearly off. Fix: XS3 pulls n2 to avss, XS2 (20/1) shuts it off once the core runs.
