@@ -18,12 +18,13 @@ Rule: corner walk and the residual's cost share the 1 ns limit (for example 600 
 with 0.3 mV of residual), and a project row runs walk and arming on the trimmed mismatch
 samples at every corner (trim at 27 C, 1.8 V as a die is trimmed, then the corner's walk).
 
-Status: built, still open.  The walk bench has a trimmed mode: each mismatch sample is set
-up at 27 C and 1.8 V as a die is (vth calibration, then the offset trim) and its walk is
-measured at the corner, with the walk script's own checks (one OUT edge, c1_d before c2's
-crossing edge).  The project row ``trimmed_walk`` runs it on 10 samples at each of the four
-corners.  One sample at ss_cold walks 1039 ps; the row stands on the pending list with its
-figure (``docs/attempts/trimmed_walk.md``).
+Status: built and met.  The walk bench has a trimmed mode: each mismatch sample is set
+up at 27 C and 1.8 V as a die is (vth calibration on c1_mon, then the offset trim on c2_mon
+with vth at -100 mV) and its walk is measured at the corner, with the walk script's own
+checks (one OUT edge, c1_d before c2's crossing edge).  The project row ``trimmed_walk``
+runs it on 10 samples at each of the four corners.  With the first cut one sample at
+ss_cold walked 1020 to 1048 ps; after COMP2's back end was redone (milestone 2) the worst of
+the 40 samples walks 449 ps (ss_hot), ``docs/attempts/trimmed_walk.md``.
 
 Case 2: calibrating vth against c1_mon depends on the sweep direction
 ---------------------------------------------------------------------
@@ -37,7 +38,9 @@ Rule: the calibration procedure is stated with the vth pin (the README's calibra
 steps): with zero input, lower vth from its maximum until c1_mon rises, then add 50 mV.
 
 Status: fixed.  The walk bench's trimmed mode calibrates vth by that procedure (a DC sweep
-of vth downward from 200 mV, so COMP1's hysteresis is met from the right side), and the
+of vth downward from 200 mV to the pin's lowest, -100 mV, so COMP1's hysteresis is met from
+the right side, and a die whose c1_mon does not rise within the pin's range gives no
+figure), and the
 project row ``vth_cal_in_range`` checks on 10 mismatch samples at each corner that the vth
 it sets lies inside the pin's -100..+200 mV.  The comp1walk bench also measures COMP1's
 threshold on a rising sweep.

@@ -1,30 +1,76 @@
 # Review table
 
-The design review of the plan found R1..R12 (the design review, its table). Each finding
-has a bench, a row or a test here; the figure and the run that made it stand beside it.
-"Sign-off run" means `signoff run signoff/fandcf.toml` on the commit named in the README's
-results table (schematic netlists: no layout is drawn yet); other figures name their
-`signoff sim` command and corner. Second-review cases are in `doc/design_review.rst`.
+The design review found R1..R12 in the plan, R13..R19 in the first cut and R20..R24 in the
+plans of milestones 2 and 3 (the design review, its three tables). Each finding has a bench,
+a row or a test here; the figure and the run that made it stand beside it. "CI run" means
+`bash .ci/run` on a clean clone of commit 5678a3b (`make walk`, the walk script's tests and
+`signoff run signoff/fandcf.toml`; schematic netlists, no layout drawn yet; the c2 route an
+estimated 20 fF), the run named in the README's results. Other figures name their
+`signoff sim` command, corner and commit. Second-review cases are in `doc/design_review.rst`.
+
+## The plan (R1..R12)
 
 | ID | Finding, short | Bench, row or test | Figure and run | Status |
 |---|---|---|---|---|
-| R1 | COMP2 idle in either state may let a runt through at 600 mV | `arming` bench (20, 30, 600 mV; vofs = trim ± 3.5 mV forces each idle state, `arm_idle_high`/`arm_idle_low` confirm it), rows `arm_no_runt`, `arm_edge`, `c2_ready` | one OUT edge in every case at every corner; c2_ready_ns least 0.70 (ff_hot), at least 0.2 needed; sign-off run | met at every corner (schematic) |
-| R2 | gain to the COMP2 input lower than planned; follower R_o and C_in in τ | `lattice` bench: g_m, g_f, τ, t*, lobe | tt: g_m 0.872, g_f 1.023, τ 3.65 ns, t* 6.19 ns (20 mV) and 6.10 ns (600 mV) after the edge starts, lobe 1.90 mV at 20 mV, front-end noise at m 198 uV; ss_hot: g_m 0.835, τ 2.80 ns, t* 4.81 ns, lobe 1.39 mV; `signoff sim signoff/fandcf.toml lattice --corner tt` and `--corner ss_hot` (a 0.25 pF stand-in for COMP2's input in that bench) | figures printed; no row |
-| R3 | inamp tail headroom at ss_cold; common tail | `inamp` bench, row `inamp_tail_headroom` (tail_v ≥ 0.2 V, gates at 1.4/0.8 V) | tail_v 0.212 V at ss_cold (least), 0.454 V at ff_hot; compression at 600 mV 8.6 % tt, 13.9 % ss_hot; sign-off run and `signoff sim ... inamp` | met. The pair's halves now have their bodies on their own sources (each in its own p-well), not on the common tail as the architecture says: it removes the body effect and bootstraps the gate-to-body capacitance (input pole, noise); the tail is still common |
-| R4 | noise budget over the limit | `noise` bench: inoise_uv, jitter_ps and the ten largest contributors (post script) | 306.6 uV tt, 284.8 ss_cold, 324.7 ss_hot (limit 400); sign-off run | met (schematic) |
-| R5 | COMP2 offset budget missed the injection pair; chain offset vs trim range | row `comp2_offset_sigma` (30 samples); `trim` bench prints chain_vos_mv per sample and gives no figure for a sample whose trim falls outside the vofs pin's range | sigma 2.10 mV (limit 3); sign-off run | met; the architecture's 2 mV target for COMP2 alone is missed by 0.1 mV |
-| R6 | vth range could not reach 5 mV on every die | row `vth_cal_in_range`: the walk bench's trimmed mode calibrates vth as the datasheet says (zero input, vth lowered from 200 mV until c1 rises, + 50 mV) on mismatch samples | vth_cal_mv -8.2..+167.3 mV over 40 samples (10 a corner, each corner's process); sign-off run | met |
-| R7 | arming margin at ss_hot with a legal residual | row `arm_margin` (≥ 0.5 ns at every corner, ± 0.3 mV at COMP2) | least 0.697 ns (ff_hot; ss_hot 0.93); sign-off run | met at every corner; thin at ff_hot and ss_hot |
-| R8 | a missing or double OUT edge, late arming or a failed measure could shrink the walk | walk script tests (`tests/walk.test`: known crossing, halved slope, swapped edges, truncated waveform, double edge, missing edge, late arming, unparsed value, missing amplitude); two planted faults (`tests/faults/`) that remove the swapped-edge and truncation guards, caught by the tests (signoff's faults check) | 16 of 16 tests pass; both faults caught; `make unit` and the sign-off run | met |
-| R9 | COMP1 chatter on the trailing edge | `chatter` bench: 20 pulses of 20 mV with 400 uV rms seeded input noise (trrandom), rows `chatter_no_extra_edge`, `chatter_edge`; COMP1 hysteresis ≥ 2 mV (`comp1` bench) | one OUT edge per pulse at every corner; hysteresis 2.8..3.5 mV (`signoff sim ... comp1`, all corners) | met |
-| R10 | lattice memory after a large pulse | `pileup` bench: 600 mV, then 20 mV 20/30/50/80 ns after its trailing edge; stretch row `pileup_recovery` prints recovery_ns | 30..50 ns over the corners (50 at tt); sign-off run | a datasheet figure; the walk bench runs one transient per amplitude |
-| R11 | drift at the slow corners; comparator bias should hold gm | row `edge_drift` at every corner; the drift bench prints its lattice and comparator parts | drift 0.71..3.05 ps/C over the corners (sign-off run) (limit 10, per-corner budget 8), worst at tt; comparator part at tt -0.08, ss_cold -1.35, ss_hot -1.84, ff_hot +0.32 ps/C (`signoff sim signoff/fandcf.toml drift` at each corner on commit 89387b8's constant-gm bias, before COMP1's branch went to 16 uA); the bias block's comparator branches come from a constant-gm reference: a weak-inversion pair's gm holds within +2.1/-2.9 % over 0..70 C at every corner (`signoff sim signoff/fandcf.toml bias`) | met; stretch 3 ps/C missed at tt (3.05) |
-| R12 | COMP2's input capacitance moves t* and costs walk | row `comp2_cin` (C_in ≤ 300 fF a side, alpha ≤ 0.15 against 2 pF); t* at 20 and 600 mV in the lattice bench | C_in 293 fF at ss_cold (most), 268 at ff_hot; sign-off run | met, with 2 % margin at ss_cold |
+| R1 | COMP2 idle in either state may let a runt through at 600 mV | `arming` bench (20, 30, 600 mV; the die's trim on c2_mon with vth at -100 mV, then vofs = trim ± 3.5 mV forces each idle state, `arm_idle_high`/`arm_idle_low` confirm it), rows `arm_no_runt`, `arm_edge`, `c2_ready` | one OUT edge in every case at every corner; c2_ready_ns least 0.632 (ff_hot), at least 0.2 needed; CI run | met at every corner (schematic). andout's c1 delay is four inverters since COMP2's third cut (two left 0.31 ns at ff_hot) |
+| R2 | gain to the COMP2 input lower than planned; follower R_o and C_in in τ | `lattice` bench, now bias + inamp + diff + mix + comp2 a chain (R23): g_m, g_f, τ, t*, lobe, follower gm and R2's ratio 2 R_o C / (0.2 τ) | tt: g_m 0.892, g_f 1.088, τ 3.66 ns, t* 6.24 / 6.13 ns (20 / 600 mV) after the edge starts, lobe 1.94 mV at 20 mV, front-end noise at m 193 uV, follower gm 9.86 mS, ratio 0.66; ss_hot: g_m 0.841, τ 2.82 ns, t* 4.87 ns, lobe 1.40 mV, ratio 0.81; `signoff sim signoff/fandcf.toml lattice --corner tt` and `--corner ss_hot`, commit 5678a3b's cells | figures printed; R2's bound (ratio ≤ 1) holds |
+| R3 | inamp tail headroom at ss_cold; common tail | row `inamp_tail_headroom`, now on the `tail` bench (R15) | 0.212 V at ss_cold, 0.300 tt, 0.287 ss_hot, 0.427 ff_hot; CI run | met. The pair's halves have their bodies on their own sources (each in its own p-well), not on the common tail as the architecture says: it removes the body effect and bootstraps the gate-to-body capacitance; the tail is still common |
+| R4 | noise budget over the limit | `noise` bench: inoise_uv, jitter_ps and the ten largest contributors; output at the input of COMP2's differential-to-single-ended stage (e_p/e_n since COMP2's third cut, so its fourth preamp is counted) | 315.9 uV tt, 293.5 ss_cold, 334.9 ss_hot (limit 400); CI run | met (schematic) |
+| R5 | COMP2 offset budget missed the injection pair; chain offset against the trim range | row `comp2_offset_sigma` (30 samples); the `trim` bench prints each sample's chain offset (now at OUT) and gives no residual for a sample whose trim falls outside the vofs pin's range | sigma 1.72 mV (limit 3; the architecture's target 2); chain offset before trim 0.12..5.83 mV over the 30 trim samples, trims -51.6..+65.2 mV on the pin; CI run | met |
+| R6 | vth range could not reach 5 mV on every die | row `vth_cal_in_range`: the walk bench's trimmed mode calibrates vth as the README says, and since this milestone its sweep stops at the pin's -100 mV, so a die that can't be calibrated gives no figure | vth_cal_mv 25.3..99.8 mV over 40 samples (10 a corner); CI run. One trim sample (tt sample 14) had its rising threshold at vth = -102.75 mV before COMP1's preamp-2 and stage-3 pairs were widened (`docs/failures.md`); -81.75 mV after (scratch run of that sample, the trim bench's deck) | met |
+| R7 | arming margin at ss_hot with a legal residual | row `arm_margin` (≥ 0.5 ns at every corner, ± 0.3 mV at COMP2) | least 1.237 ns (ss_hot; ff_hot 1.419); CI run | met at every corner |
+| R8 | a missing or double OUT edge, late arming or a failed measure could shrink the walk | walk script tests (`tests/walk.test`: known crossing, halved slope, swapped edges, truncated waveform, double edge, missing edge, late arming, unparsed value, missing amplitude, the split's figures); two planted faults (`tests/faults/`) that remove the swapped-edge and truncation guards, caught by the tests (signoff's faults check) | 22 of 22 tests pass; both faults caught; CI run | met |
+| R9 | COMP1 chatter on the trailing edge | `chatter` bench: 20 pulses of 20 mV with 400 uV rms seeded input noise (trrandom), rows `chatter_no_extra_edge`, `chatter_edge`; COMP1 hysteresis ≥ 2 mV (`comp1` bench) | one OUT edge per pulse at every corner (CI run); hysteresis 3.11 mV tt, 2.84 ss_cold, 3.42 ss_hot, 3.55 ff_hot (`signoff sim ... comp1` at each corner, commit 5678a3b's cells) | met |
+| R10 | lattice memory after a large pulse | `pileup` bench: 600 mV, then 20 mV 20/30/50/80 ns after its trailing edge; stretch row `pileup_recovery` | 50 ns at every corner; CI run | a datasheet figure; the walk bench runs one transient per amplitude |
+| R11 | drift at the slow corners; comparator bias should hold gm | row `edge_drift` at every corner; the drift bench prints its lattice and comparator parts | drift 3.52 ps/C ss_cold, 2.80 tt, 2.71 ff_hot, 1.72 ss_hot (limit 10, per-corner budget 8); lattice part 4.06, 3.15, 2.55, 2.48 ps/C; comparator part -0.54, -0.35, +0.16, -0.76 ps/C; CI run | met; stretch 3 ps/C missed at ss_cold (3.52) |
+| R12 | COMP2's input capacitance moves t* and costs walk | row `comp2_alpha` (R21), which replaced `comp2_cin`; t* at 20 and 600 mV in the lattice bench | see R21 | met |
 
-Headroom (the architecture's budgets): an operating-point listing of every device in the
-whole circuit (ngspice `show all : vds vdsat` on the power bench's circuit, idle, at ss_cold
-1.62 V and ff_hot 1.98 V) finds every biasing and signal device at least 50 mV above Vdsat
-but three kinds of device: the bias block's start-up devices (off or in triode by design),
-COMP1's decision pair XD1/XD2 (a decided comparator at idle: one side carries the whole
-tail current in triode), and COMP2's cascode XK10 at ss_cold (Vds 80 mV against 69 mV, weak
-inversion). The last is on the pending list as `headroom_comp2_cascode`.
+## The first cut (R13..R19)
+
+| ID | Finding, short | Bench, row or test | Figure and run | Status |
+|---|---|---|---|---|
+| R13 | COMP2's output inverter biased by the supply alone (6.7 uA at ss_cold); 17 ps of walk per fF on c2 at ss_cold | COMP2's third cut: a fourth resistive preamp and a current-biased symmetric OTA (80 uA tail, x2 copies) into c2 held at avdd/2 by a 25 k + 25 k divider; c2's route estimated at 20 fF in `cells/fandcf.spice`; row `walk_sensitivity` (`csens` bench: 10 fF at c2 and at each of the 15 back-end nodes, ss_cold); the walk split (walk script, below) | walk with the estimated route 134.4 ps tt, 281.6 ss_cold, 203.6 ss_hot, 120.2 ff_hot (first cut 291, 886, 479, 70); sensitivity 0.08 ps/fF on c2 (was 17), largest 2.69 on e_p (limit 5); c2 -> OUT now 19 ps of the tt walk and 40 ps of the ss_cold walk; CI run | met (schematic) |
+| R14 | power margin 0.7 %; budget unstated; crowbar current at idle; followers stronger than R2 needs | power bench prints `idle_mw` and each block's current; the README states the budget; c2_mon through a NAND gated by c1_d; followers 0.7 -> 0.55 mA a side (R2's bound still holds: ratio 0.81 at ss_hot) | 11.08 mW with the pulse, 11.05 mW idle (limit 12; 7.7 % margin); 6.14 mA against the specification's ~3.3 mA; andout 0.01 uA at idle (was 0.16 mA); CI run | met |
+| R15 | the tail row read the tail where it sits highest | `tail` bench: the least tail voltage over a slow ±600 mV sweep and idle, whole circuit, its own bias, every corner; R_s 237 -> 218 ohm | 0.212 V ss_cold (0.196 V before R_s was cut); CI run | met |
+| R16 | the trim point (c2_mon) and the AND's decision apart by 0.41 mV at ff_hot | the trim bench prints `gap_mv`: c2_mon's toggle point against OUT's at the trim point; rows `mon_gap` (30 samples) and `mon_gap_corners` (each corner's process); c2_mon's gate is a copy of the AND's NAND | 0.038 mV worst of 30 samples (tt sample 27); nominal 0.0017 mV at tt and under the bisection's 1.5 uV step at ss_cold, ss_hot, ff_hot (limit 0.05); CI run | met |
+| R17 | devices the kit's generators can't draw | res_high_po at 0.35, 0.69, 1.41, 2.85 and 5.73 um only (COMP2's 11.46 um loads as 2 x 5.73 in parallel; bias and div10 at 1.41); MIM plates 17.17 um (diff) and 27.32 um (div10, eight a node); rows re-run | every resistor and MIM in `cells/` at a kit size (read from the netlists); CI run | met on the schematic; LVS with the drawn blocks is the next milestone |
+| R18 | COMP2's back end in deep triode at the 600 mV top; trip reference moving; XK10 11 mV over Vdsat | the third cut has no clamp reference node (c2 held by a divider) and no XK10; `headroom` bench: every analog MOS at idle and ±600 mV, row `headroom_margin` (ss_cold, ff_hot); pileup and arming at every corner | least margin 68.2 mV at ss_cold (diff sinks at ±600 mV), 55.7 mV at ff_hot (COMP1 stage 5, decided); pileup 50 ns and one OUT edge in every arming case, every corner; CI run. Devices the bench leaves out (start-up, logic-level inverters, and pair and output devices of a comparator that ±600 mV has decided) are listed with their reasons in `tools/headroom.tcl` | met |
+| R19 | `make walk` failed on a fresh machine | `make deps` (tclsh, patch, gnuplot from Debian's packages where missing), called by walk and test; `.ci/run` runs `make walk` and counts it | CI run: "ok: main job: make walk (walk_ps = 134.37)" on a clean clone with an empty HOME | met |
+
+Walk split (walk script's split figures, CI run; times after the input's 50 % crossing,
+20 mV / 600 mV, the difference in brackets):
+
+| corner | m crosses zero | m → c2 | c2 → OUT | walk |
+|---|---|---|---|---|
+| tt, first cut (design review) | 1229 / 1144 ps (85) | 860 / 714 ps (147) | 288 / 230 ps (59) | 291 ps |
+| tt | 1280 / 1169 ps (111) | 2226 / 2270 ps (-44) | 337 / 318 ps (19) | 134 ps |
+| ss_cold, first cut (design review) | 2790 / 2615 ps (175) | 1434 / 858 ps (576) | 448 / 314 ps (134) | 886 ps |
+| ss_cold | 2839 / 2609 ps (230) | 2552 / 2569 ps (-17) | 564 / 524 ps (40) | 282 ps |
+
+The m crossing's share grew with the inamp's lower R_s (R15: more compression at 600 mV)
+and the lighter followers (R14); COMP2's share fell from 576 to -17 ps at ss_cold.
+
+## The plans of milestones 2 and 3 (R20..R24)
+
+| ID | Finding, short | Bench, row or test | Figure and run | Status |
+|---|---|---|---|---|
+| R20 | drawn blocks need locked limits of their own | `signoff/comp2.limits.toml` and `signoff/mix.limits.toml` copied from the lock as they are; `signoff lock` passes | lock check 2 of 2 in the CI run | copied; `signoff/comp2.toml` and `signoff/mix.toml` come with the drawn blocks (next milestone) |
+| R21 | C_in 293 fF against 300 before the straps are drawn | the larger lattice C: 2.4 pF (four 0.6 pF units a side), mixer R 1.8 -> 1.5 kohm (τ 3.66 ns at tt, as before); row `comp2_alpha` = (C_in + 30 fF estimated straps) / the lattice's C at the corner ≤ 0.15 | 0.141 at ss_hot (C_in 269 fF, C 2.11 pF), 0.141 ff_hot, 0.126 tt, 0.115 ss_cold; CI run | met; the 30 fF estimate goes when COMP2 is extracted |
+| R22 | benches trim on c2, the die on c2_mon; a monitor tapped before c2 splits the paths | the trim, walk (trimmed mode) and arming benches trim as the die does: vth at -100 mV (COMP1 held armed), vofs until c2_mon toggles; the residual judged at OUT; c2_mon taps c2 through one gate, a copy of the AND's NAND | residual 0.292 mV worst of 30 (limit 0.5); gap 0.038 mV worst of 30 (R16); CI run | met |
+| R23 | stand-ins in the lattice, comp2 and offset benches | the lattice bench instantiates bias + inamp + diff + mix + comp2 a chain; the comp2 and offset benches take COMP2's common mode from bias + inamp + diff + mix at zero input at each corner | lattice figures above (R2); comp2 bench common mode 0.836 V tt, 0.581 ss_cold, 0.689 ss_hot, 1.107 ff_hot | met |
+| R24 | one issue too large; back-end wiring sensitivity; new mismatch draws | milestone 2 split in two issues (this one on the schematic, then the drawing); `walk_sensitivity` (R13); CI time recorded | 2.69 ps/fF worst at ss_cold; CI 18.8 minutes on 8 cores, 129 CPU-minutes (about 65 minutes on 2 cores, against 60 targeted and 120 allowed) | met for this part; the sensitivity row runs again on the extracted COMP2 |
+
+COMP2's systematic offset (comp2 bench, front end's common mode, CI run): -8.1 uV tt,
+-13.3 ss_cold, -86.4 ss_hot, +48.9 ff_hot: the architecture's 60 uV budget is missed at
+ss_hot, where COMP2's gain falls to about 180. A trimmed die nulls it at 27 C, and the trim
+rows judge what moves with supply and temperature; the nominal walk at ss_hot (203.6 ps)
+includes it.
+
+Headroom (the architecture's budgets): the `headroom` bench lists every MOS of bias, inamp,
+diff, COMP1 and COMP2 in the whole circuit at idle and at ±600 mV and gives the least margin
+over the devices meant to be saturated (row `headroom_margin`, ss_cold and ff_hot). At
+ss_hot, which the rule does not name (`signoff sim signoff/fandcf.toml headroom --corner
+ss_hot`, commit 5678a3b's cells): COMP2's stage-1 tail XT1 33 mV over Vdsat at idle (3 mV in
+the first cut; 92 mV at ss_cold), the fold copy XN3 38 mV at idle, and at +600 mV, with both
+comparators decided, COMP2's fold cascode XK3 81 mV under and COMP1's decision tail XT9 11 mV
+under. These are written down here and gate nothing.

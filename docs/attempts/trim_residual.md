@@ -37,3 +37,12 @@ sample under 0.5 mV: met.
 Cost: the comparators' current now follows the resistor corner (gm ~ 1/R): ~17 uA a branch
 at the res-high corners, so walk at ss_cold rose from 792 to 908 ps (limit 1000); power at
 tt 11.94 mW (limit 12).
+
+## Run of milestone 2, part 1 (not an attempt: the row was met)
+The trim moved to the die's own procedure (zero input, vth at -100 mV so that COMP1 is held
+armed, vofs until c2_mon toggles) and the residual is judged at OUT (the design review, R16
+and R22), on COMP2's third cut.
+Run: `.ci/run` on a clean clone of commit d9e3e10: sample 14 gave no figure (its COMP1 path
+offset left COMP1 unarmed at vth = -100 mV; `docs/failures.md`). After COMP1's preamp-2 and
+stage-3 pairs were widened, `.ci/run` on a clean clone of commit 5678a3b: 0.292 mV worst
+(sample 15), 30 of 30 samples within 0.5 mV.

@@ -27,3 +27,14 @@ stays pending with its figure.
 ## Run of commit 4a4cd20 (bias reference mirrors widened for ss_cold headroom)
 Not an attempt at this row: the inamp and diff references at ss_cold rose from 18.6 to
 ~20 uA. Figure: 1020 ps at ss_cold, sample 3 (nominal ss_cold 886 ps); 39 of 40 within.
+
+## Attempt 3: COMP2's back end redone (milestone 2, part 1)
+COMP2's output inverter, biased by the supply alone, gave way to a fourth resistive preamp and
+a current-biased symmetric OTA into a divider-held c2 (the design review, R13); the die's
+trim moved to c2_mon with COMP1 held armed (R22); the estimated 20 fF c2 route is in place.
+Run: `.ci/run` on a clean clone of commit d9e3e10, then of commit 5678a3b (COMP1's preamp-2
+and stage-3 pairs widened for the path's offset).
+Figure (5678a3b): 449 ps worst, ss_hot sample 2; per corner worst tt 188, ss_cold 404,
+ss_hot 449, ff_hot 420 ps; 40 of 40 samples within 1000 ps; the nominal walk at ss_cold
+282 ps (886 before). d9e3e10 gave 449.65 ps, the same sample.
+Reading: met; the row left the pending list.
