@@ -13,7 +13,9 @@
 * mirror stage, a clamped gain stage and an inverter biased only by the supply) is replaced
 * by a fourth preamp and a current-biased symmetric OTA into a resistive c2: every node is
 * resistive up to and including c2, and no current in the back end depends on avdd.
-* Resistors at the kit's drawn widths only (0.69, 2.85, 5.73 um; R17).
+* Resistors at the kit's drawn widths only (0.69, 2.85, 5.73 um; R17), written as the kit's fixed-width
+* sky130_fd_pr__res_high_po_0p69 / _2p85 / _5p73 (the generic resistor at that w), the class that
+* Magic extracts from the drawn units (layout/comp2.tcl).
 * Current: ~2.48 mA at tt (stage 1 1.53, stages 2-3 0.63, stage 4 0.08, OTA 0.2, divider 0.04).
 * Junction areas from the kit's finger rule (0.29 um diffusion): ad = int((nf+1)/2)*W/nf*0.29.
 .subckt comp2 m_p m_n ofd ofr c2 ib avdd avss
@@ -49,13 +51,13 @@ XI2 o1_p ofr cs0 cs0 sky130_fd_pr__pfet_01v8 w=270 l=0.3 nf=18 ad=39.15 as=43.5 
 * at ff_hot with L = 0.3); gain A1 ~2.3 keeps stage 2's noise down at ss_hot; each load
 * is two kit-width units of 5.73 x 13.61 in parallel (0.845 kOhm each, head included: the
 * first cut's 11.46 x 13.6), 156 um^2 a load for a pair dR/R sigma near 0.25% (R17)
-XR1A o1_p avss avss sky130_fd_pr__res_high_po w=5.73 l=13.61
+XR1A o1_p avss avss sky130_fd_pr__res_high_po_5p73 l=13.61
 * stage-1 load o1_p, second unit (separate instance: own mismatch draw)
-XR1B o1_p avss avss sky130_fd_pr__res_high_po w=5.73 l=13.61
+XR1B o1_p avss avss sky130_fd_pr__res_high_po_5p73 l=13.61
 * stage-1 load o1_n, first unit
-XR2A o1_n avss avss sky130_fd_pr__res_high_po w=5.73 l=13.61
+XR2A o1_n avss avss sky130_fd_pr__res_high_po_5p73 l=13.61
 * stage-1 load o1_n, second unit
-XR2B o1_n avss avss sky130_fd_pr__res_high_po w=5.73 l=13.61
+XR2B o1_n avss avss sky130_fd_pr__res_high_po_5p73 l=13.61
 
 * ---- stage 2 (0.4 mA) ----
 * tail: 20 units = 0.4 mA (was 0.15): 2.7x the current against stage 2's own noise (the
@@ -68,9 +70,9 @@ XM3 o2_n o1_p cs2 cs2 sky130_fd_pr__pfet_01v8 w=160 l=0.25 nf=16 ad=23.2 as=26.1
 XM4 o2_p o1_n cs2 cs2 sky130_fd_pr__pfet_01v8 w=160 l=0.25 nf=16 ad=23.2 as=26.1 pd=164.6 ps=185.2
 * load: 0.2 mA x ~1.45 kOhm = 0.29 V CM (next tail's headroom); kit width 5.73 x 24.18
 * (1.444 kOhm with its head, as the first cut's 4 x 16.5; R17): 0.3% pair
-XR3 o2_p avss avss sky130_fd_pr__res_high_po w=5.73 l=24.18
+XR3 o2_p avss avss sky130_fd_pr__res_high_po_5p73 l=24.18
 * load, second device
-XR4 o2_n avss avss sky130_fd_pr__res_high_po w=5.73 l=24.18
+XR4 o2_n avss avss sky130_fd_pr__res_high_po_5p73 l=24.18
 
 * ---- stage 3 (0.25 mA), outputs d_p, d_n ----
 * tail: 12.5 units = 0.25 mA (was 0.15): a shorter d time constant at the same gain
@@ -81,9 +83,9 @@ XM5 d_n o2_p cs3 cs3 sky130_fd_pr__pfet_01v8 w=40 l=0.25 nf=4 ad=5.8 as=8.7 pd=4
 XM6 d_p o2_n cs3 cs3 sky130_fd_pr__pfet_01v8 w=40 l=0.25 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
 * load: 0.125 mA x ~2.3 kOhm = 0.29 V CM, kit width 2.85 x 19.31 (2.347 kOhm with its
 * head, as the first cut's 2 x 13.2; R17), behind gain ~6, tau ~0.1 ns
-XR5 d_p avss avss sky130_fd_pr__res_high_po w=2.85 l=19.31
+XR5 d_p avss avss sky130_fd_pr__res_high_po_2p85 l=19.31
 * load, second device
-XR6 d_n avss avss sky130_fd_pr__res_high_po w=2.85 l=19.31
+XR6 d_n avss avss sky130_fd_pr__res_high_po_2p85 l=19.31
 
 * ---- stage 4 (80 uA), outputs e_p, e_n ----
 * A fourth resistive preamp: the back end's gain, not a high-impedance node, makes c2 move
@@ -95,9 +97,9 @@ XM9 e_n d_p cs5 cs5 sky130_fd_pr__pfet_01v8 w=24 l=0.2 nf=2 ad=3.48 as=6.96 pd=2
 * pair, second device
 XM10 e_p d_n cs5 cs5 sky130_fd_pr__pfet_01v8 w=24 l=0.2 nf=2 ad=3.48 as=6.96 pd=24.58 ps=49.16
 * load: 40 uA x 7.2 kOhm = 0.29 V CM (the OTA tail's headroom, as d); gain ~4, tau ~0.25 ns
-XR7 e_p avss avss sky130_fd_pr__res_high_po w=0.69 l=14.2
+XR7 e_p avss avss sky130_fd_pr__res_high_po_0p69 l=14.2
 * load, second device
-XR8 e_n avss avss sky130_fd_pr__res_high_po w=0.69 l=14.2
+XR8 e_n avss avss sky130_fd_pr__res_high_po_0p69 l=14.2
 
 * ---- output stage: symmetric OTA into a resistive c2 (80 uA tail, 80 uA out) ----
 * Each side of the pair feeds an NMOS diode; the side that conducts more when m < 0 (xb)
@@ -119,21 +121,21 @@ XM8 xb e_p cs4 cs4 sky130_fd_pr__pfet_01v8 w=24 l=0.2 nf=2 ad=3.48 as=6.96 pd=24
 * diode, pull-down side: lvt 6/0.75 at 40 uA (xa ~0.85 V with its source resistor)
 XN1 xa xa s1 avss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.75 ad=1.74 as=1.74 pd=12.58 ps=12.58
 * its source resistor, 5 kOhm (0.2 V): degeneration, the copies' ratio set by resistors
-XS1 s1 avss avss sky130_fd_pr__res_high_po w=0.69 l=9.5
+XS1 s1 avss avss sky130_fd_pr__res_high_po_0p69 l=9.5
 * diode, pull-up side, matched to XN1
 XN2 xb xb s2 avss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.75 ad=1.74 as=1.74 pd=12.58 ps=12.58
 * its source resistor
-XS2 s2 avss avss sky130_fd_pr__res_high_po w=0.69 l=9.5
+XS2 s2 avss avss sky130_fd_pr__res_high_po_0p69 l=9.5
 * pull-down: x2 copy of XN1 (80 uA at balance), drain at c2
 XN9 c2 xa s9 avss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.75 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16
 * its source resistance: two 5 kOhm units in parallel (2.5 kOhm for the x2 copy)
-XS9A s9 avss avss sky130_fd_pr__res_high_po w=0.69 l=9.5
+XS9A s9 avss avss sky130_fd_pr__res_high_po_0p69 l=9.5
 * second unit
-XS9B s9 avss avss sky130_fd_pr__res_high_po w=0.69 l=9.5
+XS9B s9 avss avss sky130_fd_pr__res_high_po_0p69 l=9.5
 * fold: x1 copy of XN2 into the PMOS diode
 XN3 n3 xb s3 avss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.75 ad=1.74 as=1.74 pd=12.58 ps=12.58
 * its source resistor
-XS3 s3 avss avss sky130_fd_pr__res_high_po w=0.69 l=9.5
+XS3 s3 avss avss sky130_fd_pr__res_high_po_0p69 l=9.5
 * cascode of XN3, gate at the pair's tail node: holds XN3's drain near 0.45 V whatever
 * avdd (without it the copy gained ~2% at ff_hot, where the PMOS diode leaves it at 1.3 V);
 * nfet_01v8 (not lvt) for a Vgs that leaves both XN3 and XK3 >= 70 mV over Vdsat at ss_cold
@@ -141,16 +143,16 @@ XK3 pg cs4 n3 avss sky130_fd_pr__nfet_01v8 w=24 l=0.15 ad=6.96 as=6.96 pd=48.58 
 * PMOS diode: lvt 24/0.75 at 40 uA, Vsg ~0.75 V at ss_cold (room for XK3 and XN3 below)
 XP3 pg pg t3 t3 sky130_fd_pr__pfet_01v8_lvt w=24 l=0.75 nf=4 ad=3.48 as=5.22 pd=25.16 ps=37.74
 * its source resistor, 5 kOhm from avdd
-XT3R avdd t3 avss sky130_fd_pr__res_high_po w=0.69 l=9.5
+XT3R avdd t3 avss sky130_fd_pr__res_high_po_0p69 l=9.5
 * pull-up: x2 copy of XP3, 49.7 not 48 (set in simulation to centre the systematic offset
 * between ss_hot and ff_hot: it moves ~20 uV per % of this width at the hot corners)
 XP9 c2 pg t9 t9 sky130_fd_pr__pfet_01v8_lvt w=49.7 l=0.75 nf=8 ad=7.207 as=9.008 pd=52.02 ps=65.03
 * its source resistance: two 5 kOhm units in parallel
-XT9A avdd t9 avss sky130_fd_pr__res_high_po w=0.69 l=9.5
+XT9A avdd t9 avss sky130_fd_pr__res_high_po_0p69 l=9.5
 * second unit
-XT9B avdd t9 avss sky130_fd_pr__res_high_po w=0.69 l=9.5
+XT9B avdd t9 avss sky130_fd_pr__res_high_po_0p69 l=9.5
 * c2 clamp, upper half: 25 kOhm to avdd (36 uA through the pair at tt)
-XRU c2 avdd avss sky130_fd_pr__res_high_po w=0.69 l=52
+XRU c2 avdd avss sky130_fd_pr__res_high_po_0p69 l=52
 * c2 clamp, lower half: 25 kOhm to avss, matched to XRU (c2 = avdd/2 at balance)
-XRD c2 avss avss sky130_fd_pr__res_high_po w=0.69 l=52
+XRD c2 avss avss sky130_fd_pr__res_high_po_0p69 l=52
 .ends comp2

@@ -3,15 +3,17 @@
 * array of four separate instances (ABBA in layout). With diff's C = 2.4 pF,
 * tau = RC ~ 3.6 ns (R scaled down from 1.8 kohm with C raised from 2 to 2.4 pF, R21), follower R_o and comp2's input capacitance included.
 * Body terminal of every unit on avss (poly over field oxide on the substrate).
+* Units written as the kit's fixed-width sky130_fd_pr__res_high_po_5p73 (the generic resistor at
+* w = 5.73 um), the class that Magic extracts from the drawn units (layout/mix.tcl).
 .subckt mix f_p f_n m_p m_n avss
 
 * f_n -> m_p, unit 1: 750 ohm = 58.7 head + 56.7 ohm/um x (11.945+0.247) um at w=5.73; 68 um2 -> 0.25 % match
-XRA1 f_n ma avss sky130_fd_pr__res_high_po w=5.73 l=11.945
+XRA1 f_n ma avss sky130_fd_pr__res_high_po_5p73 l=11.945
 * f_n -> m_p, unit 2: same unit
-XRA2 ma m_p avss sky130_fd_pr__res_high_po w=5.73 l=11.945
+XRA2 ma m_p avss sky130_fd_pr__res_high_po_5p73 l=11.945
 * f_p -> m_n, unit 1: same unit
-XRB1 f_p mb avss sky130_fd_pr__res_high_po w=5.73 l=11.945
+XRB1 f_p mb avss sky130_fd_pr__res_high_po_5p73 l=11.945
 * f_p -> m_n, unit 2: same unit
-XRB2 mb m_n avss sky130_fd_pr__res_high_po w=5.73 l=11.945
+XRB2 mb m_n avss sky130_fd_pr__res_high_po_5p73 l=11.945
 
 .ends mix
