@@ -1,0 +1,317 @@
+# layout/comp2_front.tcl -- COMP2's front: stage 1 (main pair XM1/XM2, injection pair XI1/XI2,
+# poly loads XR1A/B, XR2A/B) and its PMOS tails (XT1, XT1B, XT0, XT0B) with the bias diode XPB.
+# Sourced by layout/comp2.tcl after layout/common.tcl: paints flat into the current edit cell at
+# absolute coordinates (um), wholly at x <= -8 except the interface pads (metal3, right edge at
+# x = -6): avdd, avss, ib, o1_p, o1_n. Ports drawn here: m_p, m_n, ofd, ofr (bottom edge).
+# Floor plan, top to bottom: the tail row (one n-well, n-tap ring on avdd); below it, left to
+# right, the main pair (n-well, ring on cs1), the injection pair (n-well, ring on cs0) and the
+# load row (p-tap ring on avss); a p-tap ring on avss around the whole half.
+# Devices and sizes as in COMP2's netlist; the generator's w is one finger's (w = 270, nf = 18
+# is drawn as 18 fingers of 15 um).
+
+# ---- front-only drawing words ----
+# an array of vias (v1 or v2) at 0.6 um pitch filling the rectangle x1..x2, y1..y2 (centres)
+proc f_vias {via x1 y1 x2 y2} {
+    set nx [expr {max(1, int(floor(($x2 - $x1) / 0.6)) + 1)}]
+    set ny [expr {max(1, int(floor(($y2 - $y1) / 0.6)) + 1)}]
+    set dx [expr {$nx > 1 ? ($x2 - $x1) / ($nx - 1) : 0}]
+    set dy [expr {$ny > 1 ? ($y2 - $y1) / ($ny - 1) : 0}]
+    for {set i 0} {$i < $nx} {incr i} {
+        for {set j 0} {$j < $ny} {incr j} {
+            $via [expr {$nx > 1 ? $x1 + $i * $dx : ($x1 + $x2) / 2.0}] \
+                 [expr {$ny > 1 ? $y1 + $j * $dy : ($y1 + $y2) / 2.0}]
+        }
+    }
+}
+# an n-well over the rectangle grown by 0.2 um, with an n-tap ring whose outer edge is the rectangle
+proc f_nring {x1 y1 x2 y2} {
+    rect nwell [expr {$x1 - 0.2}] [expr {$y1 - 0.2}] [expr {$x2 + 0.2}] [expr {$y2 + 0.2}]
+    tapring n $x1 $y1 $x2 $y2
+}
+# half width of a pfet generator cell (its n-well) of nf fingers at length L
+proc f_hw {nf L} {
+    return [expr {$nf * [pitch $L] / 2.0 + 0.325}]
+}
+# metal1 from the gate pad of finger j (side +1 top, -1 bottom) sideways to x (a ring's inner edge)
+proc f_padto {cx cy w nf L j side x} {
+    set e [padedge p $cy $w $side]
+    set xf [fingx $cx $nf $L $j]
+    set h [expr {[padw $L] / 2.0}]
+    rect metal1 [expr {min($x, $xf - $h)}] [expr {min($e, $e + $side * 0.23)}] \
+                [expr {max($x, $xf + $h)}] [expr {max($e, $e + $side * 0.23)}]
+}
+
+# ---- placement (um) ----
+set w 15          ;# one finger's width, every PMOS here
+set cy 0          ;# centre line of the pair row; the o1 buses run along it into the load heads
+set xe -8.0       ;# right outer edge of the half's p-tap ring (the channel starts at -8)
+set gap 2.0       ;# between neighbouring rings (n-wells >= 1.27 apart after their 0.2 um margin)
+set rin 0.8       ;# a device's n-well to its ring's inner edge
+set yon [expr {$cy + 0.5}]   ;# o1_n drain bus (0.5 um)
+set yop [expr {$cy - 0.5}]   ;# o1_p drain bus
+set ycs [expr {$cy + 4.5}]   ;# pair source bus (1.5 um: it carries the stage-1 tail current)
+# gate buses outside the diffusion: first (A) and second (B) level on each side
+set yg1 8.5
+set yg2 9.4
+set pry 10.8      ;# pair rings' outer half height
+
+# main pair, 0.15 um: 18 units of two fingers + a dummy finger at each end (nf 38)
+set Lm 0.15
+set nfp 38
+# unit order: 9 A (XM1: o1_n, gate m_p) and 9 B (XM2: o1_p, gate m_n); nine of each cannot
+# share one centroid in a row of 18: A sits 1/18 unit (0.05 um here) left of the centre, B as far right
+set order {A B B A A B B A A B A B B A A B B A}
+# injection pair, 0.3 um: the same scheme (A: XI1 o1_n, gate ofd; B: XI2 o1_p, gate ofr)
+set Li 0.3
+
+# load row: D P N N P D, 5.73 um units, 1 um apart (pitch 6.73, as the mixer)
+set lr 13.61
+set rp 6.73
+set rhalf 2.865
+set rbody 8.885   ;# a unit's half length with its heads
+set rclr 2.5      ;# units to their ring
+# the load row sits low so that its top heads (o1 ends) lie on the pair row's drain buses
+set yL [expr {$cy - 7.8025}]
+
+# tail row: XT0, XT1, XPB, XT1B, XT0B at L = 1 (tails mirrored about the diode: each tail's
+# two halves share its centroid); a dummy finger at each end of the row, on avdd
+set Lt 1.0
+set yT 22.5
+
+# ---- x of everything, from the right edge leftwards ----
+set lrx2 [expr {$xe - 4.0}]                         ;# load ring right outer edge (o1 jogs beside it)
+set lrx1 [expr {$lrx2 - (5 * $rp + 2 * ($rhalf + $rclr + 0.5))}]
+set xL0 [expr {$lrx1 + 0.5 + $rclr + $rhalf}]       ;# first load unit (dummy)
+set hwi [f_hw $nfp $Li]
+set cxI [expr {$lrx1 - $gap - ($hwi + $rin + 0.5)}]
+set hwm [f_hw $nfp $Lm]
+set cxM [expr {$cxI - ($hwi + $rin + 0.5) - $gap - ($hwm + $rin + 0.5)}]
+set xmA [expr {$cxM - ($hwm + $rin + 0.5) - 1.0}]   ;# m_p join (metal3) left of the main pair
+set xmB [expr {$xmA - 1.2}]                          ;# m_n join
+
+# ---- tail row ----
+set tnames {XT0 XT1 XPB XT1B XT0B}
+set tnf {39 42 3 42 39}
+set trx2 [expr {$xe - 2.0}]
+set tw 0
+foreach n $tnf { set tw [expr {$tw + 2 * [f_hw $n $Lt] + 0.6}] }
+set tx [expr {$trx2 - 0.5 - $rin - $tw + 0.6}]      ;# left n-well edge of the first device
+set tcx {}
+foreach n $tnf nm $tnames {
+    set h [f_hw $n $Lt]
+    lappend tcx [expr {$tx + $h}]
+    set tx [expr {$tx + 2 * $h + 0.6}]
+}
+set trx1 [expr {[lindex $tcx 0] - [f_hw 39 $Lt] - $rin - 0.5}]
+set try1 [expr {$yT - 9.5}]
+set try2 [expr {$yT + 9.5}]
+# outer ring
+set ox1 [expr {$trx1 - 1.5}]
+set ox2 $xe
+set oy1 [expr {$yL - $rbody - $rclr - 0.5 - 2.0}]
+set oy2 [expr {$try2 + 1.5}]
+
+# ================= tail row =================
+# per device: columns on avdd, on its drain, and its fingers on ib (the rest are dummies)
+set yTav [expr {$yT + 5.0}]   ;# avdd bus, 2 um
+set yTc0 [expr {$yT + 1.5}]   ;# cs0 bus, 1.5 um
+set yTc1 [expr {$yT - 2.0}]   ;# cs1 bus, 1.5 um
+set yTpb [expr {$yT - 5.5}]   ;# XPB's drain, taken down to ib
+set yTps [expr {$yT - 4.0}]   ;# XPB's sources, taken up to avdd on metal3
+# XPB's fingers are 10 um (w = 30, nf = 3): it sits low, its gate pads in line with the tails'
+set tw_ {XT0 15 XT1 15 XPB 10 XT1B 15 XT0B 15}
+foreach nm $tnames n $tnf cx $tcx {
+    set wd [dict get $tw_ $nm]
+    set yd [expr {$yT - ($w - $wd) / 2.0}]
+    dev $nm sky130_fd_pr__pfet_01v8 $cx $yd [list w $wd l $Lt nf $n guard 0]
+    set S {}; set D {}
+    for {set k 0} {$k <= $n} {incr k} {
+        switch $nm {
+            XT0 { if {$k % 2 == 1 || $k == 0} { lappend S $k } else { lappend D $k } }
+            XT0B { if {$k % 2 == 0 || $k == $n} { lappend S $k } else { lappend D $k } }
+            default { if {$k % 2 == 0} { lappend S $k } else { lappend D $k } }
+        }
+    }
+    dict set tS $nm $S
+    dict set tD $nm $D
+    # gates: a metal1 strip below over the active fingers, vias to the ib bus
+    set j0 [expr {$nm eq "XT0" ? 1 : 0}]
+    set j1 [expr {$nm eq "XT0B" ? $n - 2 : $n - 1}]
+    set e [padedge p $yT $w -1]
+    set h [expr {[padw $Lt] / 2.0}]
+    rect metal1 [expr {[fingx $cx $n $Lt $j0] - $h}] [expr {$e - 0.36}] [expr {[fingx $cx $n $Lt $j1] + $h}] $e
+    for {set j $j0} {$j <= $j1} {incr j} { v1 [fingx $cx $n $Lt $j] [expr {$e - 0.18}] }
+}
+# dummy fingers at the row's ends: gate (top pad) up to the ring (avdd)
+foreach nm {XT0 XT0B} j {0 38} {
+    set cx [lindex $tcx [lsearch $tnames $nm]]
+    set xf [fingx $cx 39 $Lt $j]
+    set h [expr {[padw $Lt] / 2.0}]
+    rect metal1 [expr {$xf - $h}] [padedge p $yT $w 1] [expr {$xf + $h}] [expr {$try2 - 0.4}]
+}
+# buses across the row
+set c0 [lindex $tcx 0]; set c4 [lindex $tcx 4]
+set c1 [lindex $tcx 1]; set c3 [lindex $tcx 3]; set c2 [lindex $tcx 2]
+rect metal2 [expr {$trx1 + 0.1}] [expr {$yTav - 1.0}] [expr {$ox2 - 1.0}] [expr {$yTav + 1.0}]
+rect metal2 [colx $c0 39 $Lt 2] [expr {$yTc0 - 0.75}] [colx $c4 39 $Lt 37] [expr {$yTc0 + 0.75}]
+rect metal2 [expr {min([colx $c1 42 $Lt 1], $cxM - 0.75)}] [expr {$yTc1 - 0.75}] [expr {max([colx $c3 42 $Lt 41], $cxM + 0.75)}] [expr {$yTc1 + 0.75}]
+set yib [expr {[padedge p $yT $w -1] - 0.18}]
+rect metal2 [expr {$trx1 + 1.0}] [expr {$yib - 0.25}] [expr {$ox2 - 1.0}] [expr {$yib + 0.25}]
+foreach nm $tnames n $tnf cx $tcx {
+    if {$nm ne "XPB"} {
+        foreach k [dict get $tS $nm] { v1 [colx $cx $n $Lt $k] $yTav }
+    } else {
+        # its sources: metal2 below the cs buses, metal3 up to the avdd bus
+        set xa [colx $cx $n $Lt 0]; set xb [colx $cx $n $Lt 2]; set xm [colx $cx $n $Lt 1]
+        v1 $xa $yTps; v1 $xb $yTps
+        rect metal2 [expr {$xa - 0.15}] [expr {$yTps - 0.2}] [expr {$xb + 0.15}] [expr {$yTps + 0.2}]
+        v2 $xm $yTps; v2 $xm $yTav
+        rect metal3 [expr {$xm - 0.2}] $yTps [expr {$xm + 0.2}] $yTav
+    }
+    foreach k [dict get $tD $nm] {
+        switch $nm {
+            XT0 - XT0B { v1 [colx $cx $n $Lt $k] $yTc0 }
+            XT1 - XT1B { v1 [colx $cx $n $Lt $k] $yTc1 }
+            XPB {
+                # diode: drain to ib, below the other buses
+                set x [colx $cx $n $Lt $k]
+                v1 $x $yTpb
+                rect metal2 [expr {$x - 0.2}] $yib [expr {$x + 0.2}] $yTpb
+            }
+        }
+    }
+}
+# the row's ring and body on avdd
+f_nring $trx1 $try1 $trx2 $try2
+foreach x [list [expr {$trx1 + 0.25}] [expr {$trx2 - 0.25}]] { f_vias v1 $x [expr {$yTav - 0.6}] $x [expr {$yTav + 0.6}] }
+
+# ================= pairs =================
+# one pair: device name, centre, L, source net's bus; A/B fingers' gates to buses; returns nothing
+proc f_pair {nm cx L} {
+    global w cy nfp order yon yop ycs rin pry
+    dev $nm sky130_fd_pr__pfet_01v8 $cx $cy [list w $w l $L nf $nfp guard 0]
+    set S {}; set DA {}; set DB {}
+    for {set k 0} {$k <= $nfp} {incr k} {
+        if {$k % 2 == 1 || $k == 0 || $k == $nfp} { lappend S $k; continue }
+        if {[lindex $order [expr {$k / 2 - 1}]] eq "A"} { lappend DA $k } else { lappend DB $k }
+    }
+    set hw [f_hw $nfp $L]
+    set x1 [expr {$cx - $hw - $rin - 0.5}]
+    set x2 [expr {$cx + $hw + $rin + 0.5}]
+    colbus $cx $nfp $L $S $ycs 1.5 [expr {$x1 + 0.1}] [expr {$x2 - 0.1}]
+    foreach k $DA { v1 [colx $cx $nfp $L $k] $yon }
+    foreach k $DB { v1 [colx $cx $nfp $L $k] $yop }
+    f_nring $x1 [expr {$cy - $pry}] $x2 [expr {$cy + $pry}]
+    # body: source bus onto both sides of the ring
+    foreach x [list [expr {$x1 + 0.25}] [expr {$x2 - 0.25}]] { f_vias v1 $x [expr {$ycs - 0.4}] $x [expr {$ycs + 0.4}] }
+    return [list $x1 $x2]
+}
+# gate stubs of fingers j (1..nf-2) of the A or B units on one side, to the bus levels y1 (A), y2 (B)
+proc f_gates {cx L side yA yB} {
+    global w cy nfp order
+    for {set j 1} {$j < $nfp - 1} {incr j} {
+        if {![haspad $L $j $side]} continue
+        set u [lindex $order [expr {($j - 1) / 2}]]
+        gatestub p $cx $cy $w $nfp $L $j $side [expr {$u eq "A" ? $yA : $yB}]
+    }
+}
+
+# main pair: gates joined on metal3 around its left end, opposite the drain buses' exit to the
+# right, so m_p and m_n never cross o1_p or o1_n (COMP2's input capacitance)
+lassign [f_pair XM $cxM $Lm] mx1 mx2
+foreach s {1 -1} {
+    f_gates $cxM $Lm $s [expr {$cy + $s * $yg1}] [expr {$cy + $s * $yg2}]
+    set xr [fingx $cxM $nfp $Lm [expr {$nfp - 2}]]
+    rect metal2 [expr {$xmA - 0.3}] [expr {$cy + $s * $yg1 - 0.25}] [expr {$xr + 0.2}] [expr {$cy + $s * $yg1 + 0.25}]
+    rect metal2 [expr {$xmB - 0.3}] [expr {$cy + $s * $yg2 - 0.25}] [expr {$xr + 0.2}] [expr {$cy + $s * $yg2 + 0.25}]
+    v2 $xmA [expr {$cy + $s * $yg1}]
+    v2 $xmB [expr {$cy + $s * $yg2}]
+}
+rect metal3 [expr {$xmA - 0.3}] $oy1 [expr {$xmA + 0.3}] [expr {$cy + $yg1 + 0.3}]
+rect metal3 [expr {$xmB - 0.3}] $oy1 [expr {$xmB + 0.3}] [expr {$cy + $yg2 + 0.3}]
+pin m_p metal3 [expr {$xmA - 0.3}] $oy1 [expr {$xmA + 0.3}] [expr {$oy1 + 1.0}]
+pin m_n metal3 [expr {$xmB - 0.3}] $oy1 [expr {$xmB + 0.3}] [expr {$oy1 + 1.0}]
+# dummy fingers (0 below, nf-1 on top) to the ring (cs1)
+f_padto $cxM $cy $w $nfp $Lm 0 -1 [expr {$mx1 + 0.4}]
+f_padto $cxM $cy $w $nfp $Lm [expr {$nfp - 1}] 1 [expr {$mx2 - 0.4}]
+netlabel cs1 metal2 [expr {$cxM - 2}] [expr {$ycs - 0.75}] [expr {$cxM + 2}] [expr {$ycs + 0.75}]
+
+# injection pair: pads on both sides at L = 0.3; its gates below, to ofd and ofr straight down
+lassign [f_pair XI $cxI $Li] ix1 ix2
+f_gates $cxI $Li -1 [expr {$cy - $yg1}] [expr {$cy - $yg2}]
+set xl [fingx $cxI $nfp $Li 1]
+set xr [fingx $cxI $nfp $Li [expr {$nfp - 2}]]
+set xofd [expr {$cxI - 3.0}]
+set xofr [expr {$cxI - 1.8}]
+rect metal2 [expr {$xl - 0.2}] [expr {$cy - $yg1 - 0.25}] [expr {$xr + 0.2}] [expr {$cy - $yg1 + 0.25}]
+rect metal2 [expr {$xl - 0.2}] [expr {$cy - $yg2 - 0.25}] [expr {$xr + 0.2}] [expr {$cy - $yg2 + 0.25}]
+v2 $xofd [expr {$cy - $yg1}]
+v2 $xofr [expr {$cy - $yg2}]
+rect metal3 [expr {$xofd - 0.3}] $oy1 [expr {$xofd + 0.3}] [expr {$cy - $yg1 + 0.3}]
+rect metal3 [expr {$xofr - 0.3}] $oy1 [expr {$xofr + 0.3}] [expr {$cy - $yg2 + 0.3}]
+pin ofd metal3 [expr {$xofd - 0.3}] $oy1 [expr {$xofd + 0.3}] [expr {$oy1 + 1.0}]
+pin ofr metal3 [expr {$xofr - 0.3}] $oy1 [expr {$xofr + 0.3}] [expr {$oy1 + 1.0}]
+# dummy fingers: their top pads to the ring (cs0)
+f_padto $cxI $cy $w $nfp $Li 0 1 [expr {$ix1 + 0.4}]
+f_padto $cxI $cy $w $nfp $Li [expr {$nfp - 1}] 1 [expr {$ix2 - 0.4}]
+netlabel cs0 metal2 [expr {$cxI - 2}] [expr {$ycs - 0.75}] [expr {$cxI + 2}] [expr {$ycs + 0.75}]
+
+# tails to pair sources: metal3, 1.5 um (0.8 mA)
+foreach cx [list $cxM $cxI] yt [list $yTc1 $yTc0] {
+    rect metal3 [expr {$cx - 0.75}] [expr {$ycs - 0.75}] [expr {$cx + 0.75}] [expr {$yt + 0.75}]
+    f_vias v2 [expr {$cx - 0.45}] [expr {$ycs - 0.45}] [expr {$cx + 0.45}] [expr {$ycs + 0.45}]
+    f_vias v2 [expr {$cx - 0.45}] [expr {$yt - 0.45}] [expr {$cx + 0.45}] [expr {$yt + 0.45}]
+}
+
+# ================= loads =================
+set order_r {D P N N P D}
+set names_r {XRD0 XR1A XR2A XR2B XR1B XRD1}
+set yh [expr {$yL + 7.8025}]     ;# centre of the top heads
+set lry1 [expr {$yL - $rbody - $rclr - 0.5}]
+set lry2 [expr {$yL + $rbody + $rclr + 0.5}]
+for {set i 0} {$i < 6} {incr i} {
+    set x [expr {$xL0 + $i * $rp}]
+    dev [lindex $names_r $i] sky130_fd_pr__res_high_po_5p73 $x $yL [list l $lr nx 1 guard 0]
+    switch [lindex $order_r $i] {
+        P { f_vias v1 [expr {$x - 1.8}] $yop [expr {$x + 1.8}] $yop }
+        N { f_vias v1 [expr {$x - 1.8}] $yon [expr {$x + 1.8}] $yon }
+    }
+}
+tapring p $lrx1 $lry1 $lrx2 $lry2
+# dummies' top ends to the ring; every unit's bottom end on one avss strap, out to the outer ring
+rect metal1 [expr {$lrx1 + 0.25}] [expr {$yh - 0.8}] $xL0 [expr {$yh + 0.8}]
+rect metal1 [expr {$xL0 + 5 * $rp}] [expr {$yh - 0.8}] [expr {$lrx2 - 0.25}] [expr {$yh + 0.8}]
+set ys [expr {$yL - 7.8025}]
+rect metal1 [expr {$lrx1 + 0.25}] [expr {$ys - 0.8}] [expr {$ox2 - 0.25}] [expr {$ys + 0.8}]
+
+# o1 buses: from the main pair's first drain column through the injection pair and the load heads
+set xjn [expr {$xe - 2.5}]
+set xjp [expr {$xe - 1.5}]
+rect metal2 [colx $cxM $nfp $Lm 2] [expr {$yon - 0.25}] [expr {$xjn + 0.3}] [expr {$yon + 0.25}]
+rect metal2 [colx $cxM $nfp $Lm 2] [expr {$yop - 0.25}] [expr {$xjp + 0.3}] [expr {$yop + 0.25}]
+
+# ================= outer ring and interface pads =================
+tapring p $ox1 $oy1 $ox2 $oy2
+# o1_n pad above its bus, o1_p pad below (2 um apart)
+v2 $xjn $yon
+rect metal3 [expr {$xjn - 0.3}] $yon [expr {$xjn + 0.3}] [expr {$cy + 2.5}]
+rect metal3 [expr {$xjn - 0.3}] [expr {$cy + 2.0}] -6 [expr {$cy + 3.0}]
+v2 $xjp $yop
+rect metal3 [expr {$xjp - 0.3}] [expr {$cy - 2.5}] [expr {$xjp + 0.3}] $yop
+rect metal3 [expr {$xjp - 0.3}] [expr {$cy - 3.0}] -6 [expr {$cy - 2.0}]
+# avss pad on the loads' strap where it meets the outer ring
+rect metal2 [expr {$xe - 3.0}] [expr {$ys - 0.8}] [expr {$xe - 0.5}] [expr {$ys + 0.8}]
+f_vias v1 [expr {$xe - 2.7}] [expr {$ys - 0.5}] [expr {$xe - 2.1}] [expr {$ys + 0.5}]
+f_vias v2 [expr {$xe - 1.3}] [expr {$ys - 0.5}] [expr {$xe - 0.7}] [expr {$ys + 0.5}]
+rect metal3 [expr {$xe - 1.6}] [expr {$ys - 1.0}] -6 [expr {$ys + 1.0}]
+# avdd and ib pads at the right ends of the tail row's buses
+f_vias v2 [expr {$xe - 1.6}] [expr {$yTav - 0.6}] [expr {$xe - 1.3}] [expr {$yTav + 0.6}]
+rect metal3 [expr {$xe - 1.9}] [expr {$yTav - 1.0}] -6 [expr {$yTav + 1.0}]
+v2 [expr {$xe - 1.4}] $yib
+rect metal3 [expr {$xe - 1.7}] [expr {$yib - 0.5}] -6 [expr {$yib + 0.5}]
+
+# pad y ranges for the test driver and the report
+set f_pads [dict create avdd [list [expr {$yTav - 1.0}] [expr {$yTav + 1.0}]] \
+    ib [list [expr {$yib - 0.5}] [expr {$yib + 0.5}]] \
+    o1_n [list [expr {$cy + 2.0}] [expr {$cy + 3.0}]] o1_p [list [expr {$cy - 3.0}] [expr {$cy - 2.0}]] \
+    avss [list [expr {$ys - 1.0}] [expr {$ys + 1.0}]]]
