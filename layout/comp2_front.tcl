@@ -41,6 +41,15 @@ proc f_padto {cx cy w nf L j side x} {
                 [expr {max($x, $xf + $h)}] [expr {max($e, $e + $side * 0.23)}]
 }
 
+# metal1 grown 0.36 um out from finger j's gate pad (one left open must still meet metal1's area)
+proc f_padgrow {cx L j side} {
+    global w cy nfp
+    set e [padedge p $cy $w $side]
+    set x [fingx $cx $nfp $L $j]
+    set h [expr {[padw $L] / 2.0}]
+    rect metal1 [expr {$x - $h}] [expr {min($e, $e + $side * 0.36)}] [expr {$x + $h}] [expr {max($e, $e + $side * 0.36)}]
+}
+
 # ---- placement (um) ----
 set w 15          ;# one finger's width, every PMOS here
 set cy 0          ;# centre line of the pair row; the o1 buses run along it into the load heads
@@ -198,7 +207,10 @@ proc f_pair {nm cx L} {
     set hw [f_hw $nfp $L]
     set x1 [expr {$cx - $hw - $rin - 0.5}]
     set x2 [expr {$cx + $hw + $rin + 0.5}]
-    colbus $cx $nfp $L $S $ycs 1.5 [expr {$x1 + 0.1}] [expr {$x2 - 0.1}]
+    # the end columns' vias sit higher on the bus, clear of their neighbours' (0.48 um pitch)
+    colbus $cx $nfp $L [lrange $S 1 end-1] $ycs 1.5 [expr {$x1 + 0.1}] [expr {$x2 - 0.1}]
+    v1 [colx $cx $nfp $L 0] [expr {$ycs + 0.55}]
+    v1 [colx $cx $nfp $L $nfp] [expr {$ycs + 0.55}]
     foreach k $DA { v1 [colx $cx $nfp $L $k] $yon }
     foreach k $DB { v1 [colx $cx $nfp $L $k] $yop }
     f_nring $x1 [expr {$cy - $pry}] $x2 [expr {$cy + $pry}]
@@ -251,6 +263,9 @@ rect metal3 [expr {$xofd - 0.3}] $oy1 [expr {$xofd + 0.3}] [expr {$cy - $yg1 + 0
 rect metal3 [expr {$xofr - 0.3}] $oy1 [expr {$xofr + 0.3}] [expr {$cy - $yg2 + 0.3}]
 pin ofd metal3 [expr {$xofd - 0.3}] $oy1 [expr {$xofd + 0.3}] [expr {$oy1 + 1.0}]
 pin ofr metal3 [expr {$xofr - 0.3}] $oy1 [expr {$xofr + 0.3}] [expr {$oy1 + 1.0}]
+# the pads left open (active fingers on top, dummies below) grown to metal1's minimum area
+for {set j 1} {$j < $nfp - 1} {incr j} { f_padgrow $cxI $Li $j 1 }
+foreach j {0 37} { f_padgrow $cxI $Li $j -1 }
 # dummy fingers: their top pads to the ring (cs0)
 f_padto $cxI $cy $w $nfp $Li 0 1 [expr {$ix1 + 0.4}]
 f_padto $cxI $cy $w $nfp $Li [expr {$nfp - 1}] 1 [expr {$ix2 - 0.4}]
