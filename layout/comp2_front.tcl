@@ -67,8 +67,9 @@ set pry 10.8      ;# pair rings' outer half height
 # main pair, 0.15 um: 18 units of two fingers + a dummy finger at each end (nf 38)
 set Lm 0.15
 set nfp 38
-# unit order: 9 A (XM1: o1_n, gate m_p) and 9 B (XM2: o1_p, gate m_n); nine of each cannot
-# share one centroid in a row of 18: A sits 1/18 unit (0.05 um here) left of the centre, B as far right
+# unit order: 9 A (XM1: o1_n, gate m_p) and 9 B (XM2: o1_p, gate m_n), runs of two at most;
+# nine of each cannot share one centroid in a row of 18: A's centroid sits 1/18 unit left of
+# the row's centre and B's as far right (0.11 um apart in the main pair, 0.13 um in the injection pair)
 set order {A B B A A B B A A B A B B A A B B A}
 # injection pair, 0.3 um: the same scheme (A: XI1 o1_n, gate ofd; B: XI2 o1_p, gate ofr)
 set Li 0.3
@@ -96,7 +97,7 @@ set cxI [expr {$lrx1 - $gap - ($hwi + $rin + 0.5)}]
 set hwm [f_hw $nfp $Lm]
 set cxM [expr {$cxI - ($hwi + $rin + 0.5) - $gap - ($hwm + $rin + 0.5)}]
 set xmA [expr {$cxM - ($hwm + $rin + 0.5) - 1.0}]   ;# m_p join (metal3) left of the main pair
-set xmB [expr {$xmA - 1.2}]                          ;# m_n join
+set xmB [expr {$xmA - 2.5}]                          ;# m_n join (2.5 um off: less m_p-m_n coupling)
 
 # ---- tail row ----
 set tnames {XT0 XT1 XPB XT1B XT0B}
@@ -106,6 +107,8 @@ set tw 0
 foreach n $tnf { set tw [expr {$tw + 2 * [f_hw $n $Lt] + 0.6}] }
 set tx [expr {$trx2 - 0.5 - $rin - $tw + 0.6}]      ;# left n-well edge of the first device
 set tcx {}
+set tS {}
+set tD {}
 foreach n $tnf nm $tnames {
     set h [f_hw $n $Lt]
     lappend tcx [expr {$tx + $h}]
@@ -161,7 +164,7 @@ foreach nm {XT0 XT0B} j {0 38} {
 # buses across the row
 set c0 [lindex $tcx 0]; set c4 [lindex $tcx 4]
 set c1 [lindex $tcx 1]; set c3 [lindex $tcx 3]; set c2 [lindex $tcx 2]
-rect metal2 [expr {$trx1 + 0.1}] [expr {$yTav - 1.0}] [expr {$ox2 - 1.0}] [expr {$yTav + 1.0}]
+rect metal2 [expr {$trx1 + 0.1}] [expr {$yTav - 1.0}] [expr {$ox2 - 0.5}] [expr {$yTav + 1.0}]
 rect metal2 [colx $c0 39 $Lt 2] [expr {$yTc0 - 0.75}] [colx $c4 39 $Lt 37] [expr {$yTc0 + 0.75}]
 rect metal2 [expr {min([colx $c1 42 $Lt 1], $cxM - 0.75)}] [expr {$yTc1 - 0.75}] [expr {max([colx $c3 42 $Lt 41], $cxM + 0.75)}] [expr {$yTc1 + 0.75}]
 set yib [expr {[padedge p $yT $w -1] - 0.18}]
@@ -195,7 +198,8 @@ f_nring $trx1 $try1 $trx2 $try2
 foreach x [list [expr {$trx1 + 0.25}] [expr {$trx2 - 0.25}]] { f_vias v1 $x [expr {$yTav - 0.6}] $x [expr {$yTav + 0.6}] }
 
 # ================= pairs =================
-# one pair: device name, centre, L, source net's bus; A/B fingers' gates to buses; returns nothing
+# one pair in one generator device centred at (cx, cy): source columns on the source bus, A and B
+# drain columns on o1_n and o1_p, its ring and body; returns the ring's left and right outer x
 proc f_pair {nm cx L} {
     global w cy nfp order yon yop ycs rin pry
     dev $nm sky130_fd_pr__pfet_01v8 $cx $cy [list w $w l $L nf $nfp guard 0]
@@ -230,7 +234,7 @@ proc f_gates {cx L side yA yB} {
 
 # main pair: gates joined on metal3 around its left end, opposite the drain buses' exit to the
 # right, so m_p and m_n never cross o1_p or o1_n (COMP2's input capacitance)
-lassign [f_pair XM $cxM $Lm] mx1 mx2
+lassign [f_pair XM12 $cxM $Lm] mx1 mx2
 foreach s {1 -1} {
     f_gates $cxM $Lm $s [expr {$cy + $s * $yg1}] [expr {$cy + $s * $yg2}]
     set xr [fingx $cxM $nfp $Lm [expr {$nfp - 2}]]
@@ -249,7 +253,7 @@ f_padto $cxM $cy $w $nfp $Lm [expr {$nfp - 1}] 1 [expr {$mx2 - 0.4}]
 netlabel cs1 metal2 [expr {$cxM - 2}] [expr {$ycs - 0.75}] [expr {$cxM + 2}] [expr {$ycs + 0.75}]
 
 # injection pair: pads on both sides at L = 0.3; its gates below, to ofd and ofr straight down
-lassign [f_pair XI $cxI $Li] ix1 ix2
+lassign [f_pair XI12 $cxI $Li] ix1 ix2
 f_gates $cxI $Li -1 [expr {$cy - $yg1}] [expr {$cy - $yg2}]
 set xl [fingx $cxI $nfp $Li 1]
 set xr [fingx $cxI $nfp $Li [expr {$nfp - 2}]]
@@ -280,7 +284,7 @@ foreach cx [list $cxM $cxI] yt [list $yTc1 $yTc0] {
 
 # ================= loads =================
 set order_r {D P N N P D}
-set names_r {XRD0 XR1A XR2A XR2B XR1B XRD1}
+set names_r {XR1D0 XR1A XR2A XR2B XR1B XR1D1}
 set yh [expr {$yL + 7.8025}]     ;# centre of the top heads
 set lry1 [expr {$yL - $rbody - $rclr - 0.5}]
 set lry2 [expr {$yL + $rbody + $rclr + 0.5}]
@@ -316,11 +320,11 @@ rect metal3 [expr {$xjp - 0.3}] [expr {$cy - 2.5}] [expr {$xjp + 0.3}] $yop
 rect metal3 [expr {$xjp - 0.3}] [expr {$cy - 3.0}] -6 [expr {$cy - 2.0}]
 # avss pad on the loads' strap where it meets the outer ring
 rect metal2 [expr {$xe - 3.0}] [expr {$ys - 0.8}] [expr {$xe - 0.5}] [expr {$ys + 0.8}]
-f_vias v1 [expr {$xe - 2.7}] [expr {$ys - 0.5}] [expr {$xe - 2.1}] [expr {$ys + 0.5}]
-f_vias v2 [expr {$xe - 1.3}] [expr {$ys - 0.5}] [expr {$xe - 0.7}] [expr {$ys + 0.5}]
+f_vias v1 [expr {$xe - 2.8}] [expr {$ys - 0.6}] [expr {$xe - 1.6}] [expr {$ys + 0.6}]
+f_vias v2 [expr {$xe - 1.3}] [expr {$ys - 0.6}] [expr {$xe - 0.7}] [expr {$ys + 0.6}]
 rect metal3 [expr {$xe - 1.6}] [expr {$ys - 1.0}] -6 [expr {$ys + 1.0}]
 # avdd and ib pads at the right ends of the tail row's buses
-f_vias v2 [expr {$xe - 1.6}] [expr {$yTav - 0.6}] [expr {$xe - 1.3}] [expr {$yTav + 0.6}]
+f_vias v2 [expr {$xe - 1.6}] [expr {$yTav - 0.6}] [expr {$xe - 0.8}] [expr {$yTav + 0.6}]
 rect metal3 [expr {$xe - 1.9}] [expr {$yTav - 1.0}] -6 [expr {$yTav + 1.0}]
 v2 [expr {$xe - 1.4}] $yib
 rect metal3 [expr {$xe - 1.7}] [expr {$yib - 0.5}] -6 [expr {$yib + 0.5}]
