@@ -53,7 +53,7 @@ proc f_padgrow {cx L j side} {
 # ---- placement (um) ----
 set w 15          ;# one finger's width, every PMOS here
 set cy 0          ;# centre line of the pair row; the o1 buses run along it into the load heads
-set xe -8.0       ;# right outer edge of the half's p-tap ring (the channel starts at -8)
+set xe -8.25      ;# right outer edge of the half's p-tap ring (its implant reaches 0.125 um further; the channel starts at -8)
 set gap 2.0       ;# between neighbouring rings (n-wells >= 1.27 apart after their 0.2 um margin)
 set rin 0.8       ;# a device's n-well to its ring's inner edge
 set yon [expr {$cy + 0.5}]   ;# o1_n drain bus (0.5 um)
@@ -101,7 +101,7 @@ set xmB [expr {$xmA - 2.5}]                          ;# m_n join (2.5 um off: le
 
 # ---- tail row ----
 set tnames {XT0 XT1 XPB XT1B XT0B}
-set tnf {39 42 3 42 39}
+set tnf {39 42 3 42 39}   ;# XT0 and XT0B: 38 fingers + the dummy at their end of the row
 set trx2 [expr {$xe - 2.0}]
 set tw 0
 foreach n $tnf { set tw [expr {$tw + 2 * [f_hw $n $Lt] + 0.6}] }
