@@ -1,18 +1,21 @@
 # fandcf -- jobs.  Every simulation goes through the sign-off tool's simulator set-up
 # (signoff sim: one bench, one corner, kit models without the .lib call).
 #   make walk                  the walk curve at typical (table build/walk_tt.txt, docs/*.png)
-#   make test                  the walk script's tests, then the whole sign-off run
+#   make layout                the drawn blocks' GDS from their Magic scripts (build/layout/)
+#   make test                  the walk script's tests, the layout, then the sign-off runs:
+#                              mix and comp2 (drc, lvs, pex, block row), then the whole IP
 #   make deps                  installs what the jobs use from Debian's packages, where missing
 #                              (tclsh with tcltest, patch, gnuplot); walk and test call it
 #   make sim BENCH=x CORNER=y  one bench at one corner while designing
 #   make signoff               the sign-off run alone
 #   make plots                 the datasheet's plots from the last runs
+#   make layout-png            the layout pictures docs/layout_*.png from the built GDS
 CONFIG  := signoff/fandcf.toml
 BENCH   ?= walk
 CORNER  ?= tt
 SIMDIR   = build/signoff/fandcf.sim.$(BENCH)/spec/$(BENCH)/$(CORNER)
 
-.PHONY: deps walk test unit signoff sim plots clean
+.PHONY: deps layout layout-png walk test unit signoff signoff-blocks signoff-mix signoff-comp2 sim plots clean
 
 # Debian packages the jobs use; ngspice, signoff and the kit come with the machine.
 DEPS_CMDS := tclsh patch gnuplot
@@ -27,7 +30,25 @@ deps:
 
 WALKDIR := build/signoff/fandcf.sim.walk/spec/walk/tt
 
-walk: deps
+# ---- layout: each drawn block's Magic script writes build/layout/BLOCK.gds; the log is
+# searched for Magic's errors, and a missing GDS fails the job
+MAGIC   := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+DRAWN   := mix comp2
+
+layout:
+	@mkdir -p build/layout
+	@for b in $(DRAWN); do \
+	  rm -f build/layout/$$b.gds; \
+	  $(MAGIC) layout/$$b.tcl > build/layout/$$b.log 2>&1 < /dev/null; \
+	  if [ ! -s build/layout/$$b.gds ] || grep -qiE '^(error|.*magic error)' build/layout/$$b.log; then \
+	    echo "layout $$b: FAILED (build/layout/$$b.log)"; tail -20 build/layout/$$b.log; exit 1; fi; \
+	  echo "layout $$b: build/layout/$$b.gds"; \
+	done
+
+layout-png: layout
+	for b in $(DRAWN); do $(PYTHON_EXE) tools/layout_png.py build/layout/$$b.gds docs/layout_$$b.png 900 || exit 1; done
+
+walk: deps layout
 	mkdir -p build
 	signoff sim $(CONFIG) walk --corner tt --samples 0
 	tclsh tools/walk.tcl $(WALKDIR) > build/walk_tt.txt; s=$$?; cat build/walk_tt.txt; exit $$s
@@ -36,9 +57,18 @@ walk: deps
 unit: deps
 	tclsh tests/all.tcl
 
-test: unit signoff
+test: unit layout signoff-blocks signoff
 
-signoff:
+# the drawn blocks' own configurations (drc, lvs, pex and one row each), before the whole IP
+signoff-blocks: signoff-mix signoff-comp2
+
+signoff-mix: layout
+	signoff run signoff/mix.toml
+
+signoff-comp2: layout
+	signoff run signoff/comp2.toml
+
+signoff: layout
 	signoff run $(CONFIG)
 
 sim:
