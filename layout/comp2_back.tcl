@@ -20,7 +20,9 @@ set b_ytop 47.5      ;# top edge of the pair rings
 set b_chA {51.5 50.5 49.5 48.5}   ;# channel A tracks: cs2 cs3 cs5 cs4
 set b_chB 27.5       ;# top track of channel B; tracks 1 um apart downwards
 set b_ybot 10.5      ;# top edge of the bottom row's rings
+set b_ypb 28.5       ;# bottom edge of XP3's and XP9's rings
 set b_rp69 2.0       ;# pitch of 0.69 um resistor units (1.31 um between bodies)
+set b_yss 20.0       ;# centre of the avss pad (on the outer ring's left side)
 
 # ---- record of metal3 verticals and metal2 tracks, checked for clashes at the end ----
 set b_m3 {}
@@ -41,8 +43,8 @@ proc b_h2 {net y xa xb {h 0.5}} {
 }
 # a via stack metal1 - metal2 - metal3 at (x, y)
 proc b_v12 {x y} {
-    v1 $x $y
-    v2 $x $y
+    v1 [g $x] [g $y]
+    v2 [g $x] [g $y]
 }
 # one net in a channel: a metal2 track at y, and for each terminal {x yend kind} a metal3
 # vertical from the terminal to the track; kind m1: the terminal is metal1 (via stack),
@@ -51,6 +53,8 @@ proc b_net {net y terms} {
     set xs {}
     foreach t $terms {
         lassign $t x ye kind
+        set x [g $x]
+        set ye [g $ye]
         if {$kind eq "m1"} { b_v12 $x $ye } elseif {$kind eq "m2"} { v2 $x $ye }
         b_v3 $net $x $ye $y
         v2 $x $y
@@ -175,16 +179,18 @@ proc b_fet {name gen type cx cy w L nreal dl dr ys yd ytie} {
     return [list [g [expr {$e - 0.18}]] $xa $xb $c0 $cn]
 }
 
-# ---- a row of resistor units at pitch p from x0 (centres), centre line cy, in a p-tap ring
-# on avss 1 um clear of the units; the first and last units are dummies with both ends on
-# the ring. Every other unit's bottom end goes to the ring unless listed in keep (index).
-# Returns {xs ytop ybot x1 x2 y1 y2}: centres, the top and bottom ends' inner edges, ring.
-proc b_resrow {pre gen wr l x0 cy n p keep} {
+# ---- a row of resistor units (instance names as listed) at pitch p from x0 (centres),
+# centre line cy, in a p-tap ring on avss 1 um clear of the units; the first and last units
+# are dummies with both ends on the ring. Every other unit's bottom end goes to the ring
+# unless listed in keep (index). Returns {xs ytop ybot x1 x2 y1 y2}: the centres, the top
+# and bottom ends' inner edges, the ring.
+proc b_resrow {names gen wr l x0 cy p keep} {
     set xs {}
+    set n [llength $names]
     for {set i 0} {$i < $n} {incr i} {
         set x [g [expr {$x0 + $i * $p}]]
         lappend xs $x
-        dev $pre$i $gen $x $cy [list l $l nx 1 guard 0]
+        dev [lindex $names $i] $gen $x $cy [list l $l nx 1 guard 0]
     }
     set ht [expr {$l / 2.0}]
     set hb [expr {$l / 2.0 + 2.08}]
@@ -207,30 +213,6 @@ proc b_resrow {pre gen wr l x0 cy n p keep} {
     return [list $xs [expr {$cy + $ht}] [expr {$cy - $ht}] $x1 $x2 $y1 $y2]
 }
 
-# =====================================================================================
-# ---- pairs row: stage 2, stage 3, stage 4, OTA (left to right, in signal order) ----
-# Stage 2: XM3 (A: gate o1_p, drain o2_n) / XM4 (B: gate o1_n, drain o2_p), 8 units a side
-# (16 fingers of 10 um) as ABBA x 4: both centroids on the device's centre.
-# Stage 3: XM5 (A: o2_p -> d_n) / XM6 (B: o2_n -> d_p), 2 units a side, ABBA: centred.
-# Stage 4: XM9 (A: d_p -> e_n) / XM10 (B: d_n -> e_p) and the OTA XM7 (A: e_n -> xa) /
-# XM8 (B: e_p -> xb): one unit a side, AB: the centroids are one unit (2 finger pitches,
-# 0.98 um) apart, the closest a single unit a side allows.
-set b_pairs {s2 {XM3 10 0.25 {A B B A A B B A A B B A A B B A}}
-             s3 {XM5 10 0.25 {A B B A}}
-             s4 {XM9 12 0.2 {A B}}
-             ot {XM7 12 0.2 {A B}}}
-set x $b_x0
-set P {}
-foreach {k spec} $b_pairs {
-    lassign $spec nm w L order
-    set nf [expr {2 * [llength $order] + 2}]
-    set hw [expr {$nf * [pitch $L] / 2.0 + 0.3}]
-    set cx [g [expr {$x + 3.6 + $hw}]]
-    set cy [g [expr {$b_ytop - $w / 2.0 - 3.5}]]
-    dict set P $k [b_pair $nm $cx $cy $w $L $order]
-    set x [expr {[dict get $P $k x2] + $b_gap}]
-}
-
 # ---- XP3 (diode, pg, source and body t3) and XP9 (pull-up, c2, gate pg, body t9): lvt,
 # L = 0.75, side by side for matching, each in its own n-well (body = own source) with an
 # n-tap ring on that source; a dummy finger at each end of each, tied to its ring.
@@ -240,12 +222,12 @@ proc b_pdiode {name cx cy w nreal} {
     set hw [expr {$nf * [pitch $L] / 2.0 + 0.3}]
     set x1 [expr {$cx - $hw - 3.0}]
     set x2 [expr {$cx + $hw + 3.0}]
-    set y2 [expr {$cy + $w / 2.0 + 0.435 + 1.2}]
-    set y1 [expr {$cy - $w / 2.0 - 0.565 - 1.2}]
+    set y2 [g [expr {$cy + $w / 2.0 + 0.435 + 1.2}]]
+    set y1 [g [expr {$cy - $w / 2.0 - 0.565 - 1.2}]]
     tapring n $x1 $y1 $x2 $y2
     b_nwell $x1 $y1 $x2 $y2
-    set ys [expr {$cy + $w / 4.0}]
-    set yd [expr {$cy - $w / 4.0}]
+    set ys [g [expr {$cy + $w / 4.0}]]
+    set yd [g [expr {$cy - $w / 4.0}]]
     set r [b_fet $name sky130_fd_pr__pfet_01v8_lvt p $cx $cy $w $L $nreal 1 1 $ys $yd [expr {$y2 - 0.25}]]
     # source bus to the ring's sides
     rect metal2 [expr {$x1 + 0.1}] [expr {$ys - 0.25}] [expr {$x2 - 0.1}] [expr {$ys + 0.25}]
@@ -253,304 +235,349 @@ proc b_pdiode {name cx cy w nreal} {
     v1 [expr {$x2 - 0.25}] $ys
     return [concat $r [list $x1 $x2 $y1 $y2 $yd]]
 }
-set x [expr {[dict get $P ot x2] + $b_gap}]
-set cx3 [g [expr {$x + 3.0 + 6 * [pitch 0.75] / 2.0 + 0.3}]]
-set cyp [g [expr {$b_ytop - 3.0 - 0.435 - 1.2}]]
-lassign [b_pdiode XP3 $cx3 $cyp 6 4] p3sy p3xa p3xb p3c0 p3cn p3x1 p3x2 p3y1 p3y2 p3yd
-set cx9 [g [expr {$p3x2 + $b_gap + 3.0 + 10 * [pitch 0.75] / 2.0 + 0.3}]]
-# XP9: 8 fingers of 6.215 um (49.7 um in all), beside XP3
-lassign [b_pdiode XP9 $cx9 $cyp 6.215 8] p9sy p9xa p9xb p9c0 p9cn p9x1 p9x2 p9y1 p9y2 p9yd
-# XP3 is a diode: its gate strip (via under the first real pad) and its drain bus meet on
-# metal2 at p3xl, where pg leaves on metal3
-set p3xl [expr {$p3c0 - 1.0}]
-v1 [expr {$p3xa + 0.355}] $p3sy
-rect metal2 [expr {$p3xl - 0.25}] [expr {$p3sy - 0.25}] [expr {$p3xa + 0.355}] [expr {$p3sy + 0.25}]
-rect metal2 [expr {$p3xl - 0.25}] [expr {$p3sy - 0.25}] [expr {$p3xl + 0.25}] [expr {$p3yd + 0.25}]
-rect metal2 [expr {$p3xl - 0.25}] [expr {$p3yd - 0.25}] [expr {$p3c0 + 2 * [pitch 0.75]}] [expr {$p3yd + 0.25}]
-v2 $p3xl $p3yd
-# XP9: drain (c2) leaves on the left, gate (pg) on the right
-set p9xl [expr {$p9c0 - 1.0}]
-set p9xr [expr {$p9cn + 1.0}]
-rect metal2 [expr {$p9xl - 0.25}] [expr {$p9yd - 0.25}] [expr {$p9c0 + 2 * [pitch 0.75]}] [expr {$p9yd + 0.25}]
-v2 $p9xl $p9yd
-v1 [expr {$p9xa + 0.355}] $p9sy
-rect metal2 [expr {$p9xa + 0.2}] [expr {$p9sy - 0.25}] [expr {$p9xr + 0.25}] [expr {$p9sy + 0.25}]
-v2 $p9xr $p9sy
 
-# ---- tails row: XT2 XT3 XT5 XT4 (each over or near its pair), one n-well, n-tap ring on
-# avdd, a dummy finger at each end of each device (XT3's 25 fingers end on a drain column at
-# the right, so its only dummy is on the left), the real fingers' bottom pads on one ib line
-set tails {XT2 40 1 1 XT3 25 1 0 XT5 8 1 1 XT4 8 1 1}
-set tL 1.0
-set tw 15
-set ty1 [expr {$b_yt - 9.5}]
-set ty2 [expr {$b_yt + 9.5}]
-set tys [expr {$b_yt + 3.5}]
-set tyd [expr {$b_yt - 3.5}]
-set x [expr {$b_x0 + 1.5}]
-set T {}
-foreach {nm n dl dr} $tails {
-    set nf [expr {$n + $dl + $dr}]
-    set hw [expr {$nf * [pitch $tL] / 2.0 + 0.33}]
-    set cx [g [expr {$x + $hw}]]
-    lassign [b_fet $nm sky130_fd_pr__pfet_01v8 p $cx $b_yt $tw $tL $n $dl $dr $tys $tyd [expr {$ty2 - 0.25}]] sy xa xb c0 cn
-    lassign [b_cols $nf $dl $dr] sc dc
-    dict set T $nm [list [colx $cx $nf $tL [lindex $dc 0]] [colx $cx $nf $tL [lindex $dc end]]]
-    v1 [expr {$xa + 0.48}] $sy
-    set tsy $sy
-    set txb $xb
-    set x [expr {$cx + $hw + 1.5}]
-}
-set tx2 $x
-tapring n $b_x0 $ty1 $tx2 $ty2
-b_nwell $b_x0 $ty1 $tx2 $ty2
-# sources: one avdd line across the row, to the ring's sides and out to the avdd pad
-rect metal2 8.3 [expr {$tys - 0.25}] [expr {$tx2 - 0.1}] [expr {$tys + 0.25}]
-v1 [expr {$b_x0 + 0.25}] $tys
-v1 [expr {$tx2 - 0.25}] $tys
-# gates: the ib line, out to the ib pad
-rect metal2 8.3 [expr {$tsy - 0.25}] [expr {$txb}] [expr {$tsy + 0.25}]
-
-# ---- channel A: each tail's drain to its pair's ring (the pair's common source and body)
-foreach nm {XT2 XT3 XT5 XT4} k {s2 s3 s4 ot} net {cs2 cs3 cs5 cs4} y $b_chA {
-    lassign [dict get $T $nm] dlo dhi
-    set xp [dict get $P $k cx]
-    set xt [expr {min(max($xp, $dlo + 0.3), $dhi - 0.3)}]
-    b_net $net $y [list [list $xt $tyd m2] [list $xp [expr {[dict get $P $k y2] - 0.25}] m1]]
-}
-netlabel cs5 metal2 [dict get $P s4 cx] [expr {[lindex $b_chA 2] - 0.25}] [expr {[dict get $P s4 cx] + 0.5}] [expr {[lindex $b_chA 2] + 0.25}]
-netlabel cs4 metal2 [dict get $P ot cx] [expr {[lindex $b_chA 3] - 0.25}] [expr {[dict get $P ot cx] + 0.5}] [expr {[lindex $b_chA 3] + 0.25}]
-
-# ---- bottom row ----
-# loads: D A B D rows (dummies at the ends, both ends on the ring); A and B side by side,
-# each pair of loads under its stage
+# centre line of a resistor row of length l whose ring's top is at b_ybot
 proc b_rcy {l} {
     global b_ybot
     return [g [expr {$b_ybot - 1.5 - 2.08 - $l / 2.0}]]
 }
-set G {}
-set x [expr {$b_x0 + 1.5}]
-foreach {k gen wr l p n keep} [list \
-        g1 sky130_fd_pr__res_high_po_5p73 5.73 24.18 6.73 4 {} \
-        g2 sky130_fd_pr__res_high_po_2p85 2.85 19.31 3.85 4 {} \
-        g3 sky130_fd_pr__res_high_po_0p69 0.69 14.2 $b_rp69 4 {} \
-        g4 sky130_fd_pr__res_high_po_0p69 0.69 9.5 $b_rp69 7 {}] {
-    set r [b_resrow ${k}_ $gen $wr $l [expr {$x + $wr / 2.0}] [b_rcy $l] $n $p $keep]
-    dict set G $k $r
-    set x [expr {[lindex $r 4] + $b_gap}]
-}
 
-# ---- NMOS mirrors, one p-tap ring on avss: row 1 D XN9a XN1 XN9b D (XN9's two fingers
-# either side of XN1: common centroid), row 2 D XN2 XN3 D (one finger each: centroids
-# 2 um apart) and the cascode XK3 (4 fingers of 6 um) beside XN3, sharing n3.
-# Exits on metal3 at the left (s9 s1 xa s2 s3 xb) and right (c2 pg cs4).
-set nx1 $x
-set nL 0.75
-set xe {}
-for {set i 0} {$i < 6} {incr i} { lappend xe [expr {$nx1 + 1.0 + $i}] }
-set xd0 [expr {$nx1 + 7.5}]
-set ny2 $b_ybot
-set cy1 [g [expr {$ny2 - 4.82}]]
-set cy2 [g [expr {$cy1 - 8.0}]]
-set ny1 [expr {$cy2 - 4.82}]
-set nmos1 {D XN9A XN1 XN9B D}
-set nmos2 {D XN2 XN3 D}
-foreach row [list $nmos1 $nmos2] cy [list $cy1 $cy2] r {1 2} {
-    for {set i 0} {$i < [llength $row]} {incr i} {
-        set nm [lindex $row $i]
-        set xc [expr {$xd0 + 2.0 * $i}]
-        if {$nm eq "D"} { set nm D$r$i }
-        dev $nm sky130_fd_pr__nfet_01v8_lvt $xc $cy [list w 6 l $nL nf 1 guard 0]
-        if {[string index $nm 0] eq "D"} {
-            # dummy: gate, both columns and body on avss (one metal1 block to the ring)
-            if {$r == 1} {
-                rect metal1 [expr {$xc - 0.635}] [expr {$cy - 3.39}] [expr {$xc + 0.635}] [expr {$ny2 - 0.25}]
-            } else {
-                rect metal1 [expr {$xc - 0.635}] [expr {$ny1 + 0.25}] [expr {$xc + 0.635}] [expr {$cy + 3.39}]
+# =====================================================================================
+# The drawing, in one proc so that its working variables stay local; it leaves b_pads (each
+# interface pad: net, y1, y2) and b_bbox (x1 y1 x2 y2 of the outer ring) for comp2.tcl.
+proc b_draw {} {
+    global b_x0 b_gap b_yt b_ytop b_chA b_chB b_ybot b_ypb b_rp69 b_yss b_G b_P b_xd0 b_m3 b_m2 b_pads b_bbox
+    # ---- pairs row: stage 2, stage 3, stage 4, OTA (left to right, in signal order) ----
+    # Stage 2: XM3 (A: gate o1_p, drain o2_n) / XM4 (B: gate o1_n, drain o2_p), 8 units a side
+    # (16 fingers of 10 um) as ABBA x 4: both centroids on the device's centre.
+    # Stage 3: XM5 (A: o2_p -> d_n) / XM6 (B: o2_n -> d_p), 2 units a side, ABBA: centred.
+    # Stage 4: XM9 (A: d_p -> e_n) / XM10 (B: d_n -> e_p) and the OTA XM7 (A: e_n -> xa) /
+    # XM8 (B: e_p -> xb): one unit a side, AB: the centroids are one unit (2 finger pitches,
+    # 0.98 um) apart, the closest a single unit a side allows.
+    set b_pairs {s2 {XM3_XM4 10 0.25 {A B B A A B B A A B B A A B B A}}
+                 s3 {XM5_XM6 10 0.25 {A B B A}}
+                 s4 {XM9_XM10 12 0.2 {A B}}
+                 ot {XM7_XM8 12 0.2 {A B}}}
+    set x $b_x0
+    set b_P {}
+    foreach {k spec} $b_pairs {
+        lassign $spec nm w L order
+        set nf [expr {2 * [llength $order] + 2}]
+        set hw [expr {$nf * [pitch $L] / 2.0 + 0.3}]
+        set cx [g [expr {$x + 3.6 + $hw}]]
+        set cy [g [expr {$b_ytop - $w / 2.0 - 3.5}]]
+        dict set b_P $k [b_pair $nm $cx $cy $w $L $order]
+        set x [expr {[dict get $b_P $k x2] + $b_gap}]
+    }
+
+    # ---- tails row: XT2 XT3 XT5 XT4 (each over or near its pair), one n-well, n-tap ring on
+    # avdd, a dummy finger at each end of each device (XT3's 25 fingers end on a drain column at
+    # the right, so its only dummy is on the left), the real fingers' bottom pads on one ib line
+    set tails {XT2 40 1 1 XT3 25 1 0 XT5 8 1 1 XT4 8 1 1}
+    set tL 1.0
+    set tw 15
+    set ty1 [expr {$b_yt - 9.5}]
+    set ty2 [expr {$b_yt + 9.5}]
+    set tys [expr {$b_yt + 3.5}]
+    set tyd [expr {$b_yt - 3.5}]
+    set x [expr {$b_x0 + 1.5}]
+    set T {}
+    foreach {nm n dl dr} $tails {
+        set nf [expr {$n + $dl + $dr}]
+        set hw [expr {$nf * [pitch $tL] / 2.0 + 0.33}]
+        set cx [g [expr {$x + $hw}]]
+        lassign [b_fet $nm sky130_fd_pr__pfet_01v8 p $cx $b_yt $tw $tL $n $dl $dr $tys $tyd [expr {$ty2 - 0.25}]] sy xa xb c0 cn
+        lassign [b_cols $nf $dl $dr] sc dc
+        dict set T $nm [list [colx $cx $nf $tL [lindex $dc 0]] [colx $cx $nf $tL [lindex $dc end]]]
+        v1 [expr {$xa + 0.48}] $sy
+        set tsy $sy
+        set txb $xb
+        set x [expr {$cx + $hw + 1.5}]
+    }
+    set tx2 $x
+    tapring n $b_x0 $ty1 $tx2 $ty2
+    b_nwell $b_x0 $ty1 $tx2 $ty2
+    # sources: one avdd line across the row, to the ring's sides and out to the avdd pad
+    rect metal2 8.3 [expr {$tys - 0.25}] [expr {$tx2 - 0.1}] [expr {$tys + 0.25}]
+    v1 [expr {$b_x0 + 0.25}] $tys
+    v1 [expr {$tx2 - 0.25}] $tys
+    # gates: the ib line, out to the ib pad
+    rect metal2 8.3 [expr {$tsy - 0.25}] [expr {$txb}] [expr {$tsy + 0.25}]
+
+    # ---- channel A: each tail's drain to its pair's ring (the pair's common source and body)
+    foreach nm {XT2 XT3 XT5 XT4} k {s2 s3 s4 ot} net {cs2 cs3 cs5 cs4} y $b_chA {
+        lassign [dict get $T $nm] dlo dhi
+        set xp [dict get $b_P $k cx]
+        set xt [expr {min(max($xp, $dlo + 0.3), $dhi - 0.3)}]
+        # two verticals side by side (1 um of metal3, two vias at each end): up to 0.4 mA
+        set yr [expr {[dict get $b_P $k y2] - 0.25}]
+        b_net $net $y [list [list $xt $tyd m2] [list [expr {$xt + 0.5}] $tyd m2] \
+                            [list $xp $yr m1] [list [expr {$xp + 0.5}] $yr m1]]
+    }
+    netlabel cs5 metal2 [dict get $b_P s4 cx] [expr {[lindex $b_chA 2] - 0.25}] [expr {[dict get $b_P s4 cx] + 0.5}] [expr {[lindex $b_chA 2] + 0.25}]
+    netlabel cs4 metal2 [dict get $b_P ot cx] [expr {[lindex $b_chA 3] - 0.25}] [expr {[dict get $b_P ot cx] + 0.5}] [expr {[lindex $b_chA 3] + 0.25}]
+
+    # ---- bottom row ----
+    # loads: D A B D rows (dummies at the ends, both ends on the ring), A and B side by side
+    # (one unit a side: the closest their centroids can come), each row under its stage, the
+    # side whose drain leaves on the left (A) on the left; 1 um between 5.73 and 2.85 um
+    # bodies, 1.31 um between 0.69 um ones.
+    # g4, the NMOS mirrors' source resistors: D S9A S2 S1 S3 S9B D. S9A + S9B (XN9's 2.5 kOhm)
+    # are centred on S1 (XN1's), as XN9's fingers on XN1; S2 and S3 (XN2's and XN3's) sit
+    # either side of S1, their centroids 4 um apart (the pair's centre on the row's).
+    set b_G {}
+    set x [expr {$b_x0 + 1.5}]
+    foreach {k names gen wr l p keep} [list \
+            g1 {XR4d XR4 XR3 XR3d} sky130_fd_pr__res_high_po_5p73 5.73 24.18 6.73 {} \
+            g2 {XR6d XR6 XR5 XR5d} sky130_fd_pr__res_high_po_2p85 2.85 19.31 3.85 {} \
+            g3 {XR8d XR8 XR7 XR7d} sky130_fd_pr__res_high_po_0p69 0.69 14.2 $b_rp69 {} \
+            g4 {XSd1 XS9A XS2 XS1 XS3 XS9B XSd2} sky130_fd_pr__res_high_po_0p69 0.69 9.5 $b_rp69 {}] {
+        set r [b_resrow $names $gen $wr $l [expr {$x + $wr / 2.0}] [b_rcy $l] $p $keep]
+        dict set b_G $k $r
+        set x [expr {[lindex $r 4] + $b_gap}]
+    }
+
+    # ---- XT3R / XT9A / XT9B (avdd to t3 / t9): D T9A T3R T9B D, T3R on the centroid of T9A+T9B.
+    # Their bottom ends (avdd) share one metal1 strip, leaving on metal3 beside T9B.
+    set r [b_resrow {XTd1 XT9A XT3R XT9B XTd2} sky130_fd_pr__res_high_po_0p69 0.69 9.5 [expr {$x + 0.345}] [b_rcy 9.5] $b_rp69 {1 2 3}]
+    dict set b_G g5 $r
+    set x [expr {[lindex $r 4] + $b_gap}]
+
+    # ---- NMOS mirrors, one p-tap ring on avss: row 1 D XN9a XN1 XN9b D (XN9's two fingers
+    # either side of XN1: common centroid), row 2 D XN2 XN3 D (one finger each: centroids
+    # 2 um apart) and the cascode XK3 (4 fingers of 6 um) beside XN3, sharing n3.
+    # Exits on metal3 at the left (s9 s1 xa s2 s3 xb) and right (c2 pg cs4).
+    set nx1 $x
+    set nL 0.75
+    set xe {}
+    for {set i 0} {$i < 6} {incr i} { lappend xe [expr {$nx1 + 1.0 + $i}] }
+    set b_xd0 [expr {$nx1 + 7.5}]
+    set ny2 $b_ybot
+    set cy1 [g [expr {$ny2 - 4.82}]]
+    set cy2 [g [expr {$cy1 - 8.0}]]
+    set ny1 [expr {$cy2 - 4.82}]
+    set nmos1 {D XN9A XN1 XN9B D}
+    set nmos2 {D XN2 XN3 D}
+    foreach row [list $nmos1 $nmos2] cy [list $cy1 $cy2] r {1 2} {
+        for {set i 0} {$i < [llength $row]} {incr i} {
+            set nm [lindex $row $i]
+            set xc [expr {$b_xd0 + 2.0 * $i}]
+            if {$nm eq "D"} { set nm D$r$i }
+            dev $nm sky130_fd_pr__nfet_01v8_lvt $xc $cy [list w 6 l $nL nf 1 guard 0]
+            if {[string index $nm 0] eq "D"} {
+                # dummy: gate, both columns and body on avss (one metal1 block to the ring)
+                if {$r == 1} {
+                    rect metal1 [expr {$xc - 0.635}] [expr {$cy - 3.39}] [expr {$xc + 0.635}] [expr {$ny2 - 0.25}]
+                } else {
+                    rect metal1 [expr {$xc - 0.635}] [expr {$ny1 + 0.25}] [expr {$xc + 0.635}] [expr {$cy + 3.39}]
+                }
             }
         }
     }
-}
-# x of device i's left (0) and right (1) columns
-proc b_nc {i s} {
-    global xd0
-    return [expr {$xd0 + 2.0 * $i + ($s ? 0.52 : -0.52)}]
-}
-# row 1: gate strip over XN9A XN1 XN9B (xa), XN1's drain (right column) to the strip
-rect metal1 [expr {$xd0 + 2.0 - 0.355}] [expr {$cy1 + 3.16}] [expr {$xd0 + 6.0 + 0.355}] [expr {$cy1 + 3.52}]
-rect metal1 [expr {[b_nc 2 1] - 0.115}] [expr {$cy1 + 2.9}] [expr {[b_nc 2 1] + 0.115}] [expr {$cy1 + 3.3}]
-set ysa [expr {$cy1 + 3.34}]
-v1 [expr {$xd0 + 4.0}] $ysa
-rect metal2 [expr {[lindex $xe 2] - 0.2}] [expr {$ysa - 0.25}] [expr {$xd0 + 4.0}] [expr {$ysa + 0.25}]
-# c2: XN9A's right and XN9B's left columns; s9: their outer columns; s1: XN1's left column
-set xk [expr {$xd0 + 8.3}]
-set xv [expr {$xk + 1.51}]
-set xc2 [expr {$xv + 1.2}]
-set xpg [expr {$xv + 2.2}]
-set xcs4 [expr {$xv + 3.2}]
-set nx2 [expr {$xv + 4.2}]
-foreach {yy cols xa xb} [list \
-        [expr {$cy1 + 1.5}] [list [b_nc 1 1] [b_nc 3 0]] [b_nc 1 1] $xc2 \
-        [expr {$cy1 + 0.5}] [list [b_nc 1 0] [b_nc 3 1]] [lindex $xe 0] [b_nc 3 1] \
-        [expr {$cy1 - 0.5}] [list [b_nc 2 0]] [lindex $xe 1] [b_nc 2 0]] {
-    rect metal2 [expr {$xa - 0.2}] [expr {$yy - 0.25}] [expr {$xb + 0.2}] [expr {$yy + 0.25}]
-    foreach c $cols { v1 $c $yy }
-}
-# row 2: gate strip over XN2 XN3 (xb), XN2's drain (right column) to the strip
-rect metal1 [expr {$xd0 + 2.0 - 0.355}] [expr {$cy2 + 3.16}] [expr {$xd0 + 4.0 + 0.355}] [expr {$cy2 + 3.52}]
-rect metal1 [expr {[b_nc 1 1] - 0.115}] [expr {$cy2 + 2.9}] [expr {[b_nc 1 1] + 0.115}] [expr {$cy2 + 3.3}]
-set ysb [expr {$cy2 + 3.34}]
-v1 [expr {$xd0 + 2.0}] $ysb
-rect metal2 [expr {[lindex $xe 5] - 0.2}] [expr {$ysb - 0.25}] [expr {$xd0 + 2.0}] [expr {$ysb + 0.25}]
-# XK3: nfet_01v8, 4 fingers of 6 um (24 um), source n3 (columns 0 2 4), drain pg (1 3),
-# gate cs4: its top and bottom gate strips joined at xv
-dev XK3 sky130_fd_pr__nfet_01v8 $xk $cy2 {w 6 l 0.15 nf 4 guard 0}
-set kt [gatestrip n $xk $cy2 6 4 0.15 1]
-set kb [gatestrip n $xk $cy2 6 4 0.15 -1]
-rect metal1 [fingx $xk 4 0.15 3] [expr {$kt - 0.18}] [expr {$xv + 0.15}] [expr {$kt + 0.18}]
-rect metal1 [fingx $xk 4 0.15 2] [expr {$kb - 0.18}] [expr {$xv + 0.15}] [expr {$kb + 0.18}]
-rect metal1 [expr {$xv - 0.15}] [expr {$kb - 0.18}] [expr {$xv + 0.15}] [expr {$kt + 0.18}]
-v1 $xv $cy2
-rect metal2 [expr {$xv - 0.2}] [expr {$cy2 - 0.25}] [expr {$xcs4 + 0.2}] [expr {$cy2 + 0.25}]
-# n3: XN3's left column to XK3's sources; pg: XK3's drains; s3: XN3's right; s2: XN2's left
-set yn3 [expr {$cy2 + 1.5}]
-rect metal2 [expr {[b_nc 2 0] - 0.2}] [expr {$yn3 - 0.25}] [expr {[colx $xk 4 0.15 4] + 0.2}] [expr {$yn3 + 0.25}]
-foreach c [list [b_nc 2 0] [colx $xk 4 0.15 0] [colx $xk 4 0.15 2] [colx $xk 4 0.15 4]] { v1 $c $yn3 }
-netlabel n3 metal2 [expr {[b_nc 3 0]}] [expr {$yn3 - 0.25}] [expr {[b_nc 3 1]}] [expr {$yn3 + 0.25}]
-foreach {yy cols xa xb} [list \
-        [expr {$cy2 - 1.5}] [list [colx $xk 4 0.15 1] [colx $xk 4 0.15 3]] [colx $xk 4 0.15 1] $xpg \
-        [expr {$cy2 + 0.5}] [list [b_nc 2 1]] [lindex $xe 4] [b_nc 2 1] \
-        [expr {$cy2 - 0.5}] [list [b_nc 1 0]] [lindex $xe 3] [b_nc 1 0]] {
-    rect metal2 [expr {$xa - 0.2}] [expr {$yy - 0.25}] [expr {$xb + 0.2}] [expr {$yy + 0.25}]
-    foreach c $cols { v1 $c $yy }
-}
-tapring p $nx1 $ny1 $nx2 $ny2
-set x [expr {$nx2 + $b_gap}]
-
-# ---- XT3R / XT9A / XT9B (avdd to t3 / t9): D T9A T3R T9B D, T3R on the centroid of T9A+T9B.
-# Their bottom ends (avdd) share one metal1 strip, leaving on metal3 beside T9B.
-set r [b_resrow g5_ sky130_fd_pr__res_high_po_0p69 0.69 9.5 [expr {$x + 0.345}] [b_rcy 9.5] 5 $b_rp69 {1 2 3}]
-dict set G g5 $r
-set x [expr {[lindex $r 4] + $b_gap}]
-# ---- the divider XRU (c2 to avdd) / XRD (c2 to avss): D RU RD D, c2 ends adjacent on top
-set r [b_resrow g6_ sky130_fd_pr__res_high_po_0p69 0.69 52 [expr {$x + 0.345}] [b_rcy 52] 4 $b_rp69 {1}]
-dict set G g6 $r
-
-# resistor terminals
-proc b_rx {k i} {
-    global G
-    return [lindex [dict get $G $k] 0 $i]
-}
-proc b_rt {k d} {
-    global G
-    return [expr {[lindex [dict get $G $k] 1] + $d}]
-}
-proc b_rb {k d} {
-    global G
-    return [expr {[lindex [dict get $G $k] 2] - $d}]
-}
-# s9: S9A (1) and S9B (5) joined on metal2 over S2 S1 S3, in the pads' upper half
-foreach i {1 5} { v1 [b_rx g4 $i] [b_rt g4 1.5] }
-rect metal2 [b_rx g4 1] [b_rt g4 1.25] [b_rx g4 5] [b_rt g4 1.75]
-# t9: T9A (1) and T9B (3) likewise over T3R
-foreach i {1 3} { v1 [b_rx g5 $i] [b_rt g5 1.5] }
-rect metal2 [b_rx g5 1] [b_rt g5 1.25] [b_rx g5 3] [b_rt g5 1.75]
-# T9A T3R T9B bottoms (avdd)
-set xav5 [expr {[b_rx g5 3] + 1.0}]
-rect metal1 [expr {[b_rx g5 1] - 0.295}] [b_rb g5 1.2] [expr {$xav5 + 0.2}] [b_rb g5 0.7]
-# RU (1) and RD (2) tops (c2) on metal1; RU's bottom (avdd) jogs left on metal2
-rect metal1 [expr {[b_rx g6 1] - 0.295}] [b_rt g6 0.5] [expr {[b_rx g6 2] + 0.295}] [b_rt g6 1.5]
-set xav6 [expr {[b_rx g6 1] - 1.0}]
-v1 [b_rx g6 1] [b_rb g6 1.0]
-rect metal2 [expr {$xav6 - 0.25}] [b_rb g6 1.25] [expr {[b_rx g6 1] + 0.2}] [b_rb g6 0.75]
-
-# ---- channel B: one metal2 track a net, from the top down ----
-proc b_p {k key} {
-    global P
-    return [dict get $P $k $key]
-}
-set nets [list \
-    o2_n [list [list [b_p s2 xl2] [b_p s2 ydA] m3] [list [b_p s3 xr] [b_p s3 yb2] m3] [list [b_rx g1 1] [b_rt g1 1.0] m1]] \
-    o2_p [list [list [b_p s2 xr2] [b_p s2 ydB] m3] [list [b_p s3 xl] [b_p s3 yb1] m3] [list [b_rx g1 2] [b_rt g1 1.0] m1]] \
-    d_n  [list [list [b_p s3 xl2] [b_p s3 ydA] m3] [list [b_p s4 xr] [b_p s4 yb2] m3] [list [b_rx g2 1] [b_rt g2 1.0] m1]] \
-    d_p  [list [list [b_p s3 xr2] [b_p s3 ydB] m3] [list [b_p s4 xl] [b_p s4 yb1] m3] [list [b_rx g2 2] [b_rt g2 1.0] m1]] \
-    e_n  [list [list [b_p s4 xl2] [b_p s4 ydA] m3] [list [b_p ot xl] [b_p ot yb1] m3] [list [b_rx g3 1] [b_rt g3 1.0] m1]] \
-    e_p  [list [list [b_p s4 xr2] [b_p s4 ydB] m3] [list [b_p ot xr] [b_p ot yb2] m3] [list [b_rx g3 2] [b_rt g3 1.0] m1]] \
-    xa   [list [list [b_p ot xl2] [b_p ot ydA] m3] [list [lindex $xe 2] $ysa m2]] \
-    xb   [list [list [b_p ot xr2] [b_p ot ydB] m3] [list [lindex $xe 5] $ysb m2]] \
-    cs4  [list [list [expr {[b_p ot cx] + 1.0}] [expr {[b_p ot y1] + 0.25}] m1] [list $xcs4 $cy2 m2]] \
-    pg   [list [list $p3xl $p3yd m3] [list $p9xr $p9sy m3] [list $xpg [expr {$cy2 - 1.5}] m2]] \
-    t3   [list [list [expr {$p3cn + 1.0}] [expr {$p3y1 + 0.25}] m1] [list [b_rx g5 2] [b_rt g5 0.5] m1]] \
-    t9   [list [list $cx9 [expr {$p9y1 + 0.25}] m1] [list [b_rx g5 1] [b_rt g5 1.5] m2]] \
-    c2   [list [list $p9xl $p9yd m3] [list $xc2 [expr {$cy1 + 1.5}] m2] [list [b_rx g6 2] [b_rt g6 1.0] m1]] \
-    avdd [list [list [expr {[b_p ot x2] + 1.0}] [expr {$ty1 + 0.25}] m1] [list $xav5 [b_rb g5 0.95] m1] [list $xav6 [b_rb g6 1.0] m2]] \
-    s9   [list [list [b_rx g4 1] [b_rt g4 1.5] m2] [list [lindex $xe 0] [expr {$cy1 + 0.5}] m2]] \
-    s1   [list [list [b_rx g4 3] [b_rt g4 0.5] m1] [list [lindex $xe 1] [expr {$cy1 - 0.5}] m2]] \
-    s2   [list [list [b_rx g4 2] [b_rt g4 0.5] m1] [list [lindex $xe 3] [expr {$cy2 - 0.5}] m2]] \
-    s3   [list [list [b_rx g4 4] [b_rt g4 0.5] m1] [list [lindex $xe 4] [expr {$cy2 + 0.5}] m2]]]
-set y $b_chB
-set Y {}
-foreach {net terms} $nets {
-    b_net $net $y $terms
-    dict set Y $net $y
-    if {$net in {e_p e_n xa xb s1 s2 s9 s3 pg t3 t9}} {
-        set xl [lindex $terms 0 0]
-        netlabel $net metal2 [expr {$xl - 0.2}] [expr {$y - 0.25}] [expr {$xl + 0.3}] [expr {$y + 0.25}]
+    # x of device i's left (0) and right (1) columns
+    proc b_nc {i s} {
+        global b_xd0
+        return [expr {$b_xd0 + 2.0 * $i + ($s ? 0.52 : -0.52)}]
     }
-    set y [expr {$y - 1.0}]
-}
+    # row 1: gate strip over XN9A XN1 XN9B (xa), XN1's drain (right column) to the strip
+    rect metal1 [expr {$b_xd0 + 2.0 - 0.355}] [expr {$cy1 + 3.16}] [expr {$b_xd0 + 6.0 + 0.355}] [expr {$cy1 + 3.52}]
+    rect metal1 [expr {[b_nc 2 1] - 0.115}] [expr {$cy1 + 2.9}] [expr {[b_nc 2 1] + 0.115}] [expr {$cy1 + 3.3}]
+    set ysa [expr {$cy1 + 3.34}]
+    v1 [expr {$b_xd0 + 4.0}] $ysa
+    rect metal2 [expr {[lindex $xe 2] - 0.2}] [expr {$ysa - 0.25}] [expr {$b_xd0 + 4.0}] [expr {$ysa + 0.25}]
+    # c2: XN9A's right and XN9B's left columns; s9: their outer columns; s1: XN1's left column
+    set xk [expr {$b_xd0 + 8.3}]
+    set xv [expr {$xk + 1.51}]
+    set xc2 [expr {$xv + 1.2}]
+    set xpg [expr {$xv + 2.2}]
+    set xcs4 [expr {$xv + 3.2}]
+    set nx2 [expr {$xv + 4.2}]
+    foreach {yy cols xa xb} [list \
+            [expr {$cy1 + 1.5}] [list [b_nc 1 1] [b_nc 3 0]] [b_nc 1 1] $xc2 \
+            [expr {$cy1 + 0.5}] [list [b_nc 1 0] [b_nc 3 1]] [lindex $xe 0] [b_nc 3 1] \
+            [expr {$cy1 - 0.5}] [list [b_nc 2 0]] [lindex $xe 1] [b_nc 2 0]] {
+        rect metal2 [expr {$xa - 0.2}] [expr {$yy - 0.25}] [expr {$xb + 0.2}] [expr {$yy + 0.25}]
+        foreach c $cols { v1 $c $yy }
+    }
+    # row 2: gate strip over XN2 XN3 (xb), XN2's drain (right column) to the strip
+    rect metal1 [expr {$b_xd0 + 2.0 - 0.355}] [expr {$cy2 + 3.16}] [expr {$b_xd0 + 4.0 + 0.355}] [expr {$cy2 + 3.52}]
+    rect metal1 [expr {[b_nc 1 1] - 0.115}] [expr {$cy2 + 2.9}] [expr {[b_nc 1 1] + 0.115}] [expr {$cy2 + 3.3}]
+    set ysb [expr {$cy2 + 3.34}]
+    v1 [expr {$b_xd0 + 2.0}] $ysb
+    rect metal2 [expr {[lindex $xe 5] - 0.2}] [expr {$ysb - 0.25}] [expr {$b_xd0 + 2.0}] [expr {$ysb + 0.25}]
+    # XK3: nfet_01v8, 4 fingers of 6 um (24 um), source n3 (columns 0 2 4), drain pg (1 3),
+    # gate cs4: its top and bottom gate strips joined at xv
+    dev XK3 sky130_fd_pr__nfet_01v8 $xk $cy2 {w 6 l 0.15 nf 4 guard 0}
+    set kt [gatestrip n $xk $cy2 6 4 0.15 1]
+    set kb [gatestrip n $xk $cy2 6 4 0.15 -1]
+    rect metal1 [fingx $xk 4 0.15 3] [expr {$kt - 0.18}] [expr {$xv + 0.15}] [expr {$kt + 0.18}]
+    rect metal1 [fingx $xk 4 0.15 2] [expr {$kb - 0.18}] [expr {$xv + 0.15}] [expr {$kb + 0.18}]
+    rect metal1 [expr {$xv - 0.15}] [expr {$kb - 0.18}] [expr {$xv + 0.15}] [expr {$kt + 0.18}]
+    v1 $xv $cy2
+    rect metal2 [expr {$xv - 0.2}] [expr {$cy2 - 0.25}] [expr {$xcs4 + 0.2}] [expr {$cy2 + 0.25}]
+    # n3: XN3's left column to XK3's sources; pg: XK3's drains; s3: XN3's right; s2: XN2's left
+    set yn3 [expr {$cy2 + 1.5}]
+    rect metal2 [expr {[b_nc 2 0] - 0.2}] [expr {$yn3 - 0.25}] [expr {[colx $xk 4 0.15 4] + 0.2}] [expr {$yn3 + 0.25}]
+    foreach c [list [b_nc 2 0] [colx $xk 4 0.15 0] [colx $xk 4 0.15 2] [colx $xk 4 0.15 4]] { v1 $c $yn3 }
+    netlabel n3 metal2 [expr {[b_nc 3 0]}] [expr {$yn3 - 0.25}] [expr {[b_nc 3 1]}] [expr {$yn3 + 0.25}]
+    foreach {yy cols xa xb} [list \
+            [expr {$cy2 - 1.5}] [list [colx $xk 4 0.15 1] [colx $xk 4 0.15 3]] [colx $xk 4 0.15 1] $xpg \
+            [expr {$cy2 + 0.5}] [list [b_nc 2 1]] [lindex $xe 4] [b_nc 2 1] \
+            [expr {$cy2 - 0.5}] [list [b_nc 1 0]] [lindex $xe 3] [b_nc 1 0]] {
+        rect metal2 [expr {$xa - 0.2}] [expr {$yy - 0.25}] [expr {$xb + 0.2}] [expr {$yy + 0.25}]
+        foreach c $cols { v1 $c $yy }
+    }
+    tapring p $nx1 $ny1 $nx2 $ny2
+    set x [expr {$nx2 + $b_gap}]
 
-# ---- the outer p-tap ring on avss around the whole back, and each bottom group's ring
-# strapped to it on metal1
-set ox2 [expr {max($tx2, $p9x2, [lindex [dict get $G g6] 4]) + 1.5}]
-set oy1 [expr {min([lindex [dict get $G g6] 5], [lindex [dict get $G g1] 5], $ny1) - 1.5}]
-set oy2 [expr {$ty2 + 1.5}]
-tapring p 8.0 $oy1 $ox2 $oy2
-foreach k {g1 g2 g3 g4 g5 g6} {
-    lassign [dict get $G $k] xs yt yb x1 x2 y1 y2
-    rect metal1 $x1 [expr {$oy1 + 0.25}] [expr {$x1 + 0.5}] [expr {$y1 + 0.25}]
-}
-rect metal1 $nx1 [expr {$oy1 + 0.25}] [expr {$nx1 + 0.5}] [expr {$ny1 + 0.25}]
+    # ---- the divider XRD (c2 to avss) / XRU (c2 to avdd): D RD RU D, at the right end next to
+    # the NMOS mirrors (XN9) and under XP9, their c2 ends adjacent on top
+    set r [b_resrow {XRDd XRD XRU XRUd} sky130_fd_pr__res_high_po_0p69 0.69 52 [expr {$x + 0.345}] [b_rcy 52] $b_rp69 {2}]
+    dict set b_G g6 $r
 
-# c2's pin at the right edge, on its track
-set yc2 [dict get $Y c2]
-b_h2 c2 $yc2 [b_rx g6 2] $ox2
-pin c2 metal2 [expr {$ox2 - 1.0}] [expr {$yc2 - 0.25}] $ox2 [expr {$yc2 + 0.25}]
+    # XP3 and XP9 at the right end of the pairs row, over the divider and the NMOS mirrors (c2's
+    # drains close together), their rings' bottoms at the top of channel B
+    set cyp [g [expr {$b_ypb + 6.215 / 2.0 + 0.565 + 1.2}]]
+    # (XP9's gate leaves at p9xl = c0 - 1: placed so that it falls on the mirrors' pg exit)
+    set cx9 [g [expr {$xpg + 1.0 + 10 * [pitch 0.75] / 2.0}]]
+    # XP9: 8 fingers of 6.215 um (49.7 um in all), beside XP3
+    lassign [b_pdiode XP9 $cx9 $cyp 6.215 8] p9sy p9xa p9xb p9c0 p9cn p9x1 p9x2 p9y1 p9y2 p9yd
+    set cx3 [g [expr {$p9x1 - $b_gap - 3.0 - 6 * [pitch 0.75] / 2.0 - 0.3}]]
+    lassign [b_pdiode XP3 $cx3 $cyp 6 4] p3sy p3xa p3xb p3c0 p3cn p3x1 p3x2 p3y1 p3y2 p3yd
+    # XP3 is a diode: its gate strip (via under the first real pad) and its drain bus meet on
+    # metal2 at p3xl, where pg leaves on metal3
+    set p3xl [expr {$p3c0 - 1.0}]
+    v1 [expr {$p3xa + 0.355}] $p3sy
+    rect metal2 [expr {$p3xl - 0.25}] [expr {$p3sy - 0.25}] [expr {$p3xa + 0.355}] [expr {$p3sy + 0.25}]
+    rect metal2 [expr {$p3xl - 0.25}] [expr {$p3sy - 0.25}] [expr {$p3xl + 0.25}] [expr {$p3yd + 0.25}]
+    rect metal2 [expr {$p3xl - 0.25}] [expr {$p3yd - 0.25}] [expr {$p3c0 + 2 * [pitch 0.75]}] [expr {$p3yd + 0.25}]
+    v2 $p3xl $p3yd
+    # XP9: gate (pg) leaves on the left, drain (c2) on the right, towards the divider and the pin
+    set p9xl [expr {$p9c0 - 1.0}]
+    set p9xr [expr {$p9cn + 1.0}]
+    rect metal2 [expr {$p9cn - 2 * [pitch 0.75]}] [expr {$p9yd - 0.25}] [expr {$p9xr + 0.25}] [expr {$p9yd + 0.25}]
+    v2 $p9xr $p9yd
+    v1 [expr {$p9xb - 0.355}] $p9sy
+    rect metal2 [expr {$p9xl - 0.25}] [expr {$p9sy - 0.25}] [expr {$p9xb - 0.2}] [expr {$p9sy + 0.25}]
+    v2 $p9xl $p9sy
 
-# ---- interface pads (metal3, left edge at x = 6) ----
-set s2 [dict get $P s2]
-# o1_p: stage 2's top gA bus (XM3's gates) out to the pad; o1_n: its bottom gB bus (XM4's)
-rect metal2 8.3 [expr {[dict get $s2 yt1] - 0.25}] [dict get $s2 xl] [expr {[dict get $s2 yt1] + 0.25}]
-rect metal2 8.3 [expr {[dict get $s2 yb2] - 0.25}] [dict get $s2 xr] [expr {[dict get $s2 yb2] + 0.25}]
-set b_pads [list \
-    avdd [expr {$tys - 1.0}] [expr {$tys + 1.0}] \
-    ib [expr {$tsy - 0.5}] [expr {$tsy + 0.5}] \
-    o1_p [expr {[dict get $s2 yt1] - 0.5}] [expr {[dict get $s2 yt1] + 0.5}] \
-    o1_n [expr {[dict get $s2 yb2] - 0.5}] [expr {[dict get $s2 yb2] + 0.5}] \
-    avss 19.0 21.0]
-foreach {net ya yb} $b_pads {
-    rect metal3 6.0 $ya 9.0 $yb
-    if {$net eq "avss"} { b_v12 8.25 [expr {($ya + $yb) / 2.0}] } else { v2 8.6 [expr {($ya + $yb) / 2.0}] }
-}
+    # resistor terminals
+    proc b_rx {k i} {
+        global b_G
+        return [lindex [dict get $b_G $k] 0 $i]
+    }
+    proc b_rt {k d} {
+        global b_G
+        return [expr {[lindex [dict get $b_G $k] 1] + $d}]
+    }
+    proc b_rb {k d} {
+        global b_G
+        return [expr {[lindex [dict get $b_G $k] 2] - $d}]
+    }
+    # s9: S9A (1) and S9B (5) joined on metal2 over S2 S1 S3, in the pads' upper half
+    foreach i {1 5} { v1 [b_rx g4 $i] [b_rt g4 1.5] }
+    rect metal2 [b_rx g4 1] [b_rt g4 1.25] [b_rx g4 5] [b_rt g4 1.75]
+    # t9: T9A (1) and T9B (3) likewise over T3R
+    foreach i {1 3} { v1 [b_rx g5 $i] [b_rt g5 1.5] }
+    rect metal2 [b_rx g5 1] [b_rt g5 1.25] [b_rx g5 3] [b_rt g5 1.75]
+    # T9A T3R T9B bottoms (avdd)
+    set xav5 [expr {[b_rx g5 3] + 1.0}]
+    rect metal1 [expr {[b_rx g5 1] - 0.295}] [b_rb g5 1.2] [expr {$xav5 + 0.2}] [b_rb g5 0.7]
+    # RD (1) and RU (2) tops (c2) on metal1; RU's bottom (avdd) jogs right on metal2
+    rect metal1 [expr {[b_rx g6 1] - 0.295}] [b_rt g6 0.5] [expr {[b_rx g6 2] + 0.295}] [b_rt g6 1.5]
+    set xav6 [expr {[b_rx g6 2] + 1.0}]
+    v1 [b_rx g6 2] [b_rb g6 1.0]
+    rect metal2 [expr {[b_rx g6 2] - 0.2}] [b_rb g6 1.25] [expr {$xav6 + 0.25}] [b_rb g6 0.75]
 
-# ---- clash check of the metal3 verticals and the metal2 tracks (prints, draws nothing)
-foreach a $b_m3 {
-    foreach b $b_m3 {
-        lassign $a na xa la ha
-        lassign $b nb xb lb hb
-        if {$na ne $nb && $xa < $xb && $xb - $xa < 0.9 && $la < $hb + 0.6 && $lb < $ha + 0.6} {
-            puts "b_clash metal3 $na x=$xa $la..$ha / $nb x=$xb $lb..$hb"
+    # ---- channel B: one metal2 track a net, from the top down ----
+    proc b_p {k key} {
+        global b_P
+        return [dict get $b_P $k $key]
+    }
+    set nets [list \
+        o2_n [list [list [b_p s2 xl2] [b_p s2 ydA] m3] [list [b_p s3 xr] [b_p s3 yb2] m3] [list [b_rx g1 1] [b_rt g1 1.0] m1]] \
+        o2_p [list [list [b_p s2 xr2] [b_p s2 ydB] m3] [list [b_p s3 xl] [b_p s3 yb1] m3] [list [b_rx g1 2] [b_rt g1 1.0] m1]] \
+        d_n  [list [list [b_p s3 xl2] [b_p s3 ydA] m3] [list [b_p s4 xr] [b_p s4 yb2] m3] [list [b_rx g2 1] [b_rt g2 1.0] m1]] \
+        d_p  [list [list [b_p s3 xr2] [b_p s3 ydB] m3] [list [b_p s4 xl] [b_p s4 yb1] m3] [list [b_rx g2 2] [b_rt g2 1.0] m1]] \
+        e_n  [list [list [b_p s4 xl2] [b_p s4 ydA] m3] [list [b_p ot xl] [b_p ot yb1] m3] [list [b_rx g3 1] [b_rt g3 1.0] m1]] \
+        e_p  [list [list [b_p s4 xr2] [b_p s4 ydB] m3] [list [b_p ot xr] [b_p ot yb2] m3] [list [b_rx g3 2] [b_rt g3 1.0] m1]] \
+        xa   [list [list [b_p ot xl2] [b_p ot ydA] m3] [list [lindex $xe 2] $ysa m2]] \
+        xb   [list [list [b_p ot xr2] [b_p ot ydB] m3] [list [lindex $xe 5] $ysb m2]] \
+        cs4  [list [list [expr {[b_p ot cx] + 1.0}] [expr {[b_p ot y1] + 0.25}] m1] [list $xcs4 $cy2 m2]] \
+        pg   [list [list $p3xl $p3yd m3] [list $p9xl $p9sy m3] [list $xpg [expr {$cy2 - 1.5}] m2]] \
+        t3   [list [list [expr {$p3cn + 1.0}] [expr {$p3y1 + 0.25}] m1] [list [b_rx g5 2] [b_rt g5 0.5] m1]] \
+        t9   [list [list $cx9 [expr {$p9y1 + 0.25}] m1] [list [b_rx g5 1] [b_rt g5 1.5] m2]] \
+        avdd [list [list [expr {[b_p ot x2] + 1.0}] [expr {$ty1 + 0.25}] m1] [list $xav5 [b_rb g5 0.95] m1] [list $xav6 [b_rb g6 1.0] m2]] \
+        s9   [list [list [b_rx g4 1] [b_rt g4 1.5] m2] [list [lindex $xe 0] [expr {$cy1 + 0.5}] m2]] \
+        s1   [list [list [b_rx g4 3] [b_rt g4 0.5] m1] [list [lindex $xe 1] [expr {$cy1 - 0.5}] m2]] \
+        s2   [list [list [b_rx g4 2] [b_rt g4 0.5] m1] [list [lindex $xe 3] [expr {$cy2 - 0.5}] m2]] \
+        s3   [list [list [b_rx g4 4] [b_rt g4 0.5] m1] [list [lindex $xe 4] [expr {$cy2 + 0.5}] m2]] \
+        c2   [list [list $p9xr $p9yd m3] [list $xc2 [expr {$cy1 + 1.5}] m2] [list [b_rx g6 1] [b_rt g6 1.0] m1]]]
+    set y $b_chB
+    set Y {}
+    foreach {net terms} $nets {
+        b_net $net $y $terms
+        dict set Y $net $y
+        if {$net in {e_p e_n xa xb s1 s2 s9 s3 pg t3 t9}} {
+            set xl [lindex $terms 0 0]
+            netlabel $net metal2 [expr {$xl - 0.2}] [expr {$y - 0.25}] [expr {$xl + 0.3}] [expr {$y + 0.25}]
+        }
+        set y [expr {$y - 1.0}]
+    }
+
+    # ---- the outer p-tap ring on avss around the whole back, and each bottom group's ring
+    # strapped to it on metal1
+    set ox2 [expr {max($tx2, $p9x2, [lindex [dict get $b_G g6] 4]) + 1.5}]
+    set oy1 [expr {min([lindex [dict get $b_G g6] 5], [lindex [dict get $b_G g1] 5], $ny1) - 1.5}]
+    set oy2 [expr {$ty2 + 1.5}]
+    tapring p 8.0 $oy1 $ox2 $oy2
+    foreach k {g1 g2 g3 g4 g5 g6} {
+        lassign [dict get $b_G $k] xs yt yb x1 x2 y1 y2
+        rect metal1 $x1 [expr {$oy1 + 0.25}] [expr {$x1 + 0.5}] [expr {$y1 + 0.25}]
+    }
+    rect metal1 $nx1 [expr {$oy1 + 0.25}] [expr {$nx1 + 0.5}] [expr {$ny1 + 0.25}]
+
+    # c2's pin at the right edge, on its track
+    set yc2 [dict get $Y c2]
+    b_h2 c2 $yc2 $p9xr $ox2
+    pin c2 metal2 [expr {$ox2 - 1.0}] [expr {$yc2 - 0.25}] $ox2 [expr {$yc2 + 0.25}]
+
+    # ---- interface pads (metal3, left edge at x = 6) ----
+    set s2 [dict get $b_P s2]
+    # o1_p: stage 2's top gA bus (XM3's gates) out to the pad; o1_n: its bottom gB bus (XM4's)
+    rect metal2 8.3 [expr {[dict get $s2 yt1] - 0.25}] [dict get $s2 xl] [expr {[dict get $s2 yt1] + 0.25}]
+    rect metal2 8.3 [expr {[dict get $s2 yb2] - 0.25}] [dict get $s2 xr] [expr {[dict get $s2 yb2] + 0.25}]
+    set b_pads {}
+    foreach {net yc h} [list avdd $tys 2.0 ib $tsy 1.0 o1_p [dict get $s2 yt1] 1.0 \
+                             o1_n [dict get $s2 yb2] 1.0 avss $b_yss 2.0] {
+        lappend b_pads $net [g [expr {$yc - $h / 2.0}]] [g [expr {$yc + $h / 2.0}]]
+    }
+    foreach {net ya yb} $b_pads {
+        rect metal3 6.0 $ya 9.0 $yb
+        if {$net eq "avss"} { b_v12 8.25 [expr {($ya + $yb) / 2.0}] } else { v2 8.6 [expr {($ya + $yb) / 2.0}] }
+    }
+
+    # ---- clash check of the metal3 verticals and the metal2 tracks (prints, draws nothing):
+    # any two closer than 0.9 um that do not overlap
+    foreach a $b_m3 {
+        foreach b $b_m3 {
+            lassign $a na xa la ha
+            lassign $b nb xb lb hb
+            if {$xa < $xb && $xb - $xa < 0.9 && ($na ne $nb || $xb - $xa > 0.5) && $la < $hb + 0.6 && $lb < $ha + 0.6} {
+                puts "b_clash metal3 $na x=$xa $la..$ha / $nb x=$xb $lb..$hb"
+            }
         }
     }
-}
-foreach a $b_m2 {
-    foreach b $b_m2 {
-        lassign $a na ya la ha
-        lassign $b nb yb lb hb
-        if {$na ne $nb && $ya <= $yb && $yb - $ya < 0.9 && $la < $hb + 0.6 && $lb < $ha + 0.6 && $a ne $b} {
-            puts "b_clash metal2 $na y=$ya $la..$ha / $nb y=$yb $lb..$hb"
+    foreach a $b_m2 {
+        foreach b $b_m2 {
+            lassign $a na ya la ha
+            lassign $b nb yb lb hb
+            if {$ya <= $yb && $yb - $ya < 0.9 && $la < $hb + 0.6 && $lb < $ha + 0.6 && $a ne $b && ($ya != $yb || $na ne $nb)} {
+                puts "b_clash metal2 $na y=$ya $la..$ha / $nb y=$yb $lb..$hb"
+            }
         }
     }
+    set b_bbox [list 8.0 $oy1 $ox2 $oy2]
+    puts "comp2 back: bounding box $b_bbox, pads $b_pads"
 }
-puts "b_bbox 8.0 $oy1 $ox2 $oy2"
-puts "b_pads $b_pads"
+b_draw
