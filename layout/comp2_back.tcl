@@ -242,6 +242,32 @@ proc b_rcy {l} {
     return [g [expr {$b_ybot - 1.5 - 2.08 - $l / 2.0}]]
 }
 
+# x of device i's left (0) and right (1) columns
+proc b_nc {i s} {
+    global b_xd0
+    return [expr {$b_xd0 + 2.0 * $i + ($s ? 0.52 : -0.52)}]
+}
+
+# resistor row k's unit i: centre x; y of its top end's inner edge + d; of its bottom's - d
+proc b_rx {k i} {
+    global b_G
+    return [lindex [dict get $b_G $k] 0 $i]
+}
+proc b_rt {k d} {
+    global b_G
+    return [expr {[lindex [dict get $b_G $k] 1] + $d}]
+}
+proc b_rb {k d} {
+    global b_G
+    return [expr {[lindex [dict get $b_G $k] 2] - $d}]
+}
+
+# pair block k's value key (see b_pair)
+proc b_p {k key} {
+    global b_P
+    return [dict get $b_P $k $key]
+}
+
 # =====================================================================================
 # The drawing, in one proc so that its working variables stay local; it leaves b_pads (each
 # interface pad: net, y1, y2) and b_bbox (x1 y1 x2 y2 of the outer ring) for comp2.tcl.
@@ -362,9 +388,9 @@ proc b_draw {} {
         for {set i 0} {$i < [llength $row]} {incr i} {
             set nm [lindex $row $i]
             set xc [expr {$b_xd0 + 2.0 * $i}]
-            if {$nm eq "D"} { set nm D$r$i }
+            if {$nm eq "D"} { set nm XNd$r$i }
             dev $nm sky130_fd_pr__nfet_01v8_lvt $xc $cy [list w 6 l $nL nf 1 guard 0]
-            if {[string index $nm 0] eq "D"} {
+            if {[string match XNd* $nm]} {
                 # dummy: gate, both columns and body on avss (one metal1 block to the ring)
                 if {$r == 1} {
                     rect metal1 [expr {$xc - 0.635}] [expr {$cy - 3.39}] [expr {$xc + 0.635}] [expr {$ny2 - 0.25}]
@@ -373,11 +399,6 @@ proc b_draw {} {
                 }
             }
         }
-    }
-    # x of device i's left (0) and right (1) columns
-    proc b_nc {i s} {
-        global b_xd0
-        return [expr {$b_xd0 + 2.0 * $i + ($s ? 0.52 : -0.52)}]
     }
     # row 1: gate strip over XN9A XN1 XN9B (xa), XN1's drain (right column) to the strip
     rect metal1 [expr {$b_xd0 + 2.0 - 0.355}] [expr {$cy1 + 3.16}] [expr {$b_xd0 + 6.0 + 0.355}] [expr {$cy1 + 3.52}]
@@ -461,19 +482,6 @@ proc b_draw {} {
     rect metal2 [expr {$p9xl - 0.25}] [expr {$p9sy - 0.25}] [expr {$p9xb - 0.2}] [expr {$p9sy + 0.25}]
     v2 $p9xl $p9sy
 
-    # resistor terminals
-    proc b_rx {k i} {
-        global b_G
-        return [lindex [dict get $b_G $k] 0 $i]
-    }
-    proc b_rt {k d} {
-        global b_G
-        return [expr {[lindex [dict get $b_G $k] 1] + $d}]
-    }
-    proc b_rb {k d} {
-        global b_G
-        return [expr {[lindex [dict get $b_G $k] 2] - $d}]
-    }
     # s9: S9A (1) and S9B (5) joined on metal2 over S2 S1 S3, in the pads' upper half
     foreach i {1 5} { v1 [b_rx g4 $i] [b_rt g4 1.5] }
     rect metal2 [b_rx g4 1] [b_rt g4 1.25] [b_rx g4 5] [b_rt g4 1.75]
@@ -489,11 +497,8 @@ proc b_draw {} {
     v1 [b_rx g6 2] [b_rb g6 1.0]
     rect metal2 [expr {[b_rx g6 2] - 0.2}] [b_rb g6 1.25] [expr {$xav6 + 0.25}] [b_rb g6 0.75]
 
-    # ---- channel B: one metal2 track a net, from the top down ----
-    proc b_p {k key} {
-        global b_P
-        return [dict get $b_P $k $key]
-    }
+    # ---- channel B: one metal2 track a net, 1 um apart from b_chB down, in this order; c2's
+    # the lowest, closest to XN9's and the divider's ends (XP9's drain comes down to it)
     set nets [list \
         o2_n [list [list [b_p s2 xl2] [b_p s2 ydA] m3] [list [b_p s3 xr] [b_p s3 yb2] m3] [list [b_rx g1 1] [b_rt g1 1.0] m1]] \
         o2_p [list [list [b_p s2 xr2] [b_p s2 ydB] m3] [list [b_p s3 xl] [b_p s3 yb1] m3] [list [b_rx g1 2] [b_rt g1 1.0] m1]] \
