@@ -22,7 +22,6 @@ set b_chB 27.5       ;# top track of channel B; tracks 1 um apart downwards
 set b_ybot 10.5      ;# top edge of the bottom row's rings
 set b_ypb 28.5       ;# bottom edge of XP3's and XP9's rings
 set b_rp69 2.0       ;# pitch of 0.69 um resistor units (1.31 um between bodies)
-set b_yss 20.0       ;# centre of the avss pad (on the outer ring's left side)
 
 # ---- record of metal3 verticals and metal2 tracks, checked for clashes at the end ----
 set b_m3 {}
@@ -272,7 +271,7 @@ proc b_p {k key} {
 # The drawing, in one proc so that its working variables stay local; it leaves b_pads (each
 # interface pad: net, y1, y2) and b_bbox (x1 y1 x2 y2 of the outer ring) for comp2.tcl.
 proc b_draw {} {
-    global b_x0 b_gap b_yt b_ytop b_chA b_chB b_ybot b_ypb b_rp69 b_yss b_G b_P b_xd0 b_m3 b_m2 b_pads b_bbox
+    global b_x0 b_gap b_yt b_ytop b_chA b_chB b_ybot b_ypb b_rp69 b_G b_P b_xd0 b_m3 b_m2 b_pads b_bbox
     # ---- pairs row: stage 2, stage 3, stage 4, OTA (left to right, in signal order) ----
     # Stage 2: XM3 (A: gate o1_p, drain o2_n) / XM4 (B: gate o1_n, drain o2_p), 8 units a side
     # (16 fingers of 10 um) as ABBA x 4: both centroids on the device's centre.
@@ -323,8 +322,9 @@ proc b_draw {} {
     set tx2 $x
     tapring n $b_x0 $ty1 $tx2 $ty2
     b_nwell $b_x0 $ty1 $tx2 $ty2
-    # sources: one avdd line across the row, to the ring's sides and out to the avdd pad
-    rect metal2 8.3 [expr {$tys - 0.25}] [expr {$tx2 - 0.1}] [expr {$tys + 0.25}]
+    # sources: one avdd line across the row, to the ring's sides and out to the avdd pad;
+    # 1 um wide: it carries the back's whole supply current (~1 mA)
+    rect metal2 8.3 [expr {$tys - 0.5}] [expr {$tx2 - 0.1}] [expr {$tys + 0.5}]
     v1 [expr {$b_x0 + 0.25}] $tys
     v1 [expr {$tx2 - 0.25}] $tys
     # gates: the ib line, out to the ib pad
@@ -530,16 +530,27 @@ proc b_draw {} {
         set y [expr {$y - 1.0}]
     }
 
-    # ---- the outer p-tap ring on avss around the whole back, and each bottom group's ring
-    # strapped to it on metal1
+    # ---- the outer p-tap ring on avss around the whole back; each bottom group's ring
+    # strapped to it on metal1 from the middle of its bottom side (a pair of loads sees the
+    # same avss: their currents reach the strap from either side, alike), and a 1.55 um metal2
+    # bus over the ring's bottom side from the straps to the avss pad at the bottom left
+    # (the loads' return current, ~0.9 mA)
     set ox2 [expr {max($tx2, $p9x2, [lindex [dict get $b_G g6] 4]) + 1.5}]
     set oy1 [expr {min([lindex [dict get $b_G g6] 5], [lindex [dict get $b_G g1] 5], $ny1) - 1.5}]
     set oy2 [expr {$ty2 + 1.5}]
     tapring p 8.0 $oy1 $ox2 $oy2
     foreach k {g1 g2 g3 g4 g5 g6} {
         lassign [dict get $b_G $k] xs yt yb x1 x2 y1 y2
-        rect metal1 $x1 [expr {$oy1 + 0.25}] [expr {$x1 + 0.5}] [expr {$y1 + 0.25}]
+        set xm [g [expr {($x1 + $x2) / 2.0}]]
+        rect metal1 [expr {$xm - 0.25}] [expr {$oy1 + 0.25}] [expr {$xm + 0.25}] [expr {$y1 + 0.25}]
+        if {$k ne "g6"} {
+            v1 $xm [expr {$oy1 + 0.35}]
+            set xss $xm
+        }
     }
+    set yss [expr {$oy1 + 1.0}]
+    rect metal2 8.3 [expr {$oy1 + 0.1}] [expr {$xss + 0.3}] [expr {$oy1 + 1.65}]
+    for {set xv1 9.0} {$xv1 < $xss - 1.0} {set xv1 [expr {$xv1 + 4.0}]} { v1 $xv1 [expr {$oy1 + 0.35}] }
     rect metal1 $nx1 [expr {$oy1 + 0.25}] [expr {$nx1 + 0.5}] [expr {$ny1 + 0.25}]
 
     # c2's pin at the right edge, on its track
@@ -554,12 +565,15 @@ proc b_draw {} {
     rect metal2 8.3 [expr {[dict get $s2 yb2] - 0.25}] [dict get $s2 xr] [expr {[dict get $s2 yb2] + 0.25}]
     set b_pads {}
     foreach {net yc h} [list avdd $tys 2.0 ib $tsy 1.0 o1_p [dict get $s2 yt1] 1.0 \
-                             o1_n [dict get $s2 yb2] 1.0 avss $b_yss 2.0] {
+                             o1_n [dict get $s2 yb2] 1.0 avss $yss 2.0] {
         lappend b_pads $net [g [expr {$yc - $h / 2.0}]] [g [expr {$yc + $h / 2.0}]]
     }
     foreach {net ya yb} $b_pads {
         rect metal3 6.0 $ya 9.0 $yb
-        if {$net eq "avss"} { b_v12 8.25 [expr {($ya + $yb) / 2.0}] } else { v2 8.6 [expr {($ya + $yb) / 2.0}] }
+        # (the 2 um supply pads through three vias, the others through one)
+        set yc [expr {($ya + $yb) / 2.0}]
+        if {$yb - $ya > 1.5} { set ds {-0.6 0 0.6} } else { set ds {0} }
+        foreach d $ds { v2 8.6 [expr {$yc + $d}] }
     }
 
     # ---- clash check of the metal3 verticals and the metal2 tracks (prints, draws nothing):
