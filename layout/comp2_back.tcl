@@ -295,7 +295,7 @@ proc b_draw {} {
         set x [expr {[dict get $b_P $k x2] + $b_gap}]
     }
 
-    # ---- tails row: XT2 XT3 XT5 XT4 (each over or near its pair), one n-well, n-tap ring on
+    # ---- tails row: XT2 XT3 XT5 XT4 (in their pairs' order), one n-well, n-tap ring on
     # avdd, a dummy finger at each end of each device (XT3's 25 fingers end on a drain column at
     # the right, so its only dummy is on the left), the real fingers' bottom pads on one ib line
     set tails {XT2 40 1 1 XT3 25 1 0 XT5 8 1 1 XT4 8 1 1}
@@ -345,7 +345,7 @@ proc b_draw {} {
 
     # ---- bottom row ----
     # loads: D A B D rows (dummies at the ends, both ends on the ring), A and B side by side
-    # (one unit a side: the closest their centroids can come), each row under its stage, the
+    # (one unit a side: the closest their centroids can come), in the stages' order, the
     # side whose drain leaves on the left (A) on the left; 1 um between 5.73 and 2.85 um
     # bodies, 1.31 um between 0.69 um ones.
     # g4, the NMOS mirrors' source resistors: D S9A S2 S1 S3 S9B D. S9A + S9B (XN9's 2.5 kOhm)
