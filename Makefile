@@ -44,6 +44,9 @@ layout:
 	    echo "layout $$b: FAILED (build/layout/$$b.log)"; tail -20 build/layout/$$b.log; exit 1; fi; \
 	  echo "layout $$b: build/layout/$$b.gds"; \
 	done
+	@# COMP2's extraction with its fingers merged, the netlist the whole circuit simulates
+	signoff extract signoff/comp2.toml comp2
+	tclsh tools/merge_fingers.tcl comp2 build/extracted/comp2.spice cells/comp2.spice build/layout/comp2.merged.spice
 
 layout-png: layout
 	for b in $(DRAWN); do $(PYTHON_EXE) tools/layout_png.py build/layout/$$b.gds docs/layout_$$b.png 900 || exit 1; done

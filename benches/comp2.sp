@@ -8,10 +8,10 @@ comp2 bench: in-circuit delay against pulse amplitude (walk), offset, k, current
 * rising through vdd/2. Each c2 drives an andout instance (c1 held high), the load it has in
 * the circuit. comp2_walk_ps is the spread of the five delays.
 * A sixth copy gives the systematic offset and k by DC sweeps, a seventh C_in by AC.
-* alpha = (C_in + C_strap) / C (the design review, R12 and R21): C is the lattice's real
-* capacitor at the corner, four cap_mim_m3_1 units of 17.17 um square a side, as the
-* lattice bench computes it; C_strap = 30 fF a side is an ESTIMATE of the undrawn pair's gate
-* straps, and goes once COMP2 is extracted.
+* alpha = C_in / C (the design review, R12 and R21): C is the lattice's real capacitor at
+* the corner, four cap_mim_m3_1 units of 17.17 um square a side, as the lattice bench
+* computes it; C_in is COMP2's input capacitance a side with its drawn gate straps, since
+* COMP2 is simulated from its extracted layout (the schematic-era 30 fF strap estimate is gone).
 * Common mode: (m_p + m_n)/2 of a front end (bias, inamp, diff, mix) at zero input at the
 * corner (the design review, R23); the lattice waveform stays behavioural, with the whole
 * circuit's g_m and tau stated above.
@@ -42,11 +42,9 @@ bp mp 0 v = v(cm) + 0.5*(time > {t0} ? {s}*(2*{tau}*(1 - exp(-(time - {t0})/{tau
 bn mn 0 v = v(cm) - 0.5*(time > {t0} ? {s}*(2*{tau}*(1 - exp(-(time - {t0})/{tau})) - (time - {t0})) : 0)
 .ends lat
 
-* the lattice C at the corner, and the estimated strap load (goes once COMP2 is extracted)
+* the lattice C at the corner
 .param cmim={4*sw_cap_mim_ca*(17.17+sw_cap_mim_dw*1e6)*(17.17+sw_cap_mim_dw*1e6)}
-.param cstrap=30f
 .csparam cmimv = {cmim}
-.csparam cstrapv = {cstrap}
 vdd avdd 0 {vdd}
 vofr ofr 0 0
 vofd ofd 0 0
@@ -139,7 +137,7 @@ ac lin 1 100meg 100meg
 let cin_ff = imag(i(vip))/(2*pi*100e6*0.5)*1e15
 print cin_ff
 let c_lattice_ff = cmimv*1e15
-let alpha = (cin_ff*1e-15 + cstrapv)/cmimv
+let alpha = cin_ff*1e-15/cmimv
 print c_lattice_ff alpha
 alter vdc dc = 30m
 ac lin 1 100meg 100meg

@@ -20,16 +20,26 @@ proc rect {layer x1 y1 x2 y2} {
     paint $layer
 }
 
-# the kit's metal1-metal2 via centred at (x, y): 0.26 um square, with its metal pads
+# the kit's metal1-metal2 via centred at (x, y): 0.26 um square, with its metal pads (the
+# centre is snapped first, so the square keeps its size; the kit's via words only print to
+# stderr when a box is too small, so a short box stops the script here)
 proc v1 {x y} {
-    box [g [expr {$x - 0.13}]]um [g [expr {$y - 0.13}]]um [g [expr {$x + 0.13}]]um [g [expr {$y + 0.13}]]um
+    viabox [g $x] [g $y] 0.13 0.26
     sky130::via1_draw
 }
 
 # the kit's metal2-metal3 via centred at (x, y): 0.28 um square, with its metal pads
 proc v2 {x y} {
-    box [g [expr {$x - 0.14}]]um [g [expr {$y - 0.14}]]um [g [expr {$x + 0.14}]]um [g [expr {$y + 0.14}]]um
+    viabox [g $x] [g $y] 0.14 0.28
     sky130::via2_draw
+}
+
+proc viabox {x y h min} {
+    box [g [expr {$x - $h}]]um [g [expr {$y - $h}]]um [g [expr {$x + $h}]]um [g [expr {$y + $h}]]um
+    lassign [box values] x1 y1 x2 y2
+    if {($x2 - $x1) < round($min * 200) || ($y2 - $y1) < round($min * 200)} {
+        error "via at ($x, $y) under $min um"
+    }
 }
 
 # a port of the block: metal under the label, the label, and the port flag

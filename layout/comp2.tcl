@@ -37,3 +37,18 @@ proc cross {net yf0 yf1 yb0 yb1 xj port} {
         port make
     }
 }
+
+# the five shared nets, each on its own jog column; the halves leave their pads in f_pads
+# (net -> {y1 y2}) and b_pads (net y1 y2 ...)
+set bp {}
+foreach {net y1 y2} $b_pads { dict set bp $net [list $y1 $y2] }
+foreach {net xj port} {avss -4 1  o1_p -2 0  o1_n 0 0  ib 2 1  avdd 4 1} {
+    lassign [dict get $f_pads $net] yf0 yf1
+    lassign [dict get $bp $net] yb0 yb1
+    cross $net $yf0 $yf1 $yb0 $yb1 $xj $port
+}
+
+select top cell
+writeall force
+gds write comp2.gds
+quit -noprompt
