@@ -3,9 +3,10 @@
 # Sourced by layout/comp2.tcl after layout/common.tcl: paints flat into the current edit cell at
 # absolute coordinates (um), wholly at x <= -8 except the interface pads (metal3, right edge at
 # x = -6): avdd, avss, ib, o1_p, o1_n. Ports drawn here: m_p, m_n, ofd, ofr (bottom edge).
-# Floor plan, top to bottom: the tail row (one n-well, n-tap ring on avdd); below it, left to
-# right, the main pair (n-well, ring on cs1), the injection pair (n-well, ring on cs0) and the
-# load row (p-tap ring on avss); a p-tap ring on avss around the whole half.
+# Floor plan, top to bottom: the tails in two rows (XT1 XT1B over XT0 XPB XT0B, one n-well,
+# n-tap ring on avdd); below them, left to right, the main pair (n-well, ring on cs1), the
+# injection pair (n-well, ring on cs0) and the load row (p-tap ring on avss); a p-tap ring on
+# avss around the whole half.
 # Devices and sizes as in COMP2's netlist; the generator's w is one finger's (w = 270, nf = 18
 # is drawn as 18 fingers of 15 um).
 
@@ -83,10 +84,12 @@ set rclr 2.5      ;# units to their ring
 # the load row sits low so that its top heads (o1 ends) lie on the pair row's drain buses
 set yL [expr {$cy - 7.8025}]
 
-# tail row: XT0, XT1, XPB, XT1B, XT0B at L = 1 (tails mirrored about the diode: each tail's
-# two halves share its centroid); a dummy finger at each end of the row, on avdd
+# tail rows, folded in one n-well at L = 1: the upper row XT1 XT1B, the lower row XT0 XPB XT0B,
+# both centred on the diode XPB, so each tail's two halves share its centroid; a dummy finger at
+# each end of each row, on avdd
 set Lt 1.0
-set yT 22.5
+set yTb 22.5                     ;# lower row (XT0 XPB XT0B): cs0 next to the injection pair below
+set yTa [expr {$yTb + 17.5}]     ;# upper row (XT1 XT1B), room for an n-tap strip between the rows
 
 # ---- x of everything, from the right edge leftwards ----
 set lrx2 [expr {$xe - 4.0}]                         ;# load ring right outer edge (o1 jogs beside it)
@@ -99,103 +102,113 @@ set cxM [expr {$cxI - ($hwi + $rin + 0.5) - $gap - ($hwm + $rin + 0.5)}]
 set xmA [expr {$cxM - ($hwm + $rin + 0.5) - 1.0}]   ;# m_p join (metal3) left of the main pair
 set xmB [expr {$xmA - 2.5}]                          ;# m_n join (2.5 um off: less m_p-m_n coupling)
 
-# ---- tail row ----
-set tnames {XT0 XT1 XPB XT1B XT0B}
-set tnf {39 42 3 42 39}   ;# XT0 and XT0B: 38 fingers + the dummy at their end of the row
-set trx2 [expr {$xe - 2.0}]
-set tw 0
-foreach n $tnf { set tw [expr {$tw + 2 * [f_hw $n $Lt] + 0.6}] }
-set tx [expr {$trx2 - 0.5 - $rin - $tw + 0.6}]      ;# left n-well edge of the first device
-set tcx {}
-set tS {}
-set tD {}
-foreach n $tnf nm $tnames {
-    set h [f_hw $n $Lt]
-    lappend tcx [expr {$tx + $h}]
-    set tx [expr {$tx + 2 * $h + 0.6}]
+# ---- tail rows: names and finger counts (the end devices carry the row's dummy finger) ----
+set rowA {XT1 43 XT1B 43}
+set rowB {XT0 39 XPB 3 XT0B 39}
+proc f_roww {row} {
+    global Lt
+    set t -0.6
+    foreach {nm n} $row { set t [expr {$t + 2 * [f_hw $n $Lt] + 0.6}] }
+    return $t
 }
-set trx1 [expr {[lindex $tcx 0] - [f_hw 39 $Lt] - $rin - 0.5}]
-set try1 [expr {$yT - 9.5}]
-set try2 [expr {$yT + 9.5}]
+set trx2 [expr {$xe - 2.0}]
+set trx1 [expr {$trx2 - 2 * (0.5 + $rin) - [f_roww $rowA]}]
+set xc [expr {($trx1 + $trx2) / 2.0}]               ;# the rows' axis: XPB's centre
+set try1 [expr {$yTb - 9.5}]
+set try2 [expr {$yTa + 9.5}]
 # outer ring
 set ox1 [expr {$trx1 - 1.5}]
 set ox2 $xe
 set oy1 [expr {$yL - $rbody - $rclr - 0.5 - 2.0}]
 set oy2 [expr {$try2 + 1.5}]
 
-# ================= tail row =================
+# ================= tail rows =================
 # per device: columns on avdd, on its drain, and its fingers on ib (the rest are dummies)
-set yTav [expr {$yT + 5.0}]   ;# avdd bus, 2 um
-set yTc0 [expr {$yT + 1.5}]   ;# cs0 bus, 1.5 um
-set yTc1 [expr {$yT - 2.0}]   ;# cs1 bus, 1.5 um
-set yTpb [expr {$yT - 5.5}]   ;# XPB's drain, taken down to ib
-set yTps [expr {$yT - 4.0}]   ;# XPB's sources, taken up to avdd on metal3
 # XPB's fingers are 10 um (w = 30, nf = 3): it sits low, its gate pads in line with the tails'
 set tw_ {XT0 15 XT1 15 XPB 10 XT1B 15 XT0B 15}
-foreach nm $tnames n $tnf cx $tcx {
-    set wd [dict get $tw_ $nm]
-    set yd [expr {$yT - ($w - $wd) / 2.0}]
-    dev $nm sky130_fd_pr__pfet_01v8 $cx $yd [list w $wd l $Lt nf $n guard 0]
-    set S {}; set D {}
-    for {set k 0} {$k <= $n} {incr k} {
-        switch $nm {
-            XT0 { if {$k % 2 == 1 || $k == 0} { lappend S $k } else { lappend D $k } }
-            XT0B { if {$k % 2 == 0 || $k == $n} { lappend S $k } else { lappend D $k } }
-            default { if {$k % 2 == 0} { lappend S $k } else { lappend D $k } }
+set tcx {}
+foreach {row yT} [list $rowA $yTa $rowB $yTb] {
+    set yTav [expr {$yT + 5.0}]   ;# avdd bus, 2 um
+    set yTcs [expr {$yT + 1.5}]   ;# the row's tail bus (cs1 upper, cs0 lower), 1.5 um
+    set yTpb [expr {$yT - 5.5}]   ;# XPB's drain, taken down to ib
+    set yTps [expr {$yT - 4.0}]   ;# XPB's sources, taken up to avdd on metal3
+    set yib [expr {[padedge p $yT $w -1] - 0.18}]
+    set tx [expr {$xc - [f_roww $row] / 2.0}]       ;# left n-well edge of the row's first device
+    set first [lindex $row 0]
+    set last [lindex $row end-1]
+    set xcs1 {}
+    foreach {nm n} $row {
+        set h [f_hw $n $Lt]
+        set cx [expr {$tx + $h}]
+        set tx [expr {$tx + 2 * $h + 0.6}]
+        dict set tcx $nm $cx
+        set wd [dict get $tw_ $nm]
+        set yd [expr {$yT - ($w - $wd) / 2.0}]
+        dev $nm sky130_fd_pr__pfet_01v8 $cx $yd [list w $wd l $Lt nf $n guard 0]
+        set S {}; set D {}
+        for {set k 0} {$k <= $n} {incr k} {
+            if {$nm eq $first} {
+                if {$k % 2 == 1 || $k == 0} { lappend S $k } else { lappend D $k }
+            } elseif {$nm eq $last} {
+                if {$k % 2 == 0 || $k == $n} { lappend S $k } else { lappend D $k }
+            } else {
+                if {$k % 2 == 0} { lappend S $k } else { lappend D $k }
+            }
         }
-    }
-    dict set tS $nm $S
-    dict set tD $nm $D
-    # gates: a metal1 strip below over the active fingers, vias to the ib bus
-    set j0 [expr {$nm eq "XT0" ? 1 : 0}]
-    set j1 [expr {$nm eq "XT0B" ? $n - 2 : $n - 1}]
-    set e [padedge p $yT $w -1]
-    set h [expr {[padw $Lt] / 2.0}]
-    rect metal1 [expr {[fingx $cx $n $Lt $j0] - $h}] [expr {$e - 0.36}] [expr {[fingx $cx $n $Lt $j1] + $h}] $e
-    for {set j $j0} {$j <= $j1} {incr j} { v1 [fingx $cx $n $Lt $j] [expr {$e - 0.18}] }
-}
-# dummy fingers at the row's ends: gate (top pad) up to the ring (avdd)
-foreach nm {XT0 XT0B} j {0 38} {
-    set cx [lindex $tcx [lsearch $tnames $nm]]
-    set xf [fingx $cx 39 $Lt $j]
-    set h [expr {[padw $Lt] / 2.0}]
-    rect metal1 [expr {$xf - $h}] [padedge p $yT $w 1] [expr {$xf + $h}] [expr {$try2 - 0.4}]
-}
-# buses across the row
-set c0 [lindex $tcx 0]; set c4 [lindex $tcx 4]
-set c1 [lindex $tcx 1]; set c3 [lindex $tcx 3]; set c2 [lindex $tcx 2]
-rect metal2 [expr {$trx1 + 0.1}] [expr {$yTav - 1.0}] [expr {$ox2 - 0.5}] [expr {$yTav + 1.0}]
-rect metal2 [colx $c0 39 $Lt 2] [expr {$yTc0 - 0.75}] [colx $c4 39 $Lt 37] [expr {$yTc0 + 0.75}]
-rect metal2 [expr {min([colx $c1 42 $Lt 1], $cxM - 0.75)}] [expr {$yTc1 - 0.75}] [expr {max([colx $c3 42 $Lt 41], $cxM + 0.75)}] [expr {$yTc1 + 0.75}]
-set yib [expr {[padedge p $yT $w -1] - 0.18}]
-rect metal2 [expr {$trx1 + 1.0}] [expr {$yib - 0.25}] [expr {$ox2 - 1.0}] [expr {$yib + 0.25}]
-foreach nm $tnames n $tnf cx $tcx {
-    if {$nm ne "XPB"} {
-        foreach k [dict get $tS $nm] { v1 [colx $cx $n $Lt $k] $yTav }
-    } else {
-        # its sources: metal2 below the cs buses, metal3 up to the avdd bus
-        set xa [colx $cx $n $Lt 0]; set xb [colx $cx $n $Lt 2]; set xm [colx $cx $n $Lt 1]
-        v1 $xa $yTps; v1 $xb $yTps
-        rect metal2 [expr {$xa - 0.15}] [expr {$yTps - 0.2}] [expr {$xb + 0.15}] [expr {$yTps + 0.2}]
-        v2 $xm $yTps; v2 $xm $yTav
-        rect metal3 [expr {$xm - 0.2}] $yTps [expr {$xm + 0.2}] $yTav
-    }
-    foreach k [dict get $tD $nm] {
-        switch $nm {
-            XT0 - XT0B { v1 [colx $cx $n $Lt $k] $yTc0 }
-            XT1 - XT1B { v1 [colx $cx $n $Lt $k] $yTc1 }
-            XPB {
-                # diode: drain to ib, below the other buses
+        # gates: a metal1 strip below over the active fingers, vias to the ib bus
+        set j0 [expr {$nm eq $first ? 1 : 0}]
+        set j1 [expr {$nm eq $last ? $n - 2 : $n - 1}]
+        set e [padedge p $yT $w -1]
+        set hp [expr {[padw $Lt] / 2.0}]
+        rect metal1 [expr {[fingx $cx $n $Lt $j0] - $hp}] [expr {$e - 0.36}] [expr {[fingx $cx $n $Lt $j1] + $hp}] $e
+        for {set j $j0} {$j <= $j1} {incr j} { v1 [fingx $cx $n $Lt $j] [expr {$e - 0.18}] }
+        # the row's dummy fingers: top gate pad sideways to the ring (avdd)
+        if {$nm eq $first} { f_padto $cx $yT $w $n $Lt 0 1 [expr {$trx1 + 0.4}] }
+        if {$nm eq $last} { f_padto $cx $yT $w $n $Lt [expr {$n - 1}] 1 [expr {$trx2 - 0.4}] }
+        if {$nm ne "XPB"} {
+            foreach k $S { v1 [colx $cx $n $Lt $k] $yTav }
+            foreach k $D { v1 [colx $cx $n $Lt $k] $yTcs }
+            lappend xcs1 [colx $cx $n $Lt [lindex $D 0]] [colx $cx $n $Lt [lindex $D end]]
+        } else {
+            # its sources: metal2 below the tail bus, metal3 up to the avdd bus
+            set xa [colx $cx $n $Lt 0]; set xb [colx $cx $n $Lt 2]; set xm [colx $cx $n $Lt 1]
+            v1 $xa $yTps; v1 $xb $yTps
+            rect metal2 [expr {$xa - 0.15}] [expr {$yTps - 0.2}] [expr {$xb + 0.15}] [expr {$yTps + 0.2}]
+            v2 $xm $yTps; v2 $xm $yTav
+            rect metal3 [expr {$xm - 0.2}] $yTps [expr {$xm + 0.2}] $yTav
+            # diode: drain to ib, below the other buses
+            foreach k $D {
                 set x [colx $cx $n $Lt $k]
                 v1 $x $yTpb
                 rect metal2 [expr {$x - 0.2}] $yib [expr {$x + 0.2}] $yTpb
             }
         }
     }
+    # buses across the row: avdd out to the pad column, the tail bus, ib
+    rect metal2 [expr {$trx1 + 0.1}] [expr {$yTav - 1.0}] [expr {$ox2 - 0.5}] [expr {$yTav + 1.0}]
+    set xcs1 [lsort -real $xcs1]
+    rect metal2 [lindex $xcs1 0] [expr {$yTcs - 0.75}] [lindex $xcs1 end] [expr {$yTcs + 0.75}]
+    rect metal2 [expr {$trx1 + 1.0}] [expr {$yib - 0.25}] [expr {$ox2 - 1.0}] [expr {$yib + 0.25}]
+    # body: the avdd bus onto both sides of the ring, and onto the pad column (metal3)
+    foreach x [list [expr {$trx1 + 0.25}] [expr {$trx2 - 0.25}]] { f_vias v1 $x [expr {$yTav - 0.6}] $x [expr {$yTav + 0.6}] }
+    f_vias v2 [expr {$xe - 1.6}] [expr {$yTav - 0.6}] [expr {$xe - 0.8}] [expr {$yTav + 0.6}]
+    dict set tbus $row [list $yTav $yTcs $yib]
 }
-# the row's ring and body on avdd
+lassign [dict get $tbus $rowA] yTavA yTc1 yibA
+lassign [dict get $tbus $rowB] yTavB yTc0 yibB
+# the rows' ib buses joined at both ends of the rows (metal3, over the lower row's buses)
+foreach x [list [expr {$trx1 + 2.0}] [expr {$trx2 - 2.0}]] {
+    v2 $x $yibA; v2 $x $yibB
+    rect metal3 [expr {$x - 0.3}] $yibB [expr {$x + 0.3}] $yibA
+}
+# the ring around both rows, on avdd, and an n-tap strip between the rows (the middle fingers
+# lay over 15 um from the ring: latch-up rule); the strip is on local interconnect, joining the
+# ring at its sides, clear of the gate pads' metal1 on both rows
 f_nring $trx1 $try1 $trx2 $try2
-foreach x [list [expr {$trx1 + 0.25}] [expr {$trx2 - 0.25}]] { f_vias v1 $x [expr {$yTav - 0.6}] $x [expr {$yTav + 0.6}] }
+set ymt [expr {($yTa + $yTb) / 2.0}]
+rect nsd $trx1 [expr {$ymt - 0.25}] $trx2 [expr {$ymt + 0.25}]
+rect locali $trx1 [expr {$ymt - 0.25}] $trx2 [expr {$ymt + 0.25}]
+rect nsc [expr {$trx1 + 0.6}] [expr {$ymt - 0.085}] [expr {$trx2 - 0.6}] [expr {$ymt + 0.085}]
 
 # ================= pairs =================
 # one pair in one generator device centred at (cx, cy): source columns on the source bus, A and B
@@ -275,7 +288,7 @@ f_padto $cxI $cy $w $nfp $Li 0 1 [expr {$ix1 + 0.4}]
 f_padto $cxI $cy $w $nfp $Li [expr {$nfp - 1}] 1 [expr {$ix2 - 0.4}]
 netlabel cs0 metal2 [expr {$cxI - 2}] [expr {$ycs - 0.75}] [expr {$cxI + 2}] [expr {$ycs + 0.75}]
 
-# tails to pair sources: metal3, 1.5 um (0.8 mA)
+# tails to pair sources: metal3, 1.5 um (0.8 mA); cs1 rises over the lower tail row to the upper
 foreach cx [list $cxM $cxI] yt [list $yTc1 $yTc0] {
     rect metal3 [expr {$cx - 0.75}] [expr {$ycs - 0.75}] [expr {$cx + 0.75}] [expr {$yt + 0.75}]
     f_vias v2 [expr {$cx - 0.45}] [expr {$ycs - 0.45}] [expr {$cx + 0.45}] [expr {$ycs + 0.45}]
@@ -323,14 +336,15 @@ rect metal2 [expr {$xe - 3.0}] [expr {$ys - 0.8}] [expr {$xe - 0.5}] [expr {$ys 
 f_vias v1 [expr {$xe - 2.8}] [expr {$ys - 0.6}] [expr {$xe - 1.6}] [expr {$ys + 0.6}]
 f_vias v2 [expr {$xe - 1.3}] [expr {$ys - 0.6}] [expr {$xe - 0.7}] [expr {$ys + 0.6}]
 rect metal3 [expr {$xe - 1.6}] [expr {$ys - 1.0}] -6 [expr {$ys + 1.0}]
-# avdd and ib pads at the right ends of the tail row's buses
-f_vias v2 [expr {$xe - 1.6}] [expr {$yTav - 0.6}] [expr {$xe - 0.8}] [expr {$yTav + 0.6}]
-rect metal3 [expr {$xe - 1.9}] [expr {$yTav - 1.0}] -6 [expr {$yTav + 1.0}]
-v2 [expr {$xe - 1.4}] $yib
-rect metal3 [expr {$xe - 1.7}] [expr {$yib - 0.5}] -6 [expr {$yib + 0.5}]
+# avdd and ib pads at the right ends of the lower tail row's buses; the upper row's avdd bus
+# joins the pad on a metal3 column beside the ring
+rect metal3 [expr {$xe - 1.9}] [expr {$yTavB - 1.0}] -6 [expr {$yTavB + 1.0}]
+rect metal3 [expr {$xe - 1.9}] [expr {$yTavB - 1.0}] [expr {$xe - 0.5}] [expr {$yTavA + 1.0}]
+v2 [expr {$xe - 1.4}] $yibB
+rect metal3 [expr {$xe - 1.7}] [expr {$yibB - 0.5}] -6 [expr {$yibB + 0.5}]
 
 # pad y ranges for the test driver and the report
-set f_pads [dict create avdd [list [expr {$yTav - 1.0}] [expr {$yTav + 1.0}]] \
-    ib [list [expr {$yib - 0.5}] [expr {$yib + 0.5}]] \
+set f_pads [dict create avdd [list [expr {$yTavB - 1.0}] [expr {$yTavB + 1.0}]] \
+    ib [list [expr {$yibB - 0.5}] [expr {$yibB + 0.5}]] \
     o1_n [list [expr {$cy + 2.0}] [expr {$cy + 3.0}]] o1_p [list [expr {$cy - 3.0}] [expr {$cy - 2.0}]] \
     avss [list [expr {$ys - 1.0}] [expr {$ys + 1.0}]]]
