@@ -44,8 +44,11 @@ layout:
 	    echo "layout $$b: FAILED (build/layout/$$b.log)"; tail -20 build/layout/$$b.log; exit 1; fi; \
 	  echo "layout $$b: build/layout/$$b.gds"; \
 	done
-	@# COMP2's extraction with its fingers merged, the netlist the whole circuit simulates
-	signoff extract signoff/comp2.toml comp2
+	@# COMP2's extraction with its fingers merged, the netlist its own checks and the whole
+	@# circuit simulate; "-D merged=" leaves signoff/comp2.toml's extracted key empty, so
+	@# signoff extract gives Magic's extraction alone
+	rm -f build/layout/comp2.merged.spice
+	signoff extract signoff/comp2.toml comp2 -D merged=
 	tclsh tools/merge_fingers.tcl comp2 build/extracted/comp2.spice cells/comp2.spice build/layout/comp2.merged.spice
 
 layout-png: layout

@@ -71,6 +71,19 @@ One note a failure met while designing: symptom, cause, fix.  Newest at the end 
 - **XMN3 22 mV above Vdsat at ss_cold; inamp and diff references 7 % low.** Symptom: an operating-point listing of every device at ss_cold showed XMN3 at Vds 0.25 V against Vdsat 0.23 V and 18.6 uA into inamp and diff. Cause: the PMOS diode 12/2 needs 1.37 V of Vsg at ss_cold (pfet_01v8 |Vth| ~1.1 V at long L), and the 4/2 NMOS ran at 0.27 V of Vov. Fix: NMOS 16/2, PMOS 48/2 (Vov ~0.13 V each); power at tt 11.65 -> 11.76 mW.
 - **Bench figures blank.** Cause: a `let` made in one plot can't be seen after the next `op`. Fix: each figure made in its own plot and the others named by `{$plot}.name`.
 
+## Layout (mix, comp2)
+- **XPB drawn 1.5 times too wide (LVS: W=30 in the schematic, 45 in the layout).** Cause: every PMOS of the front's tail row was drawn with 15 um fingers, but XPB is w=30 nf=3. Fix: each device is drawn with its own finger width, w/nf (the generator's w is one finger's).
+- **Metal1 spacing at the pairs' end columns (met1.2).** Cause: at L = 0.15 (0.48 um pitch) and L = 0.2 (0.49 um) a dummy's outer column and its neighbour are both on the common source, and vias at the same height left 0.13 um of metal1 between their pads. Fix: the front staggers those two vias 0.55 um apart on its 1.5 um bus; the back joins the two columns on metal1 and puts one via on the inner one.
+- **Metal1 minimum area on open gate pads (met1.6).** Cause: at L >= 0.3 the generator draws a gate pad on both sides of every finger; the pads left unconnected (0.29 x 0.23 um) are under 0.083 um2. Fix: each open pad is grown outward by 0.36 um of metal1.
+- **Implant in the channel.** Symptom: no DRC error, but the front's p implant reached x = -7.875, inside the band kept for the channel. Cause: Magic grows the implant 0.125 um beyond a tap's diffusion. Fix: the front's outer ring edge at x = -8.25.
+- **Latch-up rule LU.3 (p-diffusion over 15 um from an n-tap), 128 hits, when the front's tails were folded into two rows in one ring.** Cause: the middle fingers of the upper row lay more than 15 um from the ring; the single row had kept every finger within about 9 um. Fix: an n-tap strip between the rows, joined to the ring's sides on local interconnect.
+- **LVS: XP3's and XP9's drains open.** Cause: a drain bus stopped at column 0 instead of the first drain column. Fix: it runs to the first drain column.
+- **LVS: XP9's well (t9) open; no error from the script.** Cause: a via centred off the 5 nm grid (w/4 of 6.215 um) was snapped edge by edge to 0.255 um, and the kit's `via1_draw` refuses such a box with a line on stderr only. Fix: `v1` and `v2` in `layout/common.tcl` snap the centre first, and a via box under the kit's size stops the script with an error.
+- **LVS: avdd shorted to c2.** Cause: the divider's avdd metal3 vertical overlapped XP9's c2 exit once the c2 cluster moved to the back's right end (an overlap merges, so DRC saw nothing). Fix: XP9 placed from the mirrors' exits; the back's script checks its metal3 and metal2 runs for clashes.
+- **Metal3 spacing (met3.2) between two pg verticals, and metal2 spacing on the back's avss bus.** Fix: XP9's pg exit on the mirrors' pg exit; the bus widened over its via pads.
+- **Whole-circuit runs four times slower with COMP2 extracted.** Symptom: the walk bench at tt took 4 min 45 s against 1 min 10 s. Cause: Magic extracts one device a finger, 414 MOS where COMP2's schematic has 28. Fix: `tools/merge_fingers.tcl` (run by `make layout`) merges each schematic device's fingers into one device of the summed w and nf fingers, named after it, and drops the shorted dummies; signoff/fandcf.toml simulates that netlist (`extracted`), and signoff checks it against the schematic. The same walk: 213.48 ps merged against 213.54 ps per finger, 1 min 17 s.
+- **A figure that moved: the walk at tt from 134 to 213 ps, COMP2's delay from m to c2 from 2.23 to 2.94 ns (20 mV).** Cause: the drawn wiring of COMP2 (2.58 pF over all its nets, most of it on the supplies and tail nodes). Removing one group of COMP2's wiring capacitors at a time from the extracted netlist (whole circuit, tt, walk = edge at 20 mV less edge at 600 mV, 190 ps as drawn): e_p/e_n 135 ps (-168 ps of delay), the OTA's nodes (xa, xb, pg, t3, t9, the source nodes, cs4) 170 ps (-384 ps), c2 177 ps, d_p/d_n 180 ps, o1 and o2 no change (-64 and -81 ps of delay), all of COMP2's 88 ps (-718 ps). Stage 4's 7.2 kOhm loads make its 17 fF a side the costliest wiring; t3 and t9 carry XP3's and XP9's n-wells.
+
 ## Whole circuit and benches
 - **Walk 860 ps at tt with comp2's first draft.** Symptom: c2 rose 2.0 ns after m's crossing at 20 mV, 1.24 ns at 600 mV. Cause: comp2's unclamped high-impedance nodes (see comp2 above). Fix: the clamped comp2: 411 ps.
 - **Trim bench: 6 minutes a sample and no result.** Symptom: whole-circuit DC sweeps stepped gmin at many points and a sweep's measure found no crossing. Cause: DC sweeps through two high-gain comparators. Fix: bisection on operating points (16 halvings per toggle point): 12 s a sample.
