@@ -20,6 +20,7 @@ set b_ytop 47.5      ;# top edge of the pair rings
 set b_chA {51.5 50.5 49.5 48.5}   ;# channel A tracks: cs2 cs3 cs5 cs4
 set b_chB 27.5       ;# top track of channel B; tracks 1 um apart downwards
 set b_ybot 10.5      ;# top edge of the bottom row's rings
+set b_yg3 21.5       ;# top edge of stage 4's load ring (raised under stage 4, see g3)
 set b_ypb 28.5       ;# bottom edge of XP3's and XP9's rings
 set b_rp69 2.0       ;# pitch of 0.69 um resistor units (1.31 um between bodies)
 
@@ -82,12 +83,13 @@ proc b_nwell {x1 y1 x2 y2} {
 # order given (A/B), a dummy finger at each end (gate and columns on cs), in its own n-well
 # with an n-tap ring on cs. Gates: L < 0.3 puts the first finger of a unit's pad on top and
 # the second below, so each side has a gA and a gB metal2 bus; gA's are joined by metal3 at
-# xl (left), gB's at xr (right). Drains: A's bus leaves at xl2 (left), B's at xr2 (right).
-# Returns a dict of the block's edges and exits.
-proc b_pair {name cx cy w L order} {
+# xl (left), gB's at xr (right). Drains: A's bus leaves at xl2 (left), B's at xr2 (right);
+# with aleft 0, A's bus has no left exit and stops at the last column (the caller takes it
+# out to the right). Returns a dict of the block's edges and exits.
+proc b_pair {name cx cy w L order {aleft 1} {extra {}}} {
     set n [llength $order]
     set nf [expr {2 * $n + 2}]
-    dev $name sky130_fd_pr__pfet_01v8 $cx $cy [list w $w l $L nf $nf guard 0]
+    dev $name sky130_fd_pr__pfet_01v8 $cx $cy [concat [list w $w l $L nf $nf guard 0] $extra]
     set hw [expr {$nf * [pitch $L] / 2.0 + 0.3}]
     set xl [expr {$cx - $hw - 1.0}]
     set xl2 [expr {$xl - 1.2}]
@@ -124,8 +126,12 @@ proc b_pair {name cx cy w L order} {
     }
     v1 [expr {$x1 + 0.25}] $cy
     v1 [expr {$x2 - 0.25}] $cy
-    colbus $cx $nf $L $da $ydA 0.5 $xl2 [expr {$cn + 0.2}]
-    v2 $xl2 $ydA
+    if {$aleft} {
+        colbus $cx $nf $L $da $ydA 0.5 $xl2 [expr {$cn + 0.2}]
+        v2 $xl2 $ydA
+    } else {
+        colbus $cx $nf $L $da $ydA 0.5 [expr {[colx $cx $nf $L [lindex $da 0]] - 0.2}] [expr {$cn + 0.2}]
+    }
     colbus $cx $nf $L $db $ydB 0.5 [expr {$c0 - 0.2}] $xr2
     v2 $xr2 $ydB
     # gates
@@ -271,29 +277,44 @@ proc b_p {k key} {
 # The drawing, in one proc so that its working variables stay local; it leaves b_pads (each
 # interface pad: net, y1, y2) and b_bbox (x1 y1 x2 y2 of the outer ring) for comp2.tcl.
 proc b_draw {} {
-    global b_x0 b_gap b_yt b_ytop b_chA b_chB b_ybot b_ypb b_rp69 b_G b_P b_xd0 b_m3 b_m2 b_pads b_bbox
+    global b_x0 b_gap b_yt b_ytop b_chA b_chB b_ybot b_yg3 b_ypb b_rp69 b_G b_P b_xd0 b_m3 b_m2 b_pads b_bbox
     # ---- pairs row: stage 2, stage 3, stage 4, OTA (left to right, in signal order) ----
     # Stage 2: XM3 (A: gate o1_p, drain o2_n) / XM4 (B: gate o1_n, drain o2_p), 8 units a side
     # (16 fingers of 10 um) as ABBA x 4: both centroids on the device's centre.
     # Stage 3: XM5 (A: o2_p -> d_n) / XM6 (B: o2_n -> d_p), 2 units a side, ABBA: centred.
-    # Stage 4: XM9 (A: d_p -> e_n) / XM10 (B: d_n -> e_p) and the OTA XM7 (A: e_n -> xa) /
-    # XM8 (B: e_p -> xb): one unit a side, AB: the centroids are one unit (2 finger pitches,
-    # 0.98 um) apart, the closest a single unit a side allows.
-    set b_pairs {s2 {XM3_XM4 10 0.25 {A B B A A B B A A B B A A B B A}}
-                 s3 {XM5_XM6 10 0.25 {A B B A}}
-                 s4 {XM9_XM10 12 0.2 {A B}}
-                 ot {XM7_XM8 12 0.2 {A B}}}
+    # Stage 4: XM9 (A: d_p -> e_n) / XM10 (B: d_n -> e_p) and the OTA XM8 (A: e_p -> xb) /
+    # XM7 (B: e_n -> xa): one unit a side, AB: the centroids are one unit (2 finger pitches,
+    # 0.98 um) apart, the closest a single unit a side allows. Stage 4's drains reach the
+    # OTA's gates inside the pairs row, not through channel B: e_p on metal2 straight across
+    # from stage 4's right exit to the OTA's left gate join (XM8's), e_n from the right end
+    # of stage 4's A bus over the gap between the wells to the top of the OTA's B gate bus
+    # (XM7's); so stage 4's A bus has no left exit.
+    set b_pairs {s2 {XM3_XM4 10 0.25 {A B B A A B B A A B B A A B B A} 1 {}}
+                 s3 {XM5_XM6 10 0.25 {A B B A} 1 {}}
+                 s4 {XM9_XM10 12 0.2 {A B} 0 {viasrc 50 viadrn 50}}
+                 ot {XM8_XM7 12 0.2 {A B} 1 {}}}
     set x $b_x0
     set b_P {}
     foreach {k spec} $b_pairs {
-        lassign $spec nm w L order
+        lassign $spec nm w L order aleft extra
         set nf [expr {2 * [llength $order] + 2}]
         set hw [expr {$nf * [pitch $L] / 2.0 + 0.3}]
         set cx [g [expr {$x + 3.6 + $hw}]]
         set cy [g [expr {$b_ytop - $w / 2.0 - 3.5}]]
-        dict set b_P $k [b_pair $nm $cx $cy $w $L $order]
+        dict set b_P $k [b_pair $nm $cx $cy $w $L $order $aleft $extra]
         set x [expr {[dict get $b_P $k x2] + $b_gap}]
     }
+    # e_p: stage 4's B bus (ydB, exit xr2) on to the OTA's A gate join (metal3 at xl)
+    rect metal2 [b_p s4 xr2] [expr {[b_p s4 ydB] - 0.25}] [expr {[b_p ot xl] + 0.2}] [expr {[b_p s4 ydB] + 0.25}]
+    v2 [b_p ot xl] [b_p s4 ydB]
+    # e_n: stage 4's A bus (ydA) out to the right, up the middle of the gap between the two
+    # wells (xg) to the OTA's top B gate bus (yt2), along it to where that bus begins
+    set xg [g [expr {([b_p s4 x2] + [b_p ot x1]) / 2.0}]]
+    set s4nf 6
+    set s4cn [colx [b_p s4 cx] $s4nf 0.2 $s4nf]
+    rect metal2 [expr {$s4cn + 0.2}] [expr {[b_p s4 ydA] - 0.25}] [expr {$xg + 0.25}] [expr {[b_p s4 ydA] + 0.25}]
+    rect metal2 [expr {$xg - 0.25}] [expr {[b_p s4 ydA] - 0.25}] [expr {$xg + 0.25}] [expr {[b_p ot yt2] + 0.25}]
+    rect metal2 [expr {$xg - 0.25}] [expr {[b_p ot yt2] - 0.25}] [expr {[fingx [b_p ot cx] 6 0.2 1] - 0.2}] [expr {[b_p ot yt2] + 0.25}]
 
     # ---- tails row: XT2 XT3 XT5 XT4 (in their pairs' order), one n-well, n-tap ring on
     # avdd, a dummy finger at each end of each device (XT3's 25 fingers end on a drain column at
@@ -351,14 +372,18 @@ proc b_draw {} {
     # g4, the NMOS mirrors' source resistors: D S9A S2 S1 S3 S9B D. S9A + S9B (XN9's 2.5 kOhm)
     # are centred on S1 (XN1's), as XN9's fingers on XN1; S2 and S3 (XN2's and XN3's) sit
     # either side of S1, their centroids 4 um apart (the pair's centre on the row's).
+    # g3, stage 4's loads, sits higher than the row, its ring's top at b_yg3, right under
+    # stage 4 and just below e_p's and e_n's short tracks (no other track crosses its
+    # columns): e_p and e_n reach their loads in a few microns of metal3.
     set b_G {}
     set x [expr {$b_x0 + 1.5}]
-    foreach {k names gen wr l p keep} [list \
-            g1 {XR4d XR4 XR3 XR3d} sky130_fd_pr__res_high_po_5p73 5.73 24.18 6.73 {} \
-            g2 {XR6d XR6 XR5 XR5d} sky130_fd_pr__res_high_po_2p85 2.85 19.31 3.85 {} \
-            g3 {XR8d XR8 XR7 XR7d} sky130_fd_pr__res_high_po_0p69 0.69 14.2 $b_rp69 {} \
-            g4 {XSd1 XS9A XS2 XS1 XS3 XS9B XSd2} sky130_fd_pr__res_high_po_0p69 0.69 9.5 $b_rp69 {}] {
-        set r [b_resrow $names $gen $wr $l [expr {$x + $wr / 2.0}] [b_rcy $l] $p $keep]
+    foreach {k names gen wr l p keep top} [list \
+            g1 {XR4d XR4 XR3 XR3d} sky130_fd_pr__res_high_po_5p73 5.73 24.18 6.73 {} $b_ybot \
+            g2 {XR6d XR6 XR5 XR5d} sky130_fd_pr__res_high_po_2p85 2.85 19.31 3.85 {} $b_ybot \
+            g3 {XR8d XR8 XR7 XR7d} sky130_fd_pr__res_high_po_0p69 0.69 14.2 $b_rp69 {} $b_yg3 \
+            g4 {XSd1 XS9A XS2 XS1 XS3 XS9B XSd2} sky130_fd_pr__res_high_po_0p69 0.69 9.5 $b_rp69 {} $b_ybot] {
+        set cyr [g [expr {$top - 1.5 - 2.08 - $l / 2.0}]]
+        set r [b_resrow $names $gen $wr $l [expr {$x + $wr / 2.0}] $cyr $p $keep]
         dict set b_G $k $r
         set x [expr {[lindex $r 4] + $b_gap}]
     }
@@ -504,10 +529,10 @@ proc b_draw {} {
         o2_p [list [list [b_p s2 xr2] [b_p s2 ydB] m3] [list [b_p s3 xl] [b_p s3 yb1] m3] [list [b_rx g1 2] [b_rt g1 1.0] m1]] \
         d_n  [list [list [b_p s3 xl2] [b_p s3 ydA] m3] [list [b_p s4 xr] [b_p s4 yb2] m3] [list [b_rx g2 1] [b_rt g2 1.0] m1]] \
         d_p  [list [list [b_p s3 xr2] [b_p s3 ydB] m3] [list [b_p s4 xl] [b_p s4 yb1] m3] [list [b_rx g2 2] [b_rt g2 1.0] m1]] \
-        e_n  [list [list [b_p s4 xl2] [b_p s4 ydA] m3] [list [b_p ot xl] [b_p ot yb1] m3] [list [b_rx g3 1] [b_rt g3 1.0] m1]] \
-        e_p  [list [list [b_p s4 xr2] [b_p s4 ydB] m3] [list [b_p ot xr] [b_p ot yb2] m3] [list [b_rx g3 2] [b_rt g3 1.0] m1]] \
-        xa   [list [list [b_p ot xl2] [b_p ot ydA] m3] [list [lindex $xe 2] $ysa m2]] \
-        xb   [list [list [b_p ot xr2] [b_p ot ydB] m3] [list [lindex $xe 5] $ysb m2]] \
+        e_n  [list [list $xg [b_p s4 ydA] m2] [list [b_rx g3 1] [b_rt g3 1.0] m1]] \
+        e_p  [list [list [b_p s4 xr2] [b_p s4 ydB] m3] [list [b_rx g3 2] [b_rt g3 1.0] m1]] \
+        xa   [list [list [b_p ot xr2] [b_p ot ydB] m3] [list [lindex $xe 2] $ysa m2]] \
+        xb   [list [list [b_p ot xl2] [b_p ot ydA] m3] [list [lindex $xe 5] $ysb m2]] \
         cs4  [list [list [expr {[b_p ot cx] + 1.0}] [expr {[b_p ot y1] + 0.25}] m1] [list $xcs4 $cy2 m2]] \
         pg   [list [list $p3xl $p3yd m3] [list $p9xl $p9sy m3] [list $xpg [expr {$cy2 - 1.5}] m2]] \
         t3   [list [list [expr {$p3cn + 1.0}] [expr {$p3y1 + 0.25}] m1] [list [b_rx g5 2] [b_rt g5 0.5] m1]] \
