@@ -221,14 +221,21 @@ proc b_resrow {names gen wr l x0 cy p keep} {
 # ---- XP3 (diode, pg, source and body t3) and XP9 (pull-up, c2, gate pg, body t9): lvt,
 # L = 0.75, side by side for matching, each in its own n-well (body = own source) with an
 # n-tap ring on that source; a dummy finger at each end of each, tied to its ring.
+# The well is the source's (t3's, t9's) largest capacitance, so the ring hugs the device:
+# b_pdm (1.0 um) from the outer columns' edges to the ring's outside (0.5 um of metal1 from
+# the columns), 0.75 um above the top gate pads and b_pdb (1.0 um) below the bottom gate
+# strip; the gate's and drain's exits cross the ring on metal2 and metal3.
+set b_pdm 1.0
+set b_pdb 1.0
 proc b_pdiode {name cx cy w nreal} {
+    global b_pdm b_pdb
     set L 0.75
     set nf [expr {$nreal + 2}]
     set hw [expr {$nf * [pitch $L] / 2.0 + 0.3}]
-    set x1 [expr {$cx - $hw - 3.0}]
-    set x2 [expr {$cx + $hw + 3.0}]
-    set y2 [g [expr {$cy + $w / 2.0 + 0.435 + 1.2}]]
-    set y1 [g [expr {$cy - $w / 2.0 - 0.565 - 1.2}]]
+    set x1 [expr {$cx - $hw - $b_pdm}]
+    set x2 [expr {$cx + $hw + $b_pdm}]
+    set y2 [g [expr {$cy + $w / 2.0 + 0.435 + 0.75}]]
+    set y1 [g [expr {$cy - $w / 2.0 - 0.565 - $b_pdb}]]
     tapring n $x1 $y1 $x2 $y2
     b_nwell $x1 $y1 $x2 $y2
     set ys [g [expr {$cy + $w / 4.0}]]
@@ -277,7 +284,7 @@ proc b_p {k key} {
 # The drawing, in one proc so that its working variables stay local; it leaves b_pads (each
 # interface pad: net, y1, y2) and b_bbox (x1 y1 x2 y2 of the outer ring) for comp2.tcl.
 proc b_draw {} {
-    global b_x0 b_gap b_yt b_ytop b_chA b_chB b_ybot b_yg3 b_ypb b_rp69 b_G b_P b_xd0 b_m3 b_m2 b_pads b_bbox
+    global b_x0 b_gap b_yt b_ytop b_chA b_chB b_ybot b_yg3 b_ypb b_pdm b_pdb b_rp69 b_G b_P b_xd0 b_m3 b_m2 b_pads b_bbox
     # ---- pairs row: stage 2, stage 3, stage 4, OTA (left to right, in signal order) ----
     # Stage 2: XM3 (A: gate o1_p, drain o2_n) / XM4 (B: gate o1_n, drain o2_p), 8 units a side
     # (16 fingers of 10 um) as ABBA x 4: both centroids on the device's centre.
@@ -483,12 +490,12 @@ proc b_draw {} {
 
     # XP3 and XP9 at the right end of the pairs row, over the divider and the NMOS mirrors (c2's
     # drains close together), their rings' bottoms at the top of channel B
-    set cyp [g [expr {$b_ypb + 6.215 / 2.0 + 0.565 + 1.2}]]
+    set cyp [g [expr {$b_ypb + 6.215 / 2.0 + 0.565 + $b_pdb}]]
     # (XP9's gate leaves at p9xl = c0 - 1: placed so that it falls on the mirrors' pg exit)
     set cx9 [g [expr {$xpg + 1.0 + 10 * [pitch 0.75] / 2.0}]]
     # XP9: 8 fingers of 6.215 um (49.7 um in all), beside XP3
     lassign [b_pdiode XP9 $cx9 $cyp 6.215 8] p9sy p9xa p9xb p9c0 p9cn p9x1 p9x2 p9y1 p9y2 p9yd
-    set cx3 [g [expr {$p9x1 - $b_gap - 3.0 - 6 * [pitch 0.75] / 2.0 - 0.3}]]
+    set cx3 [g [expr {$p9x1 - $b_gap - $b_pdm - 6 * [pitch 0.75] / 2.0 - 0.3}]]
     lassign [b_pdiode XP3 $cx3 $cyp 6 4] p3sy p3xa p3xb p3c0 p3cn p3x1 p3x2 p3y1 p3y2 p3yd
     # XP3 is a diode: its gate strip (via under the first real pad) and its drain bus meet on
     # metal2 at p3xl, where pg leaves on metal3
