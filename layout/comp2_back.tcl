@@ -95,16 +95,21 @@ proc b_pair {name cx cy w L order {aleft 1} {extra {}}} {
     set xl2 [expr {$xl - 1.2}]
     set xr [expr {$cx + $hw + 1.0}]
     set xr2 [expr {$xr + 1.2}]
+    # the block's footprint (x1, x2: placement) holds the exits; the ring and well (rx1, rx2,
+    # y1, y2) hug the device and its gate buses, and the exits' metal2 and metal3 cross the
+    # ring: the well, on cs, is that node's largest capacitance
     set x1 [expr {$xl2 - 1.4}]
     set x2 [expr {$xr2 + 1.4}]
-    set yt1 [expr {$cy + $w / 2.0 + 1.2}]
-    set yt2 [expr {$yt1 + 1.0}]
-    set yb1 [expr {$cy - $w / 2.0 - 1.2}]
-    set yb2 [expr {$yb1 - 1.0}]
-    set y1 [expr {$yb2 - 1.3}]
-    set y2 [expr {$yt2 + 1.3}]
-    tapring n $x1 $y1 $x2 $y2
-    b_nwell $x1 $y1 $x2 $y2
+    set rx1 [expr {$cx - $hw - 0.7}]
+    set rx2 [expr {$cx + $hw + 0.7}]
+    set yt1 [expr {$cy + $w / 2.0 + 0.75}]
+    set yt2 [expr {$yt1 + 0.8}]
+    set yb1 [expr {$cy - $w / 2.0 - 0.75}]
+    set yb2 [expr {$yb1 - 0.8}]
+    set y1 [expr {$yb2 - 1.0}]
+    set y2 [expr {$yt2 + 1.0}]
+    tapring n $rx1 $y1 $rx2 $y2
+    b_nwell $rx1 $y1 $rx2 $y2
     # columns: dummies' and every unit's outer columns on cs, unit u's drain at 2 + 2u
     set cs {0}
     set da {}
@@ -120,12 +125,12 @@ proc b_pair {name cx cy w L order {aleft 1} {extra {}}} {
     set cn [colx $cx $nf $L $nf]
     # (each dummy's outer column joins its neighbour on metal1: two vias a pitch apart
     # would sit closer than metal1's spacing at L = 0.2)
-    colbus $cx $nf $L [lrange $cs 1 end-1] $cy 0.5 [expr {$x1 + 0.25}] [expr {$x2 - 0.25}]
+    colbus $cx $nf $L [lrange $cs 1 end-1] $cy 0.5 [expr {$rx1 + 0.25}] [expr {$rx2 - 0.25}]
     foreach k [list 0 [expr {$nf - 1}]] {
         rect metal1 [expr {[colx $cx $nf $L $k] - 0.115}] [expr {$cy - 0.3}] [expr {[colx $cx $nf $L [expr {$k + 1}]] + 0.115}] [expr {$cy + 0.3}]
     }
-    v1 [expr {$x1 + 0.25}] $cy
-    v1 [expr {$x2 - 0.25}] $cy
+    v1 [expr {$rx1 + 0.25}] $cy
+    v1 [expr {$rx2 - 0.25}] $cy
     if {$aleft} {
         colbus $cx $nf $L $da $ydA 0.5 $xl2 [expr {$cn + 0.2}]
         v2 $xl2 $ydA
@@ -153,7 +158,7 @@ proc b_pair {name cx cy w L order {aleft 1} {extra {}}} {
     rect metal1 [expr {$x - $h}] [expr {$y1 + 0.25}] [expr {$x + $h}] [padedge p $cy $w -1]
     set x [fingx $cx $nf $L [expr {$nf - 1}]]
     rect metal1 [expr {$x - $h}] [padedge p $cy $w 1] [expr {$x + $h}] [expr {$y2 - 0.25}]
-    return [dict create x1 $x1 x2 $x2 y1 $y1 y2 $y2 xl $xl xl2 $xl2 xr $xr xr2 $xr2 \
+    return [dict create x1 $x1 x2 $x2 rx1 $rx1 rx2 $rx2 y1 $y1 y2 $y2 xl $xl xl2 $xl2 xr $xr xr2 $xr2 \
                 yt1 $yt1 yt2 $yt2 yb1 $yb1 yb2 $yb2 ydA $ydA ydB $ydB cx $cx cy $cy]
 }
 
