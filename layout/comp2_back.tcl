@@ -166,9 +166,9 @@ proc b_pair {name cx cy w L order {aleft 1} {extra {}}} {
 # source bus at ys, drain bus at yd (metal2, over the device's own columns), the real
 # fingers' bottom pads joined by a metal1 strip (returned: its centre y, and x range), the
 # dummies' top pads run up to ytie (the ring on the source net).
-proc b_fet {name gen type cx cy w L nreal dl dr ys yd ytie} {
+proc b_fet {name gen type cx cy w L nreal dl dr ys yd ytie {cov 100}} {
     set nf [expr {$nreal + $dl + $dr}]
-    dev $name $gen $cx $cy [list w $w l $L nf $nf guard 0]
+    dev $name $gen $cx $cy [list w $w l $L nf $nf guard 0 viasrc $cov viadrn $cov]
     lassign [b_cols $nf $dl $dr] sc dc
     set c0 [colx $cx $nf $L 0]
     set cn [colx $cx $nf $L $nf]
@@ -245,7 +245,7 @@ proc b_pdiode {name cx cy w nreal} {
     b_nwell $x1 $y1 $x2 $y2
     set ys [g [expr {$cy + $w / 4.0}]]
     set yd [g [expr {$cy - $w / 4.0}]]
-    set r [b_fet $name sky130_fd_pr__pfet_01v8_lvt p $cx $cy $w $L $nreal 1 1 $ys $yd [expr {$y2 - 0.25}]]
+    set r [b_fet $name sky130_fd_pr__pfet_01v8_lvt p $cx $cy $w $L $nreal 1 1 $ys $yd [expr {$y2 - 0.25}] 50]
     # source bus to the ring's sides
     rect metal2 [expr {$x1 + 0.1}] [expr {$ys - 0.25}] [expr {$x2 - 0.1}] [expr {$ys + 0.25}]
     v1 [expr {$x1 + 0.25}] $ys
@@ -301,10 +301,10 @@ proc b_draw {} {
     # from stage 4's right exit to the OTA's left gate join (XM8's), e_n from the right end
     # of stage 4's A bus over the gap between the wells to the top of the OTA's B gate bus
     # (XM7's); so stage 4's A bus has no left exit.
-    set b_pairs {s2 {XM3_XM4 10 0.25 {A B B A A B B A A B B A A B B A} 1 {}}
-                 s3 {XM5_XM6 10 0.25 {A B B A} 1 {}}
+    set b_pairs {s2 {XM3_XM4 10 0.25 {A B B A A B B A A B B A A B B A} 1 {viasrc 50 viadrn 50}}
+                 s3 {XM5_XM6 10 0.25 {A B B A} 1 {viasrc 50 viadrn 50}}
                  s4 {XM9_XM10 12 0.2 {A B} 0 {viasrc 50 viadrn 50}}
-                 ot {XM8_XM7 12 0.2 {A B} 1 {}}}
+                 ot {XM8_XM7 12 0.2 {A B} 1 {viasrc 50 viadrn 50}}}
     set x $b_x0
     set b_P {}
     foreach {k spec} $b_pairs {
@@ -344,7 +344,7 @@ proc b_draw {} {
         set nf [expr {$n + $dl + $dr}]
         set hw [expr {$nf * [pitch $tL] / 2.0 + 0.33}]
         set cx [g [expr {$x + $hw}]]
-        lassign [b_fet $nm sky130_fd_pr__pfet_01v8 p $cx $b_yt $tw $tL $n $dl $dr $tys $tyd [expr {$ty2 - 0.25}]] sy xa xb c0 cn
+        lassign [b_fet $nm sky130_fd_pr__pfet_01v8 p $cx $b_yt $tw $tL $n $dl $dr $tys $tyd [expr {$ty2 - 0.25}] 60] sy xa xb c0 cn
         lassign [b_cols $nf $dl $dr] sc dc
         dict set T $nm [list [colx $cx $nf $tL [lindex $dc 0]] [colx $cx $nf $tL [lindex $dc end]]]
         v1 [expr {$xa + 0.48}] $sy
