@@ -3,7 +3,7 @@
 # flat into the current edit cell at absolute coordinates (um), wholly at x >= 8 but for the
 # interface pads (metal3, left edge at x = 6): avdd, avss, ib, o1_p, o1_n.
 # Floor plan, top to bottom:
-#   tails row      XT2 XT3 XT5 XT4 in one n-well, n-tap ring on avdd, gates on one ib line
+#   tails row      XT2 XT4 XT5 XT3 in one n-well, n-tap ring on avdd, gates on one ib line
 #   channel A      metal2 tracks: each tail's drain to its pair's ring (the common source)
 #   pairs row      stage 2, stage 3, stage 4, OTA pairs, then XP3 and XP9, each in its own well
 #   channel B      metal2 tracks, one a net, reached by metal3 verticals from above and below
@@ -328,10 +328,11 @@ proc b_draw {} {
     rect metal2 [expr {$xg - 0.25}] [expr {[b_p s4 ydA] - 0.25}] [expr {$xg + 0.25}] [expr {[b_p ot yt2] + 0.25}]
     rect metal2 [expr {$xg - 0.25}] [expr {[b_p ot yt2] - 0.25}] [expr {[fingx [b_p ot cx] 6 0.2 1] - 0.2}] [expr {[b_p ot yt2] + 0.25}]
 
-    # ---- tails row: XT2 XT3 XT5 XT4 (in their pairs' order), one n-well, n-tap ring on
-    # avdd, a dummy finger at each end of each device (XT3's 25 fingers end on a drain column at
+    # ---- tails row: XT2 XT4 XT5 XT3 (XT4 right over the OTA, XT5 next to it: the OTA's and
+    # stage 4's tail nodes, the faster ones, get the short links; XT3 last, at the right end),
+    # one n-well, n-tap ring on avdd, a dummy finger at each end of each device (XT3's 25 fingers end on a drain column at
     # the right, so its only dummy is on the left), the real fingers' bottom pads on one ib line
-    set tails {XT2 40 1 1 XT3 25 1 0 XT5 8 1 1 XT4 8 1 1}
+    set tails {XT2 40 1 1 XT4 8 1 1 XT5 8 1 1 XT3 25 1 0}
     set tL 1.0
     set tw 15
     set ty1 [expr {$b_yt - 9.5}]
