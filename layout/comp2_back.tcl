@@ -466,7 +466,7 @@ proc b_draw {} {
     rect metal2 [expr {[lindex $xe 5] - 0.2}] [expr {$ysb - 0.25}] [expr {$b_xd0 + 2.0}] [expr {$ysb + 0.25}]
     # XK3: nfet_01v8, 4 fingers of 6 um (24 um), source n3 (columns 0 2 4), drain pg (1 3),
     # gate cs4: its top and bottom gate strips joined at xv
-    dev XK3 sky130_fd_pr__nfet_01v8 $xk $cy2 {w 6 l 0.15 nf 4 guard 0}
+    dev XK3 sky130_fd_pr__nfet_01v8 $xk $cy2 {w 6 l 0.15 nf 4 guard 0 viasrc 50 viadrn 50}
     set kt [gatestrip n $xk $cy2 6 4 0.15 1]
     set kb [gatestrip n $xk $cy2 6 4 0.15 -1]
     rect metal1 [fingx $xk 4 0.15 3] [expr {$kt - 0.18}] [expr {$xv + 0.15}] [expr {$kt + 0.18}]
