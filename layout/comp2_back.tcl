@@ -6,9 +6,15 @@
 #   tails row      XT2 XT4 XT5 XT3 in one n-well, n-tap ring on avdd, gates on one ib line
 #   channel A      metal2 tracks: each tail's drain to its pair's ring (the common source)
 #   pairs row      stage 2, stage 3, stage 4, OTA pairs, then XP3 and XP9, each in its own well
+#                  (ring and well close around the device); stage 4's drains reach the OTA's
+#                  gates here, on metal2
 #   channel B      metal2 tracks, one a net, reached by metal3 verticals from above and below
-#   bottom row     loads of stages 2..4, the mirrors' source resistors, the NMOS mirrors,
+#   bottom row     loads of stages 2..4 (stage 4's raised into the channel, right under
+#                  stage 4), the mirrors' source resistors, the NMOS mirrors,
 #                  XT3R/XT9A/XT9B, the divider; each group in a p-tap ring on avss
+# The pairs, the tails, XP3/XP9 and XK3 are drawn with their columns' metal1 over half the
+# finger width (60% in the tails), the diffusion contacts and local interconnect over all
+# of it: less coupling between neighbouring drain and source columns.
 # c2's drains sit at the right end (XP9, XN9, XRU/XRD) with its pin on the right edge.
 # Words of this file (b_ prefix); the rest are layout/common.tcl's.
 
@@ -85,7 +91,7 @@ proc b_nwell {x1 y1 x2 y2} {
 # the second below, so each side has a gA and a gB metal2 bus; gA's are joined by metal3 at
 # xl (left), gB's at xr (right). Drains: A's bus leaves at xl2 (left), B's at xr2 (right);
 # with aleft 0, A's bus has no left exit and stops at the last column (the caller takes it
-# out to the right). Returns a dict of the block's edges and exits.
+# out to the right); extra: more generator parameters. Returns a dict of the block's edges and exits.
 proc b_pair {name cx cy w L order {aleft 1} {extra {}}} {
     set n [llength $order]
     set nf [expr {2 * $n + 2}]
@@ -165,7 +171,8 @@ proc b_pair {name cx cy w L order {aleft 1} {extra {}}} {
 # ---- a MOS of L >= 0.3 (pads on both sides) with dl/dr dummy fingers on its source net:
 # source bus at ys, drain bus at yd (metal2, over the device's own columns), the real
 # fingers' bottom pads joined by a metal1 strip (returned: its centre y, and x range), the
-# dummies' top pads run up to ytie (the ring on the source net).
+# dummies' top pads run up to ytie (the ring on the source net); cov: the columns' metal1
+# as a percentage of the finger width, centred (the buses at ys and yd must fall inside).
 proc b_fet {name gen type cx cy w L nreal dl dr ys yd ytie {cov 100}} {
     set nf [expr {$nreal + $dl + $dr}]
     dev $name $gen $cx $cy [list w $w l $L nf $nf guard 0 viasrc $cov viadrn $cov]
@@ -380,7 +387,7 @@ proc b_draw {} {
     # ---- bottom row ----
     # loads: D A B D rows (dummies at the ends, both ends on the ring), A and B side by side
     # (one unit a side: the closest their centroids can come), in the stages' order, the
-    # side whose drain leaves on the left (A) on the left; 1 um between 5.73 and 2.85 um
+    # A side (its drain leaves on the left; stage 4's both leave on the right) on the left; 1 um between 5.73 and 2.85 um
     # bodies, 1.31 um between 0.69 um ones.
     # g4, the NMOS mirrors' source resistors: D S9A S2 S1 S3 S9B D. S9A + S9B (XN9's 2.5 kOhm)
     # are centred on S1 (XN1's), as XN9's fingers on XN1; S2 and S3 (XN2's and XN3's) sit
@@ -536,7 +543,9 @@ proc b_draw {} {
     rect metal2 [expr {[b_rx g6 2] - 0.2}] [b_rb g6 1.25] [expr {$xav6 + 0.25}] [b_rb g6 0.75]
 
     # ---- channel B: one metal2 track a net, 1 um apart from b_chB down, in this order; c2's
-    # the lowest, closest to XN9's and the divider's ends (XP9's drain comes down to it)
+    # the lowest, closest to XN9's and the divider's ends (XP9's drain comes down to it);
+    # e_n's and e_p's tracks are only the short hops from stage 4 down to its loads (e_n
+    # from the gap between stage 4 and the OTA, e_p from stage 4's right exit)
     set nets [list \
         o2_n [list [list [b_p s2 xl2] [b_p s2 ydA] m3] [list [b_p s3 xr] [b_p s3 yb2] m3] [list [b_rx g1 1] [b_rt g1 1.0] m1]] \
         o2_p [list [list [b_p s2 xr2] [b_p s2 ydB] m3] [list [b_p s3 xl] [b_p s3 yb1] m3] [list [b_rx g1 2] [b_rt g1 1.0] m1]] \
