@@ -3,12 +3,18 @@
 # flat into the current edit cell at absolute coordinates (um), wholly at x >= 8 but for the
 # interface pads (metal3, left edge at x = 6): avdd, avss, ib, o1_p, o1_n.
 # Floor plan, top to bottom:
-#   tails row      XT2 XT3 XT5 XT4 in one n-well, n-tap ring on avdd, gates on one ib line
+#   tails row      XT2 XT4 XT5 XT3 in one n-well, n-tap ring on avdd, gates on one ib line
 #   channel A      metal2 tracks: each tail's drain to its pair's ring (the common source)
 #   pairs row      stage 2, stage 3, stage 4, OTA pairs, then XP3 and XP9, each in its own well
+#                  (ring and well close around the device); stage 4's drains reach the OTA's
+#                  gates here, on metal2
 #   channel B      metal2 tracks, one a net, reached by metal3 verticals from above and below
-#   bottom row     loads of stages 2..4, the mirrors' source resistors, the NMOS mirrors,
+#   bottom row     loads of stages 2..4 (stage 4's raised into the channel, right under
+#                  stage 4), the mirrors' source resistors, the NMOS mirrors,
 #                  XT3R/XT9A/XT9B, the divider; each group in a p-tap ring on avss
+# The pairs, the tails, XP3/XP9 and XK3 are drawn with their columns' metal1 over half the
+# finger width (60% in the tails), the diffusion contacts and local interconnect over all
+# of it: less coupling between neighbouring drain and source columns.
 # c2's drains sit at the right end (XP9, XN9, XRU/XRD) with its pin on the right edge.
 # Words of this file (b_ prefix); the rest are layout/common.tcl's.
 
@@ -20,6 +26,7 @@ set b_ytop 47.5      ;# top edge of the pair rings
 set b_chA {51.5 50.5 49.5 48.5}   ;# channel A tracks: cs2 cs3 cs5 cs4
 set b_chB 27.5       ;# top track of channel B; tracks 1 um apart downwards
 set b_ybot 10.5      ;# top edge of the bottom row's rings
+set b_yg3 21.5       ;# top edge of stage 4's load ring (raised under stage 4, see g3)
 set b_ypb 28.5       ;# bottom edge of XP3's and XP9's rings
 set b_rp69 2.0       ;# pitch of 0.69 um resistor units (1.31 um between bodies)
 
@@ -82,27 +89,33 @@ proc b_nwell {x1 y1 x2 y2} {
 # order given (A/B), a dummy finger at each end (gate and columns on cs), in its own n-well
 # with an n-tap ring on cs. Gates: L < 0.3 puts the first finger of a unit's pad on top and
 # the second below, so each side has a gA and a gB metal2 bus; gA's are joined by metal3 at
-# xl (left), gB's at xr (right). Drains: A's bus leaves at xl2 (left), B's at xr2 (right).
-# Returns a dict of the block's edges and exits.
-proc b_pair {name cx cy w L order} {
+# xl (left), gB's at xr (right). Drains: A's bus leaves at xl2 (left), B's at xr2 (right);
+# with aleft 0, A's bus has no left exit and stops at the last column (the caller takes it
+# out to the right); extra: more generator parameters. Returns a dict of the block's edges and exits.
+proc b_pair {name cx cy w L order {aleft 1} {extra {}}} {
     set n [llength $order]
     set nf [expr {2 * $n + 2}]
-    dev $name sky130_fd_pr__pfet_01v8 $cx $cy [list w $w l $L nf $nf guard 0]
+    dev $name sky130_fd_pr__pfet_01v8 $cx $cy [concat [list w $w l $L nf $nf guard 0] $extra]
     set hw [expr {$nf * [pitch $L] / 2.0 + 0.3}]
     set xl [expr {$cx - $hw - 1.0}]
     set xl2 [expr {$xl - 1.2}]
     set xr [expr {$cx + $hw + 1.0}]
     set xr2 [expr {$xr + 1.2}]
+    # the block's footprint (x1, x2: placement) holds the exits; the ring and well (rx1, rx2,
+    # y1, y2) hug the device and its gate buses, and the exits' metal2 and metal3 cross the
+    # ring: the well, on cs, is that node's largest capacitance
     set x1 [expr {$xl2 - 1.4}]
     set x2 [expr {$xr2 + 1.4}]
-    set yt1 [expr {$cy + $w / 2.0 + 1.2}]
-    set yt2 [expr {$yt1 + 1.0}]
-    set yb1 [expr {$cy - $w / 2.0 - 1.2}]
-    set yb2 [expr {$yb1 - 1.0}]
-    set y1 [expr {$yb2 - 1.3}]
-    set y2 [expr {$yt2 + 1.3}]
-    tapring n $x1 $y1 $x2 $y2
-    b_nwell $x1 $y1 $x2 $y2
+    set rx1 [expr {$cx - $hw - 0.7}]
+    set rx2 [expr {$cx + $hw + 0.7}]
+    set yt1 [expr {$cy + $w / 2.0 + 0.75}]
+    set yt2 [expr {$yt1 + 0.8}]
+    set yb1 [expr {$cy - $w / 2.0 - 0.75}]
+    set yb2 [expr {$yb1 - 0.8}]
+    set y1 [expr {$yb2 - 1.0}]
+    set y2 [expr {$yt2 + 1.0}]
+    tapring n $rx1 $y1 $rx2 $y2
+    b_nwell $rx1 $y1 $rx2 $y2
     # columns: dummies' and every unit's outer columns on cs, unit u's drain at 2 + 2u
     set cs {0}
     set da {}
@@ -118,14 +131,18 @@ proc b_pair {name cx cy w L order} {
     set cn [colx $cx $nf $L $nf]
     # (each dummy's outer column joins its neighbour on metal1: two vias a pitch apart
     # would sit closer than metal1's spacing at L = 0.2)
-    colbus $cx $nf $L [lrange $cs 1 end-1] $cy 0.5 [expr {$x1 + 0.25}] [expr {$x2 - 0.25}]
+    colbus $cx $nf $L [lrange $cs 1 end-1] $cy 0.5 [expr {$rx1 + 0.25}] [expr {$rx2 - 0.25}]
     foreach k [list 0 [expr {$nf - 1}]] {
         rect metal1 [expr {[colx $cx $nf $L $k] - 0.115}] [expr {$cy - 0.3}] [expr {[colx $cx $nf $L [expr {$k + 1}]] + 0.115}] [expr {$cy + 0.3}]
     }
-    v1 [expr {$x1 + 0.25}] $cy
-    v1 [expr {$x2 - 0.25}] $cy
-    colbus $cx $nf $L $da $ydA 0.5 $xl2 [expr {$cn + 0.2}]
-    v2 $xl2 $ydA
+    v1 [expr {$rx1 + 0.25}] $cy
+    v1 [expr {$rx2 - 0.25}] $cy
+    if {$aleft} {
+        colbus $cx $nf $L $da $ydA 0.5 $xl2 [expr {$cn + 0.2}]
+        v2 $xl2 $ydA
+    } else {
+        colbus $cx $nf $L $da $ydA 0.5 [expr {[colx $cx $nf $L [lindex $da 0]] - 0.2}] [expr {$cn + 0.2}]
+    }
     colbus $cx $nf $L $db $ydB 0.5 [expr {$c0 - 0.2}] $xr2
     v2 $xr2 $ydB
     # gates
@@ -147,17 +164,18 @@ proc b_pair {name cx cy w L order} {
     rect metal1 [expr {$x - $h}] [expr {$y1 + 0.25}] [expr {$x + $h}] [padedge p $cy $w -1]
     set x [fingx $cx $nf $L [expr {$nf - 1}]]
     rect metal1 [expr {$x - $h}] [padedge p $cy $w 1] [expr {$x + $h}] [expr {$y2 - 0.25}]
-    return [dict create x1 $x1 x2 $x2 y1 $y1 y2 $y2 xl $xl xl2 $xl2 xr $xr xr2 $xr2 \
+    return [dict create x1 $x1 x2 $x2 rx1 $rx1 rx2 $rx2 y1 $y1 y2 $y2 xl $xl xl2 $xl2 xr $xr xr2 $xr2 \
                 yt1 $yt1 yt2 $yt2 yb1 $yb1 yb2 $yb2 ydA $ydA ydB $ydB cx $cx cy $cy]
 }
 
 # ---- a MOS of L >= 0.3 (pads on both sides) with dl/dr dummy fingers on its source net:
 # source bus at ys, drain bus at yd (metal2, over the device's own columns), the real
 # fingers' bottom pads joined by a metal1 strip (returned: its centre y, and x range), the
-# dummies' top pads run up to ytie (the ring on the source net).
-proc b_fet {name gen type cx cy w L nreal dl dr ys yd ytie} {
+# dummies' top pads run up to ytie (the ring on the source net); cov: the columns' metal1
+# as a percentage of the finger width, centred (the buses at ys and yd must fall inside).
+proc b_fet {name gen type cx cy w L nreal dl dr ys yd ytie {cov 100}} {
     set nf [expr {$nreal + $dl + $dr}]
-    dev $name $gen $cx $cy [list w $w l $L nf $nf guard 0]
+    dev $name $gen $cx $cy [list w $w l $L nf $nf guard 0 viasrc $cov viadrn $cov]
     lassign [b_cols $nf $dl $dr] sc dc
     set c0 [colx $cx $nf $L 0]
     set cn [colx $cx $nf $L $nf]
@@ -215,19 +233,26 @@ proc b_resrow {names gen wr l x0 cy p keep} {
 # ---- XP3 (diode, pg, source and body t3) and XP9 (pull-up, c2, gate pg, body t9): lvt,
 # L = 0.75, side by side for matching, each in its own n-well (body = own source) with an
 # n-tap ring on that source; a dummy finger at each end of each, tied to its ring.
+# The well is the source's (t3's, t9's) largest capacitance, so the ring hugs the device:
+# b_pdm (1.0 um) from the outer columns' edges to the ring's outside (0.5 um of metal1 from
+# the columns), 0.75 um above the top gate pads and b_pdb (1.0 um) below the bottom gate
+# strip; the gate's and drain's exits cross the ring on metal2 and metal3.
+set b_pdm 1.0
+set b_pdb 1.0
 proc b_pdiode {name cx cy w nreal} {
+    global b_pdm b_pdb
     set L 0.75
     set nf [expr {$nreal + 2}]
     set hw [expr {$nf * [pitch $L] / 2.0 + 0.3}]
-    set x1 [expr {$cx - $hw - 3.0}]
-    set x2 [expr {$cx + $hw + 3.0}]
-    set y2 [g [expr {$cy + $w / 2.0 + 0.435 + 1.2}]]
-    set y1 [g [expr {$cy - $w / 2.0 - 0.565 - 1.2}]]
+    set x1 [expr {$cx - $hw - $b_pdm}]
+    set x2 [expr {$cx + $hw + $b_pdm}]
+    set y2 [g [expr {$cy + $w / 2.0 + 0.435 + 0.75}]]
+    set y1 [g [expr {$cy - $w / 2.0 - 0.565 - $b_pdb}]]
     tapring n $x1 $y1 $x2 $y2
     b_nwell $x1 $y1 $x2 $y2
     set ys [g [expr {$cy + $w / 4.0}]]
     set yd [g [expr {$cy - $w / 4.0}]]
-    set r [b_fet $name sky130_fd_pr__pfet_01v8_lvt p $cx $cy $w $L $nreal 1 1 $ys $yd [expr {$y2 - 0.25}]]
+    set r [b_fet $name sky130_fd_pr__pfet_01v8_lvt p $cx $cy $w $L $nreal 1 1 $ys $yd [expr {$y2 - 0.25}] 50]
     # source bus to the ring's sides
     rect metal2 [expr {$x1 + 0.1}] [expr {$ys - 0.25}] [expr {$x2 - 0.1}] [expr {$ys + 0.25}]
     v1 [expr {$x1 + 0.25}] $ys
@@ -271,34 +296,50 @@ proc b_p {k key} {
 # The drawing, in one proc so that its working variables stay local; it leaves b_pads (each
 # interface pad: net, y1, y2) and b_bbox (x1 y1 x2 y2 of the outer ring) for comp2.tcl.
 proc b_draw {} {
-    global b_x0 b_gap b_yt b_ytop b_chA b_chB b_ybot b_ypb b_rp69 b_G b_P b_xd0 b_m3 b_m2 b_pads b_bbox
+    global b_x0 b_gap b_yt b_ytop b_chA b_chB b_ybot b_yg3 b_ypb b_pdm b_pdb b_rp69 b_G b_P b_xd0 b_m3 b_m2 b_pads b_bbox
     # ---- pairs row: stage 2, stage 3, stage 4, OTA (left to right, in signal order) ----
     # Stage 2: XM3 (A: gate o1_p, drain o2_n) / XM4 (B: gate o1_n, drain o2_p), 8 units a side
     # (16 fingers of 10 um) as ABBA x 4: both centroids on the device's centre.
     # Stage 3: XM5 (A: o2_p -> d_n) / XM6 (B: o2_n -> d_p), 2 units a side, ABBA: centred.
-    # Stage 4: XM9 (A: d_p -> e_n) / XM10 (B: d_n -> e_p) and the OTA XM7 (A: e_n -> xa) /
-    # XM8 (B: e_p -> xb): one unit a side, AB: the centroids are one unit (2 finger pitches,
-    # 0.98 um) apart, the closest a single unit a side allows.
-    set b_pairs {s2 {XM3_XM4 10 0.25 {A B B A A B B A A B B A A B B A}}
-                 s3 {XM5_XM6 10 0.25 {A B B A}}
-                 s4 {XM9_XM10 12 0.2 {A B}}
-                 ot {XM7_XM8 12 0.2 {A B}}}
+    # Stage 4: XM9 (A: d_p -> e_n) / XM10 (B: d_n -> e_p) and the OTA XM8 (A: e_p -> xb) /
+    # XM7 (B: e_n -> xa): one unit a side, AB: the centroids are one unit (2 finger pitches,
+    # 0.98 um) apart, the closest a single unit a side allows. Stage 4's drains reach the
+    # OTA's gates inside the pairs row, not through channel B: e_p on metal2 straight across
+    # from stage 4's right exit to the OTA's left gate join (XM8's), e_n from the right end
+    # of stage 4's A bus over the gap between the wells to the top of the OTA's B gate bus
+    # (XM7's); so stage 4's A bus has no left exit.
+    set b_pairs {s2 {XM3_XM4 10 0.25 {A B B A A B B A A B B A A B B A} 1 {viasrc 50 viadrn 50}}
+                 s3 {XM5_XM6 10 0.25 {A B B A} 1 {viasrc 50 viadrn 50}}
+                 s4 {XM9_XM10 12 0.2 {A B} 0 {viasrc 50 viadrn 50}}
+                 ot {XM8_XM7 12 0.2 {A B} 1 {viasrc 50 viadrn 50}}}
     set x $b_x0
     set b_P {}
     foreach {k spec} $b_pairs {
-        lassign $spec nm w L order
+        lassign $spec nm w L order aleft extra
         set nf [expr {2 * [llength $order] + 2}]
         set hw [expr {$nf * [pitch $L] / 2.0 + 0.3}]
         set cx [g [expr {$x + 3.6 + $hw}]]
         set cy [g [expr {$b_ytop - $w / 2.0 - 3.5}]]
-        dict set b_P $k [b_pair $nm $cx $cy $w $L $order]
+        dict set b_P $k [b_pair $nm $cx $cy $w $L $order $aleft $extra]
         set x [expr {[dict get $b_P $k x2] + $b_gap}]
     }
+    # e_p: stage 4's B bus (ydB, exit xr2) on to the OTA's A gate join (metal3 at xl)
+    rect metal2 [b_p s4 xr2] [expr {[b_p s4 ydB] - 0.25}] [expr {[b_p ot xl] + 0.2}] [expr {[b_p s4 ydB] + 0.25}]
+    v2 [b_p ot xl] [b_p s4 ydB]
+    # e_n: stage 4's A bus (ydA) out to the right, up the middle of the gap between the two
+    # wells (xg) to the OTA's top B gate bus (yt2), along it to where that bus begins
+    set xg [g [expr {([b_p s4 x2] + [b_p ot x1]) / 2.0}]]
+    set s4nf 6
+    set s4cn [colx [b_p s4 cx] $s4nf 0.2 $s4nf]
+    rect metal2 [expr {$s4cn + 0.2}] [expr {[b_p s4 ydA] - 0.25}] [expr {$xg + 0.25}] [expr {[b_p s4 ydA] + 0.25}]
+    rect metal2 [expr {$xg - 0.25}] [expr {[b_p s4 ydA] - 0.25}] [expr {$xg + 0.25}] [expr {[b_p ot yt2] + 0.25}]
+    rect metal2 [expr {$xg - 0.25}] [expr {[b_p ot yt2] - 0.25}] [expr {[fingx [b_p ot cx] 6 0.2 1] - 0.2}] [expr {[b_p ot yt2] + 0.25}]
 
-    # ---- tails row: XT2 XT3 XT5 XT4 (in their pairs' order), one n-well, n-tap ring on
-    # avdd, a dummy finger at each end of each device (XT3's 25 fingers end on a drain column at
+    # ---- tails row: XT2 XT4 XT5 XT3 (XT4 right over the OTA, XT5 next to it: the OTA's and
+    # stage 4's tail nodes, the faster ones, get the short links; XT3 last, at the right end),
+    # one n-well, n-tap ring on avdd, a dummy finger at each end of each device (XT3's 25 fingers end on a drain column at
     # the right, so its only dummy is on the left), the real fingers' bottom pads on one ib line
-    set tails {XT2 40 1 1 XT3 25 1 0 XT5 8 1 1 XT4 8 1 1}
+    set tails {XT2 40 1 1 XT4 8 1 1 XT5 8 1 1 XT3 25 1 0}
     set tL 1.0
     set tw 15
     set ty1 [expr {$b_yt - 9.5}]
@@ -311,7 +352,7 @@ proc b_draw {} {
         set nf [expr {$n + $dl + $dr}]
         set hw [expr {$nf * [pitch $tL] / 2.0 + 0.33}]
         set cx [g [expr {$x + $hw}]]
-        lassign [b_fet $nm sky130_fd_pr__pfet_01v8 p $cx $b_yt $tw $tL $n $dl $dr $tys $tyd [expr {$ty2 - 0.25}]] sy xa xb c0 cn
+        lassign [b_fet $nm sky130_fd_pr__pfet_01v8 p $cx $b_yt $tw $tL $n $dl $dr $tys $tyd [expr {$ty2 - 0.25}] 60] sy xa xb c0 cn
         lassign [b_cols $nf $dl $dr] sc dc
         dict set T $nm [list [colx $cx $nf $tL [lindex $dc 0]] [colx $cx $nf $tL [lindex $dc end]]]
         v1 [expr {$xa + 0.48}] $sy
@@ -346,19 +387,23 @@ proc b_draw {} {
     # ---- bottom row ----
     # loads: D A B D rows (dummies at the ends, both ends on the ring), A and B side by side
     # (one unit a side: the closest their centroids can come), in the stages' order, the
-    # side whose drain leaves on the left (A) on the left; 1 um between 5.73 and 2.85 um
+    # A side (its drain leaves on the left; stage 4's both leave on the right) on the left; 1 um between 5.73 and 2.85 um
     # bodies, 1.31 um between 0.69 um ones.
     # g4, the NMOS mirrors' source resistors: D S9A S2 S1 S3 S9B D. S9A + S9B (XN9's 2.5 kOhm)
     # are centred on S1 (XN1's), as XN9's fingers on XN1; S2 and S3 (XN2's and XN3's) sit
     # either side of S1, their centroids 4 um apart (the pair's centre on the row's).
+    # g3, stage 4's loads, sits higher than the row, its ring's top at b_yg3, right under
+    # stage 4 and just below e_p's and e_n's short tracks (no other track crosses its
+    # columns): e_p and e_n reach their loads in a few microns of metal3.
     set b_G {}
     set x [expr {$b_x0 + 1.5}]
-    foreach {k names gen wr l p keep} [list \
-            g1 {XR4d XR4 XR3 XR3d} sky130_fd_pr__res_high_po_5p73 5.73 24.18 6.73 {} \
-            g2 {XR6d XR6 XR5 XR5d} sky130_fd_pr__res_high_po_2p85 2.85 19.31 3.85 {} \
-            g3 {XR8d XR8 XR7 XR7d} sky130_fd_pr__res_high_po_0p69 0.69 14.2 $b_rp69 {} \
-            g4 {XSd1 XS9A XS2 XS1 XS3 XS9B XSd2} sky130_fd_pr__res_high_po_0p69 0.69 9.5 $b_rp69 {}] {
-        set r [b_resrow $names $gen $wr $l [expr {$x + $wr / 2.0}] [b_rcy $l] $p $keep]
+    foreach {k names gen wr l p keep top} [list \
+            g1 {XR4d XR4 XR3 XR3d} sky130_fd_pr__res_high_po_5p73 5.73 24.18 6.73 {} $b_ybot \
+            g2 {XR6d XR6 XR5 XR5d} sky130_fd_pr__res_high_po_2p85 2.85 19.31 3.85 {} $b_ybot \
+            g3 {XR8d XR8 XR7 XR7d} sky130_fd_pr__res_high_po_0p69 0.69 14.2 $b_rp69 {} $b_yg3 \
+            g4 {XSd1 XS9A XS2 XS1 XS3 XS9B XSd2} sky130_fd_pr__res_high_po_0p69 0.69 9.5 $b_rp69 {} $b_ybot] {
+        set cyr [g [expr {$top - 1.5 - 2.08 - $l / 2.0}]]
+        set r [b_resrow $names $gen $wr $l [expr {$x + $wr / 2.0}] $cyr $p $keep]
         dict set b_G $k $r
         set x [expr {[lindex $r 4] + $b_gap}]
     }
@@ -428,7 +473,7 @@ proc b_draw {} {
     rect metal2 [expr {[lindex $xe 5] - 0.2}] [expr {$ysb - 0.25}] [expr {$b_xd0 + 2.0}] [expr {$ysb + 0.25}]
     # XK3: nfet_01v8, 4 fingers of 6 um (24 um), source n3 (columns 0 2 4), drain pg (1 3),
     # gate cs4: its top and bottom gate strips joined at xv
-    dev XK3 sky130_fd_pr__nfet_01v8 $xk $cy2 {w 6 l 0.15 nf 4 guard 0}
+    dev XK3 sky130_fd_pr__nfet_01v8 $xk $cy2 {w 6 l 0.15 nf 4 guard 0 viasrc 50 viadrn 50}
     set kt [gatestrip n $xk $cy2 6 4 0.15 1]
     set kb [gatestrip n $xk $cy2 6 4 0.15 -1]
     rect metal1 [fingx $xk 4 0.15 3] [expr {$kt - 0.18}] [expr {$xv + 0.15}] [expr {$kt + 0.18}]
@@ -458,12 +503,12 @@ proc b_draw {} {
 
     # XP3 and XP9 at the right end of the pairs row, over the divider and the NMOS mirrors (c2's
     # drains close together), their rings' bottoms at the top of channel B
-    set cyp [g [expr {$b_ypb + 6.215 / 2.0 + 0.565 + 1.2}]]
+    set cyp [g [expr {$b_ypb + 6.215 / 2.0 + 0.565 + $b_pdb}]]
     # (XP9's gate leaves at p9xl = c0 - 1: placed so that it falls on the mirrors' pg exit)
     set cx9 [g [expr {$xpg + 1.0 + 10 * [pitch 0.75] / 2.0}]]
     # XP9: 8 fingers of 6.215 um (49.7 um in all), beside XP3
     lassign [b_pdiode XP9 $cx9 $cyp 6.215 8] p9sy p9xa p9xb p9c0 p9cn p9x1 p9x2 p9y1 p9y2 p9yd
-    set cx3 [g [expr {$p9x1 - $b_gap - 3.0 - 6 * [pitch 0.75] / 2.0 - 0.3}]]
+    set cx3 [g [expr {$p9x1 - $b_gap - $b_pdm - 6 * [pitch 0.75] / 2.0 - 0.3}]]
     lassign [b_pdiode XP3 $cx3 $cyp 6 4] p3sy p3xa p3xb p3c0 p3cn p3x1 p3x2 p3y1 p3y2 p3yd
     # XP3 is a diode: its gate strip (via under the first real pad) and its drain bus meet on
     # metal2 at p3xl, where pg leaves on metal3
@@ -498,16 +543,18 @@ proc b_draw {} {
     rect metal2 [expr {[b_rx g6 2] - 0.2}] [b_rb g6 1.25] [expr {$xav6 + 0.25}] [b_rb g6 0.75]
 
     # ---- channel B: one metal2 track a net, 1 um apart from b_chB down, in this order; c2's
-    # the lowest, closest to XN9's and the divider's ends (XP9's drain comes down to it)
+    # the lowest, closest to XN9's and the divider's ends (XP9's drain comes down to it);
+    # e_n's and e_p's tracks are only the short hops from stage 4 down to its loads (e_n
+    # from the gap between stage 4 and the OTA, e_p from stage 4's right exit)
     set nets [list \
         o2_n [list [list [b_p s2 xl2] [b_p s2 ydA] m3] [list [b_p s3 xr] [b_p s3 yb2] m3] [list [b_rx g1 1] [b_rt g1 1.0] m1]] \
         o2_p [list [list [b_p s2 xr2] [b_p s2 ydB] m3] [list [b_p s3 xl] [b_p s3 yb1] m3] [list [b_rx g1 2] [b_rt g1 1.0] m1]] \
         d_n  [list [list [b_p s3 xl2] [b_p s3 ydA] m3] [list [b_p s4 xr] [b_p s4 yb2] m3] [list [b_rx g2 1] [b_rt g2 1.0] m1]] \
         d_p  [list [list [b_p s3 xr2] [b_p s3 ydB] m3] [list [b_p s4 xl] [b_p s4 yb1] m3] [list [b_rx g2 2] [b_rt g2 1.0] m1]] \
-        e_n  [list [list [b_p s4 xl2] [b_p s4 ydA] m3] [list [b_p ot xl] [b_p ot yb1] m3] [list [b_rx g3 1] [b_rt g3 1.0] m1]] \
-        e_p  [list [list [b_p s4 xr2] [b_p s4 ydB] m3] [list [b_p ot xr] [b_p ot yb2] m3] [list [b_rx g3 2] [b_rt g3 1.0] m1]] \
-        xa   [list [list [b_p ot xl2] [b_p ot ydA] m3] [list [lindex $xe 2] $ysa m2]] \
-        xb   [list [list [b_p ot xr2] [b_p ot ydB] m3] [list [lindex $xe 5] $ysb m2]] \
+        e_n  [list [list $xg [b_p s4 ydA] m2] [list [b_rx g3 1] [b_rt g3 1.0] m1]] \
+        e_p  [list [list [b_p s4 xr2] [b_p s4 ydB] m3] [list [b_rx g3 2] [b_rt g3 1.0] m1]] \
+        xa   [list [list [b_p ot xr2] [b_p ot ydB] m3] [list [lindex $xe 2] $ysa m2]] \
+        xb   [list [list [b_p ot xl2] [b_p ot ydA] m3] [list [lindex $xe 5] $ysb m2]] \
         cs4  [list [list [expr {[b_p ot cx] + 1.0}] [expr {[b_p ot y1] + 0.25}] m1] [list $xcs4 $cy2 m2]] \
         pg   [list [list $p3xl $p3yd m3] [list $p9xl $p9sy m3] [list $xpg [expr {$cy2 - 1.5}] m2]] \
         t3   [list [list [expr {$p3cn + 1.0}] [expr {$p3y1 + 0.25}] m1] [list [b_rx g5 2] [b_rt g5 0.5] m1]] \
