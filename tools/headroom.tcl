@@ -58,43 +58,6 @@ notsat xcomp2.xn3   pos "COMP2's fold copy: its cascode's gate follows the outpu
 notsat xcomp2.xp9   pos "COMP2's pull-up copy with c2 decided high at avdd, in triode by design"
 notsat xcomp2.xn9   neg "COMP2's pull-down copy with c2 decided low at avss, in triode by design"
 
-# Drawn blocks are simulated from their extraction, whose devices are numbered (one a
-# finger: x0, x1, ...). Each is named here after the schematic device it was drawn for, found
-# by its terminal nets and model in the run's cells.spice against cells/BLOCK.spice (drain
-# and source either way round): xcomp2.x12 -> xcomp2.xm9#x12. A device of no schematic
-# match (a dummy finger, all terminals on one net) keeps its extracted name.
-proc subckt_mos {path cell} {
-    set r {}
-    if {![file exists $path]} { return $r }
-    set f [open $path]
-    set in 0
-    while {[gets $f line] >= 0} {
-        set line [string tolower [string trim $line]]
-        if {[regexp "^\\.subckt $cell\\s" $line]} { set in 1; continue }
-        if {$in && [string match .ends* $line]} { break }
-        if {$in && [regexp {^(x\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(sky130_fd_pr__[np]fet\S*)} $line -> n d g s b m]} {
-            dict set r $n [list $d $g $s $b $m]
-        }
-    }
-    close $f
-    return $r
-}
-set rename {}
-foreach {blk cell} {xcomp2 comp2} {
-    set ext [subckt_mos [file join $dir cells.spice] $cell]
-    set sch [subckt_mos cells/$cell.spice $cell]
-    set sig {}
-    dict for {n t} $sch {
-        lassign $t d g s b m
-        dict set sig [list $d $g $s $b $m] $n
-        dict set sig [list $s $g $d $b $m] $n
-    }
-    dict for {n t} $ext {
-        if {[dict exists $sch $n] && [dict get $sch $n] eq $t} { continue }
-        if {[dict exists $sig $t]} { dict set rename $blk.$n "$blk.[dict get $sig $t]#$n" }
-    }
-}
-
 # Read one listing: a dict device -> dict of parameters (device = block.instance, lower case).
 proc read_listing {path} {
     set f [open $path]
@@ -106,7 +69,6 @@ proc read_listing {path} {
             set full [string tolower $full]
             regsub {\.m[^.]*$} $full {} inst
             regsub {^xdut\.} $inst {} dev
-            if {[dict exists $::rename $dev]} { set dev [dict get $::rename $dev] }
             dict set r $dev {}
         } elseif {$dev ne {} && [regexp {^\s+(\w+)\s+(\S+)\s*$} $line -> k v]} {
             if {[string is double -strict $v]} { dict set r $dev $k $v }
@@ -134,9 +96,8 @@ if {[catch {
                 if {![dict exists $par $k]} { error "$p: $dev has no $k" }
             }
             incr n
-            set sdev [lindex [split $dev #] 0]
-            if {[dict exists $notsat $sdev]} {
-                if {$st in [lindex [dict get $notsat $sdev] 0]} { dict set exempt $sdev 1; continue }
+            if {[dict exists $notsat $dev]} {
+                if {$st in [lindex [dict get $notsat $dev] 0]} { dict set exempt $dev 1; continue }
             }
             if {abs([dict get $par id]) < $ioff} { dict lappend off $dev $st; continue }
             set m [expr {abs([dict get $par vds]) - abs([dict get $par vdsat])}]
