@@ -10,7 +10,9 @@ whose zero crossing, near mid-rise, COMP2 finds; an AND of the two gives the edg
 delay line and no attenuator.
 
 Every block is a hand-written transistor-level SPICE subcircuit on the kit's devices
-(`cells/`); the benches are plain ngspice decks (`benches/`).
+(`cells/`); the benches are plain ngspice decks (`benches/`). The mixer and COMP2 are drawn
+by Magic Tcl scripts from the kit's device generators (`layout/`), clean in DRC and LVS, and
+the whole circuit simulates their extraction.
 
 ## Block diagram
 
@@ -36,49 +38,77 @@ delayed output c1_d, the monitor c2_mon.
 
 ## Results
 
-Run: `bash .ci/run` on a clean clone of commit 5678a3b, with a read-only copy of shared/
-beside the clone as CI lays it (`make walk`, then `make test`: the walk script's tests and
-`signoff run signoff/fandcf.toml`). Every block is simulated from its schematic netlist; no
-layout is drawn yet. The c2 route (COMP2 to the AND, top level) is an estimated 20 fF,
-marked in `cells/fandcf.spice`. The run took 18.8 minutes on 8 cores (129 CPU-minutes,
-so about 65 minutes on a 2-core machine) and ended "31 passed, 0 failed". Verdict:
-**SIGNOFF OPEN**: every failed item stands on `signoff/pending`; not signed off.
+Run: `bash .ci/run` on a clean clone of commit @COMMIT@, with a read-only copy of shared/
+beside the clone as CI lays it (`make walk`, then `make test`: the walk script's tests,
+`make layout`, then `signoff run` of `signoff/mix.toml`, `signoff/comp2.toml` and
+`signoff/fandcf.toml`). The mixer and COMP2 are simulated from their extracted layout
+(capacitance only; see Layout below), every other block from its schematic netlist; signoff
+words each row "met on the schematic" while any block of the run is a schematic. The c2
+route (COMP2 to the AND, top level) is an estimated 20 fF, marked in `cells/fandcf.spice`.
+The run took @MIN@ minutes on 8 cores (@CPU@ CPU-minutes, so about @TWO@ minutes on a 2-core
+machine) and ended "@COUNTS@". Verdicts: mix and comp2 **SIGNOFF PASS**; fandcf
+**SIGNOFF OPEN**: its one failed item (the model, milestone 3) stands on `signoff/pending`;
+the IP is not signed off.
 
-Binding rows, worst value over the corners (or samples) and where, with the first cut's
-figure (commit 4a4cd20, same kind of run) beside it:
+Binding rows, worst value over the corners (or samples) and where. "Schematic" is the last
+run with every block from its schematic (commit 5678a3b, same kind of run); "extracted" is
+this run, mix and COMP2 from their layout:
 
-| Row | Limit | Worst | Where | First cut | Status |
+| Row | Limit | Schematic | Extracted | Where (extracted) | Status |
 |---|---|---|---|---|---|
-| Walk full width 20..600 mV, every corner | ≤ 1000 ps | 281.6 ps | ss_cold (tt 134.4, ss_hot 203.6, ff_hot 120.2) | 886 ps | met on the schematic; the extracted core is not drawn yet |
-| Walk full width, typical | ≤ 400 ps | 134.4 ps | tt | 291 ps | met |
-| Input-referred noise, 1 kHz..1 GHz | ≤ 400 uV | 334.9 uV | ss_hot (tt 315.9, ss_cold 293.5) | 325 uV | met |
-| Jitter estimate (noise / 10 mV/ns) | ≤ 40 ps | 33.5 ps | ss_hot | 32.5 ps | met |
-| COMP2 offset sigma, 30 samples | ≤ 3 mV | 1.72 mV | tt | 2.10 mV | met |
-| Trim residual, 30 samples, 3 V x 3 T | ≤ 0.5 mV | 0.292 mV | tt sample 15 | 0.263 mV | met (now judged at OUT, trimmed on c2_mon) |
-| Edge drift at 100 mV, 0..70 C | ≤ 10 ps/C | 3.52 ps/C | ss_cold (tt 2.80, ss_hot 1.72, ff_hot 2.71) | 3.05 ps/C | met |
-| Power, typical (one 600 mV pulse in 200 ns) | ≤ 12 mW | 11.08 mW | tt (idle 11.05 mW) | 11.76 mW | met, 7.7 % margin |
+| Walk full width 20..600 mV, every corner, extracted core | ≤ 1000 ps | 281.6 ps | 326.8 ps | ss_cold (tt 190.9, ss_hot 247.9, ff_hot 146.3) | met |
+| Walk full width, typical | ≤ 400 ps | 134.4 ps | 190.9 ps | tt | met |
+| Input-referred noise, 1 kHz..1 GHz | ≤ 400 uV | 334.9 uV | 355.1 uV | ss_hot (tt 338.2, ss_cold 319.6) | met |
+| Jitter estimate (noise / 10 mV/ns) | ≤ 40 ps | 33.5 ps | 35.5 ps | ss_hot | met |
+| COMP2 offset sigma, 30 samples | ≤ 3 mV | 1.72 mV | 1.68 mV | tt (new dies, below) | met |
+| Trim residual, 30 samples, 3 V x 3 T | ≤ 0.5 mV | 0.292 mV | 0.316 mV | tt sample 17 (new dies) | met |
+| Edge drift at 100 mV, 0..70 C | ≤ 10 ps/C | 3.52 ps/C | 3.88 ps/C | ss_cold (tt 3.10, ss_hot 1.66, ff_hot 2.69) | met |
+| Power, typical (one 600 mV pulse in 200 ns) | ≤ 12 mW | 11.08 mW | 11.08 mW | tt (idle 11.05 mW) | met, 7.7 % margin |
 | Model against extracted transistors | ≤ 150 ps | — | — | — | not built (milestone 3), pending |
-| Stretch: walk at typical | ≤ 100 ps | 134.4 ps | tt | 291 ps | missed (gates nothing) |
-| Stretch: drift | ≤ 3 ps/C | 3.52 ps/C | ss_cold | 3.05 ps/C | missed at ss_cold only (gates nothing) |
+| Stretch: walk at typical | ≤ 100 ps | 134.4 ps | 190.9 ps | tt | missed (gates nothing) |
+| Stretch: drift | ≤ 3 ps/C | 3.52 ps/C | 3.88 ps/C | ss_cold (tt 3.10) | missed at ss_cold and tt (gates nothing) |
 
-Project rows (design review; `signoff/fandcf.toml`), same run:
+Project rows (design review; `signoff/fandcf.toml`), same two runs:
 
-| Row | Limit | Worst | Status |
-|---|---|---|---|
-| R1: one OUT edge per pulse, 20/30/600 mV, COMP2 idle forced high and low | exactly 1 | 1 at every corner | met |
-| R1: COMP2 settled to m > 0 before c1_d rises | ≥ 0.2 ns | 0.632 ns (ff_hot) | met |
-| R7: arm margin at 20 and 30 mV with ±0.3 mV at COMP2 | ≥ 0.5 ns | 1.237 ns (ss_hot; ff_hot 1.419) | met |
-| R9: one OUT edge per noisy 20 mV pulse (20 pulses, 400 uV rms) | exactly 1 | 1 at every corner | met |
-| R3, R15: inamp tail, least over a ±600 mV sweep and idle, whole circuit | ≥ 0.2 V | 0.212 V (ss_cold) | met |
-| R12, R21: (COMP2 C_in + 30 fF estimated straps) / lattice C | ≤ 0.15 | 0.141 (ss_hot; C_in 269 fF, C 2.11 pF) | met |
-| R13, R24: walk change per fF on c2 or a COMP2 back-end node, ss_cold | ≤ 5 ps/fF | 2.69 ps/fF (e_p; c2 0.08) | met |
-| R16, R22: c2_mon's toggle point against OUT's, 30 trimmed samples | ≤ 0.05 mV | 0.038 mV (tt sample 27) | met |
-| R16: the same at each corner's process | ≤ 0.05 mV | 0.0017 mV (tt; under the bisection's step elsewhere) | met |
-| Headroom rule: least Vds - Vdsat, idle and ±600 mV, ss_cold and ff_hot | ≥ 50 mV | 55.7 mV (ff_hot; ss_cold 68.2) | met |
-| R6: vth set by the calibration, 10 samples a corner | -100..+200 mV | 25.3..99.8 mV | met |
-| Trimmed walk, 10 samples a corner (second review, case 1) | ≤ 1000 ps | 449 ps (ss_hot sample 2; tt 188, ss_cold 404, ff_hot 420) | met |
-| R10: pileup recovery after 600 mV (stretch) | ≤ 80 ns | 50 ns at every corner | printed |
-| COMP1's own walk at 5 mV against the peaking-time equation (stretch) | 2.42 ns | 3.08 ns tt, 3.23 ff_hot | printed; see below |
+| Row | Limit | Schematic | Extracted (where) | Status |
+|---|---|---|---|---|
+| R1: one OUT edge per pulse, 20/30/600 mV, COMP2 idle forced high and low | exactly 1 | 1 | 1 at every corner | met |
+| R1: COMP2 settled to m > 0 before c1_d rises | ≥ 0.2 ns | 0.632 ns | 0.405 ns (ff_hot; tt 0.705) | met |
+| R7: arm margin at 20 and 30 mV with ±0.3 mV at COMP2 | ≥ 0.5 ns | 1.237 ns | 1.743 ns (ss_hot; ff_hot 1.897) | met |
+| R9: one OUT edge per noisy 20 mV pulse (20 pulses, 400 uV rms) | exactly 1 | 1 | 1 at every corner | met |
+| R3, R15: inamp tail, least over a ±600 mV sweep and idle, whole circuit | ≥ 0.2 V | 0.212 V | 0.212 V (ss_cold) | met |
+| R12, R21: COMP2 C_in / lattice C (schematic: C_in + 30 fF estimated straps) | ≤ 0.15 | 0.141 | 0.143 (ss_hot; C_in 303 fF with its drawn straps) | met |
+| R13, R24: walk change per fF on c2 or a COMP2 back-end node, ss_cold | ≤ 5 ps/fF | 2.69 ps/fF (e_p) | 2.36 ps/fF (e_p; c2 -0.27) | met |
+| R16, R22: c2_mon's toggle point against OUT's, 30 trimmed samples | ≤ 0.05 mV | 0.038 mV | 0.048 mV (tt sample 11, new dies) | met |
+| R16: the same at each corner's process | ≤ 0.05 mV | 0.0017 mV | 0 mV (under the bisection's step) | met |
+| Headroom rule: least Vds - Vdsat, idle and ±600 mV, ss_cold and ff_hot | ≥ 50 mV | 55.7 mV | 55.7 mV (ff_hot; ss_cold 68.2) | met |
+| R6: vth set by the calibration, 10 samples a corner | -100..+200 mV | 25.3..99.8 mV | -10.3..89.3 mV (new dies) | met |
+| Trimmed walk, 10 samples a corner (second review, case 1) | ≤ 1000 ps | 449 ps | 521 ps (ff_hot sample 2; tt 251, ss_cold 425, ss_hot 461) | met |
+| R10: pileup recovery after 600 mV (stretch) | ≤ 80 ns | 50 ns | 80 ns (ss_cold; 50 elsewhere) | printed |
+| COMP1's own walk at 5 mV against the peaking-time equation (stretch) | 2.42 ns | 3.08 ns tt | 3.07..3.23 ns (ff_hot) | printed; see below |
+
+Drawn blocks' own configurations (same run): mix `mix_match`, the two branches' relative
+mismatch, sigma of 30 samples, 0.394 % (limit 0.5; 0.31 % designed: 0.25 % from each unit's
+body and 0.17 % from its heads); comp2 `comp2_vos`, COMP2 alone at a fixed 0.836 V common
+mode, extracted, sigma of 30 samples, 1.52 mV (limit 3). Both: drc, lvs and pex pass.
+
+Mismatch figures: drawing the blocks renumbered the netlist that the fixed seeds draw on,
+so the extracted column is of new dies, not the same dies with layout added: COMP2's offset
+sigma 1.72 -> 1.68 mV, the worst trim residual 0.292 -> 0.316 mV, the worst mon_gap 0.038 ->
+0.048 mV, vth set by the calibration 25.3..99.8 -> -10.3..89.3 mV (COMP1's path, still
+from its schematic, drew again too). COMP2 alone (`comp2_vos`) gave 1.35 mV on the first
+drawing (`signoff run signoff/comp2.toml`, commit bf1d776) and 1.52 mV on this one: a DC
+offset sees no wiring capacitance, and the merged netlists of the two drawings hold the same
+MOS in the same order, but the back's redraw changed the order of the extracted resistors,
+on which the fixed seeds draw.
+
+What the drawing moved: COMP2's wiring (2.39 pF over its nets, most of it on the supplies and
+the tails' nodes) slows its chain. At tt the delay from m's crossing to c2 went from 2226 to
+2850 ps at 20 mV, and the walk from 134 to 191 ps; at ss_cold from 282 to 327 ps. c2_ready,
+COMP2 settled before COMP1 arms, lost 0.23 ns at ff_hot (0.632 -> 0.405 ns). A first drawing
+of COMP2's back put 213.5 ps at tt (walk bench, one run); moving stage 4's loads and the
+OTA's gates beside stage 4's drains and shrinking the OTA's PMOS wells brought it to 190.9
+(the design failures, Layout, give the study of which wiring costs what).
 
 The walk curve at typical (`make walk`: `signoff sim signoff/fandcf.toml walk --corner tt
 --samples 0`, then `tools/walk.tcl`; the same run), edge = OUT's dvdd/2 crossing minus the
@@ -86,25 +116,29 @@ input's own 50 % crossing:
 
 | mV | 20 | 30 | 50 | 70 | 100 | 150 | 200 | 300 | 400 | 500 | 600 |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| edge, ps | 3843 | 3845 | 3846 | 3855 | 3872 | 3888 | 3892 | 3878 | 3849 | 3808 | 3757 |
+| edge, ps | 4487 | 4485 | 4485 | 4494 | 4509 | 4518 | 4512 | 4480 | 4437 | 4386 | 4327 |
 
 ![walk curve at tt](docs/walk_tt.png)
 
 One pulse of that bench at 20 mV and at 600 mV (COMP1 arms, COMP2 leaves its idle state,
-then one OUT edge): `docs/wave_20mV.png`, `docs/wave_600mV.png`. The edge comes 1.4 to
-1.7 ns later than the first cut's: COMP2's fourth preamp and output mirrors add 1.4 to 1.6 ns
-from m to c2 (tt), a nearly constant delay that costs no walk.
+then one OUT edge): `docs/wave_20mV.png`, `docs/wave_600mV.png`. COMP2's four preamps and
+output mirrors make m -> c2 a delay of 2.8 to 2.9 ns at tt, nearly constant, which costs
+little walk.
 
-Walk split (walk script, same run; times after the input's 50 % crossing, 20 mV / 600 mV):
+Walk split (walk script, same run; times after the input's 50 % crossing, 20 mV / 600 mV,
+and the difference):
 
 | corner | m crosses zero | m → c2 | c2 → OUT | walk |
 |---|---|---|---|---|
-| tt | 1280 / 1169 ps (111) | 2226 / 2270 ps (-44) | 337 / 318 ps (19) | 134 ps |
-| ss_cold | 2839 / 2609 ps (230) | 2552 / 2569 ps (-17) | 564 / 524 ps (40) | 282 ps |
+| tt, schematic | 1280 / 1169 ps (111) | 2226 / 2270 ps (-44) | 337 / 318 ps (19) | 134 ps |
+| tt, extracted | 1299 / 1187 ps (112) | 2850 / 2813 ps (36) | 339 / 327 ps (12) | 191 ps |
+| ss_cold, schematic | 2839 / 2609 ps (230) | 2552 / 2569 ps (-17) | 564 / 524 ps (40) | 282 ps |
+| ss_cold, extracted | 2861 / 2629 ps (232) | 3275 / 3216 ps (59) | 579 / 552 ps (27) | 327 ps |
 
-Most of what is left is the walk of m's own zero crossing, ahead of COMP2's decision (the
-lattice bench, with COMP2 in place, puts t* at 600 mV 111 ps before t* at 20 mV at tt and
-76 ps at ss_hot).
+m's own zero crossing still carries most of the walk, ahead of COMP2's decision (the lattice
+bench, with COMP2 in place, puts t* at 600 mV 111 ps before t* at 20 mV at tt); the drawn
+COMP2 adds about 80 ps between the amplitudes' m -> c2 delays (the walk figure is the whole
+curve's spread, whose greatest edge is near 150 mV at tt).
 
 Current at tt, idle (power bench, each block's own supply pin; same run), against the
 specification's budget of about 3.3 mA (5.9 mW):
@@ -121,11 +155,54 @@ small at ss_cold).
 andout draws no current at idle: c2 idles at its trip point, but both NAND stacks that read
 it are open while c1_d is low.
 
-COMP1's own walk (comp1walk bench, tt, same run): 3.08 ns from 20 to 600 mV. The
-peaking-time equation dt = (Vth/Vmin - Vth/Vmax) x 10 ns gives 2.42 ns at 5 mV; the rest is
-COMP1's own delay, longer at the small overdrive of a 20 mV ramp than at 600 mV (milestone
-2 widened two of COMP1's pairs for offset, which made it slower; the arming rows judge
-COMP1's timing).
+COMP1's own walk (comp1walk bench, same run): 3.07 to 3.23 ns from 20 to 600 mV over the
+corners. The peaking-time equation dt = (Vth/Vmin - Vth/Vmax) x 10 ns gives 2.42 ns at
+5 mV; the rest is COMP1's own delay, longer at the small overdrive of a 20 mV ramp than at
+600 mV (milestone 2 widened two of COMP1's pairs for offset, which made it slower; the
+arming rows judge COMP1's timing).
+
+## Layout
+
+The mixer and COMP2 are drawn (milestone 2); the other blocks are still simulated from their
+schematics. Each is a short Magic Tcl script (`layout/`) that places the kit's generator
+devices (`magic::gencell sky130::...`) at explicit coordinates and straps them with the
+drawing words of `layout/common.tcl`; `make layout` builds `build/layout/BLOCK.gds` (nothing
+built is committed). Each block has its own sign-off configuration of kind analog
+(`signoff/mix.toml`, `signoff/comp2.toml`): drc (the kit's KLayout deck and Magic's full
+rules), lvs (Magic's extraction against the schematic, netgen), pex (capacitance only) and
+one row on the block alone. In `signoff/fandcf.toml` both carry their layout and
+`parasitics = "c"`, so every whole-circuit bench simulates their extraction.
+
+| Block | Size | Area | Drawn | drc / lvs / pex | Block row |
+|---|---|---|---|---|---|
+| mix | 43.6 x 20.2 um | 881 um2 | four 5.73 x 11.945 um res_high_po units in one row, A1 B1 B2 A2 (ABBA), a dummy unit at each end, substrate-tap ring on avss | pass (4 devices, 5 ports match; 16.2 fF of wiring) | `mix_match`: branch mismatch sigma 0.394 % of 30 samples (limit 0.5; 0.31 designed) |
+| comp2 | 263.2 x 123.4 um | 32,478 um2 | front: tails in two rows round the bias diode, main and injection pairs (each one generator device of 18 two-finger units ABBAABBAA BAABBAABB with a dummy finger at each end, its own n-well and n-tap ring on its common source), stage-1 loads D P N N P D; back: tails, stages 2 to 4 and the OTA's pair interdigitated with dummies in their own wells, the OTA's NMOS mirrors and their source resistors matched rows, XP3 and XP9 in wells on their own sources, the c2 divider; p-tap rings on avss round every group and each half | pass (48 devices, 8 ports match; 2.39 pF of wiring) | `comp2_vos`: COMP2 alone, extracted, offset sigma 1.52 mV of 30 samples (limit 3) |
+
+![mixer layout](docs/layout_mix.png)
+
+![COMP2 layout: the front (stage 1 and its tails) on the left, the back (stages 2 to 4, the OTA, the c2 divider) on the right, joined across a 12 um channel](docs/layout_comp2.png)
+
+The pictures are drawn by `tools/layout_png.py` from the built GDS (`make layout-png`).
+
+Notes on the extraction that the whole circuit simulates:
+- Magic extracts one device a drawn finger: COMP2 comes out as 414 MOS where its schematic
+  has 28, and a whole-circuit walk ran four times slower. `tools/merge_fingers.tcl` (run by
+  `make layout`) merges each schematic device's fingers into one device of the summed width
+  and nf fingers, named after it, drops the shorted dummies and keeps every wiring capacitor;
+  both `signoff/comp2.toml` and `signoff/fandcf.toml` simulate that netlist (`extracted`),
+  and signoff's lvs and pex check it against the schematic and Magic's own extraction. The
+  walk at tt was 213.48 ps merged against 213.54 ps per finger (one run each, earlier drawing).
+- The extraction renumbers nothing that the benches name (the merged devices keep their
+  schematic names), but the mismatch draws of the fixed seeds fall on a netlist of another
+  order, and mix's and COMP2's extracted devices draw again: every mismatch figure below is
+  of new dies; the schematic's figures beside them are of the old ones.
+- The c2 route from COMP2 to the AND stays undrawn in the top level: the 20 fF estimate in
+  `cells/fandcf.spice` stands until the whole IP is drawn (the specification's milestone 2).
+- Only avss taps the substrate in the drawn blocks (dvss has no device in them), so the two
+  grounds are not shorted in any extraction.
+- The back draws its pairs' and tails' column metal1 over part of each finger to cut the
+  coupling between columns; the local interconnect then carries the outer quarters' current,
+  about 1 ohm a pair device, which the capacitance-only extraction does not hold.
 
 ## Set-up
 
@@ -133,23 +210,31 @@ Two commands, from the project's root:
 
 ```
 make walk     # the main job: the walk curve at typical (table in build/walk_tt.txt, plot docs/walk_tt.png)
-make test     # the tests: the walk script's tests, then signoff run signoff/fandcf.toml
+make test     # the tests: the walk script's tests, make layout, then signoff run of
+              # signoff/mix.toml, signoff/comp2.toml and signoff/fandcf.toml
 ```
 
 Both install what they use from Debian's packages where it is missing (`make deps`: tclsh
-with tcltest, patch, gnuplot), so both work on a fresh machine of this kind. Other jobs:
-`make sim BENCH=noise CORNER=ss_hot` (one bench at one corner), `make signoff`,
-`make plots`. CI runs `bash .ci/run`: it installs what it uses, runs `make walk` and
-`make test`, prints `signoff/pending` and ends with `N passed, N failed`.
+with tcltest, patch, gnuplot), so both work on a fresh machine of this kind; both build the
+drawn blocks first (`make layout`: Magic writes `build/layout/mix.gds` and `comp2.gds`,
+`signoff extract` extracts COMP2 and `tools/merge_fingers.tcl` merges its fingers). Other
+jobs: `make sim BENCH=noise CORNER=ss_hot` (one bench at one corner), `make signoff`,
+`make signoff-blocks`, `make plots`, `make layout-png`. CI runs `bash .ci/run`: it installs
+what it uses, runs `make walk` and `make test`, prints `signoff/pending` and ends with
+`N passed, N failed`.
 
 ### Tools it needs
 
 - `signoff`, this machine's tested sign-off command: `signoff run signoff/fandcf.toml` is
-  the project's sign-off. Its last line is the verdict, and only `SIGNOFF PASS` is signed
-  off; `SIGNOFF OPEN` means that everything that failed stands on `signoff/pending`.
-- ngspice 45 (through signoff) and the SKY130 kit under `$PDK_ROOT`, which come with the
-  machine; tclsh 8.6 with tcltest (the walk script and its tests), GNU make, patch
-  (signoff's planted faults) and gnuplot (the plots), which `make deps` installs.
+  the project's sign-off, and `signoff run signoff/mix.toml` and `signoff/comp2.toml` sign
+  off the drawn blocks (drc, lvs, pex, their own row). Its last line is the verdict, and only
+  `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that everything that failed stands on
+  `signoff/pending`.
+- ngspice 45, Magic 8.3, netgen and KLayout (through signoff and `make layout`) and the
+  SKY130 kit under `$PDK_ROOT`, which come with the machine; `$PYTHON_EXE` with the klayout
+  module (the layout pictures); tclsh 8.6 with tcltest (the walk script and its tests, the
+  finger merge), GNU make, patch (signoff's planted faults) and gnuplot (the plots), which
+  `make deps` installs.
 
 ## Using the IP
 
@@ -180,14 +265,15 @@ The walk bench's trimmed mode (`trimmed = 1`, rows `trimmed_walk` and `vth_cal_i
 the trim bench (rows `trim_residual`, `mon_gap`) and the arming bench set up each mismatch
 sample in just this way: vth on c1_mon, then vofs on c2_mon with vth at -100 mV.
 
-## Layout of the project
+## Files
 
 | Folder | What |
 |---|---|
 | `cells/` | one block a file; `fandcf.spice` holds only the instances |
 | `benches/` | ngspice decks; `fixture.spice` and `pulse.spice` are the shared device-under-test and stimulus |
-| `tools/` | `walk.tcl` (the walk measurement and its split, product code) and the other benches' post scripts (`headroom.tcl`: the headroom listing); `plot_walk.gp` and `plot_wave.gp` draw the plots |
+| `layout/` | the drawn blocks' Magic Tcl scripts: `mix.tcl`, `comp2.tcl` (with `comp2_front.tcl` and `comp2_back.tcl`), and their drawing words `common.tcl` |
+| `tools/` | `walk.tcl` (the walk measurement and its split, product code) and the other benches' post scripts (`headroom.tcl`: the headroom listing); `merge_fingers.tcl` (COMP2's extraction with its fingers merged); `layout_png.py` (the layout pictures); `plot_walk.gp` and `plot_wave.gp` draw the plots |
 | `tests/` | the walk script's tests (tcltest) and its planted faults (`tests/faults/*.patch`) |
-| `signoff/` | `fandcf.toml` (cells, benches, project rows, faults), the locked `fandcf.limits.toml`, `comp2.limits.toml` and `mix.limits.toml` (for the drawn blocks' own configurations, next milestone), and `pending` |
-| `docs/` | the review table (`review.md`), design failures (`failures.md`), attempts on unmet rows (`attempts/`) |
+| `signoff/` | `fandcf.toml` (cells, drawn blocks' extraction, benches, project rows, faults), `mix.toml` and `comp2.toml` (the drawn blocks: drc, lvs, pex and one row each), the locked `fandcf.limits.toml`, `mix.limits.toml` and `comp2.limits.toml`, and `pending` |
+| `docs/` | the review table (`review.md`), design failures (`failures.md`), attempts on unmet rows (`attempts/`), the plots and the layout pictures |
 | `doc/` | `design_review.rst`: cases from the second review of the plan |

@@ -2,10 +2,12 @@
 
 The design review found R1..R12 in the plan, R13..R19 in the first cut and R20..R24 in the
 plans of milestones 2 and 3 (the design review, its three tables). Each finding has a bench,
-a row or a test here; the figure and the run that made it stand beside it. "CI run" means
-`bash .ci/run` on a clean clone of commit 5678a3b (`make walk`, the walk script's tests and
-`signoff run signoff/fandcf.toml`; schematic netlists, no layout drawn yet; the c2 route an
-estimated 20 fF), the run named in the README's results. Other figures name their
+a row or a test here; the figure and the run that made it stand beside it. In the first
+three tables "CI run" means `bash .ci/run` on a clean clone of commit 5678a3b (`make walk`,
+the walk script's tests and `signoff run signoff/fandcf.toml`; schematic netlists, no layout
+drawn yet; the c2 route an estimated 20 fF). The last table, "With mix and COMP2 drawn",
+gives the figures that the drawing moved, from the CI run of commit @COMMIT@ named in the
+README's results (mix and COMP2 from their extraction). Other figures name their
 `signoff sim` command, corner and commit. Second-review cases are in `doc/design_review.rst`.
 
 ## The plan (R1..R12)
@@ -74,3 +76,36 @@ ss_hot`, commit 5678a3b's cells): COMP2's stage-1 tail XT1 33 mV over Vdsat at i
 the first cut; 92 mV at ss_cold), the fold copy XN3 38 mV at idle, and at +600 mV, with both
 comparators decided, COMP2's fold cascode XK3 81 mV under and COMP1's decision tail XT9 11 mV
 under. These are written down here and gate nothing.
+
+## With mix and COMP2 drawn (milestone 2, part 2)
+
+CI run of commit @COMMIT@: mix and COMP2 from their extracted layout (capacitance only,
+COMP2's fingers merged into its schematic devices), the other blocks from their schematics.
+Mismatch figures are of new dies: the netlist that the fixed seeds draw on changed.
+
+| ID | What the drawing touches | Bench or row | Schematic (5678a3b) | Extracted (@COMMIT@) | Status |
+|---|---|---|---|---|---|
+| R1 | COMP2 settled before COMP1 arms | `c2_ready` | 0.632 ns ff_hot | 0.405 ns ff_hot (tt 0.705) | met (limit 0.2) |
+| R4 | noise with the drawn chain's bandwidth | `noise` | 334.9 uV ss_hot | 355.1 uV ss_hot (tt 338.2, ss_cold 319.6) | met (limit 400) |
+| R5 | COMP2's offset, new dies | `comp2_offset_sigma`; COMP2 alone, extracted: `comp2_vos` (signoff/comp2.toml) | 1.72 mV | 1.68 mV; alone 1.52 mV | met (limit 3) |
+| R6 | vth calibration, new dies | `vth_cal_in_range` | 25.3..99.8 mV | -10.3..89.3 mV | met |
+| R7 | arming margin | `arm_margin` | 1.237 ns ss_hot | 1.743 ns ss_hot | met (limit 0.5) |
+| R12, R21 | C_in with drawn straps, not the 30 fF estimate | `comp2_alpha` = C_in / C | 0.141 ss_hot (C_in + 30 fF) | 0.143 ss_hot (C_in 303 fF) | met (limit 0.15) |
+| R13 | walk with the extracted core; back-end wiring | `walk_full_width`, `walk_typical`, `walk_sensitivity` | 281.6 ps ss_cold, 134.4 tt; 2.69 ps/fF | 326.8 ps ss_cold, 190.9 tt; 2.36 ps/fF (e_p) | met |
+| R16, R22 | monitor against OUT, new dies | `mon_gap`, `mon_gap_corners` | 0.038 mV; 0.0017 | 0.048 mV (tt sample 11); 0 | met (limit 0.05) |
+| R17 | drawn with the kit's generators only | drc, lvs, pex of `signoff/mix.toml`, `signoff/comp2.toml` | — | both SIGNOFF PASS: mix 4 devices, COMP2 48 (the merged netlist) match; no DRC error | met |
+| R20 | the drawn blocks' own configurations | `signoff/mix.toml` (`mix_match` 0.394 %, limit 0.5), `signoff/comp2.toml` (`comp2_vos` 1.52 mV, limit 3) | — | both include their locked limits; lock check passes | met |
+| R24 | new mismatch draws; CI time | this table; `.ci/run` | CI 18.8 min on 8 cores, 129 CPU-min | CI @MIN@ min on 8 cores, @CPU@ CPU-min (about @TWO@ min on 2 cores) | met (30 min on 8 cores, 120 on 2) |
+| second review, case 1 | trimmed walk | `trimmed_walk` | 449 ps ss_hot | 521 ps ff_hot sample 2 (tt 251, ss_cold 425, ss_hot 461) | met (limit 1000) |
+
+Walk split with the drawn core (walk script, CI run; 20 mV / 600 mV, the difference in
+brackets):
+
+| corner | m crosses zero | m → c2 | c2 → OUT | walk |
+|---|---|---|---|---|
+| tt | 1299 / 1187 ps (112) | 2850 / 2813 ps (36) | 339 / 327 ps (12) | 191 ps |
+| ss_cold | 2861 / 2629 ps (232) | 3275 / 3216 ps (59) | 579 / 552 ps (27) | 327 ps |
+
+COMP2's drawn wiring adds about 0.6 ns from m's crossing to c2 at tt and 80 ps to the
+difference between the amplitudes' m -> c2 delays; which wiring costs what is in the design
+failures (Layout).
