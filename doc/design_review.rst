@@ -24,7 +24,8 @@ with vth at -100 mV) and its walk is measured at the corner, with the walk scrip
 checks (one OUT edge, c1_d before c2's crossing edge).  The project row ``trimmed_walk``
 runs it on 10 samples at each of the four corners.  With the first cut one sample at
 ss_cold walked 1020 to 1048 ps; after COMP2's back end was redone (milestone 2) the worst of
-the 40 samples walks 449 ps (ss_hot), ``docs/attempts/trimmed_walk.md``.
+the 40 samples walks 449 ps (ss_hot), and with the mixer and COMP2 drawn and extracted
+(milestone 2, part 2; new mismatch draws) 521 ps (ff_hot), ``docs/attempts/trimmed_walk.md``.
 
 Case 2: calibrating vth against c1_mon depends on the sweep direction
 ---------------------------------------------------------------------

@@ -38,15 +38,15 @@ delayed output c1_d, the monitor c2_mon.
 
 ## Results
 
-Run: `bash .ci/run` on a clean clone of commit @COMMIT@, with a read-only copy of shared/
+Run: `bash .ci/run` on a clean clone of commit eb2dea3, with a read-only copy of shared/
 beside the clone as CI lays it (`make walk`, then `make test`: the walk script's tests,
 `make layout`, then `signoff run` of `signoff/mix.toml`, `signoff/comp2.toml` and
 `signoff/fandcf.toml`). The mixer and COMP2 are simulated from their extracted layout
 (capacitance only; see Layout below), every other block from its schematic netlist; signoff
 words each row "met on the schematic" while any block of the run is a schematic. The c2
 route (COMP2 to the AND, top level) is an estimated 20 fF, marked in `cells/fandcf.spice`.
-The run took @MIN@ minutes on 8 cores (@CPU@ CPU-minutes, so about @TWO@ minutes on a 2-core
-machine) and ended "@COUNTS@". Verdicts: mix and comp2 **SIGNOFF PASS**; fandcf
+The run took 20.0 minutes on 8 cores (135 CPU-minutes, so about 68 minutes on a 2-core
+machine) and ended "36 passed, 0 failed". Verdicts: mix and comp2 **SIGNOFF PASS**; fandcf
 **SIGNOFF OPEN**: its one failed item (the model, milestone 3) stands on `signoff/pending`;
 the IP is not signed off.
 
@@ -194,10 +194,11 @@ Notes on the extraction that the whole circuit simulates:
   walk at tt was 213.48 ps merged against 213.54 ps per finger (one run each, earlier drawing).
 - The extraction renumbers nothing that the benches name (the merged devices keep their
   schematic names), but the mismatch draws of the fixed seeds fall on a netlist of another
-  order, and mix's and COMP2's extracted devices draw again: every mismatch figure below is
-  of new dies; the schematic's figures beside them are of the old ones.
+  order, and mix's and COMP2's extracted devices draw again: every mismatch figure of the
+  extracted column in the results above is of new dies; the schematic's beside them are of
+  the old ones.
 - The c2 route from COMP2 to the AND stays undrawn in the top level: the 20 fF estimate in
-  `cells/fandcf.spice` stands until the whole IP is drawn (the specification's milestone 2).
+  `cells/fandcf.spice` stands until the whole IP is drawn (the specification, milestone 2).
 - Only avss taps the substrate in the drawn blocks (dvss has no device in them), so the two
   grounds are not shorted in any extraction.
 - The back draws its pairs' and tails' column metal1 over part of each finger to cut the

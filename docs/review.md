@@ -6,7 +6,7 @@ a row or a test here; the figure and the run that made it stand beside it. In th
 three tables "CI run" means `bash .ci/run` on a clean clone of commit 5678a3b (`make walk`,
 the walk script's tests and `signoff run signoff/fandcf.toml`; schematic netlists, no layout
 drawn yet; the c2 route an estimated 20 fF). The last table, "With mix and COMP2 drawn",
-gives the figures that the drawing moved, from the CI run of commit @COMMIT@ named in the
+gives the figures that the drawing moved, from the CI run of commit eb2dea3 named in the
 README's results (mix and COMP2 from their extraction). Other figures name their
 `signoff sim` command, corner and commit. Second-review cases are in `doc/design_review.rst`.
 
@@ -79,11 +79,11 @@ under. These are written down here and gate nothing.
 
 ## With mix and COMP2 drawn (milestone 2, part 2)
 
-CI run of commit @COMMIT@: mix and COMP2 from their extracted layout (capacitance only,
+CI run of commit eb2dea3: mix and COMP2 from their extracted layout (capacitance only,
 COMP2's fingers merged into its schematic devices), the other blocks from their schematics.
 Mismatch figures are of new dies: the netlist that the fixed seeds draw on changed.
 
-| ID | What the drawing touches | Bench or row | Schematic (5678a3b) | Extracted (@COMMIT@) | Status |
+| ID | What the drawing touches | Bench or row | Schematic (5678a3b) | Extracted (eb2dea3) | Status |
 |---|---|---|---|---|---|
 | R1 | COMP2 settled before COMP1 arms | `c2_ready` | 0.632 ns ff_hot | 0.405 ns ff_hot (tt 0.705) | met (limit 0.2) |
 | R4 | noise with the drawn chain's bandwidth | `noise` | 334.9 uV ss_hot | 355.1 uV ss_hot (tt 338.2, ss_cold 319.6) | met (limit 400) |
@@ -95,7 +95,7 @@ Mismatch figures are of new dies: the netlist that the fixed seeds draw on chang
 | R16, R22 | monitor against OUT, new dies | `mon_gap`, `mon_gap_corners` | 0.038 mV; 0.0017 | 0.048 mV (tt sample 11); 0 | met (limit 0.05) |
 | R17 | drawn with the kit's generators only | drc, lvs, pex of `signoff/mix.toml`, `signoff/comp2.toml` | — | both SIGNOFF PASS: mix 4 devices, COMP2 48 (the merged netlist) match; no DRC error | met |
 | R20 | the drawn blocks' own configurations | `signoff/mix.toml` (`mix_match` 0.394 %, limit 0.5), `signoff/comp2.toml` (`comp2_vos` 1.52 mV, limit 3) | — | both include their locked limits; lock check passes | met |
-| R24 | new mismatch draws; CI time | this table; `.ci/run` | CI 18.8 min on 8 cores, 129 CPU-min | CI @MIN@ min on 8 cores, @CPU@ CPU-min (about @TWO@ min on 2 cores) | met (30 min on 8 cores, 120 on 2) |
+| R24 | new mismatch draws; CI time | this table; `.ci/run` | CI 18.8 min on 8 cores, 129 CPU-min | CI 20.0 min on 8 cores, 135 CPU-min (about 68 min on 2 cores) | met (30 min on 8 cores, 120 on 2) |
 | second review, case 1 | trimmed walk | `trimmed_walk` | 449 ps ss_hot | 521 ps ff_hot sample 2 (tt 251, ss_cold 425, ss_hot 461) | met (limit 1000) |
 
 Walk split with the drawn core (walk script, CI run; 20 mV / 600 mV, the difference in

@@ -46,3 +46,6 @@ Run: `.ci/run` on a clean clone of commit d9e3e10: sample 14 gave no figure (its
 offset left COMP1 unarmed at vth = -100 mV; `docs/failures.md`). After COMP1's preamp-2 and
 stage-3 pairs were widened, `.ci/run` on a clean clone of commit 5678a3b: 0.292 mV worst
 (sample 15), 30 of 30 samples within 0.5 mV.
+Check with the mixer and COMP2 drawn (milestone 2, part 2): `.ci/run` on a clean clone of
+commit eb2dea3, mix and COMP2 from their extracted layout (new mismatch draws): 0.316 mV
+worst (sample 17), 30 of 30 samples within 0.5 mV. Still met.

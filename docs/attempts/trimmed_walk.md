@@ -38,3 +38,7 @@ Figure (5678a3b): 449 ps worst, ss_hot sample 2; per corner worst tt 188, ss_col
 ss_hot 449, ff_hot 420 ps; 40 of 40 samples within 1000 ps; the nominal walk at ss_cold
 282 ps (886 before). d9e3e10 gave 449.65 ps, the same sample.
 Reading: met; the row left the pending list.
+Check with the mixer and COMP2 drawn (milestone 2, part 2; no design change aimed at this row):
+`.ci/run` on a clean clone of commit eb2dea3, mix and COMP2 from their extracted layout
+(new mismatch draws): 521 ps worst, ff_hot sample 2; per corner worst tt 251, ss_cold 425,
+ss_hot 461, ff_hot 521 ps; 40 of 40 samples within 1000 ps. Still met.
