@@ -1,0 +1,267 @@
+#!/usr/bin/env tclsh
+# model_params.tcl -- writes the Verilog-A model's card for one corner from the modelfit
+# bench's figures at that corner.  Its output, model/params_CORNER.spice, is a generated file.
+#
+# Usage: tclsh tools/model_params.tcl CORNER RUNDIR OSDI OUT
+#   RUNDIR  the modelfit bench's run folder at CORNER (run.sp, run.log), e.g.
+#           build/signoff/fandcf.sim.modelfit/spec/modelfit/tt
+#   OSDI    the compiled model (build/model/fandcf.osdi); OUT the card to write
+#
+# Most values are the bench's figures as printed (gains, swings, thresholds, currents, the
+# COMP2 stages' own group delays).  Six are fitted by running the model itself on the
+# bench's 20 mV pulse (and 600 mV for COMP1) until its own figure equals the bench's, in the
+# signal's order, each stage taking the one before it as already fitted:
+#   tf, tau,      m's lobe peak time, lobe height and      tpk_20, lobe_20, tstar_20
+#   alpha         zero crossing
+#   s2            COMP2's time scale (t1..t4, t5m, t5c)    dc2_20 (m -> c2)
+#   tand          the AND and driver                       dout_20 (c2 -> out)
+#   tc1a, tc1b    COMP1's chain and decision poles         c1fire_20, c1fire_600
+#   tc1d          andout's c1 -> c1_d delay                dc1d_20
+# The temperature coefficients come from the bench's 100 mV runs at 0 C, the corner and 70 C.
+source [file join [file dirname [info script]] modeldeck.tcl]
+
+lassign $argv corner rundir osdi out
+if {$out eq ""} { puts stderr "usage: model_params.tcl CORNER RUNDIR OSDI OUT"; exit 2 }
+set osdi [file normalize $osdi]
+set fig [md_figures [file join $rundir run.log]]
+proc F {name} {
+    global fig corner
+    if {![dict exists $fig $name]} { error "modelfit $corner: no figure $name" }
+    return [dict get $fig $name]
+}
+
+# the corner's supply and temperature, as signoff wrote them into the bench's deck
+set f [open [file join $rundir run.sp]]; set deck [read $f]; close $f
+regexp -line {^\.temp\s+(\S+)} $deck -> temp
+regexp -line {^\.param vdd=(\S+)} $deck -> vdd
+regexp -line {^\.param dvdd=(\S+)} $deck -> dvdd
+regexp -line {^\* run at (.*)$} $deck -> runat
+
+# ---- direct values: card dict and one comment per value ----
+set card [dict create]
+set why [dict create]
+proc P {k v w} { global card why; dict set card $k [format %.6g $v]; dict set why $k $w }
+
+P tnom_c $temp "the corner's temperature"
+P cin [expr {[F cin_ff] * 1e-15}] "cin_ff = [F cin_ff] (a pin, differential drive, 10 MHz)"
+P gf [F gf] "gf = [F gf] (pins to f at 100 kHz)"
+# compression: f(600 mV) = gf vc tanh(0.6 / vc); solve tanh(x)/x = ratio by bisection
+set ratio [expr {[F f600_mv] / ([F gf] * 600.0)}]
+if {$ratio >= 0.9999} { set vc 100.0 } else {
+    set lo 1e-6; set hi 20.0
+    for {set i 0} {$i < 100} {incr i} {
+        set x [expr {($lo + $hi) / 2}]
+        if {tanh($x) / $x > $ratio} { set lo $x } else { set hi $x }
+    }
+    set vc [expr {0.6 / $x}]
+}
+P vc $vc "f600_mv = [F f600_mv]: f(600 mV) / (gf 600 mV) = [format %.4f $ratio] = tanh(x)/x, vc = 0.6 V / x"
+P tdiv 2.27e-8 "div10's out pole, 0.9 R C ~ 7 MHz (cells/div10.spice; no bench figure: it only shapes pin steps)"
+P kofs [F kofs] "kofs = [F kofs] (COMP2 copy, ofd over m, 100 kHz)"
+P kth [expr {[F vtr_mv] / 5.0}] "vtr_mv = [F vtr_mv] at vth = 50 mV (5 mV at thd - thr)"
+P hyst [expr {([F vtr_mv] - [F vtf_mv]) * 1e-3}] "vtr_mv - vtf_mv = [F vtr_mv] - [F vtf_mv]"
+foreach i {1 2 3 4 5} { P a$i [F a$i] "a$i = [F a$i] (COMP2 copy, stage $i at 100 kHz)" }
+foreach i {1 2 3 4} { P l$i [F l${i}_v] "l${i}_v = [F l${i}_v] (COMP2 copy, stage $i swing, +/-0.6 V in)" }
+P l5 [expr {([F c2hi_v] - [F c2lo_v]) / 2}] "(c2hi_v - c2lo_v)/2 = ([F c2hi_v] - [F c2lo_v])/2"
+P ac1 [F ac1] "ac1 = [F ac1] (f to o5a - o5b at 100 kHz)"
+P lc1 [F lc1_v] "lc1_v = [F lc1_v] (o5a - o5b, half its swing on the slow ramp)"
+P wd [expr {0.02 * [F lc1_v]}] "a model constant: 2 % of lc1 (a sharp decision)"
+P vsw 0.5 "a model constant: the AND's inputs switch at dvdd/2"
+P wsw 0.03 "a model constant: 30 mV logic transition width"
+P rout [expr {[F rise_out_ps] * 1e-12 / (2.197 * 0.5e-12)}] "rise_out_ps = [F rise_out_ps] into 0.5 pF (10-90 % = 2.2 R C)"
+P rmon [expr {5 * [F rise_out_ps] * 1e-12 / (2.197 * 0.5e-12)}] "a model constant: 5 rout, the monitors' 0.1 pF loads then have the driver's RC"
+P iavdd [expr {[F iavdd_ma] * 1e-3}] "iavdd_ma = [F iavdd_ma] (idle, before the pulse)"
+P idvdd [expr {[F idvdd_ma] * 1e-3}] "idvdd_ma = [F idvdd_ma] (idle)"
+P rib [expr {[F ibias_v] / 20e-6}] "ibias_v = [F ibias_v] at 20 uA"
+# temperature coefficients about the corner, from the 100 mV runs at 0 C and 70 C
+P tcf [expr {([F fdel_t70] - [F fdel_t0]) / (70.0 * [F fdel_100])}] \
+    "(fdel_t70 - fdel_t0) / (70 fdel_100) = ([F fdel_t70] - [F fdel_t0]) / (70 x [F fdel_100])"
+set l0 [expr {[F tstar_t0] - [F fdel_t0] + 5}]
+set l70 [expr {[F tstar_t70] - [F fdel_t70] + 5}]
+set lc [expr {[F tstar_100] - [F fdel_100] + 5}]
+P tct [expr {($l70 - $l0) / (70.0 * $lc)}] \
+    "m's crossing from the start of f's ramp (tstar - fdel + 5 ns): [format %.4f $l0] ns at 0 C, [format %.4f $l70] at 70 C, [format %.4f $lc] at the corner"
+P tcc2 [expr {([F dc2_t70] - [F dc2_t0]) / (70.0 * [F dc2_100])}] \
+    "(dc2_t70 - dc2_t0) / (70 dc2_100) = ([F dc2_t70] - [F dc2_t0]) / (70 x [F dc2_100])"
+P tcand [expr {([F dout_t70] - [F dout_t0]) / (70.0 * [F dout_100])}] \
+    "(dout_t70 - dout_t0) / (70 dout_100) = ([F dout_t70] - [F dout_t0]) / (70 x [F dout_100])"
+
+# ---- fitted values: start from the bench's small-signal figures ----
+P tf [expr {[F fdel_20] * 1e-9}] "start"
+P tau [expr {[F gd_lat_ns] / 2.14 * 1e-9}] "start"
+P alpha 0.14 "start"
+set t5m0 [expr {[F t5m_ns] * 1e-9}]
+set t5c0 [expr {([F gd5_ns] - [F t5m_ns] / 2) * 1e-9}]
+set s2 1.0
+proc set_s2 {s} {
+    global s2 t5m0 t5c0
+    set s2 $s
+    foreach i {1 2 3 4} { P t$i [expr {$s * [F t${i}_ns] * 1e-9}] "fit" }
+    P t5m [expr {$s * $t5m0}] "fit"
+    P t5c [expr {$s * $t5c0}] "fit"
+}
+set_s2 1.0
+P tand 1e-10 "start"
+P tc1a [expr {[F gd_c1_ns] * 1e-9}] "start"
+P tc1b 2e-10 "start"
+P tc1d [expr {[F dc1d_20] / 0.69 * 1e-9}] "start"
+
+set work [file normalize build/model/fit_$corner]
+file mkdir $work
+set header ".param vdd=$vdd dvdd=$dvdd"
+set nrun 0
+proc model {amps} {
+    global work osdi header card temp nrun dvdd
+    incr nrun
+    set deck [file join $work fit.sp]
+    md_deck $deck model "$header\n.temp $temp" $amps 0.05 0 $card $osdi [pwd]
+    return [md_run $deck $amps [expr {$dvdd / 2}]]
+}
+# the model's figures in ns, named as the bench's (those its amplitudes give)
+proc mfig {r} {
+    set m [dict create]
+    foreach a {20 600} {
+        if {![dict exists $r edge_${a}_ps]} continue
+        foreach k {fdel tpk tm tc2 edge c1 c1d} { set $k [dict get $r ${k}_${a}_ps] }
+        dict set m fdel_$a [expr {$fdel / 1e3}]
+        dict set m tpk_$a [expr {$tpk / 1e3}]
+        dict set m lobe_$a [dict get $r lobe_${a}_mv]
+        dict set m tstar_$a [expr {$tm / 1e3}]
+        dict set m dc2_$a [expr {($tc2 - $tm) / 1e3}]
+        dict set m dout_$a [expr {($edge - $tc2) / 1e3}]
+        dict set m c1fire_$a [expr {$c1 / 1e3}]
+        dict set m dc1d_$a [expr {($c1d - $c1) / 1e3}]
+    }
+    return $m
+}
+proc G {k} { global card; dict get $card $k }
+
+# one parameter, one figure: secant on err(p) = model - bench, from p0 and p0 * 1.1
+proc fit1 {par figname {amps {20 600}} {tol 0.001}} {
+    global card
+    set target [F $figname]
+    set p0 [G $par]
+    set e0 [expr {[dict get [mfig [model $amps]] $figname] - $target}]
+    set p1 [expr {$p0 * 1.1}]
+    for {set i 0} {$i < 12} {incr i} {
+        dict set card $par [format %.6g $p1]
+        set e1 [expr {[dict get [mfig [model $amps]] $figname] - $target}]
+        if {abs($e1) < $tol} { return }
+        if {$e1 == $e0} { break }
+        set p2 [expr {$p1 - $e1 * ($p1 - $p0) / ($e1 - $e0)}]
+        if {$p2 <= 0} { set p2 [expr {$p1 / 2}] }
+        set p0 $p1; set e0 $e1; set p1 $p2
+    }
+    error "fit of $par to $figname did not converge (last error [format %.4f $e1] ns)"
+}
+# n parameters, n figures: Newton with a finite-difference Jacobian (2 % steps), damped to
+# at most a factor of 2 a step and never below zero
+proc solve {A b} {
+    # Gaussian elimination with partial pivoting; A a list of rows
+    set n [llength $b]
+    for {set i 0} {$i < $n} {incr i} { lset A $i [concat [lindex $A $i] [lindex $b $i]] }
+    for {set c 0} {$c < $n} {incr c} {
+        set p $c
+        for {set r $c} {$r < $n} {incr r} {
+            if {abs([lindex $A $r $c]) > abs([lindex $A $p $c])} { set p $r }
+        }
+        set t [lindex $A $c]; lset A $c [lindex $A $p]; lset A $p $t
+        set piv [lindex $A $c $c]
+        if {$piv == 0} { error "singular Jacobian" }
+        for {set r 0} {$r < $n} {incr r} {
+            if {$r == $c} continue
+            set k [expr {[lindex $A $r $c] / $piv}]
+            for {set j $c} {$j <= $n} {incr j} {
+                lset A $r $j [expr {[lindex $A $r $j] - $k * [lindex $A $c $j]}]
+            }
+        }
+    }
+    set x {}
+    for {set i 0} {$i < $n} {incr i} { lappend x [expr {[lindex $A $i $n] / [lindex $A $i $i]}] }
+    return $x
+}
+proc fitn {pars figs {amps {20 600}} {tol 0.001}} {
+    global card
+    set n [llength $pars]
+    for {set it 0} {$it < 15} {incr it} {
+        set r [mfig [model $amps]]
+        set e {}; set ok 1
+        foreach fg $figs {
+            set ei [expr {[dict get $r $fg] - [F $fg]}]
+            lappend e $ei
+            if {abs($ei) > $tol * max(1.0, abs([F $fg]))} { set ok 0 }
+        }
+        if {$ok} { return }
+        set J {}
+        foreach fg $figs { lappend J [lrepeat $n 0.0] }
+        set j 0
+        foreach pa $pars {
+            set v [G $pa]
+            dict set card $pa [format %.6g [expr {$v * 1.02}]]
+            set r2 [mfig [model $amps]]
+            set i 0
+            foreach fg $figs {
+                lset J $i $j [expr {([dict get $r2 $fg] - [F $fg] - [lindex $e $i]) / ($v * 0.02)}]
+                incr i
+            }
+            dict set card $pa [format %.6g $v]
+            incr j
+        }
+        set neg {}
+        foreach ei $e { lappend neg [expr {-$ei}] }
+        set d [solve $J $neg]
+        foreach pa $pars di $d {
+            set v [G $pa]
+            dict set card $pa [format %.6g [expr {max($v / 2, min($v * 2, $v + $di))}]]
+        }
+    }
+    error "fit of $pars to $figs did not converge (errors $e)"
+}
+
+fitn {tf tau alpha} {tpk_20 tstar_20 lobe_20} {20}
+dict set why tf "fitted with tau and alpha: the model's m at 20 mV has the bench's lobe peak time, lobe and zero crossing, tpk_20 = [F tpk_20] ns, lobe_20 = [F lobe_20] mV, tstar_20 = [F tstar_20] ns (f's own 50 % delay, fdel_20 = [F fdel_20] ns, is not fitted: m sets the edge)"
+dict set why tau "fitted with tf and alpha (above); start: gd_lat_ns = [F gd_lat_ns] = tau (2 + alpha)"
+dict set why alpha "fitted with tf and tau (above)"
+# COMP2's time scale: one factor on the stages' own AC group delays
+set target [F dc2_20]
+proc fit_s2 {} {
+    global target
+    set s0 1.0; set_s2 $s0
+    set e0 [expr {[dict get [mfig [model {20}]] dc2_20] - $target}]
+    set s1 1.1
+    for {set i 0} {$i < 12} {incr i} {
+        set_s2 $s1
+        set e1 [expr {[dict get [mfig [model {20}]] dc2_20] - $target}]
+        if {abs($e1) < 0.001} { return }
+        set s [expr {$s1 - $e1 * ($s1 - $s0) / ($e1 - $e0)}]
+        set s0 $s1; set e0 $e1; set s1 $s
+    }
+    error "fit of COMP2's time scale did not converge"
+}
+fit_s2
+foreach i {1 2 3 4} {
+    dict set why t$i "t${i}_ns = [F t${i}_ns] (stage $i's own group delay at 1 MHz) x s2 = [format %.4f $s2]"
+}
+dict set why t5m "t5m_ns = [F t5m_ns] (e -> pg) x s2"
+dict set why t5c "(gd5_ns - t5m_ns/2) = ([F gd5_ns] - [F t5m_ns]/2) x s2; s2 fitted: the model's m -> c2 delay at 20 mV = dc2_20 = [F dc2_20] ns"
+fit1 tand dout_20 {20}
+dict set why tand "fitted: the model's c2 -> out delay at 20 mV = dout_20 = [F dout_20] ns"
+fitn {tc1a tc1b} {c1fire_20 c1fire_600} {20 600}
+dict set why tc1a "fitted with tc1b: the model's c1 at 20 and 600 mV = c1fire_20 = [F c1fire_20], c1fire_600 = [F c1fire_600] ns (start: gd_c1_ns = [F gd_c1_ns])"
+dict set why tc1b "fitted with tc1a (above)"
+fit1 tc1d dc1d_20 {20}
+dict set why tc1d "fitted: the model's c1 -> c1_d delay at 20 mV = dc1d_20 = [F dc1d_20] ns"
+
+# ---- the card ----
+set o [open $out w]
+puts $o "* fandcf Verilog-A model (model/fandcf.va): the card for corner $corner ($runat)."
+puts $o "* GENERATED by tools/model_params.tcl from the modelfit bench (benches/modelfit.sp) run at"
+puts $o "* this corner (make model-params); do not edit.  Each value names the bench figure it"
+puts $o "* comes from (times in the figures in ns, voltages in mV unless named _v); $nrun model runs fitted it."
+puts $o ".model fandcf_$corner fandcf"
+dict for {k v} $card {
+    puts $o "* $k: [dict get $why $k]"
+    puts $o "+ $k=$v"
+}
+close $o
+puts "model_params $corner: $out ($nrun model runs)"
