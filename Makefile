@@ -10,12 +10,18 @@
 #   make signoff               the sign-off run alone
 #   make plots                 the datasheet's plots from the last runs
 #   make layout-png            the layout pictures docs/layout_*.png from the built GDS
+#   make model                 the Verilog-A model, compiled by OpenVAF (build/model/fandcf.osdi);
+#                              signoff loads it in every run ([spice] osdi)
+#   make model-params          the model's cards model/params_CORNER.spice from the modelfit
+#                              bench at the four corners (generated files, committed)
+#   make model-sweeps          the datasheet's model sweeps with their transistor points
+#                              (docs/model_*.png, build/model/sweeps/summary.txt)
 CONFIG  := signoff/fandcf.toml
 BENCH   ?= walk
 CORNER  ?= tt
 SIMDIR   = build/signoff/fandcf.sim.$(BENCH)/spec/$(BENCH)/$(CORNER)
 
-.PHONY: deps layout layout-png walk test unit signoff signoff-blocks signoff-mix signoff-comp2 sim plots clean
+.PHONY: deps layout layout-png model model-params model-sweeps walk test unit signoff signoff-blocks signoff-mix signoff-comp2 sim plots clean
 
 # Debian packages the jobs use; ngspice, signoff and the kit come with the machine.
 DEPS_CMDS := tclsh patch gnuplot
@@ -27,6 +33,8 @@ deps:
 	  apt-get update -qq && apt-get install -y -qq tcl patch gnuplot-nox >/dev/null || exit 1; \
 	fi; \
 	for c in $(DEPS_CMDS); do command -v $$c >/dev/null || { echo "missing after install: $$c"; exit 1; }; done
+	@# the machine's own tools, which no package installs
+	@for c in ngspice magic openvaf signoff; do command -v $$c >/dev/null || { echo "missing: $$c (comes with the machine)"; exit 1; }; done
 
 WALKDIR := build/signoff/fandcf.sim.walk/spec/walk/tt
 
@@ -51,10 +59,36 @@ layout:
 	signoff extract signoff/comp2.toml comp2 -D merged=
 	tclsh tools/merge_fingers.tcl comp2 build/extracted/comp2.spice cells/comp2.spice build/layout/comp2.merged.spice
 
+# ---- the Verilog-A model
+CORNERS := tt ss_cold ss_hot ff_hot
+MFDIR   := build/signoff/fandcf.sim.modelfit/spec/modelfit
+comma   := ,
+empty   :=
+space   := $(empty) $(empty)
+
+model: build/model/fandcf.osdi
+
+build/model/fandcf.osdi: model/fandcf.va
+	@command -v openvaf >/dev/null || { echo "missing: openvaf (comes with the machine)"; exit 1; }
+	mkdir -p build/model
+	openvaf model/fandcf.va -o $@
+
+model-params: deps layout model
+	signoff sim -j 4 $(CONFIG) modelfit --corner $(subst $(space),$(comma),$(CORNERS)) --samples 0
+	for c in $(CORNERS); do tclsh tools/model_params.tcl $$c $(MFDIR)/$$c build/model/fandcf.osdi model/params_$$c.spice || exit 1; done
+
+# transistor points first (walk at every corner; tempedge and ofsedge at tt), then the
+# model's sweeps and the plots
+model-sweeps: deps layout model
+	signoff sim -j 4 $(CONFIG) walk --corner $(subst $(space),$(comma),$(CORNERS)) --samples 0
+	signoff sim -j 2 $(CONFIG) tempedge ofsedge --corner tt --samples 0
+	tclsh tools/model_sweeps.tcl build/model/sweeps
+	gnuplot -e "dir='build/model/sweeps'; docs='docs'; tag='make model-sweeps at commit $$(git rev-parse --short HEAD)'" tools/plot_model.gp
+
 layout-png: layout
 	for b in $(DRAWN); do $(PYTHON_EXE) tools/layout_png.py build/layout/$$b.gds docs/layout_$$b.png 900 || exit 1; done
 
-walk: deps layout
+walk: deps layout model
 	mkdir -p build
 	signoff sim $(CONFIG) walk --corner tt --samples 0
 	tclsh tools/walk.tcl $(WALKDIR) > build/walk_tt.txt; s=$$?; cat build/walk_tt.txt; exit $$s
@@ -74,10 +108,10 @@ signoff-mix: layout
 signoff-comp2: layout
 	signoff run signoff/comp2.toml
 
-signoff: layout
+signoff: layout model
 	signoff run $(CONFIG)
 
-sim:
+sim: model
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
 plots: deps

@@ -15,7 +15,7 @@ fandcf modelfit: the figures that set the Verilog-A model's card at the corner
 *     gd5_ns (e -> c2), cm2_v (m common mode), COMP1: ac1 ((o5a - o5b)/f at 100 kHz),
 *     gd_c1_ns (f -> o5 at 1 MHz); ibias_v (the ibias pin); kofs (COMP2 copy: gain from ofd
 *     over gain from m at 100 kHz).
-*   dc: f600_mv (f at 600 mV in, to fit compression), l1_v..l4_v, c2hi_v, c2lo_v (the COMP2
+*   dc: f300_mv, f600_mv (f at 300 and 600 mV in, to fit compression), l1_v..l4_v, c2hi_v, c2lo_v (the COMP2
 *     copy's stage swings over +/-0.6 V at its input).
 *   slow ramp: vtr_mv, vtf_mv (COMP1's rising and falling trip, input-referred, vth = 50 mV),
 *     lc1_v (half the swing of o5a - o5b, the end of COMP1's preamp chain).
@@ -156,11 +156,13 @@ let kofs = vm(gc22) / $amv
 print kofs
 alter vof2 ac = 0
 * ---- large signal, DC ----
-dc vd -0.6 0.6 0.6
+dc vd -0.6 0.6 0.3
 let f = v(xdut.f_p) - v(xdut.f_n)
+meas dc f300 find f at=0.3
 meas dc f600 find f at=0.6
+let f300_mv = f300 * 1000
 let f600_mv = f600 * 1000
-print f600_mv
+print f300_mv f600_mv
 dc vd2 -0.6 0.6 0.01
 let l1 = abs(v(x2.o1_p) - v(x2.o1_n))
 let l2 = abs(v(x2.o2_p) - v(x2.o2_n))

@@ -45,17 +45,28 @@ proc P {k v w} { global card why; dict set card $k [format %.6g $v]; dict set wh
 P tnom_c $temp "the corner's temperature"
 P cin [expr {[F cin_ff] * 1e-15}] "cin_ff = [F cin_ff] (a pin, differential drive, 10 MHz)"
 P gf [F gf] "gf = [F gf] (pins to f at 100 kHz)"
-# compression: f(600 mV) = gf vc tanh(0.6 / vc); solve tanh(x)/x = ratio by bisection
-set ratio [expr {[F f600_mv] / ([F gf] * 600.0)}]
-if {$ratio >= 0.9999} { set vc 100.0 } else {
-    set lo 1e-6; set hi 20.0
-    for {set i 0} {$i < 100} {incr i} {
-        set x [expr {($lo + $hi) / 2}]
-        if {tanh($x) / $x > $ratio} { set lo $x } else { set hi $x }
-    }
-    set vc [expr {0.6 / $x}]
+# compression: f(A) = gf A / (1 + (A/vc)^pc)^(1/pc) through f at 300 and 600 mV: for a
+# trial pc, vc follows from 600 mV; pc by bisection until 300 mV agrees too
+set r3 [expr {[F f300_mv] / ([F gf] * 300.0)}]
+set r6 [expr {[F f600_mv] / ([F gf] * 600.0)}]
+proc vc_of {p r6} { expr {0.6 / pow(pow($r6, -$p) - 1, 1.0 / $p)} }
+proc r3_of {p r6} {
+    set vc [vc_of $p $r6]
+    expr {1.0 / pow(1 + pow(0.3 / $vc, $p), 1.0 / $p)}
 }
-P vc $vc "f600_mv = [F f600_mv]: f(600 mV) / (gf 600 mV) = [format %.4f $ratio] = tanh(x)/x, vc = 0.6 V / x"
+if {$r6 >= 0.9999 || $r3 >= 0.99999} { set pc 2.0; set vc 100.0 } else {
+    # r3 falls towards 1 as pc grows (a harder knee compresses less at 300 mV)
+    set lo 1.01; set hi 12.0
+    if {[r3_of $lo $r6] > $r3} { set pc $lo } elseif {[r3_of $hi $r6] < $r3} { set pc $hi } else {
+        for {set i 0} {$i < 60} {incr i} {
+            set pc [expr {($lo + $hi) / 2}]
+            if {[r3_of $pc $r6] < $r3} { set lo $pc } else { set hi $pc }
+        }
+    }
+    set vc [vc_of $pc $r6]
+}
+P vc $vc "f300_mv = [F f300_mv], f600_mv = [F f600_mv]: f / (gf A) = [format %.4f $r3] at 300 mV, [format %.4f $r6] at 600 mV"
+P pc $pc "fitted with vc (above): the knee law through both points"
 P tdiv 2.27e-8 "div10's out pole, 0.9 R C ~ 7 MHz (cells/div10.spice; no bench figure: it only shapes pin steps)"
 P kofs [F kofs] "kofs = [F kofs] (COMP2 copy, ofd over m, 100 kHz)"
 P kth [expr {[F vtr_mv] / 5.0}] "vtr_mv = [F vtr_mv] at vth = 50 mV (5 mV at thd - thr)"

@@ -36,8 +36,8 @@ proc md_model_line {name card} {
 # root (cells/fandcf.spice, benches/fixture.spice, benches/pulse.spice).  Writes each
 # amplitude's waveforms to WAVE_A.dat beside the deck (time vin out c1d c2 m c1, c1d, c2 and
 # c1 as fractions of their supply).  Prints per amplitude A, in ps from the input's 50 %
-# crossing: edge_A_ps (out's dvdd/2), tm_A_ps (m's zero crossing), tpk_A_ps (m's lobe peak;
-# lobe_A_mv its height), fdel_A_ps (f's 50 %), tc2_A_ps (c2's mid crossing after m's),
+# crossing: edge_A_ps (out's dvdd/2), tm_A_ps (m's zero crossing; mslope_A its falling slope
+# there, mV/ns), tpk_A_ps (m's lobe peak; lobe_A_mv its height), fdel_A_ps (f's 50 %), tc2_A_ps (c2's mid crossing after m's),
 # c1_A_ps, c1d_A_ps (c1's and c1_d's mid crossings); md_run adds nedge_A (out's rising
 # dvdd/2 crossings, from the waveform).
 proc md_deck {file kind header amps vth vofs {card {}} {osdi ""} {root ""} {wave w}} {
@@ -96,6 +96,7 @@ set wr_vecnames"
   let dm = deriv(m)
   meas tran tpk when dm=0 fall=1 td=21n
   meas tran mpk max m from=20n to=\$&tm
+  meas tran msl find dm at=\$&tm
   meas tran tc2 when c2=0.5 rise=1 from=\$&tm
   meas tran tc1 when c1=0.5 rise=1
   meas tran tc1d when c1d=0.5 rise=1
@@ -104,11 +105,12 @@ set wr_vecnames"
   let tm_\{\$a\}_ps = (tm - 25n) * 1e12
   let tpk_\{\$a\}_ps = (tpk - 25n) * 1e12
   let lobe_\{\$a\}_mv = mpk * 1000
+  let mslope_\{\$a\} = -msl * 1e-6
   let fdel_\{\$a\}_ps = (tf - 25n) * 1e12
   let tc2_\{\$a\}_ps = (tc2 - 25n) * 1e12
   let c1_\{\$a\}_ps = (tc1 - 25n) * 1e12
   let c1d_\{\$a\}_ps = (tc1d - 25n) * 1e12
-  print edge_\{\$a\}_ps tm_\{\$a\}_ps tpk_\{\$a\}_ps lobe_\{\$a\}_mv fdel_\{\$a\}_ps tc2_\{\$a\}_ps c1_\{\$a\}_ps c1d_\{\$a\}_ps
+  print edge_\{\$a\}_ps tm_\{\$a\}_ps tpk_\{\$a\}_ps lobe_\{\$a\}_mv mslope_\{\$a\} fdel_\{\$a\}_ps tc2_\{\$a\}_ps c1_\{\$a\}_ps c1d_\{\$a\}_ps
   wrdata ${wave}_\{\$a\}.dat vin out c1d c2 m c1
   destroy all
 end
@@ -161,4 +163,20 @@ proc md_card {file} {
     }
     close $f
     return $card
+}
+
+# the locked corners (signoff/fandcf.limits.toml): dict name -> {vdd V dvdd V temp C}
+proc md_corners {file} {
+    set f [open $file]; set text [read $f]; close $f
+    set corners [dict create]
+    foreach block [lrange [split [string map {"\[\[corner\]\]" \x01} $text] \x01] 1 end] {
+        set block [lindex [split [string map {"\[\[" \x02} $block] \x02] 0]
+        regexp -line {^name\s*=\s*"([^"]+)"} $block -> name
+        regexp -line {^vdd\s*=\s*(\S+)} $block -> vdd
+        regexp -line {^temp\s*=\s*(\S+)} $block -> temp
+        set dvdd $vdd
+        regexp {dvdd\s*=\s*([0-9.]+)} $block -> dvdd
+        dict set corners $name [dict create vdd $vdd dvdd $dvdd temp $temp]
+    }
+    return $corners
 }

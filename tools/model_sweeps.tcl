@@ -1,0 +1,157 @@
+#!/usr/bin/env tclsh
+# model_sweeps.tcl -- the datasheet's sweeps on the Verilog-A model, with the transistor
+# points beside them (make model-sweeps runs the transistor benches first).
+#
+# Usage: tclsh tools/model_sweeps.tcl OUTDIR
+# Reads the cards model/params_CORNER.spice, build/model/fandcf.osdi, the corners of
+# signoff/fandcf.limits.toml, and the transistor runs of `signoff sim`:
+#   walk at every corner      build/signoff/fandcf.sim.walk/spec/walk/CORNER/post.log
+#   tempedge, ofsedge at tt   build/signoff/fandcf.sim.tempedge/spec/tempedge/tt/run.log (...)
+# Writes into OUTDIR (data for tools/plot_model.gp, and summary.txt):
+#   finewalk_CORNER.dat  amplitude (mV, 10..1000, log-spaced integers), model edge (ps),
+#                        OUT edges; at each corner's card, supply and temperature
+#   trwalk_CORNER.dat    the walk bench's eleven transistor edges at that corner
+#   temp.dat             temperature (0..70 C, 5 C steps), model edge at 20, 100, 600 mV (tt card)
+#   trtemp.dat           transistor edges at 0, 35, 70 C (tempedge bench, tt)
+#   ofs.dat              vofs (mV, -100..+100, 5 mV steps), the model's edge shift from
+#                        vofs = 0 at 20, 100, 600 mV, and the slope relation's shift for each
+#                        (kofs vofs/10 over m's crossing slope, the bipolar DCFD paper's section 4.2)
+#   trofs.dat            transistor shifts at vofs = -20, -10, 0, 10, 20 mV (ofsedge and walk, tt)
+#   summary.txt          the figures the datasheet quotes, with the time of each sweep
+source [file join [file dirname [info script]] modeldeck.tcl]
+
+set out [lindex $argv 0]
+if {$out eq ""} { puts stderr "usage: model_sweeps.tcl OUTDIR"; exit 2 }
+file mkdir $out
+set out [file normalize $out]
+set root [pwd]
+set osdi [file normalize build/model/fandcf.osdi]
+set corners [md_corners signoff/fandcf.limits.toml]
+set sim build/signoff
+set sum [open [file join $out summary.txt] w]
+proc say {s} { global sum; puts $s; puts $sum $s }
+
+proc header {c} {
+    global corners
+    set k [dict get $corners $c]
+    return ".param vdd=[dict get $k vdd] dvdd=[dict get $k dvdd]\n.temp [dict get $k temp]"
+}
+proc card {c} {
+    set f model/params_$c.spice
+    if {![file exists $f]} { error "no card $f" }
+    return [md_card $f]
+}
+proc half {c} { global corners; expr {[dict get $corners $c dvdd] / 2.0} }
+# one model deck in its own folder under OUTDIR/runs
+proc mrun {name c amps {vth 0.05} {vofs 0} {hdr ""}} {
+    global out osdi root
+    if {$hdr eq ""} { set hdr [header $c] }
+    set dir [file join $out runs $name]
+    file mkdir $dir
+    set deck [file join $dir run.sp]
+    md_deck $deck model $hdr $amps $vth $vofs [card $c] $osdi $root w
+    return [md_run $deck $amps [half $c]]
+}
+proc trfig {bench c} {
+    global sim
+    set log [file join $sim fandcf.sim.$bench spec $bench $c [expr {$bench eq "walk" ? "post.log" : "run.log"}]]
+    if {![file exists $log]} { error "no transistor run $log (make model-sweeps runs it)" }
+    return [md_figures $log]
+}
+
+# ---- fine walk at every corner ----
+set amps {}
+for {set i 0} {$i <= 140} {incr i} {
+    set a [expr {int(round(10 * pow(100.0, $i / 140.0)))}]
+    if {[lsearch -exact $amps $a] < 0} { lappend amps $a }
+}
+say "fine walk: [llength $amps] amplitudes from [lindex $amps 0] to [lindex $amps end] mV"
+foreach c [dict keys $corners] {
+    set t0 [clock milliseconds]
+    set r [mrun finewalk_$c $c $amps]
+    set t [expr {([clock milliseconds] - $t0) / 1000.0}]
+    set f [open [file join $out finewalk_$c.dat] w]
+    puts $f "# amp_mv edge_ps nedge   model, card model/params_$c.spice"
+    set lo 1e9; set hi -1e9; set lof 1e9; set hif -1e9; set bad {}
+    foreach a $amps {
+        set e [dict get $r edge_${a}_ps]; set n [dict get $r nedge_$a]
+        puts $f "$a $e $n"
+        if {$n != 1} { lappend bad $a }
+        if {$a >= 20 && $a <= 600} { set lo [expr {min($lo, $e)}]; set hi [expr {max($hi, $e)}] }
+        set lof [expr {min($lof, $e)}]; set hif [expr {max($hif, $e)}]
+    }
+    close $f
+    set tr [trfig walk $c]
+    set f [open [file join $out trwalk_$c.dat] w]
+    puts $f "# amp_mv edge_ps   transistors, walk bench at $c"
+    set worst 0
+    foreach a {20 30 50 70 100 150 200 300 400 500 600} {
+        set et [dict get $tr edge_${a}_ps]
+        puts $f "$a $et"
+    }
+    close $f
+    say [format "finewalk %s: model walk 20..600 mV %.1f ps, 10..1000 mV %.1f ps; pulses without exactly one edge: %s; %.1f s for %d amplitudes" \
+        $c [expr {$hi - $lo}] [expr {$hif - $lof}] [expr {$bad eq "" ? "none" : $bad}] $t [llength $amps]]
+}
+
+# ---- edge against temperature, tt card ----
+set t0 [clock milliseconds]
+set f [open [file join $out temp.dat] w]
+puts $f "# temp_c edge_20_ps edge_100_ps edge_600_ps   model, card model/params_tt.spice"
+set e100 {}
+for {set tc 0} {$tc <= 70} {incr tc 5} {
+    set r [mrun temp_$tc tt {20 100 600} 0.05 0 ".param vdd=1.8 dvdd=1.8\n.temp $tc"]
+    puts $f "$tc [dict get $r edge_20_ps] [dict get $r edge_100_ps] [dict get $r edge_600_ps]"
+    dict set e100 $tc [dict get $r edge_100_ps]
+}
+close $f
+set tr [trfig tempedge tt]
+set f [open [file join $out trtemp.dat] w]
+puts $f "# temp_c edge_20_ps edge_100_ps edge_600_ps   transistors, tempedge bench at tt"
+foreach tc {0 35 70} {
+    puts $f "$tc [dict get $tr edge_t${tc}_20_ps] [dict get $tr edge_t${tc}_100_ps] [dict get $tr edge_t${tc}_600_ps]"
+}
+close $f
+say [format "temperature: model drift at 100 mV %.2f ps/C (0..70 C), transistors %.2f ps/C; %.1f s" \
+    [expr {abs([dict get $e100 70] - [dict get $e100 0]) / 70.0}] \
+    [expr {abs([dict get $tr edge_t70_100_ps] - [dict get $tr edge_t0_100_ps]) / 70.0}] \
+    [expr {([clock milliseconds] - $t0) / 1000.0}]]
+
+# ---- edge against the offset pin, tt card ----
+set t0 [clock milliseconds]
+set base [mrun ofs_0 tt {20 100 600}]
+set kofs [dict get [card tt] kofs]
+set f [open [file join $out ofs.dat] w]
+puts $f "# vofs_mv shift_20_ps shift_100_ps shift_600_ps rel_20_ps rel_100_ps rel_600_ps   model (tt card); rel = kofs vofs/10 / m's crossing slope"
+for {set v -100} {$v <= 100} {incr v 5} {
+    set r [mrun ofs_$v tt {20 100 600} 0.05 [expr {$v / 1000.0}]]
+    set line $v
+    foreach a {20 100 600} {
+        lappend line [expr {[dict get $r edge_${a}_ps] - [dict get $base edge_${a}_ps]}]
+    }
+    foreach a {20 100 600} {
+        # mV at m over mV/ns, in ps
+        lappend line [expr {$kofs * $v / 10.0 / [dict get $base mslope_$a] * 1e3}]
+    }
+    puts $f $line
+}
+close $f
+set tr [trfig ofsedge tt]
+set tw [trfig walk tt]
+set f [open [file join $out trofs.dat] w]
+puts $f "# vofs_mv shift_20_ps shift_100_ps shift_600_ps   transistors, ofsedge and walk benches at tt"
+foreach v {-20 -10 0 10 20} key {m20 m10 0 10 20} {
+    set line $v
+    foreach a {20 100 600} {
+        if {$v == 0} { lappend line 0.0; continue }
+        lappend line [expr {[dict get $tr edge_o${key}_${a}_ps] - [dict get $tw edge_${a}_ps]}]
+    }
+    puts $f $line
+}
+close $f
+foreach a {20 100 600} {
+    say [format "offset pin at %d mV: m's crossing slope %.3f mV/ns (model), relation %.1f ps per mV of vofs" \
+        $a [dict get $base mslope_$a] [expr {$kofs / 10.0 / [dict get $base mslope_$a] * 1e3}]]
+}
+say [format "offset sweep: %.1f s" [expr {([clock milliseconds] - $t0) / 1000.0}]]
+close $sum
