@@ -13,8 +13,9 @@
 # idle state only (zero input, nominal pins, 250 ns from the operating point) and one
 # listing, `show m : gm id vgs vds vdsat`.  The deck and the listing go to
 # build/ds_text/gmid_<corner>/; it runs with the run's own start-up file (num_threads=1,
-# ngbehavior=hsa), as signoff does.  Prints one line a device and the bipolar figure
-# I/Vt at the run's temperature.
+# ngbehavior=hsa), as signoff does.  Prints one line a device with the bipolar figure
+# beside it (gm x Vt, the collector current that gives the same gm; I/Vt at the run's
+# temperature), then the inamp tail, f_p and m_p at idle from the operating point.
 set dir [file normalize [lindex $argv 0]]
 if {$dir eq "" || ![file exists [file join $dir run.sp]]} {
     puts stderr "usage: tclsh tools/ds_text_gmid.tcl RUNDIR (a headroom run's folder)"
