@@ -86,7 +86,7 @@ Ports in the order of `cells/fandcf.spice`:
 | Input pulse | differential trapezoid, 20 to 600 mV, 10 ns edges, through the shaper's 1 kΩ a side |
 | Loads | out 0.5 pF; c1_mon, c2_mon 0.1 pF each |
 | Corners signed off | tt (1.8 V, 27 C); ss_cold (1.62 V, 0 C, res and cap high); ss_hot (1.62 V, 70 C, res and cap low); ff_hot (1.98 V, 70 C, res and cap low) |
-| Pulse spacing | a 20 mV pulse 50 ns or more after a 600 mV pulse (80 ns at ss_cold) has its edge within 120 ps of a lone pulse's; gaps tried 20, 30, 50, 80 ns (pileup bench, the design review, R10; run CI) |
+| Pulse spacing | a 20 mV pulse 50 ns or more after a 600 mV pulse's trailing edge (80 ns at ss_cold) has its edge within 120 ps of a lone pulse's; gaps tried 20, 30, 50, 80 ns (pileup bench, the design review, R10; run CI) |
 
 ## 3. Calibration
 
@@ -172,12 +172,12 @@ largest contributors (run N, input-referred, share of the noise power): COMP2's 
 pair 93.5 and 93.4 µV (7.6 % each), COMP2's stage-2 pair 87.5 and 86.0 µV (6.7 and 6.5 %),
 COMP2's offset-injection pair 84.0 and 83.9 µV (6.2 % each), the inamp pair 61.2 µV each
 (3.3 %), the followers 58.4 and 58.3 µV (3.0 % each). A MOS's channel noise referred to its
-gate falls as its gm rises, and gm/Id is low, so the stage-1 and inamp currents are large. The followers' current is set by the
-lattice: their output resistance 1/gm is part of τ, and 2 R_o C must stay under 0.2 τ (the
+gate falls as its gm rises, and gm/Id is low, so the stage-1 and inamp currents are large.
+The followers' current is set by the lattice: their output resistance 1/gm is part of τ, and 2 R_o C must stay under 0.2 τ (the
 design review, R2): at tt gm = 9.86 mS and 2 R_o C / 0.2 τ = 0.66 (run L).
 
 Temperature. A bipolar pair biased by a PTAT current holds its gm over temperature. The MOS
-comparator pairs run near weak inversion, so the bias block feeds COMP1 and COMP2 from a
+comparator pairs run in weak to moderate inversion, where gm ≈ I/(n·Vt), so the bias block feeds COMP1 and COMP2 from a
 constant-gm reference (a beta multiplier on res_high_po, `cells/bias.spice`; the design
 review, R11): edge drift at 100 mV is 3.88 ps/C at ss_cold, 3.10 at tt (limit 10; run CI).
 
@@ -187,7 +187,7 @@ A bipolar pair's offset is Vt·ΔIs/Is, set by emitter matching and not by the b
 Is mismatch is 0.26 mV at 27 C. A MOS pair's is set by its threshold mismatch, which falls
 only with gate area: σ(ΔVth) = √2·A_Vt/√(WL), with A_Vt = 5.46 mV·µm for nfet_01v8_lvt,
 3.36 for nfet_01v8 and 5.86 for pfet_01v8 (the architecture, Budgets). From the pairs' areas
-in `cells/`:
+in `cells/` (arithmetic, no simulation):
 
 | Pair | WL a device (µm²) | σ(ΔVth) of the pair |
 |---|---|---|
@@ -216,8 +216,8 @@ trimmed, not designed away:
 ### The removal of ECL
 
 The bipolar part ends in a differential ECL output, Output1 and Output2 as ± pairs with
-their own VEE and bias for the digital part (the bipolar DCFD paper, section 2 and its pin
-table), brought out of a packaged part. fandcf's edge stays on chip, in a
+their own VEE and bias for the digital part (the bipolar DCFD paper, section 2 and Table 1),
+brought out of a packaged part. fandcf's edge stays on chip, in a
 time-of-flight image sensor (the specification, statement of work), so it ends in a
 single-ended static CMOS driver on dvdd: a NAND2 and three inverters tapered x4 into 0.5 pF,
 with no static current. The monitors are CMOS on dvdd too, into 0.1 pF each; they replace
@@ -243,15 +243,15 @@ c2 to OUT costs 12 ps of the walk at tt and 27 ps at ss_cold (walk split, run CI
 Every stage must work at 1.62 V, 0 C, slow devices, with the input at 1.1 V ± 300 mV
 (the architecture's headroom rule: Vds ≥ Vdsat + 50 mV on every saturated device at ss_cold
 and ff_hot). The bipolar DCFD paper gives its part separate Vcc and VEE pins for the analog
-and digital parts (its pin table) and no supply value in its text.
+and digital parts (its Table 1) and no supply value in its text.
 
 - **Low-threshold input pair in its own p-well.** The inamp pair is nfet_01v8_lvt with each
   half's body on its own source (own p-well): no body effect, a low Vgs. At ss_cold idle its
   Vgs is 0.678 V and the common tail sits at 0.212 V (run H; row inamp_tail_headroom, at
   least 0.2 V over a ±600 mV sweep: 0.212 V, run CI).
 - **Level shifts.** The followers take the signal down by a Vgs from the inamp's outputs
-  (1.476 V at tt, run H, about 0.32 V under avdd): f, and m with it, sits at 0.579 V at ss_cold, 0.836 V at tt and 1.107 V at
-  ff_hot (run H). Inside COMP1, PMOS source followers lift preamp 2's outputs (~0.28 V) to
+  (1.476 V at tt, run H, about 0.32 V under avdd): f, and m with it, sits at 0.579 V at
+  ss_cold, 0.836 V at tt and 1.107 V at ff_hot (run H). Inside COMP1, PMOS source followers lift preamp 2's outputs (~0.28 V) to
   ~1.0 V for its NMOS stages (`cells/comp1.spice`); COMP2's OTA folds one side through an
   NMOS copy and a PMOS diode to its pull-up (`cells/comp2.spice`).
 - **PMOS-input comparators.** At 0.58 V an NMOS pair has no room for its Vgs and a tail
@@ -267,8 +267,8 @@ and digital parts (its pin table) and no supply value in its text.
   m's zero crossing 2861 / 2629 ps at ss_cold against 1299 / 1187 ps at tt (232 against
   112 ps of walk), m to c2 3275 / 3216 ps against 2850 / 2813 ps (59 against 36), c2 to OUT
   579 / 552 ps against 339 / 327 ps (27 against 12). COMP2's stage-1 pair carries 0.301 mA a
-  device at ss_cold against 0.394 mA at tt (run H): the comparator bias follows the resistor
-  corner. Edge drift is largest at ss_cold, 3.88 ps/C (limit 10; run CI).
+  device at ss_cold against 0.394 mA at tt (run H): the comparators' constant-gm bias
+  follows the resistor corner and the temperature (`cells/bias.spice`). Edge drift is largest at ss_cold, 3.88 ps/C (limit 10; run CI).
 
 ## 8. Logic
 
@@ -291,4 +291,4 @@ output driver and the monitors are hand-drawn transistors in `cells/andout.spice
 | Headroom | `benches/headroom.sp`, `tools/headroom.tcl` (run H), `benches/tail.sp` |
 | Power and currents | `benches/power.sp` (run CI) |
 | Rows and limits | `signoff/fandcf.toml`, `signoff/fandcf.limits.toml`, `signoff/comp2.toml` |
-| The bipolar original | the bipolar DCFD paper, sections 2 to 4 and its pin table |
+| The bipolar original | the bipolar DCFD paper, sections 2 to 4 and Table 1 |
