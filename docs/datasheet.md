@@ -8,10 +8,12 @@ Every figure names the run that made it. Runs named by a letter:
   from their extracted layout, every other block from its schematic).
 - **A**: `signoff sim -j 2 signoff/fandcf.toml andout --corner tt --samples 0`, commit
   dc77ea2 (cells, layout and benches as eb2dea3).
-- **N**: `signoff sim -j 2 signoff/fandcf.toml noise --corner tt --samples 0`, commit dc77ea2.
-- **L**: `signoff sim -j 2 signoff/fandcf.toml lattice --corner tt --samples 0`, commit dc77ea2.
-- **H**: `signoff sim -j 2 signoff/fandcf.toml headroom --corner C --samples 0` at tt, ss_cold
-  and ff_hot, commit dc77ea2; then `tclsh tools/ds_text_gmid.tcl
+- **N**: `signoff sim -j 2 signoff/fandcf.toml noise --corner tt --samples 0`, commit
+  dc77ea2.
+- **L**: `signoff sim -j 2 signoff/fandcf.toml lattice --corner tt --samples 0`, commit
+  dc77ea2.
+- **H**: `signoff sim -j 2 signoff/fandcf.toml headroom --corner C --samples 0` at tt,
+  ss_cold and ff_hot, commit dc77ea2; then `tclsh tools/ds_text_gmid.tcl
   build/signoff/fandcf.sim.headroom/spec/headroom/C` (commit 0815995), which lists gm and Id
   at idle from that run's own netlist (the whole circuit, mix and COMP2 from their merged
   extraction, whose devices keep their schematic names).
@@ -44,19 +46,21 @@ whose time does not depend on the pulse's amplitude. No delay line and no attenu
 - **div10** (two): the vth and vofs pins divided by ten on chip. **bias**: every block's
   current from the 20 µA into ibias.
 
-Principle. C and R form one first-order all-pass lattice per side:
-m = f (sτ - 1)/(sτ + 1), τ = RC, unity magnitude and DC gain -1. For a ramp of slope S,
-m(t) = S (2τ(1 - e^(-t/τ)) - t): positive from the start of the edge, zero at
-t* = 1.594 τ whatever the amplitude, negative after. COMP2 finds that zero; COMP1, armed
-earlier, lets the AND pass it. At tt the lattice bench (run L, COMP2's input capacitance and
-the followers' output resistance included) gives τ = 3.67 ns, m's zero 6.26 ns after the edge
-starts at 20 mV and 6.15 ns at 600 mV, a gain g_m = 0.885 from the input to m at the crossing,
-and a positive lobe of 1.93 mV at 20 mV.
+Principle. C and R form one first-order all-pass lattice per side: m = f (sτ - 1)/(sτ + 1),
+τ = RC, unity magnitude and DC gain -1. For a ramp of slope S, m(t) = S (2τ(1 - e^(-t/τ)) -
+t): positive from the start of the edge, zero at t* = 1.594 τ whatever the amplitude,
+negative after. COMP2 finds that zero; COMP1, armed earlier, lets the AND pass it. At tt the
+lattice bench (run L, COMP2's input capacitance and the followers' output resistance
+included) gives τ = 3.67 ns, m's zero 6.26 ns after the edge starts at 20 mV and 6.15 ns at
+600 mV, a gain g_m = 0.885 from the input to m at the crossing, and a positive lobe of 1.93
+mV at 20 mV.
 
 The output edge. The timing edge is OUT's rising crossing of dvdd/2. Edge times are measured
 from the input's own 50 % crossing (the source voltage, before the shaper's 1 kΩ); walk is
 the spread of edge times over 20 to 600 mV. At tt the edge lies 4327 to 4518 ps after the
 input's 50 % crossing (run CI, walk curve).
+
+![walk curve at tt: edge time against amplitude, 20 to 600 mV (make walk, run CI)](walk_tt.png)
 
 ## 2. Pins and operating conditions
 
@@ -97,9 +101,9 @@ in just this way):
 1. **Threshold, vth.** Zero input. Lower vth from its maximum, 200 mV, until c1_mon rises;
    then add 50 mV. The sweep must come down from above: COMP1's falling threshold lies at
    least 2 mV under its rising one, so raising vth until c1_mon falls would null the falling
-   threshold and leave the rising one 2 mV or more too high. A die whose c1_mon has not risen
-   at the pin's lowest, -100 mV, can't be calibrated (its COMP1 path offset exceeds +10 mV
-   at the input). The benches sweep vth from 200 to -100 mV in 0.5 mV steps and take
+   threshold and leave the rising one 2 mV or more too high. A die whose c1_mon has not
+   risen at the pin's lowest, -100 mV, can't be calibrated (its COMP1 path offset exceeds
+   +10 mV at the input). The benches sweep vth from 200 to -100 mV in 0.5 mV steps and take
    c1_mon's rising crossing of dvdd/2.
 2. **Offset, vofs.** Zero input, vth held at -100 mV so that COMP1 stays armed (c1_d high,
    so c2_mon shows COMP2). Move vofs until c2_mon toggles and hold it there. The benches
@@ -108,11 +112,11 @@ in just this way):
 3. **Threshold back.** Set vth to the value of step 1.
 
 What remains after the trim (trim bench, row trim_residual): the offset at COMP2's input
-where the timing decision is made, at OUT with COMP1 held armed, worst over 1.62/1.8/1.98 V x
-0/27/70 C, 30 fixed-seed dies trimmed once: 0.316 mV worst (tt sample 17; limit 0.5 mV; run
-CI). A residual r moves the 20 mV edge by about 1.3 ns per mV (the architecture, Principle),
-so trimmed dies walk more than the nominal design: 521 ps worst over 10 trimmed dies a
-corner (row trimmed_walk, ff_hot sample 2; tt 251 ps; limit 1000 ps; run CI).
+where the timing decision is made, at OUT with COMP1 held armed, worst over 1.62/1.8/1.98 V
+x 0/27/70 C, 30 fixed-seed dies trimmed once: 0.316 mV worst (tt sample 17; limit 0.5 mV;
+run CI). A residual r moves the 20 mV edge by about 1.3 ns per mV (the architecture,
+Principle), so trimmed dies walk more than the nominal design: 521 ps worst over 10 trimmed
+dies a corner (row trimmed_walk, ff_hot sample 2; tt 251 ps; limit 1000 ps; run CI).
 
 Why trimming on c2_mon trims OUT. c2 drives two gates: the AND's NAND and c2_mon's NAND, a
 full copy of it (same devices, same stack order, same load), both gated by c1_d. c2_mon
@@ -138,14 +142,14 @@ at COMP2's input (row mon_gap, tt sample 11; limit 0.05 mV) and under the bisect
 The original is the DCFD of the bipolar DCFD paper: an NEC ANALOG MASTER bipolar semi-custom
 chip (npn 6 GHz, pnp 1 GHz, poly resistors), 151 transistors, threshold and offset pins
 divided by ten on chip, COMP1 and COMP2 outputs brought out for calibration, a differential
-ECL output (the bipolar DCFD paper, sections 2 to 4). fandcf keeps the method, the
-threshold and offset pins and the two monitors. It changes the devices, and with them the
-gm, the offset, the output and the headroom.
+ECL output (the bipolar DCFD paper, sections 2 to 4). fandcf keeps the method, the threshold
+and offset pins and the two monitors. It changes the devices, and with them the gm, the
+offset, the output and the headroom.
 
 ### MOS gm
 
-A bipolar transistor gives gm = I/Vt: 38.7 /V at 27 C, whatever its size. A MOS gives
-less, and the less the stronger its inversion. At tt, idle, in the whole circuit (run H):
+A bipolar transistor gives gm = I/Vt: 38.7 /V at 27 C, whatever its size. A MOS gives less,
+and the less the stronger its inversion. At tt, idle, in the whole circuit (run H):
 
 | Device | W/L (µm) | Id (mA) | gm (mS) | gm/Id (/V), tt | gm/Id, ss_cold / ff_hot | Bipolar current for the same gm (mA) |
 |---|---|---|---|---|---|---|
@@ -159,12 +163,12 @@ A bipolar transistor gives 42.5 /V at 0 C and 33.8 /V at 70 C (run H prints I/Vt
 run's temperature). The MOS pairs run at 13 to 19 /V at tt, a third to a half of I/Vt.
 
 What it cost in current. The inamp pair, the followers and COMP2's stage 1 (main and
-injection pairs) carry 4.41 mA at tt; a bipolar transistor would give the same gm at
-1.91 mA (run H, last column). The power bench puts the whole IP at 6.14 mA idle at tt
-(bias 0.10, inamp 1.79, followers 1.09, COMP1 0.66, COMP2 2.47 mA, andout 0.00001 mA, the
-ibias pin 0.02 mA; 11.05 mW; run CI), against the specification's budget of about 3.3 mA.
-The 2.5 mA that MOS gm costs in these devices alone is most of the 2.8 mA over the budget.
-The power row is met: 11.08 mW with a 600 mV pulse, limit 12 mW (run CI).
+injection pairs) carry 4.41 mA at tt; a bipolar transistor would give the same gm at 1.91 mA
+(run H, last column). The power bench puts the whole IP at 6.14 mA idle at tt (bias 0.10,
+inamp 1.79, followers 1.09, COMP1 0.66, COMP2 2.47 mA, andout 0.00001 mA, the ibias pin 0.02
+mA; 11.05 mW; run CI), against the specification's budget of about 3.3 mA. The 2.5 mA that
+MOS gm costs in these devices alone is most of the 2.8 mA over the budget. The power row is
+met: 11.08 mW with a 600 mV pulse, limit 12 mW (run CI).
 
 What it buys: noise and bandwidth. The current is set by noise and by the lattice, not by
 gain. The input-referred noise at tt is 338.2 µV (limit 400; run N, the same as run CI). Its
@@ -173,21 +177,23 @@ pair 93.5 and 93.4 µV (7.6 % each), COMP2's stage-2 pair 87.5 and 86.0 µV (6.7
 COMP2's offset-injection pair 84.0 and 83.9 µV (6.2 % each), the inamp pair 61.2 µV each
 (3.3 %), the followers 58.4 and 58.3 µV (3.0 % each). A MOS's channel noise referred to its
 gate falls as its gm rises, and gm/Id is low, so the stage-1 and inamp currents are large.
-The followers' current is set by the lattice: their output resistance 1/gm is part of τ, and 2 R_o C must stay under 0.2 τ (the
-design review, R2): at tt gm = 9.86 mS and 2 R_o C / 0.2 τ = 0.66 (run L).
+The followers' current is set by the lattice: their output resistance 1/gm is part of τ, and
+2 R_o C must stay under 0.2 τ (the design review, R2): at tt gm = 9.86 mS and 2 R_o C / 0.2
+τ = 0.66 (run L).
 
 Temperature. A bipolar pair biased by a PTAT current holds its gm over temperature. The MOS
-comparator pairs run in weak to moderate inversion, where gm ≈ I/(n·Vt), so the bias block feeds COMP1 and COMP2 from a
-constant-gm reference (a beta multiplier on res_high_po, `cells/bias.spice`; the design
-review, R11): edge drift at 100 mV is 3.88 ps/C at ss_cold, 3.10 at tt (limit 10; run CI).
+comparator pairs run in weak to moderate inversion, where gm ≈ I/(n·Vt), so the bias block
+feeds COMP1 and COMP2 from a constant-gm reference (a beta multiplier on res_high_po,
+`cells/bias.spice`; the design review, R11): edge drift at 100 mV is 3.88 ps/C at ss_cold,
+3.10 at tt (limit 10; run CI).
 
 ### Offset
 
-A bipolar pair's offset is Vt·ΔIs/Is, set by emitter matching and not by the bias: 1 % of
-Is mismatch is 0.26 mV at 27 C. A MOS pair's is set by its threshold mismatch, which falls
-only with gate area: σ(ΔVth) = √2·A_Vt/√(WL), with A_Vt = 5.46 mV·µm for nfet_01v8_lvt,
-3.36 for nfet_01v8 and 5.86 for pfet_01v8 (the architecture, Budgets). From the pairs' areas
-in `cells/` (arithmetic, no simulation):
+A bipolar pair's offset is Vt·ΔIs/Is, set by emitter matching and not by the bias: 1 % of Is
+mismatch is 0.26 mV at 27 C. A MOS pair's is set by its threshold mismatch, which falls only
+with gate area: σ(ΔVth) = √2·A_Vt/√(WL), with A_Vt = 5.46 mV·µm for nfet_01v8_lvt, 3.36 for
+nfet_01v8 and 5.86 for pfet_01v8 (the architecture, Budgets). From the pairs' areas in
+`cells/` (arithmetic, no simulation):
 
 | Pair | WL a device (µm²) | σ(ΔVth) of the pair |
 |---|---|---|
@@ -207,9 +213,9 @@ trimmed, not designed away:
   configuration, row comp2_vos; run CI).
 - The offset pin: vofs, ±100 mV, divided by ten on chip (div10) and applied at COMP2's input
   through the injection pair, a pfet_01v8 pair of the main pair's type and current density
-  whose gm ratio k = 0.88..0.96 (README, comp2 bench) gives ±8.8 mV or more at COMP2's input.
-  The bipolar part had the same pin, a tenth of it at the comparator (the bipolar DCFD
-  paper, section 4.2).
+  whose gm ratio k = 0.88..0.96 (README, comp2 bench) gives ±8.8 mV or more at COMP2's
+  input. The bipolar part had the same pin, a tenth of it at the comparator (the bipolar
+  DCFD paper, section 4.2).
 - After one trim at 27 C and 1.8 V, 0.316 mV worst over supply and temperature (section 3).
 - The monitor gap, c2_mon against OUT: 0.048 mV worst (section 3).
 
@@ -217,11 +223,11 @@ trimmed, not designed away:
 
 The bipolar part ends in a differential ECL output, Output1 and Output2 as ± pairs with
 their own VEE and bias for the digital part (the bipolar DCFD paper, section 2 and Table 1),
-brought out of a packaged part. fandcf's edge stays on chip, in a
-time-of-flight image sensor (the specification, statement of work), so it ends in a
-single-ended static CMOS driver on dvdd: a NAND2 and three inverters tapered x4 into 0.5 pF,
-with no static current. The monitors are CMOS on dvdd too, into 0.1 pF each; they replace
-the bipolar part's COMP1 and COMP2 output pins, used for the same calibration.
+brought out of a packaged part. fandcf's edge stays on chip, in a time-of-flight image
+sensor (the specification, statement of work), so it ends in a single-ended static CMOS
+driver on dvdd: a NAND2 and three inverters tapered x4 into 0.5 pF, with no static current.
+The monitors are CMOS on dvdd too, into 0.1 pF each; they replace the bipolar part's COMP1
+and COMP2 output pins, used for the same calibration.
 
 andout alone at tt, ideal 50 ps edges on c1 and c2 (run A):
 
@@ -235,15 +241,15 @@ andout alone at tt, ideal 50 ps edges on c1 and c2 (run A):
 | andout's current at idle (c1_d low, both NAND stacks open; run CI) | 0.00001 mA |
 
 About 1.08 of the rising edge's 1.388 pC charges the loads (0.5 pF on out and 0.1 pF on
-c2_mon at 1.8 V); the rest charges the gates and crosses the drivers while they switch.
-c2 to OUT costs 12 ps of the walk at tt and 27 ps at ss_cold (walk split, run CI).
+c2_mon at 1.8 V); the rest charges the gates and crosses the drivers while they switch. c2
+to OUT costs 12 ps of the walk at tt and 27 ps at ss_cold (walk split, run CI).
 
 ### Headroom at 1.62 V
 
-Every stage must work at 1.62 V, 0 C, slow devices, with the input at 1.1 V ± 300 mV
-(the architecture's headroom rule: Vds ≥ Vdsat + 50 mV on every saturated device at ss_cold
-and ff_hot). The bipolar DCFD paper gives its part separate Vcc and VEE pins for the analog
-and digital parts (its Table 1) and no supply value in its text.
+Every stage must work at 1.62 V, 0 C, slow devices, with the input at 1.1 V ± 300 mV (the
+architecture's headroom rule: Vds ≥ Vdsat + 50 mV on every saturated device at ss_cold and
+ff_hot). The bipolar DCFD paper gives its part separate Vcc and VEE pins for the analog and
+digital parts (its Table 1) and no supply value in its text.
 
 - **Low-threshold input pair in its own p-well.** The inamp pair is nfet_01v8_lvt with each
   half's body on its own source (own p-well): no body effect, a low Vgs. At ss_cold idle its
@@ -251,24 +257,26 @@ and digital parts (its Table 1) and no supply value in its text.
   least 0.2 V over a ±600 mV sweep: 0.212 V, run CI).
 - **Level shifts.** The followers take the signal down by a Vgs from the inamp's outputs
   (1.476 V at tt, run H, about 0.32 V under avdd): f, and m with it, sits at 0.579 V at
-  ss_cold, 0.836 V at tt and 1.107 V at ff_hot (run H). Inside COMP1, PMOS source followers lift preamp 2's outputs (~0.28 V) to
-  ~1.0 V for its NMOS stages (`cells/comp1.spice`); COMP2's OTA folds one side through an
-  NMOS copy and a PMOS diode to its pull-up (`cells/comp2.spice`).
+  ss_cold, 0.836 V at tt and 1.107 V at ff_hot (run H). Inside COMP1, PMOS source followers
+  lift preamp 2's outputs (~0.28 V) to ~1.0 V for its NMOS stages (`cells/comp1.spice`);
+  COMP2's OTA folds one side through an NMOS copy and a PMOS diode to its pull-up
+  (`cells/comp2.spice`).
 - **PMOS-input comparators.** At 0.58 V an NMOS pair has no room for its Vgs and a tail
   under it. A pfet_01v8 pair at L = 0.15 µm (|Vth| about 0.65 V; about 1 V at L ≥ 0.5 µm,
   `cells/comp1.spice`) with its body on its common source fits above it: at ss_cold idle
   COMP2's main pair has Vsg 0.832 V and its tail Vsd 0.208 V against Vdsat 0.115 V, 92 mV of
   margin, from m at 0.579 V to avdd at 1.62 V (run H).
 - **Least margins.** 68.2 mV at ss_cold (the followers' sinks, diff XMSP/XMSN, at ±600 mV)
-  and 55.7 mV at ff_hot (COMP1's stage-4 and stage-5 pairs, decided, at ±600 mV); limit
-  50 mV (row headroom_margin; run H, the same as run CI).
-- **What slow and cold costs.** Walk 326.8 ps at ss_cold against 190.9 ps at tt (limit
-  1000 ps at every corner, 400 ps at tt; run CI). The walk split, 20 mV / 600 mV (run CI):
-  m's zero crossing 2861 / 2629 ps at ss_cold against 1299 / 1187 ps at tt (232 against
-  112 ps of walk), m to c2 3275 / 3216 ps against 2850 / 2813 ps (59 against 36), c2 to OUT
-  579 / 552 ps against 339 / 327 ps (27 against 12). COMP2's stage-1 pair carries 0.301 mA a
+  and 55.7 mV at ff_hot (COMP1's stage-4 and stage-5 pairs, decided, at ±600 mV); limit 50
+  mV (row headroom_margin; run H, the same as run CI).
+- **What slow and cold costs.** Walk 326.8 ps at ss_cold against 190.9 ps at tt (limit 1000
+  ps at every corner, 400 ps at tt; run CI). The walk split, 20 mV / 600 mV (run CI): m's
+  zero crossing 2861 / 2629 ps at ss_cold against 1299 / 1187 ps at tt (232 against 112 ps
+  of walk), m to c2 3275 / 3216 ps against 2850 / 2813 ps (59 against 36), c2 to OUT 579 /
+  552 ps against 339 / 327 ps (27 against 12). COMP2's stage-1 pair carries 0.301 mA a
   device at ss_cold against 0.394 mA at tt (run H): the comparators' constant-gm bias
-  follows the resistor corner and the temperature (`cells/bias.spice`). Edge drift is largest at ss_cold, 3.88 ps/C (limit 10; run CI).
+  follows the resistor corner and the temperature (`cells/bias.spice`). Edge drift is
+  largest at ss_cold, 3.88 ps/C (limit 10; run CI).
 
 ## 8. Logic
 
