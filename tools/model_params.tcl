@@ -8,13 +8,13 @@
 #   OSDI    the compiled model (build/model/fandcf.osdi); OUT the card to write
 #
 # Most values are the bench's figures as printed (gains, swings, thresholds, currents, the
-# COMP2 stages' own group delays).  Six are fitted by running the model itself on the
+# COMP2 stages' own group delays).  The rest are fitted by running the model itself on the
 # bench's 20 mV pulse (and 600 mV for COMP1) until its own figure equals the bench's, in the
 # signal's order, each stage taking the one before it as already fitted:
 #   tf, tau,      m's lobe peak time, lobe height and      tpk_20, lobe_20, tstar_20
 #   alpha         zero crossing
-#   s2            COMP2's time scale (t1..t4, t5m, t5c)    dc2_20 (m -> c2)
-#   tand          the AND and driver                       dout_20 (c2 -> out)
+#   sc2, t5m      COMP2's time scale and its OTA's split    dc2_20, dc2_600 (m -> c2)
+#   tand, vsw2    the AND's pole, its switching point on c2 dout_20, dout_600 (c2 -> out)
 #   tc1a, tc1b    COMP1's chain and decision poles         c1fire_20, c1fire_600
 #   tc1d          andout's c1 -> c1_d delay                dc1d_20
 # The temperature coefficients come from the bench's 100 mV runs at 0 C, the corner and 70 C.
@@ -77,7 +77,7 @@ P l5 [expr {([F c2hi_v] - [F c2lo_v]) / 2}] "(c2hi_v - c2lo_v)/2 = ([F c2hi_v] -
 P ac1 [F ac1] "ac1 = [F ac1] (f to o5a - o5b at 100 kHz)"
 P lc1 [F lc1_v] "lc1_v = [F lc1_v] (o5a - o5b, half its swing on the slow ramp)"
 P wd [expr {0.02 * [F lc1_v]}] "a model constant: 2 % of lc1 (a sharp decision)"
-P vsw 0.5 "a model constant: the AND's inputs switch at dvdd/2"
+P vsw 0.5 "a model constant: c1_d switches at half its swing"
 P wsw 0.03 "a model constant: 30 mV logic transition width"
 P rout [expr {[F rise_out_ps] * 1e-12 / (2.197 * 0.5e-12)}] "rise_out_ps = [F rise_out_ps] into 0.5 pF (10-90 % = 2.2 R C)"
 P rmon [expr {5 * [F rise_out_ps] * 1e-12 / (2.197 * 0.5e-12)}] "a model constant: 5 rout, the monitors' 0.1 pF loads then have the driver's RC"
@@ -101,18 +101,11 @@ P tcand [expr {([F dout_t70] - [F dout_t0]) / (70.0 * [F dout_100])}] \
 P tf [expr {[F fdel_20] * 1e-9}] "start"
 P tau [expr {[F gd_lat_ns] / 2.14 * 1e-9}] "start"
 P alpha 0.14 "start"
-set t5m0 [expr {[F t5m_ns] * 1e-9}]
-set t5c0 [expr {([F gd5_ns] - [F t5m_ns] / 2) * 1e-9}]
-set s2 1.0
-proc set_s2 {s} {
-    global s2 t5m0 t5c0
-    set s2 $s
-    foreach i {1 2 3 4} { P t$i [expr {$s * [F t${i}_ns] * 1e-9}] "fit" }
-    P t5m [expr {$s * $t5m0}] "fit"
-    P t5c [expr {$s * $t5c0}] "fit"
-}
-set_s2 1.0
+foreach i {1 2 3 4} { P t$i [expr {[F t${i}_ns] * 1e-9}] "" }
+P t5m [expr {[F t5m_ns] * 1e-9}] "start"
+P t5c [expr {([F gd5_ns] - [F t5m_ns] / 2) * 1e-9}] "start"
 P tand 1e-10 "start"
+P vsw2 0.5 "start"
 P tc1a [expr {[F gd_c1_ns] * 1e-9}] "start"
 P tc1b 2e-10 "start"
 P tc1d [expr {[F dc1d_20] / 0.69 * 1e-9}] "start"
@@ -191,72 +184,119 @@ proc solve {A b} {
     for {set i 0} {$i < $n} {incr i} { lappend x [expr {[lindex $A $i $n] / [lindex $A $i $i]}] }
     return $x
 }
-proc fitn {pars figs {amps {20 600}} {tol 0.001}} {
+# Levenberg-Marquardt on the errors (model - bench): exact where the model can meet every
+# figure; where it can't (the least-squares optimum leaves errors), the residuals are
+# returned and written beside the values.  Each parameter stays positive (within a factor
+# of 2 a step); after is run whenever the parameters change (derived values).
+proc fitn {pars figs {amps {20 600}} {tol 0.001} {after ""}} {
     global card
     set n [llength $pars]
-    for {set it 0} {$it < 15} {incr it} {
+    set errs {{amps figs} {
         set r [mfig [model $amps]]
-        set e {}; set ok 1
-        foreach fg $figs {
-            set ei [expr {[dict get $r $fg] - [F $fg]}]
-            lappend e $ei
-            if {abs($ei) > $tol * max(1.0, abs([F $fg]))} { set ok 0 }
+        set e {}
+        foreach fg $figs { lappend e [expr {[dict get $r $fg] - [F $fg]}] }
+        return $e
+    }}
+    set norm {{e} { set s 0; foreach x $e { set s [expr {$s + $x * $x}] }; return [expr {sqrt($s)}] }}
+    set e [apply $errs $amps $figs]
+    set lambda 1e-3
+    for {set it 0} {$it < 25} {incr it} {
+        if {[info exists ::env(FIT_DEBUG)]} {
+            set pv {}; foreach pa $pars { lappend pv $pa=[G $pa] }
+            puts stderr "fit $it: $pv errors $e lambda $lambda"
         }
-        if {$ok} { return }
+        set ok 1
+        foreach fg $figs ei $e { if {abs($ei) > $tol * max(1.0, abs([F $fg]))} { set ok 0 } }
+        if {$ok} { return $e }
+        # Jacobian by 2 % steps
         set J {}
         foreach fg $figs { lappend J [lrepeat $n 0.0] }
+        set p0 {}
+        foreach pa $pars { lappend p0 [G $pa] }
         set j 0
-        foreach pa $pars {
-            set v [G $pa]
+        foreach pa $pars v $p0 {
             dict set card $pa [format %.6g [expr {$v * 1.02}]]
-            set r2 [mfig [model $amps]]
+            uplevel #0 $after
+            set e2 [apply $errs $amps $figs]
             set i 0
-            foreach fg $figs {
-                lset J $i $j [expr {([dict get $r2 $fg] - [F $fg] - [lindex $e $i]) / ($v * 0.02)}]
-                incr i
-            }
+            foreach ei $e e2i $e2 { lset J $i $j [expr {($e2i - $ei) / ($v * 0.02)}]; incr i }
             dict set card $pa [format %.6g $v]
+            uplevel #0 $after
             incr j
         }
-        set neg {}
-        foreach ei $e { lappend neg [expr {-$ei}] }
-        set d [solve $J $neg]
-        foreach pa $pars di $d {
-            set v [G $pa]
-            dict set card $pa [format %.6g [expr {max($v / 2, min($v * 2, $v + $di))}]]
+        # normal equations (J'J + lambda diag(J'J)) d = -J'e
+        set A {}; set g {}
+        for {set r 0} {$r < $n} {incr r} {
+            set row {}
+            for {set c 0} {$c < $n} {incr c} {
+                set sum 0.0
+                for {set i 0} {$i < [llength $figs]} {incr i} { set sum [expr {$sum + [lindex $J $i $r] * [lindex $J $i $c]}] }
+                lappend row $sum
+            }
+            lappend A $row
+            set sum 0.0
+            for {set i 0} {$i < [llength $figs]} {incr i} { set sum [expr {$sum - [lindex $J $i $r] * [lindex $e $i]}] }
+            lappend g $sum
         }
+        set n0 [apply $norm $e]
+        set better 0
+        for {set k 0} {$k < 10} {incr k} {
+            set Al $A
+            for {set r 0} {$r < $n} {incr r} { lset Al $r $r [expr {[lindex $A $r $r] * (1 + $lambda)}] }
+            set d [solve $Al $g]
+            foreach pa $pars v $p0 di $d {
+                dict set card $pa [format %.6g [expr {max($v / 2, min($v * 2, $v + $di))}]]
+            }
+            uplevel #0 $after
+            set en [apply $errs $amps $figs]
+            if {[apply $norm $en] < $n0 * 0.999} { set better 1; set lambda [expr {max(1e-6, $lambda / 10)}]; break }
+            set lambda [expr {$lambda * 10}]
+        }
+        if {!$better} {
+            # no step improves: the least-squares optimum; keep the parameters it had
+            foreach pa $pars v $p0 { dict set card $pa $v }
+            uplevel #0 $after
+            set e [apply $errs $amps $figs]
+            foreach ei $e { if {abs($ei) > 0.05} { error "fit of $pars to $figs stops at errors $e ns (over 50 ps)" } }
+            return $e
+        }
+        set e $en
     }
     error "fit of $pars to $figs did not converge (errors $e)"
+}
+# the residuals of a fit, for the card's comments
+proc resid {e} {
+    set s {}
+    foreach x $e { lappend s [format %+.1f [expr {$x * 1e3}]] }
+    return "residuals [join $s {, }] ps"
 }
 
 fitn {tf tau alpha} {tpk_20 tstar_20 lobe_20} {20}
 dict set why tf "fitted with tau and alpha: the model's m at 20 mV has the bench's lobe peak time, lobe and zero crossing, tpk_20 = [F tpk_20] ns, lobe_20 = [F lobe_20] mV, tstar_20 = [F tstar_20] ns (f's own 50 % delay, fdel_20 = [F fdel_20] ns, is not fitted: m sets the edge)"
 dict set why tau "fitted with tf and alpha (above); start: gd_lat_ns = [F gd_lat_ns] = tau (2 + alpha)"
 dict set why alpha "fitted with tf and tau (above)"
-# COMP2's time scale: one factor on the stages' own AC group delays
-set target [F dc2_20]
-proc fit_s2 {} {
-    global target
-    set s0 1.0; set_s2 $s0
-    set e0 [expr {[dict get [mfig [model {20}]] dc2_20] - $target}]
-    set s1 1.1
-    for {set i 0} {$i < 12} {incr i} {
-        set_s2 $s1
-        set e1 [expr {[dict get [mfig [model {20}]] dc2_20] - $target}]
-        if {abs($e1) < 0.001} { return }
-        set s [expr {$s1 - $e1 * ($s1 - $s0) / ($e1 - $e0)}]
-        set s0 $s1; set e0 $e1; set s1 $s
-    }
-    error "fit of COMP2's time scale did not converge"
+# COMP2: every pole keeps its AC group delay times one time scale sc2, except the OTA's split
+# between its mirror pole t5m and its c2 pole t5c, whose AC group delay t5c + t5m/2 is kept;
+# sc2 and t5m are fitted to the delay from m's crossing to c2's at 20 and 600 mV (the split
+# sets how much faster a large overdrive goes through the OTA)
+set gd5 [expr {[F gd5_ns] * 1e-9}]
+proc keep_gd5 {} {
+    global card gd5
+    dict set card t5c [format %.6g [expr {max(1e-12, $gd5 - [dict get $card t5m] / 2)}]]
 }
-fit_s2
+P sc2 1 "start"
+set res [fitn {sc2 t5m} {dc2_20 dc2_600} {20 600} 0.001 keep_gd5]
 foreach i {1 2 3 4} {
-    dict set why t$i "t${i}_ns = [F t${i}_ns] (stage $i's own group delay at 1 MHz) x s2 = [format %.4f $s2]"
+    dict set why t$i "t${i}_ns = [F t${i}_ns] (stage $i's own group delay at 1 MHz), times sc2"
 }
-dict set why t5m "t5m_ns = [F t5m_ns] (e -> pg) x s2"
-dict set why t5c "(gd5_ns - t5m_ns/2) = ([F gd5_ns] - [F t5m_ns]/2) x s2; s2 fitted: the model's m -> c2 delay at 20 mV = dc2_20 = [F dc2_20] ns"
-fit1 tand dout_20 {20}
-dict set why tand "fitted: the model's c2 -> out delay at 20 mV = dout_20 = [F dout_20] ns"
+dict set why sc2 "fitted with t5m (least squares): the model's m -> c2 delay at 20 and 600 mV against dc2_20 = [F dc2_20], dc2_600 = [F dc2_600] ns, [resid $res]"
+dict set why t5m "fitted with sc2 (above); start: t5m_ns = [F t5m_ns] (e -> pg at 1 MHz)"
+dict set why t5c "gd5_ns - t5m/2, gd5_ns = [F gd5_ns] (e -> c2 at 1 MHz): the OTA's group delay kept"
+# the AND: its gate pole and its switching point on c2, to c2 -> out at 20 and 600 mV
+# (a slower c2 at 20 mV reaches a switching point above its mid-point later)
+set res [fitn {tand vsw2} {dout_20 dout_600} {20 600}]
+dict set why tand "fitted with vsw2 (least squares): the model's c2 -> out delay at 20 and 600 mV against dout_20 = [F dout_20], dout_600 = [F dout_600] ns, [resid $res]"
+dict set why vsw2 "fitted with tand (above)"
 fitn {tc1a tc1b} {c1fire_20 c1fire_600} {20 600}
 dict set why tc1a "fitted with tc1b: the model's c1 at 20 and 600 mV = c1fire_20 = [F c1fire_20], c1fire_600 = [F c1fire_600] ns (start: gd_c1_ns = [F gd_c1_ns])"
 dict set why tc1b "fitted with tc1a (above)"

@@ -6,11 +6,13 @@
 # Reads the cards model/params_CORNER.spice, build/model/fandcf.osdi, the corners of
 # signoff/fandcf.limits.toml, and the transistor runs of `signoff sim`:
 #   walk at every corner      build/signoff/fandcf.sim.walk/spec/walk/CORNER/post.log
-#   tempedge, ofsedge at tt   build/signoff/fandcf.sim.tempedge/spec/tempedge/tt/run.log (...)
+#   tempedge, ofsedge at tt   build/signoff/fandcf.sim.*/spec/BENCH/tt/run.log (the newest)
 # Writes into OUTDIR (data for tools/plot_model.gp, and summary.txt):
-#   finewalk_CORNER.dat  amplitude (mV, 10..1000, log-spaced integers), model edge (ps),
-#                        OUT edges; at each corner's card, supply and temperature
-#   trwalk_CORNER.dat    the walk bench's eleven transistor edges at that corner
+#   finewalk_CORNER.dat  amplitude (mV, 10..1000, log-spaced integers and the walk bench's
+#                        eleven), model edge (ps), OUT edges, edge less the transistors' edge
+#                        at 20 mV; at each corner's card, supply and temperature
+#   trwalk_CORNER.dat    the walk bench's eleven transistor edges at that corner (and less
+#                        their 20 mV edge)
 #   temp.dat             temperature (0..70 C, 5 C steps), model edge at 20, 100, 600 mV (tt card)
 #   trtemp.dat           transistor edges at 0, 35, 70 C (tempedge bench, tt)
 #   ofs.dat              vofs (mV, -100..+100, 5 mV steps), the model's edge shift from
@@ -41,6 +43,8 @@ proc card {c} {
     if {![file exists $f]} { error "no card $f" }
     return [md_card $f]
 }
+# a figure, or NaN where its crossing did not happen (gnuplot leaves NaN out)
+proc fg {r k} { expr {[dict exists $r $k] ? [dict get $r $k] : "NaN"} }
 proc half {c} { global corners; expr {[dict get $corners $c dvdd] / 2.0} }
 # one model deck in its own folder under OUTDIR/runs
 proc mrun {name c amps {vth 0.05} {vofs 0} {hdr ""}} {
@@ -52,11 +56,14 @@ proc mrun {name c amps {vth 0.05} {vofs 0} {hdr ""}} {
     md_deck $deck model $hdr $amps $vth $vofs [card $c] $osdi $root w
     return [md_run $deck $amps [half $c]]
 }
+# the newest run of a bench at a corner by signoff sim (benches run together share a folder)
 proc trfig {bench c} {
     global sim
-    set log [file join $sim fandcf.sim.$bench spec $bench $c [expr {$bench eq "walk" ? "post.log" : "run.log"}]]
-    if {![file exists $log]} { error "no transistor run $log (make model-sweeps runs it)" }
-    return [md_figures $log]
+    set name [expr {$bench eq "walk" ? "post.log" : "run.log"}]
+    set logs [glob -nocomplain [file join $sim fandcf.sim.* spec $bench $c $name]]
+    if {$logs eq ""} { error "no transistor run of $bench at $c (make model-sweeps runs it)" }
+    set logs [lsort -command {apply {{a b} {expr {[file mtime $a] - [file mtime $b]}}}} $logs]
+    return [md_figures [lindex $logs end]]
 }
 
 # ---- fine walk at every corner ----
@@ -65,31 +72,41 @@ for {set i 0} {$i <= 140} {incr i} {
     set a [expr {int(round(10 * pow(100.0, $i / 140.0)))}]
     if {[lsearch -exact $amps $a] < 0} { lappend amps $a }
 }
+# with the walk bench's eleven, so that model and transistors meet at the same amplitudes
+foreach a {20 30 50 70 100 150 200 300 400 500 600} {
+    if {[lsearch -exact $amps $a] < 0} { lappend amps $a }
+}
+set amps [lsort -integer $amps]
 say "fine walk: [llength $amps] amplitudes from [lindex $amps 0] to [lindex $amps end] mV"
 foreach c [dict keys $corners] {
     set t0 [clock milliseconds]
     set r [mrun finewalk_$c $c $amps]
     set t [expr {([clock milliseconds] - $t0) / 1000.0}]
+    set tr [trfig walk $c]
+    set ref [dict get $tr edge_20_ps]
     set f [open [file join $out finewalk_$c.dat] w]
-    puts $f "# amp_mv edge_ps nedge   model, card model/params_$c.spice"
+    puts $f "# amp_mv edge_ps nedge rel_ps   model, card model/params_$c.spice; rel = edge - the transistors' edge at 20 mV ($ref ps)"
     set lo 1e9; set hi -1e9; set lof 1e9; set hif -1e9; set bad {}
     foreach a $amps {
-        set e [dict get $r edge_${a}_ps]; set n [dict get $r nedge_$a]
-        puts $f "$a $e $n"
-        if {$n != 1} { lappend bad $a }
+        set e [fg $r edge_${a}_ps]; set n [dict get $r nedge_$a]
+        puts $f "$a $e $n [expr {$e eq "NaN" ? "NaN" : $e - $ref}]"
+        if {$n != 1} { lappend bad $a; continue }
         if {$a >= 20 && $a <= 600} { set lo [expr {min($lo, $e)}]; set hi [expr {max($hi, $e)}] }
         set lof [expr {min($lof, $e)}]; set hif [expr {max($hif, $e)}]
     }
     close $f
-    set tr [trfig walk $c]
     set f [open [file join $out trwalk_$c.dat] w]
-    puts $f "# amp_mv edge_ps   transistors, walk bench at $c"
+    puts $f "# amp_mv edge_ps rel_ps   transistors, walk bench at $c"
     set worst 0
     foreach a {20 30 50 70 100 150 200 300 400 500 600} {
         set et [dict get $tr edge_${a}_ps]
-        puts $f "$a $et"
+        set em [fg $r edge_${a}_ps]
+        puts $f "$a $et [expr {$et - $ref}]"
+        if {$em ne "NaN"} { set worst [expr {max($worst, abs($em - $et))}] }
     }
     close $f
+    say [format "finewalk %s: worst |model - transistors| at the walk bench's eleven amplitudes %.1f ps (transistor walk %.1f ps)" \
+        $c $worst [expr {[dict get $tr walk_ps]}]]
     say [format "finewalk %s: model walk 20..600 mV %.1f ps, 10..1000 mV %.1f ps; pulses without exactly one edge: %s; %.1f s for %d amplitudes" \
         $c [expr {$hi - $lo}] [expr {$hif - $lof}] [expr {$bad eq "" ? "none" : $bad}] $t [llength $amps]]
 }
@@ -101,7 +118,7 @@ puts $f "# temp_c edge_20_ps edge_100_ps edge_600_ps   model, card model/params_
 set e100 {}
 for {set tc 0} {$tc <= 70} {incr tc 5} {
     set r [mrun temp_$tc tt {20 100 600} 0.05 0 ".param vdd=1.8 dvdd=1.8\n.temp $tc"]
-    puts $f "$tc [dict get $r edge_20_ps] [dict get $r edge_100_ps] [dict get $r edge_600_ps]"
+    puts $f "$tc [fg $r edge_20_ps] [fg $r edge_100_ps] [fg $r edge_600_ps]"
     dict set e100 $tc [dict get $r edge_100_ps]
 }
 close $f
@@ -127,7 +144,8 @@ for {set v -100} {$v <= 100} {incr v 5} {
     set r [mrun ofs_$v tt {20 100 600} 0.05 [expr {$v / 1000.0}]]
     set line $v
     foreach a {20 100 600} {
-        lappend line [expr {[dict get $r edge_${a}_ps] - [dict get $base edge_${a}_ps]}]
+        set e [fg $r edge_${a}_ps]
+        lappend line [expr {$e eq "NaN" ? "NaN" : $e - [dict get $base edge_${a}_ps]}]
     }
     foreach a {20 100 600} {
         # mV at m over mV/ns, in ps
@@ -140,7 +158,7 @@ set tr [trfig ofsedge tt]
 set tw [trfig walk tt]
 set f [open [file join $out trofs.dat] w]
 puts $f "# vofs_mv shift_20_ps shift_100_ps shift_600_ps   transistors, ofsedge and walk benches at tt"
-foreach v {-20 -10 0 10 20} key {m20 m10 0 10 20} {
+foreach v {-20 -10 0 10 20} key {1 2 0 3 4} {
     set line $v
     foreach a {20 100 600} {
         if {$v == 0} { lappend line 0.0; continue }

@@ -1,7 +1,7 @@
 # plot_model.gp -- the datasheet's model curves from tools/model_sweeps.tcl's data
 # gnuplot -e "dir='build/model/sweeps'; docs='docs'; tag='commit abc1234'" tools/plot_model.gp
 # Writes docs/model_finewalk.png, docs/model_temp.png, docs/model_offset.png (generated files).
-set terminal pngcairo size 720,420 font "sans,10"
+set terminal pngcairo size 720,440 font "sans,10" noenhanced
 set grid
 set key top right
 corners = "tt ss_cold ss_hot ff_hot"
@@ -9,14 +9,19 @@ colors = "#1f77b4 #2ca02c #d62728 #ff7f0e"
 
 # ---- fine walk at every corner, 20..600 mV shaded ----
 set output docs."/model_finewalk.png"
-set title "Model fine walk at each corner's card (lines) and transistors (points)\n".tag font "sans,10"
+set title "Walk: model at each corner's card (lines, 133 amplitudes), transistors (points)\n".tag font "sans,10"
 set logscale x
 set xrange [10:1000]
 set xlabel "input amplitude (mV)"
-set ylabel "edge after the input's 50 % crossing (ns)"
-set object 1 rect from 20, graph 0 to 600, graph 1 fc rgb "#f0f0f0" behind
-plot for [i=1:4] dir."/finewalk_".word(corners,i).".dat" u 1:($2/1000) w l lw 2 lc rgb word(colors,i) t word(corners,i)." model", \
-     for [i=1:4] dir."/trwalk_".word(corners,i).".dat" u 1:($2/1000) w p pt 7 ps 0.9 lc rgb word(colors,i) t word(corners,i)." transistors"
+set ylabel "edge less the transistors' edge at 20 mV, same corner (ps)"
+set key bottom left
+set yrange [-1100:400]
+set label 1 "specified range 20..600 mV" at 24, 330 font "sans,9"
+set object 1 rect from 20, graph 0 to 600, graph 1 fc rgb "#eeeeee" behind
+plot for [i=1:4] dir."/finewalk_".word(corners,i).".dat" u 1:4 w l lw 2 lc rgb word(colors,i) t word(corners,i)." model", \
+     for [i=1:4] dir."/trwalk_".word(corners,i).".dat" u 1:3 w p pt 7 ps 0.9 lc rgb word(colors,i) t word(corners,i)." transistors"
+unset label 1
+set autoscale y
 unset object 1
 unset logscale x
 
@@ -34,7 +39,7 @@ plot for [i=1:3] dir."/temp.dat" u 1:(column(i+1)/1000) w l lw 2 lc rgb word(col
 
 # ---- edge against the offset pin, with the slope relation ----
 set output docs."/model_offset.png"
-set terminal pngcairo size 960,380 font "sans,10"
+set terminal pngcairo size 960,380 font "sans,10" noenhanced
 set multiplot layout 1,3 title "Edge shift against the vofs pin (tt): model (line), transistors (points), slope relation kofs vofs/10 / slope of m (dashed)\n".tag font "sans,10"
 set xlabel "vofs (mV)"
 set ylabel "edge shift (ns)"
