@@ -87,3 +87,43 @@ plots: deps
 
 clean:
 	rm -rf build
+
+# ---- Milestone 3, part 3 (task h1): the datasheet's integration runs and curves ----
+#   make datasheet-runs   (after make layout) runs, through signoff sim, the benches that
+#   the datasheet's runs section quotes: ds_walk, ds_power, powerup and overrange at the four
+#   corners, ds_noise at tt and ss_hot, ds_pileup and pinends at tt and ss_cold, comp1curve at
+#   tt; keeps each printout in build/ds/BENCH.txt, extracts the curves' tables
+#   (tools/ds_data.tcl) and draws docs/ds_*.png (tools/plot_ds_*.gp).  A run that fails (an
+#   ngspice error, a post script without figures, a missing file) fails the job.
+DSDIR   := build/ds
+DSSIM    = build/signoff/fandcf.sim.$(1)/spec/$(1)
+DSALL   := tt,ss_cold,ss_hot,ff_hot
+DSRUN    = signoff sim -j 2 $(CONFIG) $(1) --corner $(2) --samples 0 > $(DSDIR)/$(1).txt 2>&1; s=$$?; \
+	   cat $(DSDIR)/$(1).txt; \
+	   if [ $$s -ne 0 ] || grep -qE 'no figure|rror' $(DSDIR)/$(1).txt; then echo "datasheet-runs: $(1) FAILED"; exit 1; fi
+
+.PHONY: datasheet-runs datasheet-plots
+datasheet-runs: deps
+	@test -s build/layout/comp2.merged.spice || { echo "datasheet-runs: run make layout first"; exit 1; }
+	@mkdir -p $(DSDIR)
+	@$(call DSRUN,ds_walk,$(DSALL))
+	@$(call DSRUN,ds_power,$(DSALL))
+	@$(call DSRUN,powerup,$(DSALL))
+	@$(call DSRUN,overrange,$(DSALL))
+	@$(call DSRUN,ds_noise,tt$(comma)ss_hot)
+	@$(call DSRUN,ds_pileup,tt$(comma)ss_cold)
+	@$(call DSRUN,pinends,tt$(comma)ss_cold)
+	@$(call DSRUN,comp1curve,tt)
+	$(MAKE) datasheet-plots
+
+comma := ,
+DSCOMMIT = $(shell git rev-parse --short HEAD)
+datasheet-plots: deps
+	tclsh tools/ds_data.tcl walk $(call DSSIM,ds_walk) tt ss_cold ss_hot ff_hot > $(DSDIR)/walk.dat
+	tclsh tools/ds_data.tcl noise $(call DSSIM,ds_noise) tt ss_hot > $(DSDIR)/noise.dat
+	tclsh tools/ds_data.tcl pileup $(call DSSIM,ds_pileup) tt ss_cold > $(DSDIR)/pileup.dat
+	gnuplot -e "datafile='$(DSDIR)/walk.dat'; outfile='docs/ds_walk_corners.png'; commit='$(DSCOMMIT)'" tools/plot_ds_walk.gp
+	gnuplot -e "datafile='$(DSDIR)/noise.dat'; outfile='docs/ds_noise.png'; commit='$(DSCOMMIT)'" tools/plot_ds_noise.gp
+	gnuplot -e "datafile='$(DSDIR)/pileup.dat'; outfile='docs/ds_pileup.png'; commit='$(DSCOMMIT)'" tools/plot_ds_pileup.gp
+	v=$$(sed -n 's/^vth_eff_mv = //p' $(call DSSIM,comp1curve)/tt/post.log); test -n "$$v" || exit 1; \
+	gnuplot -e "datafile='$(call DSSIM,comp1curve)/tt/comp1curve.txt'; outfile='docs/ds_comp1walk.png'; commit='$(DSCOMMIT)'; vtheff='$$v'" tools/plot_ds_comp1.gp

@@ -21,5 +21,9 @@ let jitter_ps = inoise_uv / 10
 print inoise_uv jitter_ps
 * integrated output noise of each generator, for tools/noise_top.tcl
 print all > noise_contrib.txt
+* the input-referred density against frequency (V/sqrt(Hz)), for the datasheet's noise curve
+setplot noise1
+set wr_vecnames
+wrdata inoise_density.dat inoise_spectrum
 .endc
 .end
