@@ -4,13 +4,15 @@
 # (time vin out c1d c2 dvdd m c1).  Prints, per case:
 #   vth_eff_<case>_mv   COMP1's effective rising threshold, input-referred: the input where c1
 #                       first rises through dvdd/2 in the DC sweep (cases nom, vthlo, vthhi)
-#   c1_idle_<case>, c2_idle_<case>, out_idle_<case>: the states before the pulse (1 ns before
-#                       the edge starts), 1 = above dvdd/2
+#   c1_idle_<case>, out_idle_<case>: the states before the pulse (1 ns before the edge
+#                       starts), 1 = above dvdd/2; c2_idle_<case>_v, c2's voltage there (c2
+#                       idles near its trip point, which the AND's threshold judges, not dvdd/2)
 #   m_idle_<case>_mv    the COMP2 input at idle
 # and per amplitude A:
 #   edges_<case>_A      OUT's rising dvdd/2 crossings from 5 ns before the edge starts to the end
 #   edge_<case>_A_ps    the first one minus the input's 50 % crossing (as the walk bench)
 #   shift_<case>_A_ps   that edge minus the nominal case's at the same amplitude
+#   out_rise_<case>_A_ps each further OUT rise, after the input's 50 % crossing
 #   c1_fire_<case>_A_ns c1's first rise after the edge starts, from the edge's start
 # Exits 1 with no figures when a file is missing or unreadable.
 source [file join [file dirname [info script]] walk.tcl]
@@ -71,7 +73,7 @@ if {[catch {
             if {$a == 20} {
                 set ti [expr {$t0 - 1e-9}]
                 set dv [at $time $dvdd $ti]
-                set idle($c) [list [expr {[at $time $c1 $ti] > $dv / 2}] [expr {[at $time $c2 $ti] > $dv / 2}] \
+                set idle($c) [list [expr {[at $time $c1 $ti] > $dv / 2}] [at $time $c2 $ti] \
                     [expr {[at $time $out $ti] > $dv / 2}] [at $time $m $ti]]
             }
         }
@@ -85,7 +87,7 @@ foreach c $cases {
     }
     lassign $idle($c) i1 i2 io im
     puts "c1_idle_$c = $i1"
-    puts "c2_idle_$c = $i2"
+    puts [format "c2_idle_%s_v = %.4f" $c $i2]
     puts "out_idle_$c = $io"
     puts [format "m_idle_%s_mv = %.3f" $c [expr {$im * 1e3}]]
     foreach a $amps {
@@ -96,6 +98,7 @@ foreach c $cases {
             puts [format "edge_%s_%s_ps = %.1f" $c $a [expr {$e * 1e12}]]
             lassign $res(nom,$a) on tn
             if {[llength $on] == 1} { puts [format "shift_%s_%s_ps = %.1f" $c $a [expr {($e - ([lindex $on 0] - $tn)) * 1e12}]] }
+            foreach t [lrange $o 1 end] { puts [format "out_rise_%s_%s_ps = %.1f" $c $a [expr {($t - $tin) * 1e12}]] }
         }
         if {$f ne {}} { puts [format "c1_fire_%s_%s_ns = %.3f" $c $a [expr {$f * 1e9}]] }
     }
