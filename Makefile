@@ -117,7 +117,8 @@ datasheet-runs: deps
 	$(MAKE) datasheet-plots
 
 comma := ,
-DSCOMMIT = $(shell git rev-parse --short HEAD)
+# the commit named in the plots' titles: the one the runs were made at (HEAD by default)
+DSCOMMIT ?= $(shell git rev-parse --short HEAD)
 datasheet-plots: deps
 	tclsh tools/ds_data.tcl walk $(call DSSIM,ds_walk) tt ss_cold ss_hot ff_hot > $(DSDIR)/walk.dat
 	tclsh tools/ds_data.tcl noise $(call DSSIM,ds_noise) tt ss_hot > $(DSDIR)/noise.dat

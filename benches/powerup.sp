@@ -5,8 +5,8 @@ fandcf powerup: avdd and dvdd ramped together from 0 V with zero input, then one
 * into the ibias pin flows from t = 0.  One 20 mV pulse (10 ns edges, 30 ns top) starts
 * {tsettle} after the ramp's end: one OUT edge says the part works after power-up.
 * Ramp times: 10 us, a soft-started on-chip regulator or power switch, the usual case for an
-* integrator; 1 us; and 100 ns, a hard switch, about the fastest a supply net of a sensor
-* array can be brought up.
+* integrator; 1 us; and 100 ns, a hard switch, taken here as the fastest ramp an integrator
+* meets.
 * The supplies can't ramp through the bench fixture (its sources are DC), so this deck holds
 * its own copy of the fixture's sources and loads (the architecture's port table) with
 * piecewise-linear supplies.  tools/powerup.tcl reads pu_<tramp in ns>.dat and prints,

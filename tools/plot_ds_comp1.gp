@@ -14,7 +14,7 @@ set xlabel "input amplitude (mV, differential)"
 set ylabel "COMP1 firing time less its 600 mV time (ns)"
 set grid
 set key top right
-set title "COMP1 walk, tt (comp1curve bench, signoff sim, run at ".commit.")"
+set title "COMP1 walk against the equation, tt (bench comp1curve, run at ".commit.")"
 plot datafile using 1:2 with linespoints pt 7 title "measured (c1 at avdd/2)", \
      datafile using 1:3 with lines lw 2 dt 2 title "equation, Vth = 5 mV", \
      datafile using 1:4 with lines lw 2 dt 3 title "equation, Vth = ".vtheff." mV (effective)"

@@ -13,6 +13,6 @@ set xlabel "frequency (Hz)"
 set ylabel "input-referred noise density (nV/sqrt(Hz))"
 set grid
 set key top right
-set title "fandcf input-referred noise (noise deck as bench ds_noise, signoff sim, run at ".commit.")"
+set title "fandcf input-referred noise, tt and ss_hot (bench ds_noise, runs at ".commit.")"
 plot datafile using 1:2 with lines lw 2 title "tt", \
      datafile using 1:3 with lines lw 2 title "ss_hot"

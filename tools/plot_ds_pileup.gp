@@ -15,7 +15,7 @@ set logscale y
 set ylabel "|20 mV edge less the lone 20 mV edge| (ps)"
 set grid
 set key top right
-set title "fandcf pileup (pileup deck as bench ds_pileup, signoff sim, run at ".commit.")"
+set title "fandcf pileup after 600 mV, tt and ss_cold (bench ds_pileup, runs at ".commit.")"
 plot 120 with lines lc rgb "gray" dt 2 title "120 ps", \
      datafile using 1:(abs($2)) with linespoints pt 7 title "tt", \
      datafile using 1:(abs($3)) with linespoints pt 5 title "ss_cold"

@@ -12,7 +12,7 @@ set xlabel "input amplitude (mV, differential)"
 set ylabel "edge time less the 100 mV edge (ps)"
 set grid
 set key bottom left
-set title "fandcf walk at the four corners (walk deck as bench ds_walk, signoff sim --samples 0, run at ".commit.")"
+set title "fandcf walk at the four corners (bench ds_walk, runs at ".commit.")"
 # the 100 mV row (fifth data line) of each corner
 stats datafile every ::4::4 using 2 nooutput
 r2 = STATS_min
