@@ -89,7 +89,7 @@ Walk full width from 20 mV up to the largest amplitude (walk bench 20..600 mV pl
 | tt | 190.9 | 259 | 340 | 545 | 791 | 1042 ps |
 | ss_cold | 326.8 | 452 | 610 | 998 | 1401 | 1753 ps |
 | ss_hot | 247.9 | 295 | 348 | 472 | 616 | 771 ps |
-| ff_hot | 146.2 | 177 | 215 | 309 | 429 | 569 ps |
+| ff_hot | 146.3 | 177 | 215 | 309 | 429 | 569 ps |
 
 No block breaks; the input stage saturates. The inamp's differential output flattens (peak
 615 mV at 600 mV in, 692 at 800, 725 at 1000, 753 at 1400, tt: its tail current through the
@@ -174,7 +174,7 @@ own table.
 - `docs/ds_walk_corners.png`: edge time against amplitude, 20 to 600 mV, at the four corners,
   each less its own edge at 100 mV (the key gives that edge: tt 4509, ss_cold 6716, ss_hot
   2856, ff_hot 2526 ps). Bench `ds_walk` (the walk deck and its walk script), corners tt,
-  ss_cold, ss_hot, ff_hot; walk full width 190.9, 326.8, 247.9, 146.2 ps. At ss_hot and
+  ss_cold, ss_hot, ff_hot; walk full width 190.9, 326.8, 247.9, 146.3 ps (146.25). At ss_hot and
   ff_hot the 20 mV edge is the latest; at tt and ss_cold the 600 mV edge is the earliest.
 - `docs/ds_noise.png`: input-referred noise density, 1 kHz to 1 GHz, tt and ss_hot. Bench
   `ds_noise` (the noise deck, which now also writes its input-referred spectrum), output at
