@@ -137,7 +137,7 @@ DSRUN    = signoff sim -j 2 $(CONFIG) $(1) --corner $(2) --samples 0 > $(DSDIR)/
 	   if [ $$s -ne 0 ] || grep -qE 'no figure|rror' $(DSDIR)/$(1).txt; then echo "datasheet-runs: $(1) FAILED"; exit 1; fi
 
 .PHONY: datasheet-runs datasheet-plots
-datasheet-runs: deps
+datasheet-runs: deps model
 	@test -s build/layout/comp2.merged.spice || { echo "datasheet-runs: run make layout first"; exit 1; }
 	@mkdir -p $(DSDIR)
 	@$(call DSRUN,ds_walk,$(DSALL))
@@ -150,7 +150,6 @@ datasheet-runs: deps
 	@$(call DSRUN,comp1curve,tt)
 	$(MAKE) datasheet-plots
 
-comma := ,
 # the commit named in the plots' titles: the one the runs were made at (HEAD by default)
 DSCOMMIT ?= $(shell git rev-parse --short HEAD)
 datasheet-plots: deps
