@@ -15,15 +15,16 @@ fandcf modelfit: the figures that set the Verilog-A model's card at the corner
 *     gd5_ns (e -> c2), cm2_v (m common mode), COMP1: ac1 ((o5a - o5b)/f at 100 kHz),
 *     gd_c1_ns (f -> o5 at 1 MHz); ibias_v (the ibias pin); kofs (COMP2 copy: gain from ofd
 *     over gain from m at 100 kHz).
-*   dc: f300_mv, f600_mv (f at 300 and 600 mV in, to fit compression), l1_v..l4_v, c2hi_v, c2lo_v (the COMP2
-*     copy's stage swings over +/-0.6 V at its input).
+*   dc: f300_mv, f600_mv (f at 300 and 600 mV in, to fit compression), l1_v..l4_v, c2hi_v,
+*     c2lo_v (the COMP2 copy's stage swings over +/-0.6 V at its input).
 *   slow ramp: vtr_mv, vtf_mv (COMP1's rising and falling trip, input-referred, vth = 50 mV),
 *     lc1_v (half the swing of o5a - o5b, the end of COMP1's preamp chain).
 *   tran (20 and 600 mV at the corner; 100 mV at 0 C, the corner, 70 C): fdel_A (f's 50 %
-*     after the input's 50 %), tpk_A (m's lobe peak after it), lobe_A (its height, mV), tstar_A (m's zero crossing), dc2_A (c2's avdd/2
-*     crossing after m's), dout_A (out's dvdd/2 after c2's), c1fire_A (c1's avdd/2 crossing
-*     after the input's 50 %), dc1b_A (c1's crossing after o5's zero), dc1d_A (c1_d after c1),
-*     rise_out_ps (out 10-90 %, 20 mV), iavdd_ma, idvdd_ma (idle, before the pulse).
+*     after the input's 50 %), tpk_A (m's lobe peak after it), lobe_A (its height, mV),
+*     tstar_A (m's zero crossing), dc2_A (c2's avdd/2 crossing after m's), dout_A (out's
+*     dvdd/2 after c2's), c1fire_A (c1's avdd/2 crossing after the input's 50 %), dc1b_A (c1's crossing after o5's zero), dc1d_A (c1_d after c1),
+*     rise_out_ps (out 10-90 %, 20 mV), iavdd_ma, idvdd_ma (idle, before the pulse);
+*     at 0 C and 70 C: fdel_tT, tstar_tT, dc2_tT, dout_tT (100 mV).
 .param ampmv=20 vth=0.05 vofs=0 ramp=0
 .csparam halfa = {vdd/2}
 .csparam halfd = {dvdd/2}

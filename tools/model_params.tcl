@@ -114,11 +114,12 @@ set work [file normalize build/model/fit_$corner]
 file mkdir $work
 set header ".param vdd=$vdd dvdd=$dvdd"
 set nrun 0
-proc model {amps} {
+proc model {amps {t ""}} {
     global work osdi header card temp nrun dvdd
     incr nrun
+    if {$t eq ""} { set t $temp }
     set deck [file join $work fit.sp]
-    md_deck $deck model "$header\n.temp $temp" $amps 0.05 0 $card $osdi [pwd]
+    md_deck $deck model "$header\n.temp $t" $amps 0.05 0 $card $osdi [pwd]
     return [md_run $deck $amps [expr {$dvdd / 2}]]
 }
 # the model's figures in ns, named as the bench's (those its amplitudes give)
@@ -184,21 +185,17 @@ proc solve {A b} {
     for {set i 0} {$i < $n} {incr i} { lappend x [expr {[lindex $A $i $n] / [lindex $A $i $i]}] }
     return $x
 }
-# Levenberg-Marquardt on the errors (model - bench): exact where the model can meet every
-# figure; where it can't (the least-squares optimum leaves errors), the residuals are
-# returned and written beside the values.  Each parameter stays positive (within a factor
-# of 2 a step); after is run whenever the parameters change (derived values).
-proc fitn {pars figs {amps {20 600}} {tol 0.001} {after ""}} {
+# Levenberg-Marquardt on a list of errors (model - bench) that the script err returns for
+# the card as it stands: exact where the model can meet every figure (all errors under tol);
+# where it can't, the least-squares optimum's errors are returned and written beside the
+# values (and fail over 50 ps).  A parameter of a positive kind stays within a factor of 2 a
+# step; an additive one (a temperature coefficient) moves by at most 2e-3 a step.  after is
+# run whenever the parameters change (derived values).
+proc fitn {pars err {after ""} {additive 0} {tol 0.001}} {
     global card
     set n [llength $pars]
-    set errs {{amps figs} {
-        set r [mfig [model $amps]]
-        set e {}
-        foreach fg $figs { lappend e [expr {[dict get $r $fg] - [F $fg]}] }
-        return $e
-    }}
     set norm {{e} { set s 0; foreach x $e { set s [expr {$s + $x * $x}] }; return [expr {sqrt($s)}] }}
-    set e [apply $errs $amps $figs]
+    set e [uplevel #0 $err]
     set lambda 1e-3
     for {set it 0} {$it < 25} {incr it} {
         if {[info exists ::env(FIT_DEBUG)]} {
@@ -206,20 +203,21 @@ proc fitn {pars figs {amps {20 600}} {tol 0.001} {after ""}} {
             puts stderr "fit $it: $pv errors $e lambda $lambda"
         }
         set ok 1
-        foreach fg $figs ei $e { if {abs($ei) > $tol * max(1.0, abs([F $fg]))} { set ok 0 } }
+        foreach ei $e { if {abs($ei) > $tol} { set ok 0 } }
         if {$ok} { return $e }
-        # Jacobian by 2 % steps
+        set m [llength $e]
         set J {}
-        foreach fg $figs { lappend J [lrepeat $n 0.0] }
+        for {set i 0} {$i < $m} {incr i} { lappend J [lrepeat $n 0.0] }
         set p0 {}
         foreach pa $pars { lappend p0 [G $pa] }
         set j 0
         foreach pa $pars v $p0 {
-            dict set card $pa [format %.6g [expr {$v * 1.02}]]
+            set h [expr {$additive ? 1e-4 : $v * 0.02}]
+            dict set card $pa [format %.6g [expr {$v + $h}]]
             uplevel #0 $after
-            set e2 [apply $errs $amps $figs]
+            set e2 [uplevel #0 $err]
             set i 0
-            foreach ei $e e2i $e2 { lset J $i $j [expr {($e2i - $ei) / ($v * 0.02)}]; incr i }
+            foreach ei $e e2i $e2 { lset J $i $j [expr {($e2i - $ei) / $h}]; incr i }
             dict set card $pa [format %.6g $v]
             uplevel #0 $after
             incr j
@@ -230,39 +228,50 @@ proc fitn {pars figs {amps {20 600}} {tol 0.001} {after ""}} {
             set row {}
             for {set c 0} {$c < $n} {incr c} {
                 set sum 0.0
-                for {set i 0} {$i < [llength $figs]} {incr i} { set sum [expr {$sum + [lindex $J $i $r] * [lindex $J $i $c]}] }
+                for {set i 0} {$i < $m} {incr i} { set sum [expr {$sum + [lindex $J $i $r] * [lindex $J $i $c]}] }
                 lappend row $sum
             }
             lappend A $row
             set sum 0.0
-            for {set i 0} {$i < [llength $figs]} {incr i} { set sum [expr {$sum - [lindex $J $i $r] * [lindex $e $i]}] }
+            for {set i 0} {$i < $m} {incr i} { set sum [expr {$sum - [lindex $J $i $r] * [lindex $e $i]}] }
             lappend g $sum
         }
         set n0 [apply $norm $e]
         set better 0
         for {set k 0} {$k < 10} {incr k} {
             set Al $A
-            for {set r 0} {$r < $n} {incr r} { lset Al $r $r [expr {[lindex $A $r $r] * (1 + $lambda)}] }
+            for {set r 0} {$r < $n} {incr r} { lset Al $r $r [expr {[lindex $A $r $r] * (1 + $lambda) + 1e-30}] }
             set d [solve $Al $g]
             foreach pa $pars v $p0 di $d {
-                dict set card $pa [format %.6g [expr {max($v / 2, min($v * 2, $v + $di))}]]
+                if {$additive} {
+                    set nv [expr {$v + max(-2e-3, min(2e-3, $di))}]
+                } else {
+                    set nv [expr {max($v / 2, min($v * 2, $v + $di))}]
+                }
+                dict set card $pa [format %.6g $nv]
             }
             uplevel #0 $after
-            set en [apply $errs $amps $figs]
+            set en [uplevel #0 $err]
             if {[apply $norm $en] < $n0 * 0.999} { set better 1; set lambda [expr {max(1e-6, $lambda / 10)}]; break }
             set lambda [expr {$lambda * 10}]
         }
         if {!$better} {
-            # no step improves: the least-squares optimum; keep the parameters it had
             foreach pa $pars v $p0 { dict set card $pa $v }
             uplevel #0 $after
-            set e [apply $errs $amps $figs]
-            foreach ei $e { if {abs($ei) > 0.05} { error "fit of $pars to $figs stops at errors $e ns (over 50 ps)" } }
+            set e [uplevel #0 $err]
+            foreach ei $e { if {abs($ei) > 0.05} { error "fit of $pars stops at errors $e (over 50 ps)" } }
             return $e
         }
         set e $en
     }
-    error "fit of $pars to $figs did not converge (errors $e)"
+    error "fit of $pars did not converge (errors $e)"
+}
+# the errors of the model's figures (mfig) against the bench's, at amplitudes amps
+proc figerr {figs amps} {
+    set r [mfig [model $amps]]
+    set e {}
+    foreach fg $figs { lappend e [expr {[dict get $r $fg] - [F $fg]}] }
+    return $e
 }
 # the residuals of a fit, for the card's comments
 proc resid {e} {
@@ -271,7 +280,7 @@ proc resid {e} {
     return "residuals [join $s {, }] ps"
 }
 
-fitn {tf tau alpha} {tpk_20 tstar_20 lobe_20} {20}
+fitn {tf tau alpha} {figerr {tpk_20 tstar_20 lobe_20} {20}}
 dict set why tf "fitted with tau and alpha: the model's m at 20 mV has the bench's lobe peak time, lobe and zero crossing, tpk_20 = [F tpk_20] ns, lobe_20 = [F lobe_20] mV, tstar_20 = [F tstar_20] ns (f's own 50 % delay, fdel_20 = [F fdel_20] ns, is not fitted: m sets the edge)"
 dict set why tau "fitted with tf and alpha (above); start: gd_lat_ns = [F gd_lat_ns] = tau (2 + alpha)"
 dict set why alpha "fitted with tf and tau (above)"
@@ -285,7 +294,7 @@ proc keep_gd5 {} {
     dict set card t5c [format %.6g [expr {max(1e-12, $gd5 - [dict get $card t5m] / 2)}]]
 }
 P sc2 1 "start"
-set res [fitn {sc2 t5m} {dc2_20 dc2_600} {20 600} 0.001 keep_gd5]
+set res [fitn {sc2 t5m} {figerr {dc2_20 dc2_600} {20 600}} keep_gd5]
 foreach i {1 2 3 4} {
     dict set why t$i "t${i}_ns = [F t${i}_ns] (stage $i's own group delay at 1 MHz), times sc2"
 }
@@ -294,10 +303,10 @@ dict set why t5m "fitted with sc2 (above); start: t5m_ns = [F t5m_ns] (e -> pg a
 dict set why t5c "gd5_ns - t5m/2, gd5_ns = [F gd5_ns] (e -> c2 at 1 MHz): the OTA's group delay kept"
 # the AND: its gate pole and its switching point on c2, to c2 -> out at 20 and 600 mV
 # (a slower c2 at 20 mV reaches a switching point above its mid-point later)
-set res [fitn {tand vsw2} {dout_20 dout_600} {20 600}]
+set res [fitn {tand vsw2} {figerr {dout_20 dout_600} {20 600}}]
 dict set why tand "fitted with vsw2 (least squares): the model's c2 -> out delay at 20 and 600 mV against dout_20 = [F dout_20], dout_600 = [F dout_600] ns, [resid $res]"
 dict set why vsw2 "fitted with tand (above)"
-fitn {tc1a tc1b} {c1fire_20 c1fire_600} {20 600}
+fitn {tc1a tc1b} {figerr {c1fire_20 c1fire_600} {20 600}}
 dict set why tc1a "fitted with tc1b: the model's c1 at 20 and 600 mV = c1fire_20 = [F c1fire_20], c1fire_600 = [F c1fire_600] ns (start: gd_c1_ns = [F gd_c1_ns])"
 dict set why tc1b "fitted with tc1a (above)"
 fit1 tc1d dc1d_20 {20}
