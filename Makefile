@@ -15,13 +15,15 @@
 #   make model-params          the model's cards model/params_CORNER.spice from the modelfit
 #                              bench at the four corners (generated files, committed)
 #   make model-sweeps          the datasheet's model sweeps with their transistor points
-#                              (docs/model_*.png, build/model/sweeps/summary.txt)
+#                              (docs/model_*.png, build/model/sweeps/summary.txt); the walk
+#                              at every corner from make test's sign-off run or from
+#   make walk-corners          the walk bench at the four corners
 CONFIG  := signoff/fandcf.toml
 BENCH   ?= walk
 CORNER  ?= tt
 SIMDIR   = build/signoff/fandcf.sim.$(BENCH)/spec/$(BENCH)/$(CORNER)
 
-.PHONY: deps layout layout-png model model-params model-sweeps walk test unit signoff signoff-blocks signoff-mix signoff-comp2 sim plots clean
+.PHONY: deps layout layout-png model model-params model-sweeps walk-corners walk test unit signoff signoff-blocks signoff-mix signoff-comp2 sim plots clean
 
 # Debian packages the jobs use; ngspice, signoff and the kit come with the machine.
 DEPS_CMDS := tclsh patch gnuplot
@@ -77,10 +79,15 @@ model-params: deps layout model
 	signoff sim -j 4 $(CONFIG) modelfit --corner $(subst $(space),$(comma),$(CORNERS)) --samples 0
 	for c in $(CORNERS); do tclsh tools/model_params.tcl $$c $(MFDIR)/$$c build/model/fandcf.osdi model/params_$$c.spice || exit 1; done
 
-# transistor points first (walk at every corner; tempedge and ofsedge at tt), then the
-# model's sweeps and the plots
-model-sweeps: deps layout model
+# the walk bench at every corner (the transistor points beside the model's fine walk, where
+# no sign-off run has left them)
+walk-corners: deps layout model
 	signoff sim -j 4 $(CONFIG) walk --corner $(subst $(space),$(comma),$(CORNERS)) --samples 0
+
+# transistor points (tempedge and ofsedge at tt; the walk at every corner from the newest run
+# that has it, make test's sign-off run or make walk-corners), then the model's sweeps and
+# their plots
+model-sweeps: deps layout model
 	signoff sim -j 2 $(CONFIG) tempedge ofsedge --corner tt --samples 0
 	tclsh tools/model_sweeps.tcl build/model/sweeps
 	gnuplot -e "dir='build/model/sweeps'; docs='docs'; tag='make model-sweeps at commit $$(git rev-parse --short HEAD)'" tools/plot_model.gp

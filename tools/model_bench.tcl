@@ -9,7 +9,11 @@
 #   edge_tr_A_ps, edge_model_A_ps   each amplitude's pair (OUT's dvdd/2 crossing after the
 #                            input's 50 % crossing), and walk_tr_ps, walk_model_ps
 #   comp1_walk_tr_ns, comp1_walk_model_ns   COMP1's own walk at the 5 mV threshold: c1's
-#                            avdd/2 crossing at 20 mV minus that at 600 mV (vth = 50 mV)
+#                            avdd/2 crossing at 20 mV minus that at 600 mV (vth = 50 mV); the
+#                            model's COMP1 poles are fitted to c1 at 20 and 600 mV at this
+#                            corner (modelfit), so these two agree by construction, and
+#   comp1_error_ps           the worst |c1(model) - c1(transistors)| over the eleven amplitudes
+#                            shows how COMP1 holds between them
 #   ofs_tr_A_ps_per_mv, ofs_model_A_ps_per_mv   the edge's shift per mV of the vofs pin at
 #                            A = 20 and 100 mV, from vofs = -10 and +10 mV (+/-1 mV x kofs at COMP2)
 #   time_tr_s, time_model_s  wall time of one transistor walk and one model walk (same
@@ -67,6 +71,11 @@ puts [format "walk_tr_ps = %.1f" [expr {$hi_tr - $lo_tr}]]
 puts [format "walk_model_ps = %.1f" [expr {$hi_mo - $lo_mo}]]
 puts [format "comp1_walk_tr_ns = %.3f" [expr {([dict get $tr c1_20_ps] - [dict get $tr c1_600_ps]) / 1e3}]]
 puts [format "comp1_walk_model_ns = %.3f" [expr {([dict get $mo c1_20_ps] - [dict get $mo c1_600_ps]) / 1e3}]]
+set c1worst 0.0
+foreach a $amps {
+    set c1worst [expr {max($c1worst, abs([dict get $mo c1_${a}_ps] - [dict get $tr c1_${a}_ps]))}]
+}
+puts [format "comp1_error_ps = %.1f" $c1worst]
 
 # the edge against the offset pin at 20 and 100 mV
 lassign [run tr_ofs_m tr $trhead {20 100} -0.01] trm -

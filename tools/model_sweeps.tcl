@@ -5,8 +5,10 @@
 # Usage: tclsh tools/model_sweeps.tcl OUTDIR
 # Reads the cards model/params_CORNER.spice, build/model/fandcf.osdi, the corners of
 # signoff/fandcf.limits.toml, and the transistor runs of `signoff sim`:
-#   walk at every corner      build/signoff/fandcf.sim.walk/spec/walk/CORNER/post.log
+#   walk at every corner      the newest of build/signoff/fandcf/spec/walk/CORNER/post.log (a
+#                             sign-off run) and build/signoff/fandcf.sim.*/spec/walk/CORNER/
 #   tempedge, ofsedge at tt   build/signoff/fandcf.sim.*/spec/BENCH/tt/run.log (the newest)
+# summary.txt names the run folder that each bench's transistor points came from.
 # Writes into OUTDIR (data for tools/plot_model.gp, and summary.txt):
 #   finewalk_CORNER.dat  amplitude (mV, 10..1000, log-spaced integers and the walk bench's
 #                        eleven), model edge (ps), OUT edges, edge less the transistors' edge
@@ -56,13 +58,16 @@ proc mrun {name c amps {vth 0.05} {vofs 0} {hdr ""}} {
     md_deck $deck model $hdr $amps $vth $vofs [card $c] $osdi $root w
     return [md_run $deck $amps [half $c]]
 }
-# the newest run of a bench at a corner by signoff sim (benches run together share a folder)
+# the newest run of a bench at a corner: signoff sim's (benches run together share a folder)
+# or the sign-off run's
 proc trfig {bench c} {
     global sim
     set name [expr {$bench eq "walk" ? "post.log" : "run.log"}]
-    set logs [glob -nocomplain [file join $sim fandcf.sim.* spec $bench $c $name]]
-    if {$logs eq ""} { error "no transistor run of $bench at $c (make model-sweeps runs it)" }
+    set logs [concat [glob -nocomplain [file join $sim fandcf.sim.* spec $bench $c $name]] \
+        [glob -nocomplain [file join $sim fandcf spec $bench $c $name]]]
+    if {$logs eq ""} { error "no transistor run of $bench at $c (make test or make walk-corners for the walk; make model-sweeps runs tempedge and ofsedge)" }
     set logs [lsort -command {apply {{a b} {expr {[file mtime $a] - [file mtime $b]}}}} $logs]
+    say "transistor points: $bench at $c from [lindex $logs end]"
     return [md_figures [lindex $logs end]]
 }
 

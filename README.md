@@ -12,7 +12,12 @@ delay line and no attenuator.
 Every block is a hand-written transistor-level SPICE subcircuit on the kit's devices
 (`cells/`); the benches are plain ngspice decks (`benches/`). The mixer and COMP2 are drawn
 by Magic Tcl scripts from the kit's device generators (`layout/`), clean in DRC and LVS, and
-the whole circuit simulates their extraction.
+the whole circuit simulates their extraction. A Verilog-A model of the whole IP
+(`model/fandcf.va`, OpenVAF) agrees with the transistors' walk curve at typical, for system
+simulation. The datasheet, `docs/datasheet.md`, gives pins, calibration, results at every
+corner, the integration runs (power-up, pulses beyond 600 mV, pins at their range ends,
+power by block and corner), the model and its sweeps, and what changed from the bipolar
+original.
 
 ## Block diagram
 
@@ -218,11 +223,16 @@ make test     # the tests: the walk script's tests, make layout, then signoff ru
 Both install what they use from Debian's packages where it is missing (`make deps`: tclsh
 with tcltest, patch, gnuplot), so both work on a fresh machine of this kind; both build the
 drawn blocks first (`make layout`: Magic writes `build/layout/mix.gds` and `comp2.gds`,
-`signoff extract` extracts COMP2 and `tools/merge_fingers.tcl` merges its fingers). Other
-jobs: `make sim BENCH=noise CORNER=ss_hot` (one bench at one corner), `make signoff`,
-`make signoff-blocks`, `make plots`, `make layout-png`. CI runs `bash .ci/run`: it installs
-what it uses, runs `make walk` and `make test`, prints `signoff/pending` and ends with
-`N passed, N failed`.
+`signoff extract` extracts COMP2 and `tools/merge_fingers.tcl` merges its fingers) and the
+model (`make model`: OpenVAF compiles `model/fandcf.va` into `build/model/fandcf.osdi`, which
+signoff loads in every run). Other jobs: `make sim BENCH=noise CORNER=ss_hot` (one bench at
+one corner), `make signoff`, `make signoff-blocks`, `make plots`, `make layout-png`;
+`make model-params` (the model's cards from the modelfit bench at the four corners),
+`make model-sweeps` (the datasheet's model sweeps; after `make test` or `make walk-corners`),
+`make datasheet-runs` (the datasheet's integration runs, about 16 minutes). CI runs
+`bash .ci/run`: it installs what it uses, runs `make walk` and `make test`, then
+`make model-sweeps` and the datasheet's results table (`tools/results_table.tcl` on the
+sign-off run), prints `signoff/pending` and ends with `N passed, N failed`.
 
 ### Tools it needs
 
@@ -231,8 +241,8 @@ what it uses, runs `make walk` and `make test`, prints `signoff/pending` and end
   off the drawn blocks (drc, lvs, pex, their own row). Its last line is the verdict, and only
   `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that everything that failed stands on
   `signoff/pending`.
-- ngspice 45, Magic 8.3, netgen and KLayout (through signoff and `make layout`) and the
-  SKY130 kit under `$PDK_ROOT`, which come with the machine; `$PYTHON_EXE` with the klayout
+- ngspice 45, Magic 8.3, netgen and KLayout (through signoff and `make layout`), OpenVAF
+  (the model) and the SKY130 kit under `$PDK_ROOT`, which come with the machine; `$PYTHON_EXE` with the klayout
   module (the layout pictures); tclsh 8.6 with tcltest (the walk script and its tests, the
   finger merge), GNU make, patch (signoff's planted faults) and gnuplot (the plots), which
   `make deps` installs.
@@ -246,7 +256,7 @@ what it uses, runs `make walk` and `make test`, prints `signoff/pending` and end
 | vofs | in | -100..+100 mV to avss | offset trim = k·vofs/10 at the COMP2 input, k = 0.88..0.96 (comp2 bench) |
 | ibias | in | 20 µA into the pin | reference current into a diode-connected NMOS |
 | out | out | dvdd/dvss | rising edge at the crossing; 0.5 pF load |
-| c1_mon, c2_mon | out | dvdd/dvss | COMP1 and COMP2 monitors for calibration, 0.1 pF each; c2_mon shows COMP2 only while COMP1 is armed (c1 high) |
+| c1_mon, c2_mon | out | dvdd/dvss | COMP1 and COMP2 monitors for calibration, 0.1 pF each; c2_mon shows COMP2 only while COMP1 is armed (c1_d, the delayed c1, high) |
 | avdd, avss | supply | 1.62..1.98 V | analog |
 | dvdd, dvss | supply | 1.62..1.98 V | AND, driver, monitors |
 
@@ -262,6 +272,9 @@ Calibration of a die, at 27 C and 1.8 V, in this order:
    of step 1. c2_mon is COMP2's decision seen through a gate matched to the AND's, so the
    trim is made where the timing decision is made (design review, R16 and R22).
 
+After power-up, ignore OUT, c1_mon and c2_mon until 1 µs after the supplies reach their
+final value: OUT can give one false edge while they ramp (the datasheet, section 5).
+
 The walk bench's trimmed mode (`trimmed = 1`, rows `trimmed_walk` and `vth_cal_in_range`),
 the trim bench (rows `trim_residual`, `mon_gap`) and the arming bench set up each mismatch
 sample in just this way: vth on c1_mon, then vofs on c2_mon with vth at -100 mV.
@@ -273,8 +286,9 @@ sample in just this way: vth on c1_mon, then vofs on c2_mon with vth at -100 mV.
 | `cells/` | one block a file; `fandcf.spice` holds only the instances |
 | `benches/` | ngspice decks; `fixture.spice` and `pulse.spice` are the shared device-under-test and stimulus |
 | `layout/` | the drawn blocks' Magic Tcl scripts: `mix.tcl`, `comp2.tcl` (with `comp2_front.tcl` and `comp2_back.tcl`), and their drawing words `common.tcl` |
-| `tools/` | `walk.tcl` (the walk measurement and its split, product code) and the other benches' post scripts (`headroom.tcl`: the headroom listing); `merge_fingers.tcl` (COMP2's extraction with its fingers merged); `layout_png.py` (the layout pictures); `plot_walk.gp` and `plot_wave.gp` draw the plots |
+| `model/` | `fandcf.va`, the Verilog-A model; `params_CORNER.spice`, its card at each corner (generated by `tools/model_params.tcl` from the modelfit bench) |
+| `tools/` | `walk.tcl` (the walk measurement and its split, product code) and the other benches' post scripts (`headroom.tcl`: the headroom listing); `merge_fingers.tcl` (COMP2's extraction with its fingers merged); `layout_png.py` (the layout pictures); the model's `modeldeck.tcl`, `model_params.tcl`, `model_bench.tcl` (bench `model`), `model_sweeps.tcl`; the datasheet's `results_table.tcl`, `ds_data.tcl`, `ds_text_gmid.tcl`; `plot_*.gp` draw the plots |
 | `tests/` | the walk script's tests (tcltest) and its planted faults (`tests/faults/*.patch`) |
 | `signoff/` | `fandcf.toml` (cells, drawn blocks' extraction, benches, project rows, faults), `mix.toml` and `comp2.toml` (the drawn blocks: drc, lvs, pex and one row each), the locked `fandcf.limits.toml`, `mix.limits.toml` and `comp2.limits.toml`, and `pending` |
-| `docs/` | the review table (`review.md`), design failures (`failures.md`), attempts on unmet rows (`attempts/`), the plots and the layout pictures |
+| `docs/` | the datasheet (`datasheet.md`), the review table (`review.md`), design failures (`failures.md`), attempts on unmet rows (`attempts/`), the plots and the layout pictures |
 | `doc/` | `design_review.rst`: cases from the second review of the plan |

@@ -97,3 +97,21 @@ One note a failure met while designing: symptom, cause, fix.  Newest at the end 
 - **Suspected: trimmed walks at 27 C whatever the corner.** Symptom: the trimmed mode set `option temp = 27` for the trim and never set the corner's temperature back. Cause, on reading the logs: none; `alterparam` with `reset` restores the deck's `.temp` (every walk transient of the old ss_cold log shows TEMP = 0), so an `option temp` set before a reset is lost. Fix: the walk now reads the corner's temperature at its start, sets it after every reset and logs it.
 - **A scratch copy of a bench gave another operating point.** Symptom: the same `run.sp` run by hand at ss_cold put ib_diff at 0.799 V against 0.806 V under signoff, and c2 idled at 0.40 V against 0.135 V. Cause: signoff's start-up file also sets `ngbehavior=hsa` (and `num_threads=1`); a bare `ngspice -b` does not. Fix: scratch runs use the run folder's own start-up file (`SPICE_USERINIT_DIR=build/signoff/<config>.sim.<bench>/spice`).
 - **Device names cut short in an operating-point listing.** Symptom: `show m` cut names such as `m.xdut.xcomp2.xk10.ms...` to 21 characters. Cause: ngspice's fixed column width. Fix: `set altshow` (headroom bench).
+
+## Verilog-A model (milestone 3)
+- **The model's operating point failed at every step (gmin, source stepping).** Cause: the AND's input on c2 was divided by a width in fractions of dvdd, and dvdd is 0 at the first Newton step and while sources step: a division by zero. Fix: that width is in volts.
+- **A model deck stopped on `a.dat: no such variable`.** Cause: in `wrdata w_$a.dat` ngspice reads `$a.dat` as one variable's name. Fix: `w_{$a}.dat`.
+- **The model's m crossed 0.6 ns early when f's 50 % delay was fitted.** Symptom: with the front pole set to the bench's f delay (0.85 ns at 20 mV), m's crossing came 0.4 ns before the transistors'. Cause: the front end's delay is not one pole; its AC group delay (1.2 ns at 1 MHz) and its step delay differ, and m's timing sees an earlier f. Fix: the front pole, τ and α are fitted together to m's lobe peak time, lobe height and zero crossing at 20 mV; f's own delay is not fitted.
+- **tanh compression moved the 600 mV crossing 50 ps too early.** Cause: the input stage's compression grows as about the cube of the amplitude (the walk bench's pulse tops: 1.4 % at 300 mV, 9.9 % at 600), where tanh grows as the square. Fix: a knee law, f = gf vin / (1 + |vin/vc|^pc)^(1/pc), through f at 300 and 600 mV (pc = 2.9 to 3.2).
+- **Model 243 ps off at ss_hot with COMP2's delay fitted at 20 mV alone.** Symptom: the transistors' COMP2 is 100 ps faster at 100 to 600 mV than at 20 mV at ss_hot; the model's was slower. Cause: at the hot corners COMP2's gain is low enough that a 20 mV pulse drives it linearly, and how much faster a saturated OTA goes depends on the split of its delay between the mirror pole and c2's pole. Fix: COMP2's time scale and that split fitted to its delay at 20 and 600 mV (least squares; residuals in the cards), and the AND's switching point on c2 fitted with its pole to c2 -> OUT at 20 and 600 mV: worst 44 to 58 ps at every corner.
+- **Newton fits cycled between two points.** Cause: a nearly singular Jacobian (COMP2's time scale and split move both delays together) with steps clipped to a factor of 2. Fix: Levenberg-Marquardt with step halving; a fit that can't meet every figure returns its least-squares residuals, and fails over 50 ps.
+- **A gain temperature coefficient for COMP2 came out unphysical.** Symptom: fitted to COMP2's delay change from 0 to 70 C at 20 and 100 mV, it gave +1.8 %/C at tt and missed by more than 50 ps at the hot corners. Cause: the model's COMP2 gets slower, not faster, with more gain (deeper saturation after the lobe), the opposite of the transistors' small-signal trend. Fix: not used; COMP2's time constants keep one coefficient from the 100 mV runs, and the datasheet states the model's miss at 20 mV over temperature.
+- **A model run that had no c2 crossing failed the whole sweep.** Symptom: at vofs = -100 mV (COMP2 idling high) the measure of c2's crossing found none. Cause: every measure was required. Fix: crossing measures start from -1 (ngspice keeps a failed measure's old value) and the runner drops those figures; a missing OUT edge still fails the model bench.
+- **Bare ngspice runs differ from signoff's.** Cause: the model's decks are run by the project's Tcl, not by signoff, so signoff's start-up file (ngbehavior=hsa) is not read. Fix: every model-bench deck sets it with `pre_set` before the netlist; the model bench's transistor walk at tt equals the walk bench's to 0.1 ps.
+
+## Datasheet runs (milestone 3)
+- **OUT is not held low during power-up: open.** Symptom: while avdd and dvdd ramp (100 ns, 1 us, 10 us), OUT gives one false rising edge and stays high for 0.19 to 1.25 us at tt, ss_cold and ss_hot (none at ff_hot). Cause: the bias core's gate leaves zero only near avdd = 1.1 V; until the comparators have current COMP1's output sits high, and as COMP2's bias comes up c2 goes high too, so the AND passes it; the threshold divider's filter (12 pF) settles after the bias. Fix: not made in this milestone (the circuit is unchanged); the datasheet tells the integrator to ignore OUT and the monitors until 1 us after the supplies settle. A fix needs a bias-good signal held for the divider's settling, gating the AND.
+- **Supplies can't ramp through the bench fixture.** Cause: the fixture's supplies are DC sources. Fix: the power-up deck carries its own copy of the fixture with piecewise-linear supplies.
+- **Forcing a corner on a row's bench fails the run.** Symptom: `signoff sim power --corner ff_hot` exits 1. Cause: the tt-only power row is judged at the forced corner. Fix: row-less bench names (`ds_walk`, `ds_power`, `ds_noise`, `ds_pileup`) for the same decks.
+- **c2's idle state misread.** Cause: c2 idles near its trip point, which the AND judges, not dvdd/2. Fix: the pin-ends script prints c2's idle voltage.
+- **`signoff sim` summaries are cut short ("and N more").** Fix: every figure is taken from the run's own log.
