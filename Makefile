@@ -129,7 +129,7 @@ plots: deps
 clean:
 	rm -rf build
 
-# ---- Milestone 3, part 3 (task h1): the datasheet's integration runs and curves ----
+# ---- Milestone 3, part 3: the datasheet's integration runs and curves ----
 #   make datasheet-runs   (after make layout) runs, through signoff sim, the benches that
 #   the datasheet's runs section quotes: ds_walk, ds_power, powerup and overrange at the four
 #   corners, ds_noise at tt and ss_hot, ds_pileup and pinends at tt and ss_cold, comp1curve at

@@ -189,8 +189,8 @@ proc solve {A b} {
 # the card as it stands: exact where the model can meet every figure (all errors under tol);
 # where it can't, the least-squares optimum's errors are returned and written beside the
 # values (and fail over 50 ps).  A parameter of a positive kind stays within a factor of 2 a
-# step; an additive one (a temperature coefficient) moves by at most 2e-3 a step.  after is
-# run whenever the parameters change (derived values).
+# step; an additive one (a temperature coefficient) moves by at most 2e-3 a step and stays
+# within +/-0.01.  after is run whenever the parameters change (derived values).
 proc fitn {pars err {after ""} {additive 0} {tol 0.001}} {
     global card
     set n [llength $pars]
@@ -244,7 +244,8 @@ proc fitn {pars err {after ""} {additive 0} {tol 0.001}} {
             set d [solve $Al $g]
             foreach pa $pars v $p0 di $d {
                 if {$additive} {
-                    set nv [expr {$v + max(-2e-3, min(2e-3, $di))}]
+                    # at most 2e-3 a step, and within +/-0.01 (a factor of 0.3 to 1.7 over 70 C)
+                    set nv [expr {max(-0.01, min(0.01, $v + max(-2e-3, min(2e-3, $di))))}]
                 } else {
                     set nv [expr {max($v / 2, min($v * 2, $v + $di))}]
                 }
@@ -271,6 +272,20 @@ proc figerr {figs amps} {
     set r [mfig [model $amps]]
     set e {}
     foreach fg $figs { lappend e [expr {[dict get $r $fg] - [F $fg]}] }
+    return $e
+}
+# the change from 0 C to 70 C at 100 mV of m's crossing, COMP2's delay (m -> c2) and c2 ->
+# out, model against bench
+proc tcerr {} {
+    set r0 [model {100} 0]
+    set r70 [model {100} 70]
+    set e {}
+    set m0 [dict get $r0 tm_100_ps]; set m70 [dict get $r70 tm_100_ps]
+    set c0 [dict get $r0 tc2_100_ps]; set c70 [dict get $r70 tc2_100_ps]
+    set o0 [dict get $r0 edge_100_ps]; set o70 [dict get $r70 edge_100_ps]
+    lappend e [expr {($m70 - $m0) / 1e3 - ([F tstar_t70] - [F tstar_t0])}]
+    lappend e [expr {(($c70 - $m70) - ($c0 - $m0)) / 1e3 - ([F dc2_t70] - [F dc2_t0])}]
+    lappend e [expr {(($o70 - $c70) - ($o0 - $c0)) / 1e3 - ([F dout_t70] - [F dout_t0])}]
     return $e
 }
 # the residuals of a fit, for the card's comments
@@ -311,6 +326,13 @@ dict set why tc1a "fitted with tc1b: the model's c1 at 20 and 600 mV = c1fire_20
 dict set why tc1b "fitted with tc1a (above)"
 fit1 tc1d dc1d_20 {20}
 dict set why tc1d "fitted: the model's c1 -> c1_d delay at 20 mV = dc1d_20 = [F dc1d_20] ns"
+
+# temperature: the lattice's, COMP2's and andout's coefficients (started from the ratios
+# above) fitted so that the model's own changes from 0 C to 70 C at 100 mV equal the bench's
+set res [fitn {tct tcc2 tcand} tcerr "" 1]
+foreach {k f} {tct tstar tcc2 dc2 tcand dout} {
+    dict set why $k "fitted with the other two (m's crossing, m -> c2, c2 -> out): the model's change from 0 C to 70 C at 100 mV equals the bench's, ${f}_t70 - ${f}_t0 = [F ${f}_t70] - [F ${f}_t0] ns; [resid $res]; start: [dict get $why $k]"
+}
 
 # ---- the card ----
 set o [open $out w]

@@ -33,6 +33,7 @@ proc specs {file} {
 set rows [dict merge [specs signoff/fandcf.limits.toml] [specs signoff/fandcf.toml]]
 
 # the run's values: row -> list of {where value unit netlist}
+# (a two-sided row shows each corner's least..greatest and its margin on both sides)
 set f [open $csvfile]
 gets $f
 set vals [dict create]
@@ -75,8 +76,22 @@ dict for {name d} $rows {
         if {![dict exists $per $c] || [worse $value [dict get $per $c]]} { dict set per $c $value }
         if {$worst eq "" || [worse $value $worst]} { set worst $value; set wwhere $where }
     }
+    # a two-sided row: each corner's least and greatest
     set cells {}
-    foreach c $corners { lappend cells [expr {[dict exists $per $c] ? [fmt [dict get $per $c]] : "—"}] }
+    foreach c $corners {
+        if {![dict exists $per $c]} { lappend cells "—"; continue }
+        if {$hasmin && $hasmax} {
+            set lo 1e300; set hi -1e300
+            foreach e [dict get $vals $name] {
+                lassign $e where value
+                if {[lindex [split [string map {, " "} $where] " "] 0] ne $c} continue
+                set lo [expr {min($lo, $value)}]; set hi [expr {max($hi, $value)}]
+            }
+            lappend cells "[fmt $lo]..[fmt $hi]"
+        } else {
+            lappend cells [fmt [dict get $per $c]]
+        }
+    }
     set ok 1
     set margins {}
     if {$hasmax} {
@@ -96,6 +111,8 @@ dict for {name d} $rows {
     set status [expr {$ok ? "met" : "missed"}]
     if {[dict get $d stretch]} { append status " (stretch: gates nothing)" }
     set about [expr {[dict exists $d about] ? [dict get $d about] : $name}]
+    # a table cell can't hold a bare '|'
+    set about [string map {| \\|} $about]
     puts "| `$name`: $about | $lim | [join $cells { | }] | [fmt $worst] ($wwhere) | [join $margins {; }] | $status |"
 }
 if {$missing ne ""} {

@@ -115,3 +115,4 @@ One note a failure met while designing: symptom, cause, fix.  Newest at the end 
 - **Forcing a corner on a row's bench fails the run.** Symptom: `signoff sim power --corner ff_hot` exits 1. Cause: the tt-only power row is judged at the forced corner. Fix: row-less bench names (`ds_walk`, `ds_power`, `ds_noise`, `ds_pileup`) for the same decks.
 - **c2's idle state misread.** Cause: c2 idles near its trip point, which the AND judges, not dvdd/2. Fix: the pin-ends script prints c2's idle voltage.
 - **`signoff sim` summaries are cut short ("and N more").** Fix: every figure is taken from the run's own log.
+- **A temperature fit drove a delay coefficient to zero.** Symptom: at ss_cold the fit of andout's coefficient to c2 -> OUT's change from 0 to 70 C walked it towards -0.013/C, and a model run at 70 C lost its transient. Cause: the model's c2 -> OUT moves with COMP2's slope as well, so its own pole needs a large coefficient to follow the bench; 1 + tc dT passed zero. Fix: each coefficient stays within +/-0.01/C in the fit (the least-squares residual, 11.8 ps, is in the card) and the model keeps every temperature factor above 0.1.

@@ -23,7 +23,7 @@ README's results (mix and COMP2 from their extraction). Other figures name their
 | R7 | arming margin at ss_hot with a legal residual | row `arm_margin` (≥ 0.5 ns at every corner, ± 0.3 mV at COMP2) | least 1.237 ns (ss_hot; ff_hot 1.419); CI run | met at every corner |
 | R8 | a missing or double OUT edge, late arming or a failed measure could shrink the walk | walk script tests (`tests/walk.test`: known crossing, halved slope, swapped edges, truncated waveform, double edge, missing edge, late arming, unparsed value, missing amplitude, the split's figures); two planted faults (`tests/faults/`) that remove the swapped-edge and truncation guards, caught by the tests (signoff's faults check) | 22 of 22 tests pass; both faults caught; CI run | met |
 | R9 | COMP1 chatter on the trailing edge | `chatter` bench: 20 pulses of 20 mV with 400 uV rms seeded input noise (trrandom), rows `chatter_no_extra_edge`, `chatter_edge`; COMP1 hysteresis ≥ 2 mV (`comp1` bench) | one OUT edge per pulse at every corner (CI run); hysteresis 3.11 mV tt, 2.84 ss_cold, 3.42 ss_hot, 3.55 ff_hot (`signoff sim ... comp1` at each corner, commit 5678a3b's cells) | met |
-| R10 | lattice memory after a large pulse | `pileup` bench: 600 mV, then 20 mV 20/30/50/80 ns after its trailing edge; stretch row `pileup_recovery` | 50 ns at every corner; CI run | a datasheet figure; the walk bench runs one transient per amplitude |
+| R10 | lattice memory after a large pulse | `pileup` bench: 600 mV, then 20 mV 20/30/50/80 ns after its trailing edge; stretch row `pileup_recovery` | 50 ns at every corner; CI run | a datasheet figure (the datasheet, section 5: the error against the gap at tt and ss_cold); the walk bench runs one transient per amplitude |
 | R11 | drift at the slow corners; comparator bias should hold gm | row `edge_drift` at every corner; the drift bench prints its lattice and comparator parts | drift 3.52 ps/C ss_cold, 2.80 tt, 2.71 ff_hot, 1.72 ss_hot (limit 10, per-corner budget 8); lattice part 4.06, 3.15, 2.55, 2.48 ps/C; comparator part -0.54, -0.35, +0.16, -0.76 ps/C; CI run | met; stretch 3 ps/C missed at ss_cold (3.52) |
 | R12 | COMP2's input capacitance moves t* and costs walk | row `comp2_alpha` (R21), which replaced `comp2_cin`; t* at 20 and 600 mV in the lattice bench | see R21 | met |
 
@@ -59,7 +59,7 @@ and the lighter followers (R14); COMP2's share fell from 576 to -17 ps at ss_col
 | R20 | drawn blocks need locked limits of their own | `signoff/comp2.limits.toml` and `signoff/mix.limits.toml` copied from the lock as they are; `signoff lock` passes | lock check 2 of 2 in the CI run | copied; `signoff/comp2.toml` and `signoff/mix.toml` come with the drawn blocks (next milestone) |
 | R21 | C_in 293 fF against 300 before the straps are drawn | the larger lattice C: 2.4 pF (four 0.6 pF units a side), mixer R 1.8 -> 1.5 kohm (τ 3.66 ns at tt, as before); row `comp2_alpha` = (C_in + 30 fF estimated straps) / the lattice's C at the corner ≤ 0.15 | 0.141 at ss_hot (C_in 269 fF, C 2.11 pF), 0.141 ff_hot, 0.126 tt, 0.115 ss_cold; CI run | met; the 30 fF estimate goes when COMP2 is extracted |
 | R22 | benches trim on c2, the die on c2_mon; a monitor tapped before c2 splits the paths | the trim, walk (trimmed mode) and arming benches trim as the die does: vth at -100 mV (COMP1 held armed), vofs until c2_mon toggles; the residual judged at OUT; c2_mon taps c2 through one gate, a copy of the AND's NAND | residual 0.292 mV worst of 30 (limit 0.5); gap 0.038 mV worst of 30 (R16); CI run | met |
-| R23 | stand-ins in the lattice, comp2 and offset benches | the lattice bench instantiates bias + inamp + diff + mix + comp2 a chain; the comp2 and offset benches take COMP2's common mode from bias + inamp + diff + mix at zero input at each corner | lattice figures above (R2); comp2 bench common mode 0.836 V tt, 0.581 ss_cold, 0.689 ss_hot, 1.107 ff_hot | met |
+| R23 | stand-ins in the lattice, comp2 and offset benches | the lattice bench instantiates bias + inamp + diff + mix + comp2 a chain; the comp2 and offset benches take COMP2's common mode from bias + inamp + diff + mix at zero input at each corner; the model's cards come from the modelfit bench: the whole circuit's m(t), COMP1 and andout in place, and COMP2's stages on a second extracted COMP2 at the whole circuit's m common mode (milestone 3) | lattice figures above (R2); comp2 bench common mode 0.836 V tt, 0.581 ss_cold, 0.689 ss_hot, 1.107 ff_hot; the model's walk within 44 ps of the extracted transistors at tt (row model_agreement, the datasheet, section 6) | met |
 | R24 | one issue too large; back-end wiring sensitivity; new mismatch draws | milestone 2 split in two issues (this one on the schematic, then the drawing); `walk_sensitivity` (R13); CI time recorded | 2.69 ps/fF worst at ss_cold; CI 18.8 minutes on 8 cores, 129 CPU-minutes (about 65 minutes on 2 cores, against 60 targeted and 120 allowed) | met for this part; the sensitivity row runs again on the extracted COMP2 |
 
 COMP2's systematic offset (comp2 bench, front end's common mode, CI run): -8.1 uV tt,
