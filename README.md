@@ -43,15 +43,15 @@ delayed output c1_d, the monitor c2_mon.
 
 ## Results
 
-Run: `bash .ci/run` on a clean clone of commit 4a92243, with a read-only copy of shared/
+Run: `bash .ci/run` on a clean clone of commit ceaeae4, with a read-only copy of shared/
 beside the clone as CI lays it and an empty HOME (`make walk`, then `make test`: the walk
 script's tests, `make layout`, then `signoff run` of `signoff/mix.toml`, `signoff/comp2.toml`
 and `signoff/fandcf.toml`; then `make model-sweeps` and the results table). The mixer and
 COMP2 are simulated from their extracted layout (capacitance only; see Layout below), every
 other block from its schematic netlist; signoff words each row "met on the schematic" while
 any block of the run is a schematic. The c2 route (COMP2 to the AND, top level) is an
-estimated 20 fF, marked in `cells/fandcf.spice`. The run took 23.2 minutes on 8 cores (144
-CPU-minutes, so about 72 minutes on a 2-core machine) and ended "40 passed, 0 failed".
+estimated 20 fF, marked in `cells/fandcf.spice`. The run took 21.7 minutes on 8 cores (135
+CPU-minutes, so about 68 minutes on a 2-core machine) and ended "40 passed, 0 failed".
 Verdicts: mix, comp2 and **fandcf SIGNOFF PASS**; `signoff/pending` is empty. The circuit is
 that of commit eb2dea3 (milestone 2), whose run gave the same figures for every row it had;
 milestone 3 added the model and its row. The datasheet (`docs/datasheet.md`, section 4)
@@ -222,7 +222,7 @@ and the driver. Its card at each corner (`model/params_CORNER.spice`) is generat
 `tools/model_params.tcl` from the modelfit bench at that corner (`make model-params`), and
 names the bench figure behind each value. In the same CI run, the model bench put the
 model's walk within 44.1 ps of the extracted transistors' at every amplitude at tt (row
-`model_agreement`, limit 150 ps), and one model walk took 1.4 s against 66 s. The sweeps
+`model_agreement`, limit 150 ps), and one model walk took 1.3 s against 59 s. The sweeps
 (133 amplitudes from 10 to 1000 mV at each corner's card, temperature, the offset pin) and
 where the model holds are in the datasheet, section 6.
 
