@@ -13,11 +13,11 @@
 #   make model                 the Verilog-A model, compiled by OpenVAF (build/model/fandcf.osdi);
 #                              signoff loads it in every run ([spice] osdi)
 #   make model-params          the model's cards model/params_CORNER.spice from the modelfit
-#                              bench at the four corners (generated files, committed)
+#                              bench at the locked corners (generated files, committed)
 #   make model-sweeps          the datasheet's model sweeps with their transistor points
 #                              (docs/model_*.png, build/model/sweeps/summary.txt); the walk
 #                              at every corner from make test's sign-off run or from
-#   make walk-corners          the walk bench at the four corners
+#   make walk-corners          the walk bench at the locked corners
 CONFIG  := signoff/fandcf.toml
 BENCH   ?= walk
 CORNER  ?= tt
@@ -62,7 +62,9 @@ layout:
 	tclsh tools/merge_fingers.tcl comp2 build/extracted/comp2.spice cells/comp2.spice build/layout/comp2.merged.spice
 
 # ---- the Verilog-A model
-CORNERS := tt ss_cold ss_hot ff_hot
+# the locked corners, in the limits file's order
+LIMITS  := signoff/fandcf.limits.toml
+CORNERS := $(shell awk '/^\[\[corner\]\]/ {c = 1; next} c && /^name *=/ {gsub(/"/, "", $$3); print $$3; c = 0}' $(LIMITS))
 MFDIR   := build/signoff/fandcf.sim.modelfit/spec/modelfit
 comma   := ,
 empty   :=
@@ -90,7 +92,7 @@ walk-corners: deps layout model
 model-sweeps: deps layout model
 	signoff sim -j 2 $(CONFIG) tempedge ofsedge --corner tt --samples 0
 	tclsh tools/model_sweeps.tcl build/model/sweeps
-	gnuplot -e "dir='build/model/sweeps'; docs='docs'; tag='make model-sweeps at commit $$(git rev-parse --short HEAD)'" tools/plot_model.gp
+	gnuplot -e "dir='build/model/sweeps'; docs='docs'; corners='$(CORNERS)'; tag='make model-sweeps at commit $$(git rev-parse --short HEAD)'" tools/plot_model.gp
 
 layout-png: layout
 	for b in $(DRAWN); do $(PYTHON_EXE) tools/layout_png.py build/layout/$$b.gds docs/layout_$$b.png 900 || exit 1; done
@@ -131,14 +133,14 @@ clean:
 
 # ---- Milestone 3, part 3: the datasheet's integration runs and curves ----
 #   make datasheet-runs   (after make layout) runs, through signoff sim, the benches that
-#   the datasheet's runs section quotes: ds_walk, ds_power, powerup and overrange at the four
-#   corners, ds_noise at tt and ss_hot, ds_pileup and pinends at tt and ss_cold, comp1curve at
+#   the datasheet's runs section quotes: ds_walk, ds_power, powerup and overrange at the
+#   locked corners, ds_noise at tt and ss_hot, ds_pileup and pinends at tt and ss_cold, comp1curve at
 #   tt; keeps each printout in build/ds/BENCH.txt, extracts the curves' tables
 #   (tools/ds_data.tcl) and draws docs/ds_*.png (tools/plot_ds_*.gp).  A run that fails (an
 #   ngspice error, a post script without figures, a missing file) fails the job.
 DSDIR   := build/ds
 DSSIM    = build/signoff/fandcf.sim.$(1)/spec/$(1)
-DSALL   := tt,ss_cold,ss_hot,ff_hot
+DSALL    = $(subst $(space),$(comma),$(CORNERS))
 DSRUN    = signoff sim -j 2 $(CONFIG) $(1) --corner $(2) --samples 0 > $(DSDIR)/$(1).txt 2>&1; s=$$?; \
 	   cat $(DSDIR)/$(1).txt; \
 	   if [ $$s -ne 0 ] || grep -qE 'no figure|rror' $(DSDIR)/$(1).txt; then echo "datasheet-runs: $(1) FAILED"; exit 1; fi
@@ -160,10 +162,10 @@ datasheet-runs: deps model
 # the commit named in the plots' titles: the one the runs were made at (HEAD by default)
 DSCOMMIT ?= $(shell git rev-parse --short HEAD)
 datasheet-plots: deps
-	tclsh tools/ds_data.tcl walk $(call DSSIM,ds_walk) tt ss_cold ss_hot ff_hot > $(DSDIR)/walk.dat
+	tclsh tools/ds_data.tcl walk $(call DSSIM,ds_walk) $(CORNERS) > $(DSDIR)/walk.dat
 	tclsh tools/ds_data.tcl noise $(call DSSIM,ds_noise) tt ss_hot > $(DSDIR)/noise.dat
 	tclsh tools/ds_data.tcl pileup $(call DSSIM,ds_pileup) tt ss_cold > $(DSDIR)/pileup.dat
-	gnuplot -e "datafile='$(DSDIR)/walk.dat'; outfile='docs/ds_walk_corners.png'; commit='$(DSCOMMIT)'" tools/plot_ds_walk.gp
+	gnuplot -e "datafile='$(DSDIR)/walk.dat'; outfile='docs/ds_walk_corners.png'; corners='$(CORNERS)'; commit='$(DSCOMMIT)'" tools/plot_ds_walk.gp
 	gnuplot -e "datafile='$(DSDIR)/noise.dat'; outfile='docs/ds_noise.png'; commit='$(DSCOMMIT)'" tools/plot_ds_noise.gp
 	gnuplot -e "datafile='$(DSDIR)/pileup.dat'; outfile='docs/ds_pileup.png'; commit='$(DSCOMMIT)'" tools/plot_ds_pileup.gp
 	v=$$(sed -n 's/^vth_eff_mv = //p' $(call DSSIM,comp1curve)/tt/post.log); test -n "$$v" || exit 1; \

@@ -1,8 +1,9 @@
-# plot_ds_walk.gp -- the datasheet's walk curves at the four corners: each corner's edge time
-# against amplitude, less its own edge at 100 mV (the key gives that edge), from the table
-# that tools/ds_data.tcl walk writes (amplitude, then tt ss_cold ss_hot ff_hot in ps).
+# plot_ds_walk.gp -- the datasheet's walk curves at the locked corners: each corner's edge
+# time against amplitude, less its own edge at 100 mV (the key gives that edge), from the
+# table that tools/ds_data.tcl walk writes (amplitude, then one column a corner, in ps, in
+# the order of the corners variable).
 # Generator of docs/ds_walk_corners.png (make datasheet-runs):
-#   gnuplot -e "datafile='build/ds/walk.txt'; outfile='docs/ds_walk_corners.png'; commit='abc1234'" tools/plot_ds_walk.gp
+#   gnuplot -e "datafile='build/ds/walk.txt'; outfile='docs/ds_walk_corners.png'; corners='tt ss_cold'; commit='abc1234'" tools/plot_ds_walk.gp
 set terminal pngcairo size 640,400 font ",9" noenhanced
 set output outfile
 set logscale x
@@ -12,17 +13,13 @@ set xlabel "input amplitude (mV, differential)"
 set ylabel "edge time less the 100 mV edge (ps)"
 set grid
 set key bottom left
-set title "fandcf walk at the four corners (bench ds_walk, runs at ".commit.")"
-# the 100 mV row (fifth data line) of each corner
-stats datafile every ::4::4 using 2 nooutput
-r2 = STATS_min
-stats datafile every ::4::4 using 3 nooutput
-r3 = STATS_min
-stats datafile every ::4::4 using 4 nooutput
-r4 = STATS_min
-stats datafile every ::4::4 using 5 nooutput
-r5 = STATS_min
-plot datafile using 1:($2-r2) with linespoints pt 7 title sprintf("tt (100 mV edge %.0f ps)", r2), \
-     datafile using 1:($3-r3) with linespoints pt 5 title sprintf("ss_cold (%.0f ps)", r3), \
-     datafile using 1:($4-r4) with linespoints pt 9 title sprintf("ss_hot (%.0f ps)", r4), \
-     datafile using 1:($5-r5) with linespoints pt 11 title sprintf("ff_hot (%.0f ps)", r5)
+set title "fandcf walk at the locked corners (bench ds_walk, runs at ".commit.")"
+# each corner less its own 100 mV edge (the fifth data line)
+n = words(corners)
+array ref[n]
+do for [i=1:n] {
+    stats datafile every ::4::4 using (column(i+1)) nooutput
+    ref[i] = STATS_min
+}
+plot for [i=1:n] datafile using 1:(column(i+1)-ref[i]) with linespoints pt 2*i+3 \
+     title sprintf("%s (100 mV edge %.0f ps)", word(corners,i), ref[i])

@@ -1,11 +1,11 @@
 # plot_model.gp -- the datasheet's model curves from tools/model_sweeps.tcl's data
-# gnuplot -e "dir='build/model/sweeps'; docs='docs'; tag='commit abc1234'" tools/plot_model.gp
+# gnuplot -e "dir='build/model/sweeps'; docs='docs'; corners='tt ss_cold'; tag='commit abc1234'" tools/plot_model.gp
 # Writes docs/model_finewalk.png, docs/model_temp.png, docs/model_offset.png (generated files).
 set terminal pngcairo size 720,440 font "sans,10" noenhanced
 set grid
 set key top right
-corners = "tt ss_cold ss_hot ff_hot"
-colors = "#1f77b4 #2ca02c #d62728 #ff7f0e"
+if (!exists("corners")) corners = "tt ss_cold ss_hot ff_hot fs_hot"
+colors = "#1f77b4 #2ca02c #d62728 #ff7f0e #9467bd #8c564b"
 
 # ---- fine walk at every corner, 20..600 mV shaded ----
 set output docs."/model_finewalk.png"
@@ -18,8 +18,8 @@ set key bottom left
 set yrange [-1100:400]
 set label 1 "specified range 20..600 mV" at 24, 330 font "sans,9"
 set object 1 rect from 20, graph 0 to 600, graph 1 fc rgb "#eeeeee" behind
-plot for [i=1:4] dir."/finewalk_".word(corners,i).".dat" u 1:4 w l lw 2 lc rgb word(colors,i) t word(corners,i)." model", \
-     for [i=1:4] dir."/trwalk_".word(corners,i).".dat" u 1:3 w p pt 7 ps 0.9 lc rgb word(colors,i) t word(corners,i)." transistors"
+plot for [i=1:words(corners)] dir."/finewalk_".word(corners,i).".dat" u 1:4 w l lw 2 lc rgb word(colors,i) t word(corners,i)." model", \
+     for [i=1:words(corners)] dir."/trwalk_".word(corners,i).".dat" u 1:3 w p pt 7 ps 0.9 lc rgb word(colors,i) t word(corners,i)." transistors"
 unset label 1
 set autoscale y
 unset object 1
