@@ -23,7 +23,7 @@ BENCH   ?= walk
 CORNER  ?= tt
 SIMDIR   = build/signoff/fandcf.sim.$(BENCH)/spec/$(BENCH)/$(CORNER)
 
-.PHONY: deps layout layout-png model model-params model-sweeps walk-corners walk test unit signoff signoff-blocks signoff-mix signoff-comp2 sim plots clean
+.PHONY: cpu-table deps layout layout-png model model-params model-sweeps walk-corners walk test unit signoff signoff-blocks signoff-mix signoff-comp2 sim plots clean
 
 # Debian packages the jobs use; ngspice, signoff and the kit come with the machine.
 DEPS_CMDS := tclsh patch gnuplot
@@ -119,6 +119,11 @@ signoff-comp2: layout
 
 signoff: layout model
 	signoff run $(CONFIG)
+
+# CPU minutes of each bench and fault of the last sign-off runs (build/cpu.md)
+cpu-table: deps
+	tclsh tools/cpu_table.tcl "the last sign-off runs" build/signoff/mix build/signoff/comp2 build/signoff/fandcf > build/cpu.md
+	cat build/cpu.md
 
 sim: model
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
