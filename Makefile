@@ -1,7 +1,9 @@
 # fandcf -- jobs.  Every simulation goes through the sign-off tool's simulator set-up
 # (signoff sim: one bench, one corner, kit models without the .lib call).
 #   make walk                  the walk curve at typical (table build/walk_tt.txt, docs/*.png)
-#   make layout                the drawn blocks' GDS from their Magic scripts (build/layout/)
+#   make layout                the drawn blocks' GDS from their Magic scripts (build/layout/),
+#                              then COMP2's extraction with its fingers merged
+#   make layout-gds            the GDS alone (a layout fault's build)
 #   make test                  the walk script's tests, the layout, then the sign-off runs:
 #                              mix and comp2 (drc, lvs, pex, block row), then the whole IP
 #   make deps                  installs what the jobs use from Debian's packages, where missing
@@ -23,7 +25,7 @@ BENCH   ?= walk
 CORNER  ?= tt
 SIMDIR   = build/signoff/fandcf.sim.$(BENCH)/spec/$(BENCH)/$(CORNER)
 
-.PHONY: deps layout layout-png model model-params model-sweeps walk-corners walk test unit signoff signoff-blocks signoff-mix signoff-comp2 sim plots clean
+.PHONY: deps layout layout-gds layout-png model model-params model-sweeps walk-corners walk test unit signoff signoff-blocks signoff-mix signoff-comp2 sim plots clean
 
 # Debian packages the jobs use; ngspice, signoff and the kit come with the machine.
 DEPS_CMDS := tclsh patch gnuplot
@@ -45,8 +47,10 @@ WALKDIR := build/signoff/fandcf.sim.walk/spec/walk/tt
 MAGIC   := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 DRAWN   := mix comp2
 
-layout:
+layout-gds:
 	@mkdir -p build/layout
+	@# the merged netlist belongs to the drawing being replaced
+	@rm -f build/layout/comp2.merged.spice
 	@for b in $(DRAWN); do \
 	  rm -f build/layout/$$b.gds; \
 	  $(MAGIC) layout/$$b.tcl > build/layout/$$b.log 2>&1 < /dev/null; \
@@ -54,10 +58,12 @@ layout:
 	    echo "layout $$b: FAILED (build/layout/$$b.log)"; tail -20 build/layout/$$b.log; exit 1; fi; \
 	  echo "layout $$b: build/layout/$$b.gds"; \
 	done
-	@# COMP2's extraction with its fingers merged, the netlist its own checks and the whole
-	@# circuit simulate; "-D merged=" leaves signoff/comp2.toml's extracted key empty, so
-	@# signoff extract gives Magic's extraction alone
-	rm -f build/layout/comp2.merged.spice
+
+# COMP2's extraction with its fingers merged, the netlist its own checks and the whole
+# circuit simulate. "-D merged=" leaves signoff/comp2.toml's extracted key empty, so signoff
+# extract gives Magic's extraction alone. signoff extract stops here on a layout that does
+# not match its schematic.
+layout: layout-gds
 	signoff extract signoff/comp2.toml comp2 -D merged=
 	tclsh tools/merge_fingers.tcl comp2 build/extracted/comp2.spice cells/comp2.spice build/layout/comp2.merged.spice
 

@@ -84,6 +84,7 @@ One note a failure met while designing: symptom, cause, fix.  Newest at the end 
 - **LVS: xa and xb open, with one stray source/drain net, after the back's column metal1 was shortened.** Cause: the half-length metal1 (drawn to cut the sidewall coupling between a pair's columns) was tried on the NMOS mirrors too, whose gate-to-drain joins rely on the drain column's metal1 reaching the finger's end. Fix: the mirrors keep full-length column metal; the pairs, XP3/XP9, the tails (60 %) and XK3 have it. The local interconnect then carries the outer quarters' current: about 7 ohm a column at 10 um fingers, about 1 ohm for a whole pair device, which no simulation holds (capacitance-only extraction).
 - **Whole-circuit runs four times slower with COMP2 extracted.** Symptom: the walk bench at tt took 4 min 45 s against 1 min 10 s. Cause: Magic extracts one device a finger, 414 MOS where COMP2's schematic has 28. Fix: `tools/merge_fingers.tcl` (run by `make layout`) merges each schematic device's fingers into one device of the summed w and nf fingers, named after it, and drops the shorted dummies; signoff/fandcf.toml simulates that netlist (`extracted`), and signoff checks it against the schematic. The same walk: 213.48 ps merged against 213.54 ps per finger, 1 min 17 s.
 - **A figure that moved: the walk at tt from 134 to 213 ps, COMP2's delay from m to c2 from 2.23 to 2.94 ns (20 mV).** Cause: the drawn wiring of COMP2 (2.58 pF over all its nets, most of it on the supplies and tail nodes). Removing one group of COMP2's wiring capacitors at a time from the extracted netlist (whole circuit, tt, walk = edge at 20 mV less edge at 600 mV, 190 ps as drawn): e_p/e_n 135 ps (-168 ps of delay), the OTA's nodes (xa, xb, pg, t3, t9, the source nodes, cs4) 170 ps (-384 ps), c2 177 ps, d_p/d_n 180 ps, o1 and o2 no change (-64 and -81 ps of delay), all of COMP2's 88 ps (-718 ps). Stage 4's 7.2 kOhm loads make its 17 fF a side the costliest wiring; t3 and t9 carry XP3's and XP9's n-wells. Fix: the back redrawn with stage 4's loads and the OTA's gates beside stage 4's drains, smaller wells for XP3/XP9 and the pairs, and shorter column metal1 (e_p 16.7 -> 12.5 fF, e_n 17.3 -> 13.9, t9 44.0 -> 36.4, cs4 81.2 -> 52.6, c2 19.4 -> 17.8): walk at tt 190.9 ps, ss_cold 326.8 ps (CI run of the README's results).
+- **The layout fault's first build failed, which signoff's faults check counts as no catch.** Symptom: with the dummy-gate fault planted, `make layout` stopped at `signoff extract`, whose own match refused the new layout, and the faults check reported that the fault's build failed. Cause: make layout extracts COMP2 and merges its fingers right after drawing it. Fix: `make layout-gds` draws the GDS alone and removes the old merged netlist; the fault builds with it, and lvs judges the new GDS.
 
 ## Whole circuit and benches
 - **Walk 860 ps at tt with comp2's first draft.** Symptom: c2 rose 2.0 ns after m's crossing at 20 mV, 1.24 ns at 600 mV. Cause: comp2's unclamped high-impedance nodes (see comp2 above). Fix: the clamped comp2: 411 ps.
