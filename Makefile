@@ -10,6 +10,7 @@
 #                              (tclsh with tcltest, patch, gnuplot); walk and test call it
 #   make sim BENCH=x CORNER=y  one bench at one corner while designing
 #   make signoff               the sign-off run alone
+#   make release               signoff run --release of mix, comp2 and fandcf, each verdict
 #   make plots                 the datasheet's plots from the last runs
 #   make layout-png            the layout pictures docs/layout_*.png from the built GDS
 #   make model                 the Verilog-A model, compiled by OpenVAF (build/model/fandcf.osdi);
@@ -25,7 +26,7 @@ BENCH   ?= walk
 CORNER  ?= tt
 SIMDIR   = build/signoff/fandcf.sim.$(BENCH)/spec/$(BENCH)/$(CORNER)
 
-.PHONY: deps layout layout-gds layout-png model model-params model-sweeps walk-corners walk test unit signoff signoff-blocks signoff-mix signoff-comp2 sim plots clean
+.PHONY: deps layout layout-gds layout-png model model-params model-sweeps walk-corners walk test unit signoff signoff-blocks signoff-mix signoff-comp2 release sim plots clean
 
 # Debian packages the jobs use; ngspice, signoff and the kit come with the machine.
 DEPS_CMDS := tclsh patch gnuplot
@@ -125,6 +126,23 @@ signoff-comp2: layout
 
 signoff: layout model
 	signoff run $(CONFIG)
+
+# ---- release: every configuration with the release bars (nothing may stand open); each
+# run goes on after another's failure, and the verdicts are listed at the end
+RELEASED := mix comp2 fandcf
+
+release: deps layout model
+	@mkdir -p build/release
+	@for c in $(RELEASED); do \
+	  { signoff run signoff/$$c.toml --release; echo $$? > build/release/$$c.status; } 2>&1 | tee build/release/$$c.log; \
+	done; \
+	failed=0; \
+	for c in $(RELEASED); do \
+	  s=$$(cat build/release/$$c.status); verdict=$$(grep -E '^SIGNOFF ' build/release/$$c.log | tail -n 1); \
+	  echo "release $$c: exit $$s, $${verdict:-no verdict} (build/release/$$c.log)"; \
+	  [ "$$s" = 0 ] && [ -n "$$verdict" ] || failed=1; \
+	done; \
+	exit $$failed
 
 sim: model
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
