@@ -1,29 +1,13 @@
 #!/usr/bin/env tclsh
-# model_bench.tcl -- the model bench: signoff's command bench "model" (row model_agreement).
-# At the corner signoff gives (SIGNOFF_CORNER), runs the walk amplitudes on the transistors
-# (the whole circuit, mix and COMP2 from their extraction, as $SIGNOFF_NETLIST holds them)
-# and on the Verilog-A model (build/model/fandcf.osdi) with that corner's card
-# (model/params_CORNER.spice), one transient per amplitude, each in a deck of its own in
-# $SIGNOFF_DIR through $SIGNOFF_HEADER, and prints:
-#   walk_error_ps            the worst |edge(model) - edge(transistors)| over the amplitudes
-#   edge_tr_A_ps, edge_model_A_ps   each amplitude's pair (OUT's dvdd/2 crossing after the
-#                            input's 50 % crossing), and walk_tr_ps, walk_model_ps
-#   comp1_walk_tr_ns, comp1_walk_model_ns   COMP1's own walk at the 5 mV threshold: c1's
-#                            avdd/2 crossing at 20 mV minus that at 600 mV (vth = 50 mV); the
-#                            model's COMP1 poles are fitted to c1 at 20 and 600 mV at this
-#                            corner (modelfit), so these two agree by construction, and
-#   comp1_error_ps           the worst |c1(model) - c1(transistors)| over the eleven amplitudes
-#                            shows how COMP1 holds between them
-#   ofs_tr_A_ps_per_mv, ofs_model_A_ps_per_mv   the edge's shift per mV of the vofs pin at
-#                            A = 20 and 100 mV, from vofs = -10 and +10 mV (+/-1 mV x kofs at COMP2)
-#   time_tr_s, time_model_s  wall time of one transistor walk and one model walk (same
-#                            amplitudes, this machine, this run)
-# Exits non-zero when a simulation fails, a figure is missing, or a pulse does not give
-# exactly one OUT edge.
+# ------------------------------------------------------------------------------------------
+# model_bench.tcl -- model fitted in the run, against the transistors
+# ------------------------------------------------------------------------------------------
 source [file join [file dirname [info script]] modeldeck.tcl]
 
 proc fail {msg} { puts stderr "model bench: $msg"; exit 1 }
-foreach v {SIGNOFF_DIR SIGNOFF_CORNER SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DVDD} {
+
+foreach v {SIGNOFF_DIR SIGNOFF_CORNER SIGNOFF_PROCESS SIGNOFF_VDD SIGNOFF_DVDD SIGNOFF_TEMP
+           SIGNOFF_HEADER SIGNOFF_NETLIST} {
     if {![info exists env($v)]} { fail "$v is not set (run by signoff)" }
 }
 set dir $env(SIGNOFF_DIR)
@@ -31,17 +15,90 @@ set corner $env(SIGNOFF_CORNER)
 set root [pwd]
 set half [expr {$env(SIGNOFF_DVDD) / 2.0}]
 set osdi [file normalize build/model/fandcf.osdi]
-set cardfile [file join model params_$corner.spice]
+set committed [file join model params_$corner.spice]
+set fresh [file join $dir params_$corner.spice]
 if {![file exists $osdi]} { fail "no $osdi (make model)" }
-if {![file exists $cardfile]} { fail "no card $cardfile for corner $corner (make model-params)" }
-set card [md_card $cardfile]
+if {![file exists $committed]} { fail "no card $committed for corner $corner (make model-params)" }
 set amps {20 30 50 70 100 150 200 300 400 500 600}
 set trhead ".include $env(SIGNOFF_HEADER)\n.include $env(SIGNOFF_NETLIST)"
 set mohead ".include $env(SIGNOFF_HEADER)"
 
-# one deck, run, timed; every pulse must give exactly one OUT edge
-proc run {name kind head amps vofs} {
-    global dir card osdi root half
+# ------------------------------------------------------------------------------------------
+# CPU accounting
+# ------------------------------------------------------------------------------------------
+# Every simulation runs in a child process that is waited for, so the children's CPU time in
+# /proc/self/stat covers ngspice and the fit's own tclsh.
+set ticks [exec getconf CLK_TCK]
+proc cpu {} {
+    global ticks
+    set f [open /proc/self/stat]; set stat [read $f]; close $f
+    set fields [split [string trim [string range $stat [string last ")" $stat]+2 end]]]
+    # utime stime cutime cstime
+    set sum 0
+    foreach i {11 12 13 14} { incr sum [lindex $fields $i] }
+    return [expr {double($sum) / $ticks}]
+}
+set cpu_start [cpu]
+
+# ------------------------------------------------------------------------------------------
+# Modelfit deck at this corner
+# ------------------------------------------------------------------------------------------
+# The deck is written as signoff writes a run.sp (the corner's header inline, so its .temp and
+# .param lines are there for tools/model_params.tcl), with the run's own netlist included.
+proc modelfit_deck {file} {
+    global env root
+    set f [open [file join $root benches modelfit.sp]]; set lines [split [read $f] \n]; close $f
+    set f [open $env(SIGNOFF_HEADER)]; set header [read $f]; close $f
+    set desc "$env(SIGNOFF_PROCESS), $env(SIGNOFF_VDD) V, $env(SIGNOFF_TEMP) C"
+    if {[info exists env(SIGNOFF_RES)] && $env(SIGNOFF_RES) ni {"" typ}} {
+        append desc ", res $env(SIGNOFF_RES), cap $env(SIGNOFF_CAP)"
+    }
+    set d [open $file w]
+    puts $d "* run at $desc"
+    puts $d ".control\npre_set ngbehavior=hsa\npre_set ng_nomodcheck\n.endc"
+    puts -nonewline $d $header
+    puts $d ".include $env(SIGNOFF_NETLIST)"
+    foreach line [lrange $lines 1 end] {
+        if {[regexp {^\.include\s+(\S+)} $line -> path] && [file pathtype $path] eq "relative"} {
+            set line ".include [file join $root $path]"
+        }
+        puts $d $line
+    }
+    close $d
+}
+
+set mfdir [file join $dir modelfit]
+file mkdir $mfdir
+modelfit_deck [file join $mfdir run.sp]
+set t0 [cpu]
+set rc [catch {exec sh -c "cd '$mfdir' && ngspice -b run.sp > run.log 2>&1"} msg]
+set cpu_modelfit [expr {[cpu] - $t0}]
+set f [open [file join $mfdir run.log]]; set log [read $f]; close $f
+foreach line [split $log \n] {
+    if {[regexp -nocase {^\s*(error|fatal)} $line]} { fail "modelfit: $line" }
+}
+if {$rc} { fail "modelfit: ngspice stopped ($msg)" }
+
+# ------------------------------------------------------------------------------------------
+# Card fit
+# ------------------------------------------------------------------------------------------
+set t0 [cpu]
+if {[catch {exec tclsh [file join $root tools model_params.tcl] $corner $mfdir $osdi $fresh \
+                [file join $dir fit] 2>@1} msg]} {
+    fail "card fit: $msg"
+}
+set cpu_fit [expr {[cpu] - $t0}]
+set card [md_card $fresh]
+set oldcard [md_card $committed]
+if {[dict size $card] == 0} { fail "fresh card $fresh is empty" }
+if {[dict size $oldcard] == 0} { fail "committed card $committed is empty" }
+
+# ------------------------------------------------------------------------------------------
+# Walks
+# ------------------------------------------------------------------------------------------
+# one deck, run and timed; every pulse must give exactly one OUT edge
+proc run {name kind head amps vofs {card {}}} {
+    global dir osdi root half
     set deck [file join $dir $name.sp]
     md_deck $deck $kind $head $amps 0.05 $vofs $card $osdi $root $name
     set t0 [clock milliseconds]
@@ -54,21 +111,38 @@ proc run {name kind head amps vofs} {
     return [list $r $t]
 }
 
+set t0 [cpu]
 lassign [run tr_walk tr $trhead $amps 0] tr ttr
-lassign [run model_walk model $mohead $amps 0] mo tmo
+set cpu_trwalk [expr {[cpu] - $t0}]
+set t0 [cpu]
+lassign [run model_walk model $mohead $amps 0 $card] mo tmo
+lassign [run card_walk model $mohead $amps 0 $oldcard] old -
+set cpu_modelwalks [expr {[cpu] - $t0}]
+
+proc spread {values} {
+    set values [lsort -real $values]
+    expr {[lindex $values end] - [lindex $values 0]}
+}
 set worst 0.0
-set lo_tr 1e9; set hi_tr -1e9; set lo_mo 1e9; set hi_mo -1e9
+set drift 0.0
 foreach a $amps {
     set et [dict get $tr edge_${a}_ps]
     set em [dict get $mo edge_${a}_ps]
+    set eo [dict get $old edge_${a}_ps]
     puts [format "edge_tr_%s_ps = %.1f" $a $et]
     puts [format "edge_model_%s_ps = %.1f" $a $em]
+    puts [format "edge_card_%s_ps = %.1f" $a $eo]
     set worst [expr {max($worst, abs($em - $et))}]
-    set lo_tr [expr {min($lo_tr, $et)}]; set hi_tr [expr {max($hi_tr, $et)}]
-    set lo_mo [expr {min($lo_mo, $em)}]; set hi_mo [expr {max($hi_mo, $em)}]
+    set drift [expr {max($drift, abs($em - $eo))}]
+    lappend edges_tr $et
+    lappend edges_model $em
+    lappend edges_card $eo
 }
-puts [format "walk_tr_ps = %.1f" [expr {$hi_tr - $lo_tr}]]
-puts [format "walk_model_ps = %.1f" [expr {$hi_mo - $lo_mo}]]
+puts [format "walk_tr_ps = %.1f" [spread $edges_tr]]
+puts [format "walk_model_ps = %.1f" [spread $edges_model]]
+puts [format "walk_card_ps = %.1f" [spread $edges_card]]
+
+# COMP1 alone
 puts [format "comp1_walk_tr_ns = %.3f" [expr {([dict get $tr c1_20_ps] - [dict get $tr c1_600_ps]) / 1e3}]]
 puts [format "comp1_walk_model_ns = %.3f" [expr {([dict get $mo c1_20_ps] - [dict get $mo c1_600_ps]) / 1e3}]]
 set c1worst 0.0
@@ -77,17 +151,32 @@ foreach a $amps {
 }
 puts [format "comp1_error_ps = %.1f" $c1worst]
 
-# the edge against the offset pin at 20 and 100 mV
+# ------------------------------------------------------------------------------------------
+# Offset pin at 20 and 100 mV
+# ------------------------------------------------------------------------------------------
+set t0 [cpu]
 lassign [run tr_ofs_m tr $trhead {20 100} -0.01] trm -
 lassign [run tr_ofs_p tr $trhead {20 100} 0.01] trp -
-lassign [run model_ofs_m model $mohead {20 100} -0.01] mom -
-lassign [run model_ofs_p model $mohead {20 100} 0.01] mop -
+lassign [run model_ofs_m model $mohead {20 100} -0.01 $card] mom -
+lassign [run model_ofs_p model $mohead {20 100} 0.01 $card] mop -
+set cpu_offset [expr {[cpu] - $t0}]
 foreach a {20 100} {
     puts [format "ofs_tr_%s_ps_per_mv = %.2f" $a \
         [expr {([dict get $trp edge_${a}_ps] - [dict get $trm edge_${a}_ps]) / 20.0}]]
     puts [format "ofs_model_%s_ps_per_mv = %.2f" $a \
         [expr {([dict get $mop edge_${a}_ps] - [dict get $mom edge_${a}_ps]) / 20.0}]]
 }
+
+# ------------------------------------------------------------------------------------------
+# Times and the rows' figures
+# ------------------------------------------------------------------------------------------
 puts [format "time_tr_s = %.1f" $ttr]
 puts [format "time_model_s = %.2f" $tmo]
+puts [format "cpu_modelfit_s = %.1f" $cpu_modelfit]
+puts [format "cpu_fit_s = %.1f" $cpu_fit]
+puts [format "cpu_tr_walk_s = %.1f" $cpu_trwalk]
+puts [format "cpu_model_walks_s = %.1f" $cpu_modelwalks]
+puts [format "cpu_offset_s = %.1f" $cpu_offset]
+puts [format "cpu_total_s = %.1f" [expr {[cpu] - $cpu_start}]]
+puts [format "card_drift_ps = %.1f" $drift]
 puts [format "walk_error_ps = %.1f" $worst]

@@ -2,10 +2,11 @@
 # model_params.tcl -- writes the Verilog-A model's card for one corner from the modelfit
 # bench's figures at that corner.  Its output, model/params_CORNER.spice, is a generated file.
 #
-# Usage: tclsh tools/model_params.tcl CORNER RUNDIR OSDI OUT
-#   RUNDIR  the modelfit bench's run folder at CORNER (run.sp, run.log), e.g.
-#           build/signoff/fandcf.sim.modelfit/spec/modelfit/tt
+# Usage: tclsh tools/model_params.tcl CORNER RUNDIR OSDI OUT [WORK]
+#   RUNDIR  the modelfit deck's run folder at CORNER (run.sp, run.log), e.g.
+#           build/signoff/fandcf.sim.modelfit/spec/modelfit/tt, or the model bench's own
 #   OSDI    the compiled model (build/model/fandcf.osdi); OUT the card to write
+#   WORK    folder for the fit's model decks (build/model/fit_CORNER if not given)
 #
 # Most values are the bench's figures as printed (gains, swings, thresholds, currents, the
 # COMP2 stages' own group delays).  The rest are fitted by running the model itself on the
@@ -20,8 +21,9 @@
 # The temperature coefficients come from the bench's 100 mV runs at 0 C, the corner and 70 C.
 source [file join [file dirname [info script]] modeldeck.tcl]
 
-lassign $argv corner rundir osdi out
-if {$out eq ""} { puts stderr "usage: model_params.tcl CORNER RUNDIR OSDI OUT"; exit 2 }
+lassign $argv corner rundir osdi out work
+if {$out eq ""} { puts stderr "usage: model_params.tcl CORNER RUNDIR OSDI OUT \[WORK\]"; exit 2 }
+if {$work eq ""} { set work build/model/fit_$corner }
 set osdi [file normalize $osdi]
 set fig [md_figures [file join $rundir run.log]]
 proc F {name} {
@@ -110,7 +112,7 @@ P tc1a [expr {[F gd_c1_ns] * 1e-9}] "start"
 P tc1b 2e-10 "start"
 P tc1d [expr {[F dc1d_20] / 0.69 * 1e-9}] "start"
 
-set work [file normalize build/model/fit_$corner]
+set work [file normalize $work]
 file mkdir $work
 set header ".param vdd=$vdd dvdd=$dvdd"
 set nrun 0
