@@ -13,7 +13,8 @@
 #   make model                 the Verilog-A model, compiled by OpenVAF (build/model/fandcf.osdi);
 #                              signoff loads it in every run ([spice] osdi)
 #   make model-params          the model's cards model/params_CORNER.spice from the modelfit
-#                              bench at the four corners (generated files, committed)
+#                              bench at the four corners (generated files, committed; the
+#                              model bench's row model_card_drift holds them to its own fit)
 #   make model-sweeps          the datasheet's model sweeps with their transistor points
 #                              (docs/model_*.png, build/model/sweeps/summary.txt); the walk
 #                              at every corner from make test's sign-off run or from
