@@ -1,5 +1,5 @@
 andout bench: c1 -> c1_d delay, c2 -> out delay, out edges into 0.5 pF, dvdd charge per edge
-* andout alone on {dvdd}. c1 and c2 are ideal rail-to-rail edges of 50 ps (as from the
+* andout alone on {dvdd}, bg tied high. c1 and c2 are ideal rail-to-rail edges of 50 ps (as from the
 * comparators' output inverters, same supply value). Loads: out 0.5 pF, monitors 0.1 pF each.
 * Timeline: c1 rises at 10 ns (c1_d follows); c2 rises at 20 ns with c1_d high (out rises);
 * c2 falls at 30 ns (out falls); c1 falls at 40 ns.
@@ -17,7 +17,7 @@ Cout out 0 0.5p
 Cm1 c1_mon 0 0.1p
 Cm2 c2_mon 0 0.1p
 
-Xdut c1 c2 out c1_mon c2_mon dvdd 0 andout
+Xdut c1 c2 dvdd out c1_mon c2_mon dvdd 0 andout
 
 .save v(c1) v(c2) v(out) v(c1_mon) v(c2_mon) v(xdut.c1_d) v(half) v(p10) v(p90) i(Vdvdd)
 .tran 2p 50n 0 20p

@@ -17,8 +17,8 @@ fandcf power: average power over 200 ns holding one 600 mV pulse, idle power, an
 .include benches/pulse.spice
 
 * ---- top level copy with one supply pin a block (mirrors cells/fandcf.spice) ----
-.subckt fandcf_pm inp inn vth vofs ibias out c1_mon c2_mon avss dvss a_bias a_inamp a_diff a_comp1 a_comp2 d_and
-xbias  ibias ib_inamp ib_diff ib_comp1 ib_comp2 a_bias avss bias
+.subckt fandcf_pm inp inn vth vofs ibias out c1_mon c2_mon avss dvss a_bias a_inamp a_diff a_comp1 a_comp2 a_good d_good d_and
+xbias  ibias ib_inamp ib_diff ib_comp1 ib_comp2 ib_good a_bias avss bias
 xinamp inp inn o_p o_n ib_inamp a_inamp avss inamp
 xdiff  o_p o_n f_p f_n m_p m_n ib_diff a_diff avss diff
 xmix   f_p f_n m_p m_n avss mix
@@ -26,7 +26,8 @@ xdivth vth thd thr avss div10
 xdivof vofs ofd ofr avss div10
 xcomp1 f_p f_n thd thr c1 ib_comp1 a_comp1 avss comp1
 xcomp2 m_p m_n ofd ofr c2 ib_comp2 a_comp2 avss comp2
-xand   c1 c2 out c1_mon c2_mon d_and dvss andout
+xgood  ib_good bg a_good avss d_good dvss bgood
+xand   c1 c2 bg out c1_mon c2_mon d_and dvss andout
 * the estimated c2 route, as in cells/fandcf.spice (no DC current; kept so the copy is the same)
 cc2route c2 avss 20f
 .ends fandcf_pm
@@ -37,18 +38,20 @@ vm_inamp pa pa_inamp 0
 vm_diff pa pa_diff 0
 vm_comp1 pa pa_comp1 0
 vm_comp2 pa pa_comp2 0
+vm_good pa pa_good 0
+vm_dgood pd pd_good 0
 vm_and pd pd_and 0
 vm_ibias pa pa_ib 0
 ipmib pa_ib pibias 20u
 vpvth pvth 0 {vth}
 vpvofs pvofs 0 {vofs}
 vpin pin 0 1.1
-xpm pin pin pvth pvofs pibias pout pc1m pc2m 0 0 pa_bias pa_inamp pa_diff pa_comp1 pa_comp2 pd_and fandcf_pm
+xpm pin pin pvth pvofs pibias pout pc1m pc2m 0 0 pa_bias pa_inamp pa_diff pa_comp1 pa_comp2 pa_good pd_good pd_and fandcf_pm
 cpout pout 0 0.5p
 cpc1m pc1m 0 0.1p
 cpc2m pc2m 0 0.1p
 
-.save v(avdd) v(dvdd) i(vavdd) i(vdvdd) v(out) i(vm_bias) i(vm_inamp) i(vm_diff) i(vm_comp1) i(vm_comp2) i(vm_and) i(vm_ibias)
+.save v(avdd) v(dvdd) i(vavdd) i(vdvdd) v(out) i(vm_bias) i(vm_inamp) i(vm_diff) i(vm_comp1) i(vm_comp2) i(vm_good) i(vm_dgood) i(vm_and) i(vm_ibias)
 .tran 10p 200n 0 50p
 .control
 run
@@ -65,6 +68,8 @@ meas tran ib_inamp avg i(vm_inamp) from=150n to=200n
 meas tran ib_diff avg i(vm_diff) from=150n to=200n
 meas tran ib_comp1 avg i(vm_comp1) from=150n to=200n
 meas tran ib_comp2 avg i(vm_comp2) from=150n to=200n
+meas tran ib_good avg i(vm_good) from=150n to=200n
+meas tran ib_dgood avg i(vm_dgood) from=150n to=200n
 meas tran ib_and avg i(vm_and) from=150n to=200n
 meas tran ib_pin avg i(vm_ibias) from=150n to=200n
 let power_mw = pavg * 1e3
@@ -78,10 +83,11 @@ let i_inamp_ma = ib_inamp * 1e3
 let i_diff_ma = ib_diff * 1e3
 let i_comp1_ma = ib_comp1 * 1e3
 let i_comp2_ma = ib_comp2 * 1e3
+let i_bgood_ma = (ib_good + ib_dgood) * 1e3
 let i_andout_ma = ib_and * 1e3
 let i_ibias_ma = ib_pin * 1e3
-let i_sum_ma = i_bias_ma + i_inamp_ma + i_diff_ma + i_comp1_ma + i_comp2_ma + i_andout_ma + i_ibias_ma
+let i_sum_ma = i_bias_ma + i_inamp_ma + i_diff_ma + i_comp1_ma + i_comp2_ma + i_bgood_ma + i_andout_ma + i_ibias_ma
 print power_mw iavdd_ma idle_mw idle_pre_mw idle_post_mw iidle_ma
-print i_bias_ma i_inamp_ma i_diff_ma i_comp1_ma i_comp2_ma i_andout_ma i_ibias_ma i_sum_ma
+print i_bias_ma i_inamp_ma i_diff_ma i_comp1_ma i_comp2_ma i_bgood_ma i_andout_ma i_ibias_ma i_sum_ma
 .endc
 .end

@@ -3,15 +3,17 @@
 * chain (R1): retune by the number of stages (keep it even) or their L.
 * out = c1_d AND c2: NAND2 (c2 on the NMOS next to the output, since c2 carries the timing
 * edge and arrives with c1_d already high) + three tapered inverters (x4 per stage) into 0.5 pF.
-* c1_mon buffers c1 (before the delay), two inverters for 0.1 pF.  c2_mon is a NAND2 of c2
+* c1_mon buffers c1 (before the delay), a NAND with bg and an inverter for 0.1 pF.  bg, the
+* bias-good flag, holds c1_d and c1_mon low until the comparators are biased (it enters the
+* c1 delay chain at stage 3, so c2's path is untouched).  c2_mon is a NAND2 of c2
 * and c1_d, a copy of the AND's NAND (same devices, same stack), then three inverters at the
 * AND chain's P/N ratio, tapered for 0.1 pF: c2_mon shows c2 while COMP1 is armed (c1_d
 * high), and its toggle point on c2 is the AND's own (the design review, R16, R22).  At idle
 * c1_d is low: both NAND stacks are open and no gate conducts a crowbar current (R14).
 * All devices L = 0.15 um: the kit's pfet_01v8 |Vth| grows to ~1 V at longer L.
-* Ports: c1 c2 (inputs, rail to rail from the comparators), out, c1_mon, c2_mon (outputs,
-* dvdd/dvss), dvdd, dvss.
-.subckt andout c1 c2 out c1_mon c2_mon dvdd dvss
+* Ports: c1 c2 (inputs, rail to rail from the comparators), bg (bias good, dvdd logic), out,
+* c1_mon, c2_mon (outputs, dvdd/dvss), dvdd, dvss.
+.subckt andout c1 c2 bg out c1_mon c2_mon dvdd dvss
 
 * ---- c1 delay: four inverters, L = 0.3 um for ~60-100 ps each; a minimum gate on c1 ----
 * Four, not two: COMP2's third cut is ~1 ns slower from m to c2 (its fourth preamp and the
@@ -25,10 +27,12 @@ XD1N c1_x c1 dvss dvss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 nf=1 ad=0.122 as=0.1
 XD2P c1_y c1_x dvdd dvdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.3 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26
 * its NMOS half
 XD2N c1_y c1_x dvss dvss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-* delay stage 3
+* delay stage 3, a NAND with bg: bg low holds c1_d, and so out and c2_mon, low
 XD3P c1_z c1_y dvdd dvdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.3 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26
-* its NMOS half
-XD3N c1_z c1_y dvss dvss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XD3G c1_z bg dvdd dvdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26
+* stack of two at twice the inverter's width: same pull-down, c1_y on top (the late input)
+XD3N c1_z c1_y c1_s dvss sky130_fd_pr__nfet_01v8 w=0.84 l=0.3 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XD3B c1_s bg dvss dvss sky130_fd_pr__nfet_01v8 w=0.84 l=0.3 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26
 * delay stage 4: drives both NANDs' c1_d inputs
 XD4P c1_d c1_z dvdd dvdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.3 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26
 * its NMOS half
@@ -59,11 +63,12 @@ XA3P out ab dvdd dvdd sky130_fd_pr__pfet_01v8 w=64 l=0.15 nf=8 ad=9.28 as=11.6 p
 * its NMOS half
 XA3N out ab dvss dvss sky130_fd_pr__nfet_01v8 w=32 l=0.15 nf=4 ad=4.64 as=6.96 pd=37.2 ps=55.7
 
-* ---- monitors: two inverters each, x5 taper into 0.1 pF ----
-* c1_mon input stage: minimum load on c1
+* ---- monitors: two stages each, x5 taper into 0.1 pF ----
+* c1_mon input stage, a NAND with bg; c1 sees the same two gates as before
 XM1P m1x c1 dvdd dvdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* its NMOS half
-XM1N m1x c1 dvss dvss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XM1G m1x bg dvdd dvdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XM1N m1x c1 m1s dvss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XM1B m1s bg dvss dvss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * c1_mon output stage for 0.1 pF
 XM2P c1_mon m1x dvdd dvdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=11.2 ps=22.3
 * its NMOS half

@@ -20,7 +20,8 @@
 *     XQ1 until n1 rises, XS2 pulls sx to a few mV and XS3 is off (sx << Vth).
 * Current from avdd: 20 (pin) + 20 (PMOS diode) + 2 x 20 (sources) + 2 x 20 (core)
 *   + ~2 (start-up stack) = ~122 uA, plus the 2 x 20 uA the sinks take through the comparators.
-.subckt bias ibias ib_inamp ib_diff ib_comp1 ib_comp2 avdd avss
+*   ib_good: ~1 uA into the bias-good block's capacitor at power-up, none once it is charged.
+.subckt bias ibias ib_inamp ib_diff ib_comp1 ib_comp2 ib_good avdd avss
 * ---- ibias distribution to the NMOS-diode blocks (unchanged) ----
 * master diode: W/L = 16/2 keeps Vov ~0.13 V at 20 uA (0.27 V at 4/2 at ss_cold, which left
 * XMN3 only 22 mV above Vdsat under the PMOS diode's 1.37 V of Vsg there)
@@ -68,4 +69,10 @@ XS3 n2 sx avss avss sky130_fd_pr__nfet_01v8 w=1 l=1
 XK1 ib_comp1 n1 avss avss sky130_fd_pr__nfet_01v8 w=32 l=4 ad=9.28 as=9.28 pd=64.6 ps=64.6
 * sink for comp2, unit as XQ1
 XK2 ib_comp2 n1 avss avss sky130_fd_pr__nfet_01v8 w=40 l=4 ad=11.6 as=11.6 pd=80.6 ps=80.6
+
+* ---- bias-good charge current ----
+* 1/20 copy of XP1, ~1 uA into the bias-good block's delay capacitor
+XG1 ib_good n2 avdd avdd sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* clamp: holds ib_good at avss while sx is high, so the delay counts only once the core runs
+XG2 ib_good sx avss avss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 .ends bias

@@ -1,0 +1,32 @@
+* ----------------------------------------------------------------------------------------
+* bgood.spice -- bias-good flag that gates the AND and monitors
+* ----------------------------------------------------------------------------------------
+.subckt bgood ib bg avdd avss dvdd dvss
+
+* ---- delay capacitor ----
+* The bias block clamps ib to avss until its core runs, then pushes ~1 uA into it.
+* 3 pF, two 1.5 pF plates: bg rises after the core current is within 10 % at every corner
+XC1 ib avss sky130_fd_pr__cap_mim_m3_1 w=27.32 l=27.32
+XC2 ib avss sky130_fd_pr__cap_mim_m3_1 w=27.32 l=27.32
+
+* ---- trip inverter with snap ----
+* Every stage is skewed towards "not good": at a supply under the thresholds the strong
+* device wins on leakage, so bg reads low until both supplies are up.
+* strong, low-Vth pull-up: gb follows avdd while ib sits at avss
+XT1P gb ib avdd avdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* weak pull-down, L = 2 limits the crowbar current while ib crosses the trip point
+XT1N gb ib avss avss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* snap: pulls ib to avdd once gb falls, so the crossing is fast and the charge branch then idles
+XF ib gb avdd avdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+
+* ---- good, avdd domain ----
+* ga is the only net that crosses to dvdd, so ga at 0 V must read "not good"
+XT2P ga gb avdd avdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XT2N ga gb avss avss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+
+* ---- dvdd buffer ----
+XB1P bgb ga dvdd dvdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
+XB1N bgb ga dvss dvss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XB2P bg bgb dvdd dvdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XB2N bg bgb dvss dvss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+.ends bgood
