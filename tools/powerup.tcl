@@ -1,109 +1,122 @@
 #!/usr/bin/env tclsh
-# powerup.tcl -- post script of the powerup bench (the datasheet's power-up run).
-# Reads DIR/pu_<ramp ns>.dat (time avdd dvdd out c1m c2m n1 vin) and prints, per ramp:
-#   bias_on_<r>        1 when the bias core's gate n1 settles above 0.3 V (its idle Vgs is
-#                      about 0.66 V; the beta multiplier's other state is n1 = 0)
-#   n1_settled_<r>_v   n1 just before the pulse
-#   bias_t90_<r>_ns    when n1 first reaches 90 % of that value, and avdd_t90_<r>_v, avdd then
-#   out_edges_ramp_<r>, out_edges_idle_<r>: OUT's rising dvdd/2 crossings during the ramp and
-#                      from its end to the pulse, counted while dvdd >= 0.4 V (under it no gate
-#                      of the driver switches; out's peak there is out_peak_low_<r>_mv)
-#   out_high_<r>_ns    the time OUT spends above dvdd/2 before the pulse, and for its first
-#                      such interval out_high_from_<r>_ns, out_high_to_<r>_ns and avdd there
-#                      (avdd_high_from_<r>_v, avdd_high_to_<r>_v)
-#   c1_mon_<r>, c2_mon_<r>: the monitors' logic state 1 ns before the pulse
-#   pulse_edges_<r>    OUT's rising edges from the pulse's start to the end (one: it works)
-# Exits 1 with no figures when a file is missing or unreadable.
+# ---------------------------------------------------------------------------------------
+# powerup.tcl -- output and monitor edges during power-up
+# ---------------------------------------------------------------------------------------
 source [file join [file dirname [info script]] walk.tcl]
-set dir [expr {[llength $argv] ? [lindex $argv 0] : $::env(SIGNOFF_DIR)}]
-set ramps {100 1000 10000}
-set vmin 0.4
 
-proc rises {t y lev tfrom tto} {
+namespace eval powerup {
+    # the deck's cases, by split
+    variable cases {0 {100 1000 10000} 1 {avdd_first dvdd_first ibias_late}}
+    # under 0.4 V of dvdd no gate of the driver switches, so no crossing is counted there
+    variable vmin 0.4
+    variable cols {time avdd dvdd out c1m c2m bg vin}
+}
+
+# ---- edges ----
+# Levels for the logic outputs: dvdd/2, or out of reach where dvdd < vmin.  An output that
+# is already high when dvdd reaches vmin counts as a rising edge.
+proc powerup::levels {dvdd} {
+    variable vmin
+    set lev {}
+    foreach v $dvdd { lappend lev [expr {$v >= $vmin ? $v / 2.0 : 1e9}] }
+    return $lev
+}
+
+proc powerup::rises {t y lev tfrom tto} {
     set n 0
     foreach e [walk::crossings $t $y $lev] {
         lassign $e tc dir
-        if {$dir == 1 && $tc > $tfrom && $tc <= $tto} { incr n }
+        if {$dir == 1 && $tc >= $tfrom && $tc < $tto} { incr n }
     }
     return $n
 }
-# OUT above the level before tp: total time, and the first interval's ends with avdd there
-proc highs {t y lev avdd tp} {
-    set tot 0.0
-    set first {}
-    set t0 {}
-    foreach ti $t yi $y li $lev ai $avdd {
-        if {$ti > $tp} break
-        if {$yi > $li} {
-            if {$t0 eq {}} { set t0 $ti; set a0 $ai }
-        } elseif {$t0 ne {}} {
-            set tot [expr {$tot + $ti - $t0}]
-            if {$first eq {}} { set first [list $t0 $a0 $ti $ai] }
-            set t0 {}
-        }
+
+# ---- one case ----
+# Returns a dict: tp (the pulse's start), out, c1m, c2m (rising edges before it), pulse
+# (OUT's rising edges from it to the end), peak (OUT's highest value before it), bg (bg's
+# first rise or {}).
+proc powerup::one {path} {
+    variable cols
+    set d [walk::read_dat_cols $path $cols]
+    foreach c $cols { set $c [dict get $d $c] }
+    set x [walk::crossings $time $vin 0.001]
+    if {[llength $x] == 0 || [lindex $x 0 1] != 1} { error "$path: no pulse" }
+    set tp [lindex $x 0 0]
+    set lev [levels $dvdd]
+    set tend [lindex $time end]
+    if {$tend - $tp < 50e-9} { error "$path: run ends before the pulse is over" }
+    set r [dict create tp $tp]
+    foreach s {out c1m c2m} { dict set r $s [rises $time [set $s] $lev 0 $tp] }
+    dict set r pulse [rises $time $out $lev $tp [expr {$tend + 1}]]
+    set peak 0.0
+    foreach ti $time o $out {
+        if {$ti >= $tp} break
+        if {$o > $peak} { set peak $o }
     }
-    if {$t0 ne {}} {
-        set tot [expr {$tot + $tp - $t0}]
-        if {$first eq {}} { set first [list $t0 $a0 $tp [at $t $avdd $tp]] }
+    dict set r peak $peak
+    set b {}
+    foreach e [walk::crossings $time $bg $lev] {
+        if {[lindex $e 1] == 1} { set b [lindex $e 0]; break }
     }
-    return [list $tot $first]
-}
-# value of column y at time tx (first sample at or after tx)
-proc at {t y tx} {
-    set i 0
-    foreach ti $t { if {$ti >= $tx} break; incr i }
-    return [lindex $y [expr {min($i, [llength $y] - 1)}]]
+    dict set r bg $b
+    return $r
 }
 
-if {[catch {
-    foreach r $ramps {
-        set d [walk::read_dat_cols [file join $dir pu_$r.dat] {time avdd dvdd out c1m c2m n1 vin}]
-        foreach c {time avdd dvdd out c1m c2m n1 vin} { set $c [dict get $d $c] }
-        set tramp [expr {$r * 1e-9}]
-        # the pulse's start: vin's first rise above 1 mV
-        set x [walk::crossings $time $vin 0.001]
-        if {[llength $x] == 0} { error "pu_$r.dat: no pulse" }
-        set tp [lindex $x 0 0]
-        set n1s [at $time $n1 [expr {$tp - 1e-9}]]
-        set t90 {}
-        foreach e [walk::crossings $time $n1 [expr {0.9 * $n1s}]] {
-            if {[lindex $e 1] == 1} { set t90 [lindex $e 0]; break }
-        }
-        # OUT against dvdd/2, only where dvdd >= vmin (elsewhere no crossing counts)
-        set lev {}
-        set outlow 0.0
-        foreach v $dvdd o $out {
-            lappend lev [expr {$v >= $vmin ? $v / 2.0 : 1e9}]
-            if {$v < $vmin && $o > $outlow} { set outlow $o }
-        }
-        set res($r) [list $n1s $t90 [expr {$t90 eq {} ? {} : [at $time $avdd $t90]}] \
-            [rises $time $out $lev 0 $tramp] [rises $time $out $lev $tramp [expr {$tp - 1e-12}]] \
-            [expr {[at $time $c1m [expr {$tp - 1e-9}]] > [at $time $dvdd [expr {$tp - 1e-9}]] / 2.0}] \
-            [expr {[at $time $c2m [expr {$tp - 1e-9}]] > [at $time $dvdd [expr {$tp - 1e-9}]] / 2.0}] \
-            [rises $time $out $lev $tp [lindex $time end]] $outlow [highs $time $out $lev $avdd $tp]]
+# ---- a run folder ----
+# pu_cases.txt names the deck's cases; returns a dict case -> one's dict, plus worst:
+# the most edges before the pulse of each output, and the least and most pulse edges.
+proc powerup::measure {dir} {
+    set f [open [file join $dir pu_cases.txt] r]
+    set ids [regexp -all -inline {\S+} [read $f]]
+    close $f
+    set names {}
+    if {$ids eq {100 1000 10000}} {
+        set names $ids
+    } elseif {$ids eq {1 2 3}} {
+        set names {avdd_first dvdd_first ibias_late}
+    } else { error "pu_cases.txt: unknown cases ($ids)" }
+    set res [dict create cases $names]
+    set w [dict create out 0 c1m 0 c2m 0 pmin Inf pmax -Inf]
+    foreach c $names {
+        set r [one [file join $dir pu_$c.dat]]
+        dict set res $c $r
+        foreach s {out c1m c2m} { dict set w $s [expr {max([dict get $w $s], [dict get $r $s])}] }
+        dict set w pmin [expr {min([dict get $w pmin], [dict get $r pulse])}]
+        dict set w pmax [expr {max([dict get $w pmax], [dict get $r pulse])}]
     }
-} err]} { puts "powerup: no figure ($err)"; exit 1 }
-foreach r $ramps {
-    lassign $res($r) n1s t90 a90 er ei c1 c2 ep ol hi
-    puts [format "bias_on_%s = %d" $r [expr {$n1s > 0.3}]]
-    puts [format "n1_settled_%s_v = %.4f" $r $n1s]
-    if {$t90 ne {}} {
-        puts [format "bias_t90_%s_ns = %.1f" $r [expr {$t90 * 1e9}]]
-        puts [format "avdd_t90_%s_v = %.3f" $r $a90]
-    } else { puts "bias $r ns: n1 never reaches 90 % of its settled value" }
-    puts "out_edges_ramp_$r = $er"
-    puts "out_edges_idle_$r = $ei"
-    puts [format "out_peak_low_%s_mv = %.1f" $r [expr {$ol * 1e3}]]
-    lassign $hi tot first
-    puts [format "out_high_%s_ns = %.1f" $r [expr {$tot * 1e9}]]
-    if {$first ne {}} {
-        lassign $first ta aa tb ab
-        puts [format "out_high_from_%s_ns = %.1f" $r [expr {$ta * 1e9}]]
-        puts [format "avdd_high_from_%s_v = %.3f" $r $aa]
-        puts [format "out_high_to_%s_ns = %.1f" $r [expr {$tb * 1e9}]]
-        puts [format "avdd_high_to_%s_v = %.3f" $r $ab]
+    dict set res worst $w
+    return $res
+}
+
+proc powerup::main {argv} {
+    set dir [expr {[llength $argv] ? [lindex $argv 0] : [expr {[info exists ::env(SIGNOFF_DIR)] ? $::env(SIGNOFF_DIR) : {}}]}]
+    if {$dir eq {}} { puts stderr "powerup: no folder given"; return 1 }
+    if {[catch {measure $dir} res]} {
+        puts stderr "powerup: $res"
+        puts "powerup: no figure ($res)"
+        return 1
     }
-    puts "c1_mon_$r = $c1"
-    puts "c2_mon_$r = $c2"
-    puts "pulse_edges_$r = $ep"
+    foreach c [dict get $res cases] {
+        set r [dict get $res $c]
+        puts "out_edges_ramp_$c = [dict get $r out]"
+        puts "c1_mon_edges_ramp_$c = [dict get $r c1m]"
+        puts "c2_mon_edges_ramp_$c = [dict get $r c2m]"
+        puts [format "out_peak_ramp_%s_mv = %.1f" $c [expr {[dict get $r peak] * 1e3}]]
+        if {[dict get $r bg] ne {}} {
+            puts [format "bg_rise_%s_ns = %.1f" $c [expr {[dict get $r bg] * 1e9}]]
+        } else { puts "case $c: bg never rises" }
+        puts [format "pulse_at_%s_ns = %.1f" $c [expr {[dict get $r tp] * 1e9}]]
+        puts "pulse_edges_$c = [dict get $r pulse]"
+    }
+    set w [dict get $res worst]
+    puts "out_edges_ramp = [dict get $w out]"
+    puts "c1_mon_edges_ramp = [dict get $w c1m]"
+    puts "c2_mon_edges_ramp = [dict get $w c2m]"
+    puts "pulse_edges_min = [dict get $w pmin]"
+    puts "pulse_edges_max = [dict get $w pmax]"
+    return 0
+}
+
+if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
+    exit [powerup::main $argv]
 }
