@@ -71,6 +71,8 @@ One note a failure met while designing: symptom, cause, fix.  Newest at the end 
 - **XMN3 22 mV above Vdsat at ss_cold; inamp and diff references 7 % low.** Symptom: an operating-point listing of every device at ss_cold showed XMN3 at Vds 0.25 V against Vdsat 0.23 V and 18.6 uA into inamp and diff. Cause: the PMOS diode 12/2 needs 1.37 V of Vsg at ss_cold (pfet_01v8 |Vth| ~1.1 V at long L), and the 4/2 NMOS ran at 0.27 V of Vov. Fix: NMOS 16/2, PMOS 48/2 (Vov ~0.13 V each); power at tt 11.65 -> 11.76 mW.
 - **Bench figures blank.** Cause: a `let` made in one plot can't be seen after the next `op`. Fix: each figure made in its own plot and the others named by `{$plot}.name`.
 
+- **bg must read "not good" at a supply too low to switch anything.** Cause: under the thresholds, leakage decides what a CMOS stage reads. Fix: each bgood stage is skewed towards "not good" (a strong low-L pull-up on the trip node against an L = 2 pull-down; the avdd-to-dvdd net ga reads 0 V as "not good"), so bg stays low until both supplies are up.
+
 ## Layout (mix, comp2)
 - **XPB drawn 1.5 times too wide (LVS: W=30 in the schematic, 45 in the layout).** Cause: every PMOS of the front's tail row was drawn with 15 um fingers, but XPB is w=30 nf=3. Fix: each device is drawn with its own finger width, w/nf (the generator's w is one finger's).
 - **Metal1 spacing at the pairs' end columns (met1.2).** Cause: at L = 0.15 (0.48 um pitch) and L = 0.2 (0.49 um) a dummy's outer column and its neighbour are both on the common source, and vias at the same height left 0.13 um of metal1 between their pads. Fix: the front staggers those two vias 0.55 um apart on its 1.5 um bus; the back joins the two columns on metal1 and puts one via on the inner one.
@@ -111,7 +113,7 @@ One note a failure met while designing: symptom, cause, fix.  Newest at the end 
 - **Bare ngspice runs differ from signoff's.** Cause: the model's decks are run by the project's Tcl, not by signoff, so signoff's start-up file (ngbehavior=hsa) is not read. Fix: every model-bench deck sets it with `pre_set` before the netlist; the model bench's transistor walk at tt equals the walk bench's to 0.1 ps.
 
 ## Datasheet runs (milestone 3)
-- **OUT is not held low during power-up: open.** Symptom: while avdd and dvdd ramp (100 ns, 1 us, 10 us), OUT gives one false rising edge and stays high for 0.19 to 1.25 us at tt, ss_cold and ss_hot (none at ff_hot). Cause: the bias core's gate leaves zero only near avdd = 1.1 V; until the comparators have current COMP1's output sits high, and as COMP2's bias comes up c2 goes high too, so the AND passes it; the threshold divider's filter (12 pF) settles after the bias. Fix: not made in this milestone (the circuit is unchanged); the datasheet tells the integrator to ignore OUT and the monitors until 1 us after the supplies settle. A fix needs a bias-good signal held for the divider's settling, gating the AND.
+- **OUT is not held low during power-up.** Symptom: while avdd and dvdd ramp (100 ns, 1 us, 10 us), OUT gives one false rising edge and stays high for 0.19 to 1.25 us at tt, ss_cold and ss_hot (none at ff_hot). Cause: the bias core's gate leaves zero only near avdd = 1.1 V; until the comparators have current COMP1's output sits high, and as COMP2's bias comes up c2 goes high too, so the AND passes it; the threshold divider's filter (12 pF) settles after the bias. Fix (release, part 1): a bias-good block (cells/bgood.spice): a 1/20 copy of the core's PMOS current, clamped to avss while the core's sense node says "not running", charges 3 pF; a skewed trip inverter with a snap-back device raises bg 0.6 to 2.8 us after the core current has settled (startup bench, schematic runs at tt, ss_cold, ff_hot and fs_hot), and bg, a NAND input at the third stage of the c1 delay and at c1_mon's first stage, holds OUT, c1_mon and c2_mon low until then. c2's path carries no new gate. The milestone-3 datasheet told the integrator to ignore OUT for 1 us; that advice is gone.
 - **Supplies can't ramp through the bench fixture.** Cause: the fixture's supplies are DC sources. Fix: the power-up deck carries its own copy of the fixture with piecewise-linear supplies.
 - **Forcing a corner on a row's bench fails the run.** Symptom: `signoff sim power --corner ff_hot` exits 1. Cause: the tt-only power row is judged at the forced corner. Fix: row-less bench names (`ds_walk`, `ds_power`, `ds_noise`, `ds_pileup`) for the same decks.
 - **c2's idle state misread.** Cause: c2 idles near its trip point, which the AND judges, not dvdd/2. Fix: the pin-ends script prints c2's idle voltage.
