@@ -12,7 +12,27 @@ fandcf comp1walk: COMP1's own walk at the 5 mV threshold against the peaking-tim
 .save v(sp) v(sn) v(xdut.c1)
 .tran 5p 40n 0 5p
 .control
-dc vsp 1.09 1.12 0.00001
+* ---- COMP1's rising threshold: coarse, then fine ----
+* coarse, 1 mV steps: where c1 rises
+dc vsp 1.09 1.12 0.001
+meas dc vtc when v(xdut.c1)=$&halfa rise=1
+* fine, on the 10 uV grid from 1.09 V: 5 mV below the coarse trip (COMP1's hysteresis is
+* at most 3.6 mV, the model's cards) to 2 mV above
+let kst = floor((vtc - 0.005 - 1.09) / 0.00001)
+if kst < 0
+  let kst = 0
+end
+let vst = 1.09 + kst * 0.00001
+let vsp2 = vtc + 0.002
+set vst = "$&vst"
+set vsp2 = "$&vsp2"
+dc vsp $vst $vsp2 0.00001
+let c1st = v(xdut.c1)[0]
+* c1 high at the fine sweep's start: the whole range on the fine grid
+if c1st > $&halfa
+  echo "c1 high at vsp = $vst V: fine sweep over the whole range"
+  dc vsp 1.09 1.12 0.00001
+end
 meas dc vtrip when v(xdut.c1)=$&halfa rise=1
 let vth_eff_mv = (vtrip - 1.1) * 1e3
 set vthe = "$&vth_eff_mv"

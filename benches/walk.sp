@@ -44,13 +44,35 @@ if trimc = 1
   reset
   option temp = 27
   alter vvofs dc = 0
-* the pin's own range: a die whose c1_mon does not rise by vth = -100 mV can't be calibrated
-  dc vvth 0.2 -0.1 -0.0005
+* coarse sweep, 5 mV steps over the pin's range: a die whose c1_mon does not rise by
+* vth = -100 mV can't be calibrated
+  dc vvth 0.2 -0.1 -0.005
   let c1top = vecmax(v(c1_mon))
   if c1top < 0.9
     echo "c1_mon does not rise within the vth pin's range (down to -100 mV): this die can't be calibrated; no vth_cal_mv and no walk"
     set cal = 0
   else
+    meas dc vtc when v(c1_mon)=0.9 rise=1
+* fine sweep on the 0.5 mV grid from 0.2 V: from 40 mV above the coarse trip, clear of
+* COMP1's hysteresis (about 30 mV at the pin), to 10 mV below
+    let kst = floor((0.2 - vtc - 0.04) / 0.0005)
+    if kst < 0
+      let kst = 0
+    end
+    let vst = 0.2 - kst * 0.0005
+    let vsp = vtc - 0.01
+    if vsp < -0.1
+      let vsp = -0.1
+    end
+    set vst = "$&vst"
+    set vsp = "$&vsp"
+    dc vvth $vst $vsp -0.0005
+    let c1st = v(c1_mon)[0]
+* c1_mon high at the fine sweep's start: the whole range again, as the coarse sweep
+    if c1st > 0.9
+      echo "c1_mon high at vth = $vst V: fine sweep over the pin's whole range"
+      dc vvth 0.2 -0.1 -0.0005
+    end
     meas dc vtrip when v(c1_mon)=0.9 rise=1
     let vcal = vtrip + 0.05
     set vthv = "$&vcal"

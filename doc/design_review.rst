@@ -39,9 +39,9 @@ Rule: the calibration procedure is stated with the vth pin (the README's calibra
 steps): with zero input, lower vth from its maximum until c1_mon rises, then add 50 mV.
 
 Status: fixed.  The walk bench's trimmed mode calibrates vth by that procedure (a DC sweep
-of vth downward from 200 mV to the pin's lowest, -100 mV, so COMP1's hysteresis is met from
-the right side, and a die whose c1_mon does not rise within the pin's range gives no
-figure), and the
+of vth downward from 200 mV to the pin's lowest, -100 mV, in 5 mV steps, then in 0.5 mV steps
+downward from 40 mV above the coarse trip, so COMP1's hysteresis is met from the right side in
+both, and a die whose c1_mon does not rise within the pin's range gives no figure), and the
 project row ``vth_cal_in_range`` checks on 10 mismatch samples at each corner that the vth
 it sets lies inside the pin's -100..+200 mV.  The comp1walk bench also measures COMP1's
 threshold on a rising sweep.

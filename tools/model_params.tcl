@@ -193,7 +193,11 @@ proc solve {A b} {
 # values (and fail over 50 ps).  A parameter of a positive kind stays within a factor of 2 a
 # step; an additive one (a temperature coefficient) moves by at most 2e-3 a step and stays
 # within +/-0.01.  after is run whenever the parameters change (derived values).
-proc fitn {pars err {after ""} {additive 0} {tol 0.001}} {
+# The model's edges carry the transient's timing noise (a few ps), so a Jacobian from a
+# small difference step (2 %) can point the wrong way: a positive fit that ends more than
+# 50 ps from a figure starts again from the same values with a 5 % and then a 10 % step, and
+# the best of the tries stands (docs/failures.md, Verilog-A model).
+proc lm {pars err after additive tol hf} {
     global card
     set n [llength $pars]
     set norm {{e} { set s 0; foreach x $e { set s [expr {$s + $x * $x}] }; return [expr {sqrt($s)}] }}
@@ -202,11 +206,11 @@ proc fitn {pars err {after ""} {additive 0} {tol 0.001}} {
     for {set it 0} {$it < 25} {incr it} {
         if {[info exists ::env(FIT_DEBUG)]} {
             set pv {}; foreach pa $pars { lappend pv $pa=[G $pa] }
-            puts stderr "fit $it: $pv errors $e lambda $lambda"
+            puts stderr "fit (step $hf) $it: $pv errors $e lambda $lambda"
         }
         set ok 1
         foreach ei $e { if {abs($ei) > $tol} { set ok 0 } }
-        if {$ok} { return $e }
+        if {$ok} { return [list exact $e] }
         set m [llength $e]
         set J {}
         for {set i 0} {$i < $m} {incr i} { lappend J [lrepeat $n 0.0] }
@@ -214,7 +218,7 @@ proc fitn {pars err {after ""} {additive 0} {tol 0.001}} {
         foreach pa $pars { lappend p0 [G $pa] }
         set j 0
         foreach pa $pars v $p0 {
-            set h [expr {$additive ? 1e-4 : $v * 0.02}]
+            set h [expr {$additive ? 1e-4 : $v * $hf}]
             dict set card $pa [format %.6g [expr {$v + $h}]]
             uplevel #0 $after
             set e2 [uplevel #0 $err]
@@ -262,12 +266,38 @@ proc fitn {pars err {after ""} {additive 0} {tol 0.001}} {
             foreach pa $pars v $p0 { dict set card $pa $v }
             uplevel #0 $after
             set e [uplevel #0 $err]
-            foreach ei $e { if {abs($ei) > 0.05} { error "fit of $pars stops at errors $e (over 50 ps)" } }
-            return $e
+            return [list stopped $e]
         }
         set e $en
     }
-    error "fit of $pars did not converge (errors $e)"
+    return [list "not converged in 25 steps" $e]
+}
+proc fitn {pars err {after ""} {additive 0} {tol 0.001}} {
+    global card
+    set norm {{e} { set s 0; foreach x $e { set s [expr {$s + $x * $x}] }; return [expr {sqrt($s)}] }}
+    set p0 {}
+    foreach pa $pars { lappend p0 [G $pa] }
+    set best {}
+    foreach hf [expr {$additive ? {0.02} : {0.02 0.05 0.1}}] {
+        foreach pa $pars v $p0 { dict set card $pa $v }
+        uplevel #0 $after
+        lassign [lm $pars $err $after $additive $tol $hf] state e
+        set pv {}
+        foreach pa $pars { lappend pv [G $pa] }
+        if {$best eq "" || [apply $norm $e] < [apply $norm [lindex $best 1]]} {
+            set best [list $pv $e $state $hf]
+        }
+        set far 0
+        foreach ei $e { if {abs($ei) > 0.05} { set far 1 } }
+        if {!$far} break
+    }
+    lassign $best pv e state hf
+    foreach pa $pars v $pv { dict set card $pa $v }
+    uplevel #0 $after
+    foreach ei $e {
+        if {abs($ei) > 0.05} { error "fit of $pars: best of its tries $state at errors $e (over 50 ps, step $hf)" }
+    }
+    return $e
 }
 # the errors of the model's figures (mfig) against the bench's, at amplitudes amps
 proc figerr {figs amps} {

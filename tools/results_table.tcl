@@ -116,7 +116,9 @@ dict for {name d} $rows {
     if {$hasmax} {
         set m [expr {[dict get $d max] - $worst}]
         if {$m < 0} { set ok 0 }
-        lappend margins "[fmt $m] $unit ([format %.0f [expr {100.0 * $m / abs([dict get $d max])}]] %)"
+        # a zero limit (an edge count) has no relative margin
+        set pct [expr {[dict get $d max] == 0 ? "" : " ([format %.0f [expr {100.0 * $m / abs([dict get $d max])}]] %)"}]
+        lappend margins "[fmt $m] $unit$pct"
     }
     if {$hasmin} {
         set w2 $worst

@@ -28,6 +28,7 @@ original.
                                   mix (res_high_po) ──m_p,m_n────► comp2 ──c2─────┘           c2_mon
                                                                       ▲ ofd,ofr
   ibias ─► bias ─► currents to every block                            div10(vofs)
+                └─► bgood ──bg──► andout (holds out, c1_mon, c2_mon low until the bias has settled)
 ```
 
 The differentiator's C (2.4 pF, from f_p to m_p, f_n to m_n) and the mixer's R (1.5 kΩ,
@@ -304,8 +305,11 @@ Calibration of a die, at 27 C and 1.8 V, in this order:
    of step 1. c2_mon is COMP2's decision seen through a gate matched to the AND's, so the
    trim is made where the timing decision is made (design review, R16 and R22).
 
-After power-up, ignore OUT, c1_mon and c2_mon until 1 µs after the supplies reach their
-final value: OUT can give one false edge while they ramp (the datasheet, section 5).
+OUT, c1_mon and c2_mon stay low while the supplies ramp: the bias-good flag holds them
+until the bias core has settled, and the first pulse after the ramp gives one edge. The
+project's power-up rows hold this for ramps of 100 ns, 1 µs and 10 µs at every corner, and
+for avdd 1 µs before dvdd, dvdd 1 µs before avdd and ibias 1 µs after the supplies at
+ss_cold and ff_hot (the datasheet, section 5, Power-up).
 
 The walk bench's trimmed mode (`trimmed = 1`, rows `trimmed_walk` and `vth_cal_in_range`),
 the trim bench (rows `trim_residual`, `mon_gap`) and the arming bench set up each mismatch

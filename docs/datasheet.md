@@ -110,8 +110,9 @@ in just this way):
    least 2 mV under its rising one, so raising vth until c1_mon falls would null the falling
    threshold and leave the rising one 2 mV or more too high. A die whose c1_mon has not
    risen at the pin's lowest, -100 mV, can't be calibrated (its COMP1 path offset exceeds
-   +10 mV at the input). The benches sweep vth from 200 to -100 mV in 0.5 mV steps and take
-   c1_mon's rising crossing of dvdd/2.
+   +10 mV at the input). The benches sweep vth from 200 to -100 mV in 5 mV steps, then again
+   in 0.5 mV steps from 40 mV above that trip (clear of COMP1's hysteresis at the pin) to
+   10 mV below it, and take c1_mon's rising crossing of dvdd/2 in the fine sweep.
 2. **Offset, vofs.** Zero input, vth held at -100 mV so that COMP1 stays armed (c1_d high,
    so c2_mon shows COMP2). Move vofs until c2_mon toggles and hold it there. The benches
    bisect: 16 halvings over the pin's ±100 mV (3 µV on the pin); c2_mon falls as vofs rises.
@@ -679,15 +680,18 @@ digital parts (its Table 1) and no supply value in its text.
 
 ## 8. Logic
 
-The design has no synthesised logic, so it has no logic flow. The AND, the c1 delay, the
-output driver and the monitors are a hand-written transistor netlist, `cells/andout.spice`.
+The design has no synthesised logic, so it has no logic flow, and no logic fault is planted
+(the specification's planted faults: two in circuits, one in the layout, section 5, Planted
+faults). The AND, the c1 delay, the output driver and the monitors are a hand-written
+transistor netlist, `cells/andout.spice`; the bias-good flag that gates them is another,
+`cells/bgood.spice`.
 
 ## 9. Sources
 
 | Part | Files |
 |---|---|
 | Block diagram, ports | `cells/fandcf.spice` (instances only); the architecture, Principle and Ports |
-| Blocks | `cells/inamp.spice`, `cells/diff.spice`, `cells/mix.spice`, `cells/comp1.spice`, `cells/comp2.spice`, `cells/div10.spice`, `cells/bias.spice`, `cells/andout.spice` |
+| Blocks | `cells/inamp.spice`, `cells/diff.spice`, `cells/mix.spice`, `cells/comp1.spice`, `cells/comp2.spice`, `cells/div10.spice`, `cells/bias.spice`, `cells/bgood.spice`, `cells/andout.spice` |
 | Drawn blocks | `layout/mix.tcl`, `layout/comp2.tcl` (with `comp2_front.tcl`, `comp2_back.tcl`, `common.tcl`); `tools/merge_fingers.tcl` |
 | Edge definition, walk | `benches/walk.sp`, `tools/walk.tcl`, `benches/fixture.spice`, `benches/pulse.spice` |
 | Calibration | README, "Using the IP"; `benches/walk.sp` (trimmed mode), `benches/trim.sp`, `benches/arming.sp` |

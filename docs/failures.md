@@ -111,6 +111,7 @@ One note a failure met while designing: symptom, cause, fix.  Newest at the end 
 - **A gain temperature coefficient for COMP2 came out unphysical.** Symptom: fitted to COMP2's delay change from 0 to 70 C at 20 and 100 mV, it gave +1.8 %/C at tt and missed by more than 50 ps at the hot corners. Cause: the model's COMP2 gets slower, not faster, with more gain (deeper saturation after the lobe), the opposite of the transistors' small-signal trend. Fix: not used; COMP2's time constants keep one coefficient from the 100 mV runs, and the datasheet states the model's miss at 20 mV over temperature.
 - **A model run that had no c2 crossing failed the whole sweep.** Symptom: at vofs = -100 mV (COMP2 idling high) the measure of c2's crossing found none. Cause: every measure was required. Fix: crossing measures start from -1 (ngspice keeps a failed measure's old value) and the runner drops those figures; a missing OUT edge still fails the model bench.
 - **Bare ngspice runs differ from signoff's.** Cause: the model's decks are run by the project's Tcl, not by signoff, so signoff's start-up file (ngbehavior=hsa) is not read. Fix: every model-bench deck sets it with `pre_set` before the netlist; the model bench's transistor walk at tt equals the walk bench's to 0.1 ps.
+- **The model bench's fit stalled under the dropped-MIM fault.** Symptom: in the CI run of 74e7793 the fault `diff_mim_unit_dropped` made the model bench exit 1 ("fit of sc2 t5m did not converge", errors -52 and -75 ps after 25 steps), which the faults check counts as no catch. Cause: the finite-difference step of 2 % on t5m was within the transient's timing noise, so the Jacobian's t5m column changed sign from step to step and Levenberg-Marquardt crept along with its damping at 10. A 5 % step for every fit mended that case (19 steps, residuals +5.7 and -4.7 ps) but stopped the clean ss_cold fit at -28 and -101 ps, where 2 % reaches +35.9 and -39.8. Fix: a fit that ends more than 50 ps from a figure starts again from the same values with a 5 % and then a 10 % step, and the best try stands; the clean cards of all five corners come out as before (fs_hot within 0.01 %), the faulted tt card in 229 model runs (tools/model_params.tcl on the modelfit runs of the working tree and of a patched copy).
 
 ## Datasheet runs (milestone 3)
 - **OUT is not held low during power-up.** Symptom: while avdd and dvdd ramp (100 ns, 1 us, 10 us), OUT gives one false rising edge and stays high for 0.19 to 1.25 us at tt, ss_cold and ss_hot (none at ff_hot). Cause: the bias core's gate leaves zero only near avdd = 1.1 V; until the comparators have current COMP1's output sits high, and as COMP2's bias comes up c2 goes high too, so the AND passes it; the threshold divider's filter (12 pF) settles after the bias. Fix (release, part 1): a bias-good block (cells/bgood.spice): a 1/20 copy of the core's PMOS current, clamped to avss while the core's sense node says "not running", charges 3 pF; a skewed trip inverter with a snap-back device raises bg 0.6 to 2.8 us after the core current has settled (startup bench, schematic runs at tt, ss_cold, ff_hot and fs_hot), and bg, a NAND input at the third stage of the c1 delay and at c1_mon's first stage, holds OUT, c1_mon and c2_mon low until then. c2's path carries no new gate. The milestone-3 datasheet told the integrator to ignore OUT for 1 us; that advice is gone.
@@ -119,3 +120,7 @@ One note a failure met while designing: symptom, cause, fix.  Newest at the end 
 - **c2's idle state misread.** Cause: c2 idles near its trip point, which the AND judges, not dvdd/2. Fix: the pin-ends script prints c2's idle voltage.
 - **`signoff sim` summaries are cut short ("and N more").** Fix: every figure is taken from the run's own log.
 - **A temperature fit drove a delay coefficient to zero.** Symptom: at ss_cold the fit of andout's coefficient to c2 -> OUT's change from 0 to 70 C walked it towards -0.013/C, and a model run at 70 C lost its transient. Cause: the model's c2 -> OUT moves with COMP2's slope as well, so its own pole needs a large coefficient to follow the bench; 1 + tc dT passed zero. Fix: each coefficient stays within +/-0.01/C in the fit (the least-squares residual, 11.8 ps, is in the card) and the model keeps every temperature factor above 0.1.
+
+## Release, part 1
+- **CI took 34.4 minutes on 8 cores (212 CPU-minutes).** Symptom: the clean-clone CI run of 74e7793, with the fifth corner, the startup bench and the three faults, went over the 30-minute budget. Cause: two DC sweeps on fine grids: the walk bench's vth calibration swept 601 points of the whole circuit (49 of a trimmed sample's 150 s), and the comp1walk bench 3001 points for COMP1's threshold (about 4 of its 6 minutes). Fix: each sweeps coarsely first and then on the same fine grid from outside COMP1's hysteresis (the walk: 40 mV above the coarse trip at the pin; comp1walk: 5 mV below at the input), falling back to the whole fine sweep when the comparator does not start in the expected state; the vth_cal and vofs_trim of one trimmed sample (tt, sample 1, its run folder rerun by hand) and COMP1's threshold at tt (signoff sim comp1walk) came out equal to the last printed digit.
+- **The results table stopped on a row whose limit is 0.** Cause: the margin in percent divided by the limit (the power-up rows count edges, at most 0). Fix: a zero limit gets the margin alone.
