@@ -48,15 +48,16 @@ proc card {c} {
 # a figure, or NaN where its crossing did not happen (gnuplot leaves NaN out)
 proc fg {r k} { expr {[dict exists $r $k] ? [dict get $r $k] : "NaN"} }
 proc half {c} { global corners; expr {[dict get $corners $c dvdd] / 2.0} }
-# one model deck in its own folder under OUTDIR/runs
-proc mrun {name c amps {vth 0.05} {vofs 0} {hdr ""}} {
+# one model deck in its own folder under OUTDIR/runs; run = 0 writes it and reads the
+# log of a run already made
+proc mrun {name c amps {vth 0.05} {vofs 0} {hdr ""} {run 1}} {
     global out osdi root
     if {$hdr eq ""} { set hdr [header $c] }
     set dir [file join $out runs $name]
     file mkdir $dir
     set deck [file join $dir run.sp]
     md_deck $deck model $hdr $amps $vth $vofs [card $c] $osdi $root w
-    return [md_run $deck $amps [half $c]]
+    return [md_run $deck $amps [half $c] w $run]
 }
 # the newest run of a bench at a corner: signoff sim's (benches run together share a folder)
 # or the sign-off run's
@@ -83,10 +84,20 @@ foreach a {20 30 50 70 100 150 200 300 400 500 600} {
 }
 set amps [lsort -integer $amps]
 say "fine walk: [llength $amps] amplitudes from [lindex $amps 0] to [lindex $amps end] mV"
+# the corners' decks run at once, one ngspice each
+set t0 [clock milliseconds]
+set decks {}
 foreach c [dict keys $corners] {
-    set t0 [clock milliseconds]
-    set r [mrun finewalk_$c $c $amps]
-    set t [expr {([clock milliseconds] - $t0) / 1000.0}]
+    set dir [file join $out runs finewalk_$c]
+    file mkdir $dir
+    md_deck [file join $dir run.sp] model [header $c] $amps 0.05 0 [card $c] $osdi $root w
+    lappend decks [file join $dir run.sp]
+}
+md_run_all $decks
+set t [expr {([clock milliseconds] - $t0) / 1000.0}]
+say [format "fine walk: %d corners in %.1f s, one ngspice each at once" [llength $decks] $t]
+foreach c [dict keys $corners] {
+    set r [mrun finewalk_$c $c $amps 0.05 0 "" 0]
     set tr [trfig walk $c]
     set ref [dict get $tr edge_20_ps]
     set f [open [file join $out finewalk_$c.dat] w]
@@ -112,8 +123,8 @@ foreach c [dict keys $corners] {
     close $f
     say [format "finewalk %s: worst |model - transistors| at the walk bench's eleven amplitudes %.1f ps (transistor walk %.1f ps)" \
         $c $worst [expr {[dict get $tr walk_ps]}]]
-    say [format "finewalk %s: model walk 20..600 mV %.1f ps, 10..1000 mV %.1f ps; pulses without exactly one edge: %s; %.1f s for %d amplitudes" \
-        $c [expr {$hi - $lo}] [expr {$hif - $lof}] [expr {$bad eq "" ? "none" : $bad}] $t [llength $amps]]
+    say [format "finewalk %s: model walk 20..600 mV %.1f ps, 10..1000 mV %.1f ps; pulses without exactly one edge: %s" \
+        $c [expr {$hi - $lo}] [expr {$hif - $lof}] [expr {$bad eq "" ? "none" : $bad}]]
 }
 
 # ---- edge against temperature, tt card ----

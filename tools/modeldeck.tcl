@@ -154,10 +154,13 @@ proc md_edges {file half} {
 # Runs ngspice on a deck in its own folder (amplitudes amps, waveforms with prefix wave);
 # returns the log's figures with nedge_A added and the crossings that did not happen
 # dropped.  Fails on any ngspice error but a crossing measure that found no crossing.
-proc md_run {deck amps half {wave w}} {
+# With run = 0 it reads the log of a run already made (md_run_all).
+proc md_run {deck amps half {wave w} {run 1}} {
     set dir [file dirname $deck]
     set log [file rootname [file tail $deck]].log
-    catch {exec sh -c "cd '$dir' && ngspice -b '[file tail $deck]' > '$log' 2>&1"}
+    if {$run} {
+        catch {exec sh -c "cd '$dir' && ngspice -b '[file tail $deck]' > '$log' 2>&1"}
+    }
     set f [open [file join $dir $log]]; set text [read $f]; close $f
     foreach line [split $text \n] {
         if {[regexp {^Error: measure\s+(tf|tm|tpk|mpk|msl|tc2|tc1|tc1d|tout)\s+when\(WHEN\) : out of interval} $line]} continue
@@ -179,6 +182,18 @@ proc md_run {deck amps half {wave w}} {
         dict set figs nedge_$a [md_edges [file join $dir ${wave}_$a.dat] $half]
     }
     return $figs
+}
+
+# Runs ngspice on several decks at once, one process each, and waits for all; md_run with
+# run = 0 then reads each log.
+proc md_run_all {decks} {
+    set cmd ""
+    foreach deck $decks {
+        set dir [file dirname $deck]
+        set log [file rootname [file tail $deck]].log
+        append cmd "(cd '$dir' && ngspice -b '[file tail $deck]' > '$log' 2>&1) & "
+    }
+    catch {exec sh -c "${cmd}wait"}
 }
 
 # a card file (model/params_CORNER.spice) as a dict of parameter -> value
