@@ -67,17 +67,50 @@ proc modelfit_deck {file} {
     close $d
 }
 
+# ------------------------------------------------------------------------------------------
+# Decks
+# ------------------------------------------------------------------------------------------
+# one deck written: the walk amplitudes (or some) at vth = 50 mV and the given vofs
+proc deck {name kind head amps vofs {card {}}} {
+    global dir osdi root
+    set deck [file join $dir $name.sp]
+    md_deck $deck $kind $head $amps 0.05 $vofs $card $osdi $root $name
+    return $deck
+}
+# a deck's figures; every pulse must give exactly one OUT edge (run = 0: already run)
+proc figures {name amps {run 1}} {
+    global dir half
+    if {[catch {md_run [file join $dir $name.sp] $amps $half $name $run} r]} { fail $r }
+    foreach a $amps {
+        set n [dict get $r nedge_$a]
+        if {$n != 1} { fail "$name: $n OUT edges at $a mV (one expected)" }
+    }
+    return $r
+}
+
+# ------------------------------------------------------------------------------------------
+# Transistor runs, at once: the modelfit deck and the transistors' walk and offset decks
+# ------------------------------------------------------------------------------------------
 set mfdir [file join $dir modelfit]
 file mkdir $mfdir
 modelfit_deck [file join $mfdir run.sp]
+set trdecks [list [file join $mfdir run.sp] \
+    [deck tr_walk tr $trhead $amps 0] \
+    [deck tr_ofs_m tr $trhead {20 100} -0.01] \
+    [deck tr_ofs_p tr $trhead {20 100} 0.01]]
 set t0 [cpu]
-set rc [catch {exec sh -c "cd '$mfdir' && ngspice -b run.sp > run.log 2>&1"} msg]
-set cpu_modelfit [expr {[cpu] - $t0}]
+if {[catch {md_run_all $trdecks} walls]} { fail $walls }
+set cpu_tr [expr {[cpu] - $t0}]
+set ttr [lindex $walls 1]
 set f [open [file join $mfdir run.log]]; set log [read $f]; close $f
 foreach line [split $log \n] {
     if {[regexp -nocase {^\s*(error|fatal)} $line]} { fail "modelfit: $line" }
 }
-if {$rc} { fail "modelfit: ngspice stopped ($msg)" }
+set f [open [file join $mfdir run.rc]]; set rc [string trim [read $f]]; close $f
+if {$rc ne "0"} { fail "modelfit: ngspice stopped (exit $rc)" }
+set tr [figures tr_walk $amps 0]
+set trm [figures tr_ofs_m {20 100} 0]
+set trp [figures tr_ofs_p {20 100} 0]
 
 # ------------------------------------------------------------------------------------------
 # Card fit
@@ -94,30 +127,20 @@ if {[dict size $card] == 0} { fail "fresh card $fresh is empty" }
 if {[dict size $oldcard] == 0} { fail "committed card $committed is empty" }
 
 # ------------------------------------------------------------------------------------------
-# Walks
+# Model runs: the fresh card and the committed one
 # ------------------------------------------------------------------------------------------
-# one deck, run and timed; every pulse must give exactly one OUT edge
-proc run {name kind head amps vofs {card {}}} {
-    global dir osdi root half
-    set deck [file join $dir $name.sp]
-    md_deck $deck $kind $head $amps 0.05 $vofs $card $osdi $root $name
-    set t0 [clock milliseconds]
-    if {[catch {md_run $deck $amps $half $name} r]} { fail $r }
-    set t [expr {([clock milliseconds] - $t0) / 1000.0}]
-    foreach a $amps {
-        set n [dict get $r nedge_$a]
-        if {$n != 1} { fail "$name: $n OUT edges at $a mV (one expected)" }
-    }
-    return [list $r $t]
-}
-
 set t0 [cpu]
-lassign [run tr_walk tr $trhead $amps 0] tr ttr
-set cpu_trwalk [expr {[cpu] - $t0}]
-set t0 [cpu]
-lassign [run model_walk model $mohead $amps 0 $card] mo tmo
-lassign [run card_walk model $mohead $amps 0 $oldcard] old -
-set cpu_modelwalks [expr {[cpu] - $t0}]
+deck model_walk model $mohead $amps 0 $card
+set w0 [clock milliseconds]
+set mo [figures model_walk $amps]
+set tmo [expr {([clock milliseconds] - $w0) / 1000.0}]
+deck card_walk model $mohead $amps 0 $oldcard
+set old [figures card_walk $amps]
+deck model_ofs_m model $mohead {20 100} -0.01 $card
+set mom [figures model_ofs_m {20 100}]
+deck model_ofs_p model $mohead {20 100} 0.01 $card
+set mop [figures model_ofs_p {20 100}]
+set cpu_model [expr {[cpu] - $t0}]
 
 proc spread {values} {
     set values [lsort -real $values]
@@ -154,12 +177,6 @@ puts [format "comp1_error_ps = %.1f" $c1worst]
 # ------------------------------------------------------------------------------------------
 # Offset pin at 20 and 100 mV
 # ------------------------------------------------------------------------------------------
-set t0 [cpu]
-lassign [run tr_ofs_m tr $trhead {20 100} -0.01] trm -
-lassign [run tr_ofs_p tr $trhead {20 100} 0.01] trp -
-lassign [run model_ofs_m model $mohead {20 100} -0.01 $card] mom -
-lassign [run model_ofs_p model $mohead {20 100} 0.01 $card] mop -
-set cpu_offset [expr {[cpu] - $t0}]
 foreach a {20 100} {
     puts [format "ofs_tr_%s_ps_per_mv = %.2f" $a \
         [expr {([dict get $trp edge_${a}_ps] - [dict get $trm edge_${a}_ps]) / 20.0}]]
@@ -172,11 +189,9 @@ foreach a {20 100} {
 # ------------------------------------------------------------------------------------------
 puts [format "time_tr_s = %.1f" $ttr]
 puts [format "time_model_s = %.2f" $tmo]
-puts [format "cpu_modelfit_s = %.1f" $cpu_modelfit]
+puts [format "cpu_transistors_s = %.1f" $cpu_tr]
 puts [format "cpu_fit_s = %.1f" $cpu_fit]
-puts [format "cpu_tr_walk_s = %.1f" $cpu_trwalk]
-puts [format "cpu_model_walks_s = %.1f" $cpu_modelwalks]
-puts [format "cpu_offset_s = %.1f" $cpu_offset]
+puts [format "cpu_model_s = %.1f" $cpu_model]
 puts [format "cpu_total_s = %.1f" [expr {[cpu] - $cpu_start}]]
 puts [format "card_drift_ps = %.1f" $drift]
 puts [format "walk_error_ps = %.1f" $worst]

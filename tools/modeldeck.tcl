@@ -185,15 +185,26 @@ proc md_run {deck amps half {wave w} {run 1}} {
 }
 
 # Runs ngspice on several decks at once, one process each, and waits for all; md_run with
-# run = 0 then reads each log.
+# run = 0 then reads each log.  Returns each deck's wall time in seconds, in order; each
+# ngspice's exit status is left in NAME.rc beside its deck.
 proc md_run_all {decks} {
     set cmd ""
     foreach deck $decks {
         set dir [file dirname $deck]
-        set log [file rootname [file tail $deck]].log
-        append cmd "(cd '$dir' && ngspice -b '[file tail $deck]' > '$log' 2>&1) & "
+        set name [file rootname [file tail $deck]]
+        append cmd "(cd '$dir' && s=\$(date +%s%N) && ngspice -b '[file tail $deck]' > '$name.log' 2>&1; " \
+            "echo \$? > '$name.rc'; echo \$(( \$(date +%s%N) - s )) > '$name.wall') & "
     }
     catch {exec sh -c "${cmd}wait"}
+    set walls {}
+    foreach deck $decks {
+        set w [file rootname $deck].wall
+        if {[catch {set f [open $w]; set ns [string trim [read $f]]; close $f}] || ![string is wide -strict $ns]} {
+            error "md_run_all: no wall time for $deck"
+        }
+        lappend walls [expr {$ns / 1e9}]
+    }
+    return $walls
 }
 
 # a card file (model/params_CORNER.spice) as a dict of parameter -> value
