@@ -6,13 +6,23 @@
 #
 # signoff runs every tool on one core and writes its log as the tool starts (after it has
 # its core) and until it ends, so a log's birth-to-last-write time is that run's CPU time.
-# Birth times come from GNU stat (%W); a file system without them fails the script.
+# Birth times come from GNU stat (%W); a file system without them fails the script.  The
+# model bench runs four ngspice at once and prints its own CPU time (log_cpu below).
 
 # ---- one log's seconds ----
 proc log_seconds {path} {
     lassign [exec stat -c {%W %Y} $path] born last
     if {$born <= 0} { error "$path: the file system keeps no birth time" }
     return [expr {$last - $born}]
+}
+
+# ---- one log's CPU seconds ----
+# A command bench that runs several processes at once (the model bench) prints its own
+# CPU time, children included, as "cpu_total_s = S": that figure stands for its log.
+proc log_cpu {path} {
+    set f [open $path]; set text [read $f]; close $f
+    if {[regexp -line {^cpu_total_s = ([0-9.]+)$} $text -> s]} { return $s }
+    return [log_seconds $path]
 }
 
 # ---- the group a log belongs to ----
@@ -68,7 +78,7 @@ if {[catch {
             set group [group_of $config $rel]
             if {$group eq {}} continue
             lassign $group key where
-            set s [log_seconds $log]
+            set s [log_cpu $log]
             dict incr runs $key
             dict set seconds $key [expr {[get_or_zero $seconds $key] + $s}]
             if {$where ne {}} {
@@ -83,7 +93,7 @@ if {[catch {
 }
 
 # ---- table, largest first ----
-puts "CPU time of $runname, from the birth and last write of each tool's log (one core a run)."
+puts "CPU time of $runname, from the birth and last write of each tool's log (one core a run; the model bench's own count of its CPU, its four transistor decks running at once)."
 puts ""
 puts "| Bench, fault or check | Runs | CPU minutes | By corner (minutes) |"
 puts "|---|---:|---:|---|"

@@ -44,79 +44,87 @@ delayed output c1_d, the monitor c2_mon.
 
 ## Results
 
-Run: `bash .ci/run` on a clean clone of commit ceaeae4, with a read-only copy of shared/
+Run: `bash .ci/run` on a clean clone of commit 15d144a, with a read-only copy of shared/
 beside the clone as CI lays it and an empty HOME (`make walk`, then `make test`: the walk
 script's tests, `make layout`, then `signoff run` of `signoff/mix.toml`, `signoff/comp2.toml`
-and `signoff/fandcf.toml`; then `make model-sweeps` and the results table). The mixer and
-COMP2 are simulated from their extracted layout (capacitance only; see Layout below), every
-other block from its schematic netlist; signoff words each row "met on the schematic" while
-any block of the run is a schematic. The c2 route (COMP2 to the AND, top level) is an
-estimated 20 fF, marked in `cells/fandcf.spice`. The run took 21.7 minutes on 8 cores (135
-CPU-minutes, so about 68 minutes on a 2-core machine) and ended "40 passed, 0 failed".
-Verdicts: mix, comp2 and **fandcf SIGNOFF PASS**; `signoff/pending` is empty. The circuit is
-that of commit eb2dea3 (milestone 2), whose run gave the same figures for every row it had;
-milestone 3 added the model and its row. The datasheet (`docs/datasheet.md`, section 4)
-has every row at every corner with its margin, generated from this run.
+and `signoff/fandcf.toml` with its four planted faults; then `make model-sweeps`, the results
+table and the CPU table). The mixer and COMP2 are simulated from their extracted layout
+(capacitance only; see Layout below), every other block from its schematic netlist; signoff
+words each row "met on the schematic" while any block of the run is a schematic. The c2
+route (COMP2 to the AND, top level) is an estimated 20 fF, marked in `cells/fandcf.spice`.
+The run took 25.7 minutes (1544 s) on 8 cores (158 CPU-minutes, so at least 79 minutes on a 2-core
+machine; `docs/cpu.md` gives each bench and fault) and ended "41 passed, 0 failed".
+Verdicts: mix, comp2 and **fandcf SIGNOFF PASS**, each fault caught; `signoff/pending` is
+empty. Five corners: tt (1.8 V, 27 C), ss_cold (1.62 V, 0 C, res and cap high), ss_hot (1.62
+V, 70 C, res and cap low), ff_hot (1.98 V, 70 C, res and cap low) and fs_hot (fs, 1.62 V,
+70 C, res and cap low), where the walk is worst. The datasheet (`docs/datasheet.md`,
+section 4) has every row at every corner with its margin, generated from this run.
 
-Binding rows, worst value over the corners (or samples) and where. "Schematic" is the last
-run with every block from its schematic (commit 5678a3b, same kind of run); "extracted" is
-this run, mix and COMP2 from their layout:
+Binding rows (`signoff/fandcf.limits.toml`), worst value over the corners (or samples) and
+where:
 
-| Row | Limit | Schematic | Extracted | Where (extracted) | Status |
-|---|---|---|---|---|---|
-| Walk full width 20..600 mV, every corner, extracted core | ≤ 1000 ps | 281.6 ps | 326.8 ps | ss_cold (tt 190.9, ss_hot 247.9, ff_hot 146.3) | met |
-| Walk full width, typical | ≤ 400 ps | 134.4 ps | 190.9 ps | tt | met |
-| Input-referred noise, 1 kHz..1 GHz | ≤ 400 uV | 334.9 uV | 355.1 uV | ss_hot (tt 338.2, ss_cold 319.6) | met |
-| Jitter estimate (noise / 10 mV/ns) | ≤ 40 ps | 33.5 ps | 35.5 ps | ss_hot | met |
-| COMP2 offset sigma, 30 samples | ≤ 3 mV | 1.72 mV | 1.68 mV | tt (new dies, below) | met |
-| Trim residual, 30 samples, 3 V x 3 T | ≤ 0.5 mV | 0.292 mV | 0.316 mV | tt sample 17 (new dies) | met |
-| Edge drift at 100 mV, 0..70 C | ≤ 10 ps/C | 3.52 ps/C | 3.88 ps/C | ss_cold (tt 3.10, ss_hot 1.66, ff_hot 2.69) | met |
-| Power, typical (one 600 mV pulse in 200 ns) | ≤ 12 mW | 11.08 mW | 11.08 mW | tt (idle 11.05 mW) | met, 7.7 % margin |
-| Model against extracted transistors (Verilog-A, every walk amplitude) | ≤ 150 ps | — | 44.1 ps | tt (at 200 mV; model walk 208.8 against 190.9 ps) | met, 71 % margin |
-| Stretch: walk at typical | ≤ 100 ps | 134.4 ps | 190.9 ps | tt | missed (gates nothing) |
-| Stretch: drift | ≤ 3 ps/C | 3.52 ps/C | 3.88 ps/C | ss_cold (tt 3.10) | missed at ss_cold and tt (gates nothing) |
-
-Project rows (design review; `signoff/fandcf.toml`), same two runs:
-
-| Row | Limit | Schematic | Extracted (where) | Status |
+| Row | Limit | Worst | Where (other corners) | Status |
 |---|---|---|---|---|
-| R1: one OUT edge per pulse, 20/30/600 mV, COMP2 idle forced high and low | exactly 1 | 1 | 1 at every corner | met |
-| R1: COMP2 settled to m > 0 before c1_d rises | ≥ 0.2 ns | 0.632 ns | 0.405 ns (ff_hot; tt 0.705) | met |
-| R7: arm margin at 20 and 30 mV with ±0.3 mV at COMP2 | ≥ 0.5 ns | 1.237 ns | 1.743 ns (ss_hot; ff_hot 1.897) | met |
-| R9: one OUT edge per noisy 20 mV pulse (20 pulses, 400 uV rms) | exactly 1 | 1 | 1 at every corner | met |
-| R3, R15: inamp tail, least over a ±600 mV sweep and idle, whole circuit | ≥ 0.2 V | 0.212 V | 0.212 V (ss_cold) | met |
-| R12, R21: COMP2 C_in / lattice C (schematic: C_in + 30 fF estimated straps) | ≤ 0.15 | 0.141 | 0.143 (ss_hot; C_in 303 fF with its drawn straps) | met |
-| R13, R24: walk change per fF on c2 or a COMP2 back-end node, ss_cold | ≤ 5 ps/fF | 2.69 ps/fF (e_p) | 2.36 ps/fF (e_p; c2 -0.27) | met |
-| R16, R22: c2_mon's toggle point against OUT's, 30 trimmed samples | ≤ 0.05 mV | 0.038 mV | 0.048 mV (tt sample 11, new dies) | met |
-| R16: the same at each corner's process | ≤ 0.05 mV | 0.0017 mV | 0 mV (under the bisection's step) | met |
-| Headroom rule: least Vds - Vdsat, idle and ±600 mV, ss_cold and ff_hot | ≥ 50 mV | 55.7 mV | 55.7 mV (ff_hot; ss_cold 68.2) | met |
-| R6: vth set by the calibration, 10 samples a corner | -100..+200 mV | 25.3..99.8 mV | -10.3..89.3 mV (new dies) | met |
-| Trimmed walk, 10 samples a corner (second review, case 1) | ≤ 1000 ps | 449 ps | 521 ps (ff_hot sample 2; tt 251, ss_cold 425, ss_hot 461) | met |
-| R10: pileup recovery after 600 mV (stretch) | ≤ 80 ns | 50 ns | 80 ns (ss_cold; 50 elsewhere) | printed |
-| COMP1's own walk at 5 mV against the peaking-time equation (stretch) | 2.42 ns | 3.08 ns tt | 3.07..3.23 ns (ff_hot) | printed; see below |
+| Walk full width 20..600 mV, every corner, extracted core | ≤ 1000 ps | 507.8 ps | fs_hot (tt 191.0, ss_cold 326.9, ss_hot 248.0, ff_hot 146.3) | met |
+| Walk full width, typical | ≤ 400 ps | 191.0 ps | tt | met |
+| Input-referred noise, 1 kHz..1 GHz | ≤ 400 uV | 355.1 uV | ss_hot (tt 338.2, ss_cold 319.6) | met |
+| Jitter estimate (noise / 10 mV/ns) | ≤ 40 ps | 35.5 ps | ss_hot | met |
+| COMP2 offset sigma, 30 samples | ≤ 3 mV | 1.98 mV | tt (new dies, below) | met |
+| Trim residual, 30 samples, 3 V x 3 T | ≤ 0.5 mV | 0.234 mV | tt sample 26 (new dies) | met |
+| Edge drift at 100 mV, 0..70 C | ≤ 10 ps/C | 3.88 ps/C | ss_cold (tt 3.10, ss_hot 1.66, ff_hot 2.69, fs_hot 1.12) | met |
+| Power, typical (one 600 mV pulse in 200 ns) | ≤ 12 mW | 11.08 mW | tt (idle 11.05 mW) | met, 7.7 % margin |
+| Model against extracted transistors (Verilog-A, every walk amplitude) | ≤ 150 ps | 44.0 ps | tt (model walk 208.7 against 191.0 ps) | met, 71 % margin |
+| Bias core starts from zero charge, three ramps | 1 | 1 | every corner | met |
+| Stretch: walk at typical | ≤ 100 ps | 191.0 ps | tt | missed (gates nothing) |
+| Stretch: drift | ≤ 3 ps/C | 3.88 ps/C | ss_cold (tt 3.10) | missed at ss_cold and tt (gates nothing) |
+
+Project rows (design review; `signoff/fandcf.toml`), same run:
+
+| Row | Limit | Worst (where) | Status |
+|---|---|---|---|
+| R1: one OUT edge per pulse, 20/30/600 mV, COMP2 idle forced high and low | exactly 1 | 1 at every corner | met |
+| R1: COMP2 settled to m > 0 before c1_d rises | ≥ 0.2 ns | 0.428 ns (ff_hot; tt 0.733, fs_hot 0.594) | met |
+| R7: arm margin at 20 and 30 mV with ±0.3 mV at COMP2 | ≥ 0.5 ns | 1.45 ns (fs_hot; ss_hot 1.71) | met |
+| R9: one OUT edge per noisy 20 mV pulse (20 pulses, 400 uV rms) | exactly 1 | 1 at every corner | met |
+| R3, R15: inamp tail, least over a ±600 mV sweep and idle, whole circuit | ≥ 0.2 V | 0.212 V (ss_cold) | met |
+| R12, R21: COMP2 C_in (extracted, with its straps) / lattice C | ≤ 0.15 | 0.144 (fs_hot; ss_hot 0.143) | met |
+| R13, R24: walk change per fF on c2 or a COMP2 back-end node, ss_cold | ≤ 5 ps/fF | 2.36 ps/fF | met |
+| R16, R22: c2_mon's toggle point against OUT's, 30 trimmed samples | ≤ 0.05 mV | 0.040 mV (tt sample 27, new dies) | met |
+| R16: the same at each corner's process | ≤ 0.05 mV | 0 mV (under the bisection's step) | met |
+| Headroom rule: least Vds - Vdsat, idle and ±600 mV, ss_cold and ff_hot | ≥ 50 mV | 55.7 mV (ff_hot; ss_cold 68.2) | met |
+| R6: vth set by the calibration, 10 samples a corner | -100..+200 mV | -19.2..83.8 mV (new dies) | met |
+| Trimmed walk, 10 samples a corner (second review, case 1) | ≤ 1000 ps | 515.2 ps (ss_cold sample 6; tt 239.6, ss_hot 348.5, ff_hot 305.5) | met; fs_hot not run (below) |
+| R32: OUT, c1_mon, c2_mon edges while the supplies ramp (100 ns, 1 µs, 10 µs) | 0 | 0 at every corner | met |
+| R32: OUT edges for a 20 mV pulse after each ramp | exactly 1 | 1 at every corner | met |
+| R32: the same with avdd or dvdd 1 µs first, or ibias 1 µs late | 0; exactly 1 | 0; 1 (ss_cold, ff_hot) | met |
+| R29: committed model card against the card fitted in the run | ≤ 20 ps | 0 ps (tt) | met |
+| R29: the model's own walk on the card fitted in the run | ≤ 400 ps | 208.7 ps (tt) | met |
+| R10: pileup recovery after 600 mV (stretch) | ≤ 80 ns | 80 ns (ss_cold; 50 elsewhere) | printed |
+| COMP1's own walk at 5 mV against the peaking-time equation (stretch) | 2.42 ns | 3.07..3.23 ns (ff_hot) | printed; see below |
+
+`trimmed_walk` and `vth_cal_in_range` run at four corners: fs_hot's ten trimmed walks (about
+18 CPU-minutes) are left out for CI time; fs_hot's untrimmed walk runs in the binding walk
+row. The planted faults (datasheet, section 5): the start-up kick's gate on the wrong node
+(caught by `bias_startup`, 0 at every corner), one of the lattice's MIM units left out
+(caught by `model_card_drift`, 872 ps) and a COMP2 dummy's gate on the input (caught by
+comp2's lvs).
 
 Drawn blocks' own configurations (same run): mix `mix_match`, the two branches' relative
 mismatch, sigma of 30 samples, 0.394 % (limit 0.5; 0.31 % designed: 0.25 % from each unit's
 body and 0.17 % from its heads); comp2 `comp2_vos`, COMP2 alone at a fixed 0.836 V common
 mode, extracted, sigma of 30 samples, 1.52 mV (limit 3). Both: drc, lvs and pex pass.
 
-Mismatch figures: drawing the blocks renumbered the netlist that the fixed seeds draw on,
-so the extracted column is of new dies, not the same dies with layout added: COMP2's offset
-sigma 1.72 -> 1.68 mV, the worst trim residual 0.292 -> 0.316 mV, the worst mon_gap 0.038 ->
-0.048 mV, vth set by the calibration 25.3..99.8 -> -10.3..89.3 mV (COMP1's path, still
-from its schematic, drew again too). COMP2 alone (`comp2_vos`) gave 1.35 mV on the first
-drawing (`signoff run signoff/comp2.toml`, commit bf1d776) and 1.52 mV on this one: a DC
-offset sees no wiring capacitance, and the merged netlists of the two drawings hold the same
-MOS in the same order, but the back's redraw changed the order of the extracted resistors,
-on which the fixed seeds draw.
+Mismatch figures: the bias-good block (release, part 1) renumbered the netlist that the fixed
+seeds draw on, so the whole circuit's mismatch rows are of new dies: COMP2's offset sigma
+1.68 -> 1.98 mV, the worst trim residual 0.316 -> 0.234 mV, the worst mon_gap 0.048 -> 0.040
+mV, the worst trimmed walk 521 ps (ff_hot) -> 515 ps (ss_cold), vth set by the calibration
+-10.3..89.3 -> -19.2..83.8 mV (CI run of ceaeae4 against this one). COMP2 alone
+(`comp2_vos`, its own netlist) drew the same dies: 1.52 mV in both.
 
-What the drawing moved: COMP2's wiring (2.39 pF over its nets, most of it on the supplies and
-the tails' nodes) slows its chain. At tt the delay from m's crossing to c2 went from 2226 to
-2850 ps at 20 mV, and the walk from 134 to 191 ps; at ss_cold from 282 to 327 ps. c2_ready,
-COMP2 settled before COMP1 arms, lost 0.23 ns at ff_hot (0.632 -> 0.405 ns). A first drawing
-of COMP2's back put 213.5 ps at tt (walk bench, one run); moving stage 4's loads and the
-OTA's gates beside stage 4's drains and shrinking the OTA's PMOS wells brought it to 190.9
-(the design failures, Layout, give the study of which wiring costs what).
+What the drawing moved (milestone 2): COMP2's wiring (2.39 pF over its nets, most of it on
+the supplies and the tails' nodes) slows its chain. At tt the delay from m's crossing to c2
+went from 2226 to 2850 ps at 20 mV, and the walk from 134 to 191 ps; at ss_cold from 282 to
+327 ps (the design failures, Layout, give the study of which wiring costs what).
 
 The walk curve at typical (`make walk`: `signoff sim signoff/fandcf.toml walk --corner tt
 --samples 0`, then `tools/walk.tcl`; the same run), edge = OUT's dvdd/2 crossing minus the
@@ -133,8 +141,9 @@ then one OUT edge): `docs/wave_20mV.png`, `docs/wave_600mV.png`. COMP2's four pr
 output mirrors make m -> c2 a delay of 2.8 to 2.9 ns at tt, nearly constant, which costs
 little walk.
 
-Walk split (walk script, same run; times after the input's 50 % crossing, 20 mV / 600 mV,
-and the difference):
+Walk split (walk script; "extracted" rows this run, "schematic" rows the CI run of commit
+5678a3b, every block from its schematic; times after the input's 50 % crossing, 20 mV / 600
+mV, and the difference):
 
 | corner | m crosses zero | m → c2 | c2 → OUT | walk |
 |---|---|---|---|---|
@@ -142,8 +151,14 @@ and the difference):
 | tt, extracted | 1299 / 1187 ps (112) | 2850 / 2813 ps (36) | 339 / 327 ps (12) | 191 ps |
 | ss_cold, schematic | 2839 / 2609 ps (230) | 2552 / 2569 ps (-17) | 564 / 524 ps (40) | 282 ps |
 | ss_cold, extracted | 2861 / 2629 ps (232) | 3275 / 3216 ps (59) | 579 / 552 ps (27) | 327 ps |
+| ss_hot, extracted | -90 / -148 ps (58) | 2534 / 2435 ps (99) | 577 / 485 ps (91) | 248 ps |
+| ff_hot, extracted | -69 / -114 ps (45) | 2366 / 2342 ps (24) | 352 / 274 ps (77) | 146 ps |
+| fs_hot, extracted | -74 / -128 ps (54) | 2476 / 2341 ps (136) | 808 / 490 ps (318) | 508 ps |
 
-m's own zero crossing still carries most of the walk, ahead of COMP2's decision (the lattice
+At fs_hot (fast NMOS, slow PMOS, 1.62 V, 70 C) c2 -> OUT carries the walk: 808 ps at 20 mV
+against 490 at 600 mV, the AND's decision on a slow c2 moving with the NMOS/PMOS skew (the
+design review, R26; mended in "Release, part 2"). At tt and ss_cold m's own zero crossing
+still carries most of the walk, ahead of COMP2's decision (the lattice
 bench, with COMP2 in place, puts t* at 600 mV 111 ps before t* at 20 mV at tt); the drawn
 COMP2 adds about 80 ps between the amplitudes' m -> c2 delays (the walk figure is the whole
 curve's spread, whose greatest edge is near 150 mV at tt).
@@ -151,9 +166,9 @@ curve's spread, whose greatest edge is near 150 mV at tt).
 Current at tt, idle (power bench, each block's own supply pin; same run), against the
 specification's budget of about 3.3 mA (5.9 mW):
 
-| bias | inamp | diff (followers) | COMP1 | COMP2 | andout | ibias pin | total |
-|---|---|---|---|---|---|---|---|
-| 0.10 mA | 1.79 mA | 1.09 mA | 0.66 mA | 2.47 mA | 0.00001 mA | 0.02 mA | 6.14 mA (11.05 mW) |
+| bias | bgood | inamp | diff (followers) | COMP1 | COMP2 | andout | ibias pin | total |
+|---|---|---|---|---|---|---|---|---|
+| 0.10 mA | 0.8 nA | 1.79 mA | 1.09 mA | 0.66 mA | 2.47 mA | 0.00001 mA | 0.02 mA | 6.14 mA (11.05 mW) |
 
 The design draws 1.9 times the specification's budget, inside the 12 mW limit with 7.7 %
 of margin. The inamp's 1.79 mA and the followers' 2 x 0.55 mA are set by the noise limit

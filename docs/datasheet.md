@@ -4,11 +4,12 @@ Differentiation constant-fraction discriminator (DCFD), hard IP on SKY130 at 1.8
 
 Every figure names the run that made it. Runs named by a letter:
 
-- **CI**: the clean-clone CI run of commit ceaeae4 (`bash .ci/run`: `make walk`, `make test`
-  with the three sign-off runs, `make model-sweeps`; mix and COMP2 from their extracted
-  layout, every other block from its schematic); README's results are the same run. The
-  circuit (cells and layout) is that of commit eb2dea3, whose clean-clone run gave the same
-  figures for every row it had.
+- **CI**: the clean-clone CI run of commit 15d144a (`bash .ci/run`: `make walk`, `make test`
+  with the three sign-off runs and their planted faults, `make model-sweeps`; mix and COMP2
+  from their extracted layout, every other block from its schematic); README's results are
+  the same run. Its figures equal, to the last printed digit, those of the clean-clone run of
+  commit 7cdcb9d, which differs only in the order of the rows and the model bench's
+  scheduling.
 - **D**: `make datasheet-runs` at commit 568466c (circuit of eb2dea3): the integration runs
   and transistor curves of section 5.
 - **M**: the model bench and `make model-sweeps` (section 6), in run CI.
@@ -36,6 +37,7 @@ whose time does not depend on the pulse's amplitude. No delay line and no attenu
                                   mix (res_high_po) ──m_p,m_n────► comp2 ──c2─────┘           c2_mon
                                                                       ▲ ofd,ofr
   ibias ─► bias ─► currents to every block                            div10(vofs)
+                └─► bgood ──bg──► andout (holds out, c1_mon, c2_mon low until the bias has settled)
 ```
 
 - **inamp**: source-degenerated NMOS pair with poly loads; with the followers, a gain of
@@ -50,7 +52,10 @@ whose time does not depend on the pulse's amplitude. No delay line and no attenu
 - **andout**: c1 through a four-inverter delay (c1_d), AND with c2, a tapered driver into
   out; the monitors c1_mon and c2_mon.
 - **div10** (two): the vth and vofs pins divided by ten on chip. **bias**: every block's
-  current from the 20 µA into ibias.
+  current, the input stage's and followers' from the 20 µA into ibias, the comparators'
+  from a self-biased constant-gm core. **bgood**: the bias-good flag bg, raised 0.5 to
+  2.8 µs after the core's current has settled; until then andout holds OUT and the
+  monitors low.
 
 Principle. C and R form one first-order all-pass lattice per side: m = f (sτ - 1)/(sτ + 1),
 τ = RC, unity magnitude and DC gain -1. For a ramp of slope S, m(t) = S (2τ(1 - e^(-t/τ)) -
@@ -95,8 +100,8 @@ Ports in the order of `cells/fandcf.spice`:
 | Input common mode | 1.1 V |
 | Input pulse | differential trapezoid, 20 to 600 mV, 10 ns edges, through the shaper's 1 kΩ a side |
 | Loads | out 0.5 pF; c1_mon, c2_mon 0.1 pF each |
-| Corners signed off | tt (1.8 V, 27 C); ss_cold (1.62 V, 0 C, res and cap high); ss_hot (1.62 V, 70 C, res and cap low); ff_hot (1.98 V, 70 C, res and cap low) |
-| Power-up | OUT can give one false edge while the supplies ramp (tt, ss_cold, ss_hot): ignore OUT, c1_mon and c2_mon until 1 µs after the supplies reach their final value (section 5, Power-up; run D) |
+| Corners signed off | tt (1.8 V, 27 C); ss_cold (1.62 V, 0 C, res and cap high); ss_hot (1.62 V, 70 C, res and cap low); ff_hot (1.98 V, 70 C, res and cap low); fs_hot (fs, 1.62 V, 70 C, res and cap low) |
+| Power-up | OUT, c1_mon and c2_mon give no edge while the supplies ramp (0 to the supply in 100 ns, 1 µs or 10 µs; avdd or dvdd first by 1 µs) and the first pulse after gives one edge; bring ibias up with the supplies (section 5, Power-up; run CI) |
 | Pulse spacing | a 20 mV pulse 50 ns or more after a 600 mV pulse's trailing edge (80 ns at ss_cold) has its edge within 120 ps of a lone pulse's; gaps tried 20, 30, 50, 80 ns (pileup bench, the design review, R10; run CI) |
 
 ## 3. Calibration
@@ -135,52 +140,66 @@ at COMP2's input (row mon_gap, tt sample 11; limit 0.05 mV) and under the bisect
 
 ## 4. Results
 
-Run CI (`bash .ci/run` on a clean clone of commit ceaeae4, an empty HOME, a read-only copy
-of the shared documents beside it; 21.7 minutes on 8 cores, 135 CPU-minutes, "40 passed, 0
-failed"): **SIGNOFF PASS** for `signoff/fandcf.toml` (every binding row at the corners the
-locked limits name, mix and COMP2 from their extraction), and for the drawn blocks'
-`signoff/mix.toml` and `signoff/comp2.toml` (drc, lvs, pex and their one row each).
-Stretch rows gate nothing; two are missed (walk at typical against 100 ps, drift against
-3 ps/C at ss_cold and tt), and COMP1's own walk exceeds the peaking-time equation (printed,
-gating nothing; section 5, Curves). No row binds power away from tt: 14.9 mW at ff_hot
-(section 5).
+Run CI (`bash .ci/run` on a clean clone of commit 15d144a, an empty HOME, a read-only copy
+of the shared documents beside it; 25.7 minutes (1544 s) on 8 cores, 158 CPU-minutes (`docs/cpu.md`), "41 passed, 0 failed"):
+**SIGNOFF PASS** for `signoff/fandcf.toml` (every binding row at the five corners the locked
+limits name, mix and COMP2 from their extraction, and the four planted faults caught), and
+for the drawn blocks' `signoff/mix.toml` and `signoff/comp2.toml` (drc, lvs, pex, their one
+row each, and comp2's layout fault caught). Stretch rows gate nothing; two are missed (walk
+at typical against 100 ps, drift against 3 ps/C at ss_cold and tt), and COMP1's own walk
+exceeds the peaking-time equation (printed, gating nothing; section 5, Curves). No row binds
+power away from tt: 14.9 mW at ff_hot (section 5). The walk is worst at fs_hot, 507.8 ps,
+where c2 -> OUT carries it (README, Results; mended in "Release, part 2").
 
-Results of the clean-clone CI run of commit ceaeae4: every row of `signoff/fandcf.limits.toml` (binding and stretch) and
+Results of run CI (the sign-off run of the clean-clone CI run of commit 15d144a): every row of `signoff/fandcf.limits.toml` (binding and stretch) and
 the project's rows of `signoff/fandcf.toml`, worst value at each corner the row runs at
 (a mismatch row: its statistic, or its worst sample), the worst overall, and the margin to
 the limit. Generated by tools/results_table.tcl from that run's spec/values.csv.
 
-| Row | Limit | tt | ss_cold | ss_hot | ff_hot | Worst (where) | Margin | Status |
-|---|---|---|---|---|---|---|---|---|
-| `walk_full_width`: Time walk full width, 20 to 600 mV, every corner, extracted core | ≤ 1000 ps | 190.9 | 326.8 | 247.9 | 146.2 | 326.8 (ss_cold) | 673.2 ps (67 %) | met |
-| `walk_typical`: Time walk full width, 20 to 600 mV, typical | ≤ 400 ps | 190.9 | — | — | — | 190.9 (tt) | 209.1 ps (52 %) | met |
-| `noise`: Input-referred noise, .noise 1 kHz to 1 GHz | ≤ 400 uV | 338.2 | 319.6 | 355.1 | — | 355.1 (ss_hot) | 44.9 uV (11 %) | met |
-| `jitter_estimate`: Estimated jitter: input-referred noise over the 10 mV/ns slope of a 100 mV pulse | ≤ 40 ps | 33.8 | 32 | 35.5 | — | 35.5 (ss_hot) | 4.49 ps (11 %) | met |
-| `comp2_offset_sigma`: COMP2 input-referred offset before trim, sigma of fixed-seed mismatch samples | ≤ 3 mV | 1.68 | — | — | — | 1.68 (tt, sigma of 30 samples) | 1.32 mV (44 %) | met |
-| `trim_residual`: Offset at the COMP2 input after one offset-pin trim at 27 C and 1.8 V, worst over 1.62 to 1.98 V and 0 to 70 C | ≤ 0.5 mV | 0.316 | — | — | — | 0.316 (tt sample 17) | 0.184 mV (37 %) | met |
-| `edge_drift`: Output edge drift at 100 mV, 0 to 70 C | ≤ 10 ps/C | 3.1 | 3.88 | 1.66 | 2.69 | 3.88 (ss_cold) | 6.12 ps/C (61 %) | met |
-| `power`: Power from both supplies, typical | ≤ 12 mW | 11.1 | — | — | — | 11.1 (tt) | 0.919 mW (8 %) | met |
-| `model_agreement`: Verilog-A model against the extracted transistors: worst edge-time difference over the walk curve | ≤ 150 ps | 44.1 | — | — | — | 44.1 (tt) | 105.9 ps (71 %) | met |
-| `walk_typical_stretch`: Stretch: time walk full width at typical | ≤ 100 ps | 190.9 | — | — | — | 190.9 (tt) | -90.9 ps (-91 %) | missed (stretch: gates nothing) |
-| `edge_drift_stretch`: Stretch: output edge drift at 100 mV, 0 to 70 C | ≤ 3 ps/C | 3.1 | 3.88 | 1.66 | 2.69 | 3.88 (ss_cold) | -0.875 ps/C (-29 %) | missed (stretch: gates nothing) |
-| `arm_idle_high`: Arming bench: vofs below the trim holds COMP2 idle high (bench validity) | ≥ 1  | 1 | 1 | 1 | 1 | 1 (tt) | 0  (0 %) | met |
-| `arm_idle_low`: Arming bench: vofs above the trim holds COMP2 idle low (bench validity) | ≥ 1  | 1 | 1 | 1 | 1 | 1 (tt) | 0  (0 %) | met |
-| `arm_no_runt`: R1: at most one OUT edge per pulse, 20/30/600 mV, either COMP2 idle state | ≤ 1  | 1 | 1 | 1 | 1 | 1 (tt) | 0  (0 %) | met |
-| `arm_edge`: R1: at least one OUT edge per pulse, 20/30/600 mV, either COMP2 idle state | ≥ 1  | 1 | 1 | 1 | 1 | 1 (tt) | 0  (0 %) | met |
-| `arm_margin`: R7: c1_d rises before c2's crossing edge at 20 and 30 mV, with +/-0.3 mV at COMP2 | ≥ 0.5 ns | 3.8 | 5.41 | 1.74 | 1.9 | 1.74 (ss_hot) | 1.24 ns (249 %) | met |
-| `c2_ready`: R1: COMP2 settled to m > 0 before c1_d rises, every case | ≥ 0.2 ns | 0.705 | 1.11 | 0.861 | 0.405 | 0.405 (ff_hot) | 0.205 ns (102 %) | met |
-| `chatter_no_extra_edge`: R9: at most one OUT edge per noisy 20 mV pulse | ≤ 1  | 1 | 1 | 1 | 1 | 1 (tt) | 0  (0 %) | met |
-| `chatter_edge`: R9: at least one OUT edge per noisy 20 mV pulse | ≥ 1  | 1 | 1 | 1 | 1 | 1 (tt) | 0  (0 %) | met |
-| `inamp_tail_headroom`: R3, R15: inamp tail node, least over a +/-600 mV sweep and idle, whole circuit | ≥ 0.2 V | 0.3 | 0.212 | 0.287 | 0.427 | 0.212 (ss_cold) | 0.0121 V (6 %) | met |
-| `pileup_recovery`: R10: least gap after a 600 mV pulse from which a 20 mV pulse's edge is within 120 ps | ≤ 80 ns | 50 | 80 | 50 | 50 | 80 (ss_cold) | 0 ns (0 %) | met (stretch: gates nothing) |
-| `comp1_walk_equation`: COMP1's walk 20 to 600 mV at vth = 50 mV; the equation gives 2.42 ns | ≤ 2.42 ns | 3.08 | 3.07 | 3.2 | 3.23 | 3.23 (ff_hot) | -0.811 ns (-34 %) | missed (stretch: gates nothing) |
-| `trimmed_walk`: Second review case 1: walk 20 to 600 mV of trimmed mismatch samples, every corner | ≤ 1000 ps | 251.1 | 424.6 | 461.1 | 521.4 | 521.4 (ff_hot trimmed=1 sample 2) | 478.6 ps (48 %) | met |
-| `vth_cal_in_range`: R6: vth set by the calibration for a 5 mV threshold, inside -100..+200 mV | ≥ -100 and ≤ 200 mV | -8.75..86.2 | -8.25..89.2 | -4.25..87.8 | -10.2..83.8 | 89.2 (ss_cold trimmed=1 sample 2) | 110.8 mV (55 %); 89.8 mV (90 %) | met |
-| `mon_gap`: R16, R22: c2_mon's toggle point against OUT's at the trim point, trimmed mismatch samples | ≤ 0.05 mV | 0.0478 | — | — | — | 0.0478 (tt sample 11) | 0.00223 mV (4 %) | met |
-| `mon_gap_corners`: R16: c2_mon's toggle point against OUT's at the trim point, each corner's process | ≤ 0.05 mV | 0 | 0 | 0 | 0 | 0 (tt) | 0.05 mV (100 %) | met |
-| `headroom_margin`: Headroom rule: least \|Vds\| - \|Vdsat\| over every saturated analog MOS, idle and +/-600 mV | ≥ 50 mV | — | 68.2 | — | 55.7 | 55.7 (ff_hot) | 5.7 mV (11 %) | met |
-| `walk_sensitivity`: R13, R24: change of the 20-600 mV walk per fF added at c2 or a COMP2 back-end node | ≤ 5 ps/fF | — | 2.36 | — | — | 2.36 (ss_cold) | 2.64 ps/fF (53 %) | met |
-| `comp2_alpha`: R12, R21: COMP2 input capacitance with its drawn straps (extracted) / lattice C, a side | ≤ 0.15  | 0.128 | 0.118 | 0.143 | 0.142 | 0.143 (ss_hot) | 0.00653  (4 %) | met |
+| Row | Limit | tt | ss_cold | ss_hot | ff_hot | fs_hot | Worst (where) | Margin | Status |
+|---|---|---|---|---|---|---|---|---|---|
+| `walk_full_width`: Time walk full width, 20 to 600 mV, every corner, extracted core | ≤ 1000 ps | 191.0 | 326.9 | 248.0 | 146.3 | 507.8 | 507.8 (fs_hot) | 492.2 ps (49 %) | met |
+| `walk_typical`: Time walk full width, 20 to 600 mV, typical | ≤ 400 ps | 191.0 | — | — | — | — | 191.0 (tt) | 209.0 ps (52 %) | met |
+| `noise`: Input-referred noise, .noise 1 kHz to 1 GHz | ≤ 400 uV | 338.2 | 319.6 | 355.1 | — | — | 355.1 (ss_hot) | 44.9 uV (11 %) | met |
+| `jitter_estimate`: Estimated jitter: input-referred noise over the 10 mV/ns slope of a 100 mV pulse | ≤ 40 ps | 33.8 | 32 | 35.5 | — | — | 35.5 (ss_hot) | 4.49 ps (11 %) | met |
+| `comp2_offset_sigma`: COMP2 input-referred offset before trim, sigma of fixed-seed mismatch samples | ≤ 3 mV | 1.98 | — | — | — | — | 1.98 (tt, sigma of 30 samples) | 1.02 mV (34 %) | met |
+| `trim_residual`: Offset at the COMP2 input after one offset-pin trim at 27 C and 1.8 V, worst over 1.62 to 1.98 V and 0 to 70 C | ≤ 0.5 mV | 0.234 | — | — | — | — | 0.234 (tt sample 26) | 0.266 mV (53 %) | met |
+| `edge_drift`: Output edge drift at 100 mV, 0 to 70 C | ≤ 10 ps/C | 3.1 | 3.88 | 1.66 | 2.69 | 1.12 | 3.88 (ss_cold) | 6.12 ps/C (61 %) | met |
+| `power`: Power from both supplies, typical | ≤ 12 mW | 11.1 | — | — | — | — | 11.1 (tt) | 0.919 mW (8 %) | met |
+| `model_agreement`: Verilog-A model against the extracted transistors: worst edge-time difference over the walk curve | ≤ 150 ps | 44 | — | — | — | — | 44 (tt) | 106.0 ps (71 %) | met |
+| `bias_startup`: Self-biased bias core starts from zero charge: supplies ramped in 100 ns, 1 us and 10 us; 1 when its current settles within 10 % of its operating value after every ramp | ≥ 1  | 1 | 1 | 1 | 1 | 1 | 1 (tt) | 0  (0 %) | met |
+| `walk_typical_stretch`: Stretch: time walk full width at typical | ≤ 100 ps | 191.0 | — | — | — | — | 191.0 (tt) | -91 ps (-91 %) | missed (stretch: gates nothing) |
+| `edge_drift_stretch`: Stretch: output edge drift at 100 mV, 0 to 70 C | ≤ 3 ps/C | 3.1 | 3.88 | 1.66 | 2.69 | 1.12 | 3.88 (ss_cold) | -0.875 ps/C (-29 %) | missed (stretch: gates nothing) |
+| `walk_sensitivity`: R13, R24: change of the 20-600 mV walk per fF added at c2 or a COMP2 back-end node | ≤ 5 ps/fF | — | 2.36 | — | — | — | 2.36 (ss_cold) | 2.64 ps/fF (53 %) | met |
+| `comp2_alpha`: R12, R21: COMP2 input capacitance with its drawn straps (extracted) / lattice C, a side | ≤ 0.15  | 0.128 | 0.118 | 0.143 | 0.142 | 0.144 | 0.144 (fs_hot) | 0.00641  (4 %) | met |
+| `arm_idle_high`: Arming bench: vofs below the trim holds COMP2 idle high (bench validity) | ≥ 1  | 1 | 1 | 1 | 1 | 1 | 1 (tt) | 0  (0 %) | met |
+| `arm_idle_low`: Arming bench: vofs above the trim holds COMP2 idle low (bench validity) | ≥ 1  | 1 | 1 | 1 | 1 | 1 | 1 (tt) | 0  (0 %) | met |
+| `arm_no_runt`: R1: at most one OUT edge per pulse, 20/30/600 mV, either COMP2 idle state | ≤ 1  | 1 | 1 | 1 | 1 | 1 | 1 (tt) | 0  (0 %) | met |
+| `arm_edge`: R1: at least one OUT edge per pulse, 20/30/600 mV, either COMP2 idle state | ≥ 1  | 1 | 1 | 1 | 1 | 1 | 1 (tt) | 0  (0 %) | met |
+| `arm_margin`: R7: c1_d rises before c2's crossing edge at 20 and 30 mV, with +/-0.3 mV at COMP2 | ≥ 0.5 ns | 3.77 | 5.37 | 1.71 | 1.88 | 1.45 | 1.45 (fs_hot) | 0.952 ns (190 %) | met |
+| `c2_ready`: R1: COMP2 settled to m > 0 before c1_d rises, every case | ≥ 0.2 ns | 0.733 | 1.15 | 0.898 | 0.428 | 0.594 | 0.428 (ff_hot) | 0.228 ns (114 %) | met |
+| `chatter_no_extra_edge`: R9: at most one OUT edge per noisy 20 mV pulse | ≤ 1  | 1 | 1 | 1 | 1 | 1 | 1 (tt) | 0  (0 %) | met |
+| `chatter_edge`: R9: at least one OUT edge per noisy 20 mV pulse | ≥ 1  | 1 | 1 | 1 | 1 | 1 | 1 (tt) | 0  (0 %) | met |
+| `inamp_tail_headroom`: R3, R15: inamp tail node, least over a +/-600 mV sweep and idle, whole circuit | ≥ 0.2 V | 0.3 | 0.212 | 0.287 | 0.427 | 0.285 | 0.212 (ss_cold) | 0.0121 V (6 %) | met |
+| `pileup_recovery`: R10: least gap after a 600 mV pulse from which a 20 mV pulse's edge is within 120 ps | ≤ 80 ns | 50 | 80 | 50 | 50 | 50 | 80 (ss_cold) | 0 ns (0 %) | met (stretch: gates nothing) |
+| `comp1_walk_equation`: COMP1's walk 20 to 600 mV at vth = 50 mV; the equation gives 2.42 ns | ≤ 2.42 ns | 3.08 | 3.07 | 3.2 | 3.23 | 3.19 | 3.23 (ff_hot) | -0.811 ns (-34 %) | missed (stretch: gates nothing) |
+| `trimmed_walk`: Second review case 1: walk 20 to 600 mV of trimmed mismatch samples, every corner | ≤ 1000 ps | 239.6 | 515.2 | 348.5 | 305.5 | — | 515.2 (ss_cold trimmed=1 sample 6) | 484.8 ps (48 %) | met |
+| `vth_cal_in_range`: R6: vth set by the calibration for a 5 mV threshold, inside -100..+200 mV | ≥ -100 and ≤ 200 mV | -6.75..80.8 | -3.75..79.8 | -1.25..76.2 | -19.2..83.8 | — | 83.8 (ff_hot trimmed=1 sample 7) | 116.2 mV (58 %); 80.8 mV (81 %) | met |
+| `mon_gap`: R16, R22: c2_mon's toggle point against OUT's at the trim point, trimmed mismatch samples | ≤ 0.05 mV | 0.0398 | — | — | — | — | 0.0398 (tt sample 27) | 0.0102 mV (20 %) | met |
+| `mon_gap_corners`: R16: c2_mon's toggle point against OUT's at the trim point, each corner's process | ≤ 0.05 mV | 0 | 0 | 0 | 0 | 0 | 0 (tt) | 0.05 mV (100 %) | met |
+| `headroom_margin`: Headroom rule: least \|Vds\| - \|Vdsat\| over every saturated analog MOS, idle and +/-600 mV | ≥ 50 mV | — | 68.2 | — | 55.7 | — | 55.7 (ff_hot) | 5.7 mV (11 %) | met |
+| `powerup_out_quiet`: R32: OUT rising edges from t = 0 to the pulse, worst of the 100 ns, 1 us and 10 us ramps | ≤ 0  | 0 | 0 | 0 | 0 | 0 | 0 (tt) | 0  | met |
+| `powerup_c1_mon_quiet`: R32: c1_mon rising edges from t = 0 to the pulse, worst of the three ramps | ≤ 0  | 0 | 0 | 0 | 0 | 0 | 0 (tt) | 0  | met |
+| `powerup_c2_mon_quiet`: R32: c2_mon rising edges from t = 0 to the pulse, worst of the three ramps | ≤ 0  | 0 | 0 | 0 | 0 | 0 | 0 (tt) | 0  | met |
+| `powerup_pulse_edge`: R32: OUT edges of a 20 mV pulse after power-up, least over the three ramps | ≥ 1  | 1 | 1 | 1 | 1 | 1 | 1 (tt) | 0  (0 %) | met |
+| `powerup_pulse_one_edge`: R32: OUT edges of a 20 mV pulse after power-up, most over the three ramps | ≤ 1  | 1 | 1 | 1 | 1 | 1 | 1 (tt) | 0  (0 %) | met |
+| `powerup_split_out_quiet`: R32: OUT rising edges before the pulse, supplies apart or ibias late, worst case | ≤ 0  | — | 0 | — | 0 | — | 0 (ss_cold split=1) | 0  | met |
+| `powerup_split_c1_mon_quiet`: R32: c1_mon rising edges before the pulse, supplies apart or ibias late, worst case | ≤ 0  | — | 0 | — | 0 | — | 0 (ss_cold split=1) | 0  | met |
+| `powerup_split_c2_mon_quiet`: R32: c2_mon rising edges before the pulse, supplies apart or ibias late, worst case | ≤ 0  | — | 0 | — | 0 | — | 0 (ss_cold split=1) | 0  | met |
+| `powerup_split_pulse_edge`: R32: OUT edges of a 20 mV pulse after the split power-ups, least over the cases | ≥ 1  | — | 1 | — | 1 | — | 1 (ss_cold split=1) | 0  (0 %) | met |
+| `powerup_split_pulse_one_edge`: R32: OUT edges of a 20 mV pulse after the split power-ups, most over the cases | ≤ 1  | — | 1 | — | 1 | — | 1 (ss_cold split=1) | 0  (0 %) | met |
+| `model_card_drift`: Committed model card against the card fitted in the run: worst edge difference over the walk amplitudes | ≤ 20 ps | 0 | — | — | — | — | 0 (tt) | 20 ps (100 %) | met |
+| `model_walk`: Walk 20 to 600 mV of the Verilog-A model on the card fitted in the run | ≤ 400 ps | 208.7 | — | — | — | — | 208.7 (tt) | 191.3 ps (48 %) | met |
 
 ## 5. Characterisation runs
 
@@ -207,45 +226,92 @@ low; ff_hot 1.98 V 70 C, res and cap low; dvdd = avdd.
 
 ### Power-up
 
-Bench `powerup`, all four corners. avdd and dvdd rise together, linearly, from 0 V to the
-corner's supply in 100 ns, 1 us or 10 us; the inputs sit at 1.1 V through the shaper's 1 kOhm
-from t = 0 (zero input), vth = 50 mV, vofs = 0, and the 20 uA into ibias flow from t = 0.
-10 us is a soft-started regulator or power switch, the integrator's usual case; 100 ns is a
-hard switch, taken as the fastest ramp an integrator meets. One 20 mV pulse follows 1 us
-after the ramp's end. "Bias up" is when the gate of the bias block's constant-gm core (n1,
-whose sinks feed both comparators) reaches 90 % of its settled value; OUT edges are its
-rising dvdd/2 crossings while dvdd ≥ 0.4 V (below that no gate of the driver switches; OUT
-stays under 96 mV there at every corner).
+Run CI: the powerup bench (`benches/powerup.sp`, `tools/powerup.tcl`; rows `powerup_*` at
+every corner, `powerup_split_*` at ss_cold and ff_hot) and the startup bench
+(`benches/startup.sp`, `tools/startup.tcl`; row `bias_startup`, every corner). Every case
+starts from zero charge: no .ic and no nodeset. In the powerup bench avdd and dvdd rise
+linearly from 0 V to the corner's supply; the inputs sit at 1.1 V through the shaper's 1 kOhm
+from t = 0 (zero input), vth = 50 mV and vofs = 0 from 10 ns, the 20 uA into ibias from t = 0;
+one 20 mV pulse follows 4 us after the last supply (or ibias) is up. OUT, c1_mon and c2_mon
+edges are rising dvdd/2 crossings while dvdd ≥ 0.4 V (under it no gate of the driver
+switches); an output already high when dvdd reaches 0.4 V counts as an edge. The startup
+bench runs the bias block with the bias-good block and the comparators' bias diodes as its
+loads, and gives the core's current, when it settles within 10 % of its operating value,
+and bg's rise.
 
-| corner | ramp | bias up at (avdd then) | OUT high during power-up | OUT edges in ramp / after | c1_mon, c2_mon before the pulse | 20 mV pulse: OUT edges |
+How OUT is held. The bias-good block (`cells/bgood.spice`) watches the bias core: a 1/20 copy
+of the core's PMOS current, clamped to avss while the core's sense node says it is not
+running, charges 3 pF, and a skewed trip inverter raises bg when that ramp passes it. bg is
+an input of a NAND at the third stage of the c1 delay and at c1_mon's first stage, so c1_d,
+OUT and both monitors stay low until bg is high; c2's path to the AND carries no new gate
+(row `walk_sensitivity`, 2.36 ps/fF at ss_cold, and the walk at tt, 191.0 ps, are those of
+the circuit without it).
+
+Three ramps, every corner (times from t = 0; the ramp ends at 0.1, 1 or 10 us):
+
+| corner | ramp | core current settled | bg rises | OUT's highest before the pulse | OUT, c1_mon, c2_mon edges before the pulse | OUT edges for the 20 mV pulse |
 |---|---|---|---|---|---|---|
-| tt | 100 ns | 159 ns (1.80 V) | 75.9..261.2 ns (from avdd 1.37 V) | 1 / 0 | 0, 0 | 1 |
-| tt | 1 us | 852 ns (1.53 V) | 650..996 ns (avdd 1.17..1.79 V) | 1 / 0 | 0, 0 | 1 |
-| tt | 10 us | 6.73 us (1.21 V) | 6.13..6.89 us (avdd 1.10..1.24 V) | 1 / 0 | 0, 0 | 1 |
-| ss_cold | 100 ns | 197 ns (1.62 V) | 90..349 ns (from avdd 1.46 V) | 1 / 0 | 0, 0 | 1 |
-| ss_cold | 1 us | 955 ns (1.55 V) | 762..1127 ns (avdd 1.23..1.62 V) | 1 / 0 | 0, 0 | 1 |
-| ss_cold | 10 us | 7.66 us (1.24 V) | 6.67..7.92 us (avdd 1.08..1.28 V) | 1 / 0 | 0, 0 | 1 |
-| ss_hot | 100 ns | 208 ns (1.62 V) | 87..320 ns (from avdd 1.41 V) | 1 / 0 | 0, 0 | 1 |
-| ss_hot | 1 us | 956 ns (1.55 V) | 803..1070 ns (avdd 1.30..1.62 V) | 1 / 0 | 0, 0 | 1 |
-| ss_hot | 10 us | 7.26 us (1.18 V) | never | 0 / 0 | 0, 0 | 1 |
-| ff_hot | 100 ns | 140 ns (1.98 V) | never | 0 / 0 | 0, 0 | 1 |
-| ff_hot | 1 us | 777 ns (1.54 V) | never | 0 / 0 | 0, 0 | 1 |
-| ff_hot | 10 us | 5.91 us (1.17 V) | never | 0 / 0 | 0, 0 | 1 |
+| tt | 100 ns | 274 ns | 2.69 us | 45 mV | 0, 0, 0 | 1 |
+| tt | 1 us | 940 ns | 3.43 us | 43 mV | 0, 0, 0 | 1 |
+| tt | 10 us | 7.44 us | 9.17 us | 45 mV | 0, 0, 0 | 1 |
+| ss_cold | 100 ns | 272 ns | 3.05 us | 47 mV | 0, 0, 0 | 1 |
+| ss_cold | 1 us | 992 ns | 3.82 us | 40 mV | 0, 0, 0 | 1 |
+| ss_cold | 10 us | 8.24 us | 10.68 us | 35 mV | 0, 0, 0 | 1 |
+| ss_hot | 100 ns | 321 ns | 1.80 us | 50 mV | 0, 0, 0 | 1 |
+| ss_hot | 1 us | 1094 ns | 2.55 us | 50 mV | 0, 0, 0 | 1 |
+| ss_hot | 10 us | 8.29 us | 8.82 us | 49 mV | 0, 0, 0 | 1 |
+| ff_hot | 100 ns | 234 ns | 2.23 us | 64 mV | 0, 0, 0 | 1 |
+| ff_hot | 1 us | 899 ns | 2.91 us | 76 mV | 0, 0, 0 | 1 |
+| ff_hot | 10 us | 6.77 us | 7.57 us | 95 mV | 0, 0, 0 | 1 |
+| fs_hot | 100 ns | 291 ns | 1.91 us | 74 mV | 0, 0, 0 | 1 |
+| fs_hot | 1 us | 1064 ns | 2.65 us | 94 mV | 0, 0, 0 | 1 |
+| fs_hot | 10 us | 8.00 us | 8.61 us | 117 mV | 0, 0, 0 | 1 |
 
-The bias always starts (n1 settles at 0.649..0.679 V at every corner and ramp), and after the
-ramp the part works: OUT, c1_mon and c2_mon are low at idle and the 20 mV pulse gives one
-edge. **OUT is not held low during power-up**: at tt, ss_cold and ss_hot it gives one false
-rising edge and stays high for 0.19 to 1.25 us. Cause (the 10 us ramp at tt, waveforms of the
-run): the bias core starts late, its gate n1 leaving zero only at avdd = 1.1 V (consistent
-with its start-up path, three PMOS in series with their gates at avss that conduct only above
-a PMOS threshold, driving an NMOS that needs its own threshold); until the comparators have
-their current, COMP1's output sits high (c1_mon already follows avdd at 1.0 V), and as
-COMP2's bias comes up c2 goes high too, so the AND passes it; OUT falls when COMP1's bias is
-up (n1 = 0.62 V at tt). Until the circuit is changed, the integrator must ignore OUT, c1_mon
-and c2_mon until 1 us after the supplies reach their final value: the last high interval ends
-at most 0.25 us after the ramp's end (ss_cold, 100 ns ramp). A fix belongs in the circuit
-(a bias-good signal, held until the threshold divider's filter has settled, that keeps the
-AND's NAND off); it is not made in this release (the design failures, Datasheet runs).
+The core's current at the end of each ramp is within 0.2 % of its operating value (19.98 uA
+tt, 15.43 ss_cold, 27.13 ss_hot, 27.67 ff_hot, 26.95 fs_hot), so `bias_startup` is 1 at every
+corner. bg rises 0.5 to 2.8 us after the core has settled. With a 10 us ramp bg rises before
+the supplies' end at tt, ss_hot, ff_hot and fs_hot (avdd 1.65, 1.43, 1.50 and 1.39 V then;
+startup bench): the part is then working on the rising supply. OUT's highest value before the pulse,
+117 mV at fs_hot, stays far under dvdd/2.
+
+The integrator's other cases, 1 us ramps, ss_cold and ff_hot:
+
+| corner | case | bg rises | OUT's highest before the pulse | OUT, c1_mon, c2_mon edges before the pulse | OUT edges for the pulse |
+|---|---|---|---|---|---|
+| ss_cold | avdd 1 us before dvdd | 3.82 us | 40 mV | 0, 0, 0 | 1 |
+| ss_cold | dvdd 1 us before avdd | 4.82 us | 38 mV | 0, 0, 0 | 1 |
+| ss_cold | ibias from 0 to 20 uA at 2 us, 1 us after the supplies | 3.82 us | 40 mV | 0, 0, 0 | 1 |
+| ff_hot | avdd 1 us before dvdd | 2.91 us | 86 mV | 0, 0, 0 | 1 |
+| ff_hot | dvdd 1 us before avdd | 3.91 us | 73 mV | 0, 0, 0 | 1 |
+| ff_hot | ibias from 0 to 20 uA at 2 us, 1 us after the supplies | 2.91 us | 76 mV | 0, 0, 0 | 1 |
+
+bg watches the self-biased core, not ibias, which feeds the input stage and the followers:
+in the ibias case above ibias arrives before bg rises. An ibias that arrives after bg has
+risen (later than about 1.5 us after a 1 us ramp's end at ss_hot, the earliest bg) is not
+run: bring ibias up with the supplies. These six cases run at two corners only, for CI time
+(the design review, R39); the other corners' split cases belong to the crossings run of
+"Release, part 2".
+
+Before the bias-good block (milestone 3, run D), OUT gave one false rising edge lasting 0.19
+to 1.25 us while the supplies ramped at tt, ss_cold and ss_hot, and the datasheet told the
+integrator to ignore OUT for 1 us after power-up; that advice is withdrawn (the design
+failures, Datasheet runs).
+
+### Planted faults
+
+The specification asks for slips planted in the circuits (two, one of them moving a figure of
+the model) and in the layout (one), each caught by a check. Each is a patch in `tests/faults/`
+whose first lines say that it is a deliberate test bug; the sign-off's faults check applies it
+to a copy of the project and reruns the row it names at every corner that row runs at.
+Results of run CI:
+
+| Fault | Slip | Caught by | With the slip | Without |
+|---|---|---|---|---|
+| `bias_kick_gate` | the bias core's start-up kick device with its gate on n1, the core's own gate, instead of its sense node | row `bias_startup` (`signoff/fandcf.toml`) | bias_started 0 at all five corners; the core current ends at 0.00 to 0.01 uA | 1 at every corner |
+| `diff_mim_unit_dropped` | one of the four 0.6 pF MIM units of the lattice's p side left out (1.8 pF on f_p -> m_p, 2.4 pF on the n side) | row `model_card_drift`: the card fitted in the run leaves the committed one | card drift 872 ps; fitted tau 3.124 ns; model walk 129.3 ps (transistors 140.3 ps), model against transistors 34.2 ps | card drift 0 ps; tau 3.608 ns; model walk 208.7 ps (transistors 191.0 ps), 44.0 ps |
+| `comp2_dummy_gate_on_input` | in `layout/comp2_front.tcl`, the left end dummy finger of COMP2's input pair with its gate taken onto the m_p gate bus below it, in place of its strap to the pair's ring (cs1) | comp2's lvs (`signoff/comp2.toml`) | "pfet_01v8: 20 in the layout, 19 in the schematic (parallel ones as one); in the layout, port m_p also has 1 pfet_01v8 gate" | lvs match |
+
+No logic fault is planted: the design has no synthesised logic (section 8).
 
 ### Pulses beyond 600 mV
 
@@ -400,8 +466,8 @@ every run above. Pictures by `tools/layout_png.py` from the built GDS (`make lay
 ### Not run
 
 - Power-up with the inputs' common mode ramping with the supplies (a shaper on the same
-  supply), with ibias arriving late, or with avdd and dvdd ramping apart; power-down and
-  supply dips.
+  supply), with ibias arriving after bg, or with avdd and dvdd apart at tt, ss_hot and
+  fs_hot (run CI has them at ss_cold and ff_hot); power-down and supply dips.
 - Pulses beyond 600 mV at more than 1400 mV, their pileup recovery, and overrange with
   mismatch.
 - The pin ends at ss_hot and ff_hot; with mismatch (the vth calibration's spread is the R6
@@ -413,8 +479,9 @@ every run above. Pictures by `tools/layout_png.py` from the built GDS (`make lay
 ## 6. Behavioural model
 
 A Verilog-A model of the whole IP, `model/fandcf.va`, with the ports of `cells/fandcf.spice`,
-for system simulation: one model walk of the eleven amplitudes takes 1.34 s against 58.5 s
-for the transistors (the same amplitudes, this machine, one run of the model bench; run CI).
+for system simulation: one model walk of the eleven amplitudes takes 1.65 s against 90.6 s
+for the transistors (the same amplitudes, this machine, one run of the model bench in run CI,
+its transistor walk beside three other decks of its own and the rest of the sign-off).
 OpenVAF compiles it (`make model` writes `build/model/fandcf.osdi`); it is continuous time
 only, every delay a pole and every switch a tanh, with no events and none of `cross`,
 `timer`, `transition`, `idtmod` or `absdelay`.
@@ -467,18 +534,18 @@ and COMP2 extracted, and on the model with the card fitted in the same run; run 
 | mV | 20 | 30 | 50 | 70 | 100 | 150 | 200 | 300 | 400 | 500 | 600 |
 |---|---|---|---|---|---|---|---|---|---|---|---|
 | transistors, ps | 4487.2 | 4485.0 | 4484.6 | 4494.4 | 4509.4 | 4518.2 | 4512.2 | 4480.4 | 4436.9 | 4386.0 | 4327.2 |
-| model, ps | 4503.8 | 4498.0 | 4493.8 | 4491.1 | 4487.1 | 4478.7 | 4468.1 | 4440.7 | 4403.9 | 4355.6 | 4295.0 |
-| difference, ps | +16.6 | +13.0 | +9.2 | -3.3 | -22.3 | -39.5 | -44.1 | -39.7 | -33.0 | -30.4 | -32.2 |
+| model, ps | 4503.6 | 4497.8 | 4493.7 | 4491.1 | 4487.2 | 4478.8 | 4468.2 | 4440.8 | 4404.0 | 4355.7 | 4295.0 |
+| difference, ps | +16.4 | +12.8 | +9.1 | -3.3 | -22.2 | -39.4 | -44.0 | -39.6 | -32.9 | -30.2 | -32.2 |
 
-- Worst difference 44.1 ps (limit 150): **met**. Walk 20 to 600 mV: transistors 190.9 ps,
-  model 208.8 ps (row `model_walk`, at most the specification's 400 ps at tt: **met**).
+- Worst difference 44.0 ps (limit 150): **met**. Walk 20 to 600 mV: transistors 191.0 ps,
+  model 208.7 ps (row `model_walk`, at most the specification's 400 ps at tt: **met**).
 - The committed tt card gives the fitted card's edges to 0.0 ps (row `model_card_drift`, at
   most 20 ps: **met**); the two cards are equal.
-- COMP1 at the 5 mV threshold: its walk 20 to 600 mV 3.079 ns (transistors) and 3.078 ns
+- COMP1 at the 5 mV threshold: its walk 20 to 600 mV 3.079 ns (transistors) and 3.079 ns
   (model); these two agree by construction (COMP1's poles are fitted to c1 at 20 and 600 mV),
-  and between them c1's firing time agrees within 44.1 ps.
+  and between them c1's firing time agrees within 44.0 ps.
 - The edge against the offset pin, shift per mV of vofs from ±10 mV: at 20 mV 102.5
-  (transistors) against 109.6 ps/mV (model); at 100 mV 18.9 against 21.0 ps/mV.
+  (transistors) against 110.1 ps/mV (model); at 100 mV 18.9 against 21.2 ps/mV.
 
 Sweeps on the model (`make model-sweeps`, `tools/model_sweeps.tcl`; run CI: the model runs
 and the tempedge and ofsedge benches in that job, the transistor walks from its sign-off
@@ -492,10 +559,11 @@ run; every figure in `build/model/sweeps/summary.txt`):
 
 | corner | model walk 20..600 mV | transistors' walk 20..600 mV | worst model - transistors at the eleven amplitudes | model walk 10..1000 mV |
 |---|---|---|---|---|
-| tt | 208.8 ps | 190.9 ps | 44.3 ps | 578.2 ps |
-| ss_cold | 399.4 ps | 326.8 ps | 57.5 ps | 960.5 ps |
-| ss_hot | 266.1 ps | 247.9 ps | 44.5 ps | 775.3 ps |
-| ff_hot | 153.9 ps | 146.2 ps | 48.2 ps | 545.9 ps |
+| tt | 208.8 ps | 191.0 ps | 44.2 ps | 579.3 ps |
+| ss_cold | 399.4 ps | 326.9 ps | 57.5 ps | 960.5 ps |
+| ss_hot | 265.8 ps | 248.0 ps | 44.7 ps | 791.6 ps |
+| ff_hot | 154.1 ps | 146.3 ps | 48.2 ps | 558.2 ps |
+| fs_hot | 522.7 ps | 507.8 ps | 87.7 ps | 1139.8 ps |
 
 ![edge against temperature, model and transistors](model_temp.png)
 
@@ -515,7 +583,7 @@ run; every figure in `build/model/sweeps/summary.txt`):
   COMP2 input moves the edge by ΔV over m's slope at the crossing), drawn as kofs · vofs/10
   over the model's m slope at the crossing (1.050, 5.249, 32.675 mV/ns at 20, 100, 600
   mV: 85.7, 17.1, 2.8 ps per mV of vofs). Near zero (±10 mV) the transistors' shift
-  differs from the relation by +20, +10, +29 % at 20, 100 and 600 mV, the model's by +28, +23, +97 %:
+  differs from the relation by +20, +10, +29 % at 20, 100 and 600 mV, the model's by +28, +24, +101 %:
   m's slope falls away from the crossing, and COMP2's delay changes with its overdrive, most
   in the model at 600 mV. Where the offset is negative and larger than m's positive
   lobe (about -20 mV of vofs at 20 mV), COMP2 idles high and OUT rises at COMP1's firing,
@@ -526,12 +594,16 @@ Where the model holds and where not:
 - At the amplitudes it is fitted at (20 mV, and 600 mV for COMP2, the AND and COMP1) it
   agrees to within the fits' residuals, which each card prints beside the fitted values
   (COMP2's one time scale and one OTA split can't meet both delays exactly at tt and
-  ss_cold); between them the worst difference at tt is 44.1 ps. The transistors' COMP2 is slower at
+  ss_cold); between them the worst difference at tt is 44.0 ps. The transistors' COMP2 is slower at
   100 to 200 mV than at 20 mV at tt; the model's is not (its tanh stages come out of
   saturation at once), so its walk curve is smoother there.
 - Beyond 600 mV the input stage's compression is the knee law fitted through 300 and 600 mV:
   an extrapolation. The transistors' edge at 1000 mV is -353.8 ps from their 600 mV edge at
   tt (the overrange bench, run D); the model's -335 ps.
+- fs_hot: the model is late by up to 87.7 ps at 100 mV (transistors' edge 2787.5 ps, the
+  model's 2875.2 ps after the input's 50 % crossing): there c2 -> OUT carries the walk (808 ps
+  at 20 mV, 490 ps at 600 mV), and the card's one AND pole and switching point, fitted at 20
+  and 600 mV, do not follow the transistors' c2 -> OUT between them.
 - Temperature: exact at 100 mV, where it is fitted; at 20 and 600 mV the model moves less
   than the transistors (above).
 - No mismatch, no supply dependence other than c2's mid-point and the driver's swing, no

@@ -124,3 +124,5 @@ One note a failure met while designing: symptom, cause, fix.  Newest at the end 
 ## Release, part 1
 - **CI took 34.4 minutes on 8 cores (212 CPU-minutes).** Symptom: the clean-clone CI run of 74e7793, with the fifth corner, the startup bench and the three faults, went over the 30-minute budget. Cause: two DC sweeps on fine grids: the walk bench's vth calibration swept 601 points of the whole circuit (49 of a trimmed sample's 150 s), and the comp1walk bench 3001 points for COMP1's threshold (about 4 of its 6 minutes). Fix: each sweeps coarsely first and then on the same fine grid from outside COMP1's hysteresis (the walk: 40 mV above the coarse trip at the pin; comp1walk: 5 mV below at the input), falling back to the whole fine sweep when the comparator does not start in the expected state; the vth_cal and vofs_trim of one trimmed sample (tt, sample 1, its run folder rerun by hand) and COMP1's threshold at tt (signoff sim comp1walk) came out equal to the last printed digit.
 - **The results table stopped on a row whose limit is 0.** Cause: the margin in percent divided by the limit (the power-up rows count edges, at most 0). Fix: a zero limit gets the margin alone.
+- **CI still took 29.7 minutes after the sweeps were cut.** Symptom: the clean-clone CI run of 7cdcb9d ended green in 1783 s on 8 cores (168 CPU-minutes), 17 s under the 30-minute budget. Cause: two waits in series with idle cores. The sign-off starts benches in the order of the rows, and comp2's bench (four minutes a corner) fed the last-but-power-up project row, so five comp2 runs held the spec check for three minutes on five cores; and the model bench ran its four transistor decks (modelfit, the walk, the two offset runs) one after another, 219 s at tt, which the dropped-MIM fault repeats as the faults check's longest item (236 s). Fix: the comp2 and csens rows lead the project rows; the model bench runs its four transistor decks at once and fits while nothing else of its own runs (127 s clean and 148 s faulted, `signoff sim signoff/fandcf.toml model --corner tt` in the working tree and in a patched copy; every figure equal to the serial run's).
+- **`make release` and `make cpu-table` were gone.** Symptom: both stood in the Makefile's list of jobs and in .PHONY, but make had no rule for either. Cause: a merge of a helper's branch (04dfcec) resolved a conflict in the .PHONY line by keeping both lines and dropping the two rules between them. Fix: both rules restored as first committed; `make cpu-table` now writes `docs/cpu.md` (generated, with the run it names), and the CPU table counts the model bench's own CPU figure, since that bench runs four ngspice at once.
