@@ -272,15 +272,17 @@ drawn blocks first (`make layout`: Magic writes `build/layout/mix.gds` and `comp
 model (`make model`: OpenVAF compiles `model/fandcf.va` into `build/model/fandcf.osdi`, which
 signoff loads in every run). Other jobs: `make sim BENCH=noise CORNER=ss_hot` (one bench at
 one corner), `make signoff`, `make signoff-blocks`, `make plots`, `make layout-png`;
-`make model-params` (the model's cards from the modelfit bench at the four corners),
+`make model-params` (the model's cards from the modelfit bench at the locked corners, five today),
 `make model-sweeps` (the datasheet's model sweeps; after `make test` or `make walk-corners`),
 `make datasheet-runs` (the datasheet's integration runs, about 16 minutes), `make layout-gds`
-(the GDS alone, without COMP2's extraction). `make release` runs `signoff run --release` on
+(the GDS alone, without COMP2's extraction), `make cpu-table RUN=...` (`docs/cpu.md`, the CPU
+minutes of each bench and fault of the last sign-off runs). `make release` runs `signoff run --release` on
 mix, comp2 and fandcf after building the layout and the model; it goes on after a failure
-and lists each verdict at the end. It is run once for a release and is not part of CI. CI runs
+and lists each verdict at the end. It is run once for a release and is not part of CI; at
+commit 41ac9eb it gave SIGNOFF PASS for all three. CI runs
 `bash .ci/run`: it installs what it uses, runs `make walk` and `make test`, then
-`make model-sweeps` and the datasheet's results table (`tools/results_table.tcl` on the
-sign-off run), prints `signoff/pending` and ends with `N passed, N failed`.
+`make model-sweeps`, the datasheet's results table (`tools/results_table.tcl` on the
+sign-off run) and the CPU table (`tools/cpu_table.tcl`), prints `signoff/pending` and ends with `N passed, N failed`.
 
 ### Tools it needs
 
