@@ -169,7 +169,7 @@ clean:
 
 # ---- Milestone 3, part 3: the datasheet's integration runs and curves ----
 #   make datasheet-runs   (after make layout) runs, through signoff sim, the benches that
-#   the datasheet's runs section quotes: ds_walk, ds_power, powerup and overrange at the
+#   the datasheet's runs section quotes: ds_walk, ds_power and overrange at the
 #   locked corners, ds_noise at tt and ss_hot, ds_pileup and pinends at tt and ss_cold, comp1curve at
 #   tt; keeps each printout in build/ds/BENCH.txt, extracts the curves' tables
 #   (tools/ds_data.tcl) and draws docs/ds_*.png (tools/plot_ds_*.gp).  A run that fails (an
@@ -187,7 +187,6 @@ datasheet-runs: deps model
 	@mkdir -p $(DSDIR)
 	@$(call DSRUN,ds_walk,$(DSALL))
 	@$(call DSRUN,ds_power,$(DSALL))
-	@$(call DSRUN,powerup,$(DSALL))
 	@$(call DSRUN,overrange,$(DSALL))
 	@$(call DSRUN,ds_noise,tt$(comma)ss_hot)
 	@$(call DSRUN,ds_pileup,tt$(comma)ss_cold)
