@@ -125,7 +125,7 @@ scripts' tests and the house style (a later issue), R36 to the estimated wire lo
 | R29 | the model bench read the committed cards | the model bench runs the modelfit deck on the run's own netlist at its corner and fits a fresh card with `tools/model_params.tcl` in its run folder; its figures come from that card; it also runs the committed card, and row `model_card_drift` holds the two within 20 ps; row `model_walk` holds the model's own walk to 400 ps | card drift 0 ps, model walk 208.7 ps, model against transistors 44.0 ps (tt) | met |
 | R30 | no planted faults in circuits and layout | three `[[fault]]` entries, each a patch in `tests/faults/` that says it is a deliberate test bug: `bias_kick_gate` (the start-up kick's gate on n1, row `bias_startup`), `diff_mim_unit_dropped` (one MIM unit of the lattice's p side left out, row `model_card_drift`), `comp2_dummy_gate_on_input` (a matched pair's end dummy with its gate on m_p, comp2's lvs); no logic fault: the design has no synthesised logic | all three caught: bias_started 0 at every corner; card drift 872 ps (model walk 208.7 -> 129.3 ps, fitted tau 3.608 -> 3.124 ns); lvs "port m_p also has 1 pfet_01v8 gate" | met |
 | R31 | the bias core's start-up shown by no row | `benches/startup.sp` with `tools/startup.tcl`: bias, bias-good and the comparators' bias diodes from zero charge, supplies ramped in 100 ns, 1 us and 10 us, ibias from t = 0; locked row `bias_startup` at every corner | bias_started 1 at all five corners; the core current settles 234 to 8292 ns after t = 0 (ff_hot 100 ns ramp to ss_hot 10 us ramp) at 15.4 to 27.7 uA | met |
-| R32 | OUT gave one false edge while the supplies ramped | bias-good block `cells/bgood.spice` (kit devices, no ideal element): a 1/20 copy of the core's current charges 3 pF; bg, a NAND input at the c1 delay's third stage and at c1_mon's first, holds OUT, c1_mon and c2_mon low until the core has settled; c2's path carries no new gate; project rows `powerup_*` (three ramps, every corner) and `powerup_split_*` (avdd 1 us first, dvdd 1 us first, ibias 1 us late; ss_cold and ff_hot) | no OUT, c1_mon or c2_mon edge in any of the 21 power-ups; OUT peaks at 35 to 117 mV before bg; one OUT edge for the 20 mV pulse after each; walk_sensitivity 2.36 ps/fF (ss_cold, unchanged) | met |
+| R32 | OUT gave one false edge while the supplies ramped | bias-good block `cells/bgood.spice` (kit devices, no ideal element): a 1/20 copy of the core's current charges 3 pF; bg, a NAND input at the c1 delay's third stage and at c1_mon's first, holds OUT, c1_mon and c2_mon low until the core has settled; c2's path carries no new gate; project rows `powerup_*` (three ramps, every corner) and `powerup_split_*` (avdd 1 us first, dvdd 1 us first, ibias 1 us late; ss_cold and ff_hot) | no OUT, c1_mon or c2_mon edge in any of the 21 power-ups; OUT's highest value before the pulse 35 to 117 mV; one OUT edge for the 20 mV pulse after each; walk_sensitivity 2.36 ps/fF (ss_cold, unchanged) | met |
 | R35 | copying the lock broke CI | the lock landed with `bias_startup` pending until its bench (since removed from `signoff/pending`), the fs_hot card, and the corners of the results table, the model sweeps and the datasheet runs read from the limits file; `make release` runs `--release`, CI the plain sign-off | `signoff/pending` empty; fs_hot in every table of this run; `make release` run once at commit 41ac9eb (layout and model built in the working tree): SIGNOFF PASS for mix, comp2 and fandcf (38 of 38 rows, 4 of 4 faults caught), exit 0 each | met |
 | R37 | a fault in a drawn block's schematic never reaches its extraction | the model-moving fault is planted in the diff's schematic (its MIM units), a block simulated from its schematic | caught (R30) | met |
 | R39 | CI time with the fifth corner, the startup bench, the faults and the fit in the run | a CPU table per bench and fault (`tools/cpu_table.tcl`, `docs/cpu.md`); the integrator's split power-ups at two corners; the walk bench's calibration and comp1walk's threshold sweep coarse then fine; the model bench's transistor decks at once; the long benches' rows first | 25.7 minutes (1544 s) on 8 cores, 158 CPU-minutes (on 2 cores at least 79 minutes; `docs/cpu.md`); 29.7 minutes and 168 CPU-minutes before the last two cuts (run of 7cdcb9d), 34.4 minutes and 212 before any (run of 74e7793) | met |
@@ -146,3 +146,9 @@ CPU time: `docs/cpu.md` is `make cpu-table` on this run's sign-off folders with 
 table script of the commit after it, which takes the model bench's own count of its CPU
 (211 s at tt; its four transistor decks run at once); the script of 15d144a, which CI ran,
 counted that bench's wall time and printed 155.4 CPU-minutes in all against 158.3.
+
+The clean-clone CI run of commit ac85de5 (the docs above, `make release` and `make
+cpu-table` restored, the datasheet runs' list) gave the same spec/values.csv to the last
+digit, "41 passed, 0 failed" and SIGNOFF PASS for mix, comp2 and fandcf, in 24.3 minutes
+(1458 s) on 8 cores and 150.7 CPU-minutes by the CPU table it printed (at least 75 minutes on
+2 cores).
