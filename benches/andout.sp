@@ -1,4 +1,7 @@
 andout bench: c1 -> c1_d delay, c2 -> out delay, out edges into 0.5 pF, dvdd charge per edge
+* ----------------------------------------------------------------------------------------
+* andout.sp -- andout alone: delays, edges, charge per edge
+* ----------------------------------------------------------------------------------------
 * andout alone on {dvdd}, bg tied high. c1 and c2 are ideal rail-to-rail edges of 50 ps (as from the
 * comparators' output inverters, same supply value). Loads: out 0.5 pF, monitors 0.1 pF each.
 * Timeline: c1 rises at 10 ns (c1_d follows); c2 rises at 20 ns with c1_d high (out rises);

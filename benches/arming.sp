@@ -1,4 +1,7 @@
 fandcf arming: 20, 30 and 600 mV with COMP2's idle state forced each way by vofs (review findings R1, R7)
+* ----------------------------------------------------------------------------------------
+* arming.sp -- arming with COMP2 forced idle either way
+* ----------------------------------------------------------------------------------------
 * First the die's trim as in the trim bench (README, "Using the IP"; the design review, R22):
 * zero input, vth at its lowest (-100 mV) so that COMP1 is held armed, vofs moved until
 * c2_mon toggles (bisection on operating points, 16 halvings over the pin's +/-100 mV), at

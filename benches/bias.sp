@@ -1,4 +1,7 @@
 fandcf bias: comparator sink currents over temperature and supply, mirror branches, start-up
+* ----------------------------------------------------------------------------------------
+* bias.sp -- bias block: currents over temperature and supply
+* ----------------------------------------------------------------------------------------
 * ib_comp1 is held at 0.40 V (the lowest comparator-diode level, ss_cold) and ib_comp2 at
 * 0.89 V (the highest, ff_hot), so their difference shows the sinks' output resistance.
 * ib_inamp and ib_diff feed 0.7 V (an NMOS diode's level).  Temperatures 0, 27 and 70 C at

@@ -1,4 +1,7 @@
 fandcf chatter: 20 pulses of 20 mV with seeded input noise, OUT edges per pulse (review finding R9)
+* ----------------------------------------------------------------------------------------
+* chatter.sp -- noisy 20 mV pulses, OUT edges per pulse
+* ----------------------------------------------------------------------------------------
 * Input noise: gaussian steps of 0.5 ns (about 1 GHz of bandwidth), offset by 0.123 ns so
 * that no step falls on a pulse corner (a shared breakpoint stopped the transient with
 * "timestep too small"), 283 uV rms per side = 400 uV rms differential: the noise row's

@@ -1,4 +1,7 @@
 comp1 bench: thresholds, hysteresis, delay on the 20 mV and 600 mV ramps, supply current
+* ----------------------------------------------------------------------------------------
+* comp1.sp -- COMP1 alone: thresholds, hysteresis, delay, current
+* ----------------------------------------------------------------------------------------
 * COMP1 alone. thd - thr = 5 mV (vth = 50 mV at the pin, /10 by div10). The input is
 * driven differentially at f: vd = f_p - f_n = Gf * (pin differential), Gf = 0.964 (inamp and
 * followers at tt, from the integration), so the nominal trip point at f is 0.964 * 5 mV =

@@ -1,4 +1,7 @@
 fandcf comp1curve: COMP1's firing time against amplitude, 20 to 600 mV, for the datasheet's curve
+* ----------------------------------------------------------------------------------------
+* comp1curve.sp -- COMP1's firing time against amplitude
+* ----------------------------------------------------------------------------------------
 * The comp1walk bench's measure at every amplitude of the walk bench (it measures 20, 100 and
 * 600 mV only): c1 (COMP1's output, before andout's delay) crossing avdd/2 after the input's
 * edge starts, the edge 10 ns long (T_peak of the peaking-time walk equation of the bipolar

@@ -1,4 +1,7 @@
 fandcf comp1walk: COMP1's own walk at the 5 mV threshold against the peaking-time walk equation
+* ----------------------------------------------------------------------------------------
+* comp1walk.sp -- COMP1's own walk against the peaking-time equation
+* ----------------------------------------------------------------------------------------
 * dt = (Vth/Vmin - Vth/Vmax) * T, T = 10 ns (the edge), Vth = 5 mV: 2.42 ns for 20..600 mV
 * (the bipolar DCFD paper, its evaluation section).  Measured: c1's avdd/2 crossing after the
 * edge's start at 20, 100 and 600 mV; the effective threshold from a DC sweep of the input

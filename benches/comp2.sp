@@ -1,4 +1,7 @@
 comp2 bench: in-circuit delay against pulse amplitude (walk), offset, k, current, input capacitance
+* ----------------------------------------------------------------------------------------
+* comp2.sp -- COMP2 in circuit: delay, offset, k, input capacitance
+* ----------------------------------------------------------------------------------------
 * Five copies of comp2 each see the lattice waveform of one pulse amplitude A:
 *   m(t) = S*(2*tau*(1 - exp(-t/tau)) - t),  S = g_m*A/10 ns,  g_m = 0.86, tau = 3.9 ns,
 * as measured at the comp2 pins of the whole circuit at tt with the 2.4 pF lattice (walk

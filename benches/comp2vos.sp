@@ -1,4 +1,7 @@
 comp2 block bench: input-referred offset of COMP2 alone, drawn and extracted
+* ----------------------------------------------------------------------------------------
+* comp2vos.sp -- offset of COMP2 alone, drawn and extracted
+* ----------------------------------------------------------------------------------------
 * COMP2 with ideal surroundings: m_p and m_n split around a fixed common mode of 0.836 V
 * (the front end's m common mode at tt, printed by the comp2 bench as cm_v), ofd = ofr = 0,
 * 20 uA drawn out of ib. vos_mv is the differential input at which c2 crosses avdd/2,

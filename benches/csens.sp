@@ -1,4 +1,7 @@
 fandcf walk sensitivity: walk 20 -> 600 mV against added capacitance at each back-end node
+* ----------------------------------------------------------------------------------------
+* csens.sp -- walk sensitivity to back-end wiring capacitance
+* ----------------------------------------------------------------------------------------
 * The design review, R13 and R24: wiring on COMP2's back-end nodes must not cost the walk its
 * margin.  The whole circuit as the walk bench runs it (nominal pins vth = 50 mV, vofs = 0,
 * one transient per amplitude from the operating point), at 20 and 600 mV: once as it is,

@@ -1,4 +1,7 @@
 fandcf drift: output edge at 100 mV, 0 C against 70 C, with its lattice and comparator parts
+* ----------------------------------------------------------------------------------------
+* drift.sp -- edge drift at 100 mV, 0 to 70 C
+* ----------------------------------------------------------------------------------------
 * edge = out's dvdd/2 crossing minus the input's 50 % crossing; lattice part = the same for
 * m's zero crossing at the COMP2 input; comparator part = the rest.  Both temperatures run
 * in this deck; the corner sets process and supply.

@@ -1,4 +1,7 @@
 fandcf headroom: operating-point listing of every analog MOS at idle and at +/-600 mV, judged by tools/headroom.tcl
+* ----------------------------------------------------------------------------------------
+* headroom.sp -- every analog MOS against the headroom rule
+* ----------------------------------------------------------------------------------------
 * The architecture's headroom rule (Budgets): every saturated device has Vds >= Vdsat + 50 mV
 * (|Vds|, |Vdsat| for PMOS) at ss_cold and ff_hot, with the input at 1.1 V +/- 300 mV; the
 * design review, R18, asks for this listing at ss_cold and ff_hot.

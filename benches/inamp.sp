@@ -1,4 +1,7 @@
 * inamp block bench: DC transfer, headroom, supply current and noise of cells/inamp.spice
+* ----------------------------------------------------------------------------------------
+* inamp.sp -- input stage: transfer, headroom, current, noise
+* ----------------------------------------------------------------------------------------
 * Prints: gain (small-signal G = d(o_p-o_n)/d(inp-inn) at 0), compression_pct
 * (100*(1 - G600/G), G600 = (o_p-o_n)/(inp-inn) at 600 mV), tail_v (tail node with
 * the gates at 1.4/0.8 V), ocm_v (output common mode at balance), idd_ma (avdd

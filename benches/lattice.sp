@@ -1,4 +1,7 @@
 * lattice bench: bias + inamp + diff + mix + comp2 driven like the top level, at 20 mV and 600 mV
+* ----------------------------------------------------------------------------------------
+* lattice.sp -- the chain bias to COMP2, 20 and 600 mV
+* ----------------------------------------------------------------------------------------
 * Two complete chains in one transient (one per amplitude, no shared node but the
 * supplies), each the real thing as in the top level (cells/fandcf.spice): its own bias
 * instance feeds inamp, diff and comp2, and COMP2 loads the mixer nodes with its own input

@@ -1,4 +1,7 @@
 mixer branch match bench: the two branches' resistances, one mismatch sample a run
+* ----------------------------------------------------------------------------------------
+* mixmatch.sp -- the mixer's two branches' match
+* ----------------------------------------------------------------------------------------
 * Branch A runs f_n -> m_p, branch B f_p -> m_n (two 750 ohm units each). Each branch gets
 * 0.1 V across it, far ends held by 0 V sources whose currents give the resistances;
 * match_pct = (R_A - R_B) / mean(R_A, R_B) x 100, signed.

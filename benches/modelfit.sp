@@ -1,4 +1,7 @@
 fandcf modelfit: the figures that set the Verilog-A model's card at the corner
+* ----------------------------------------------------------------------------------------
+* modelfit.sp -- the figures that set the model's card
+* ----------------------------------------------------------------------------------------
 * Read by tools/model_params.tcl, which turns them into model/params_CORNER.spice (each value
 * there names the figure below that it comes from).  Neighbours are real (the design review,
 * R23): the front end, lattice, COMP1 and andout are measured in the whole circuit, mix and

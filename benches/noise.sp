@@ -1,4 +1,7 @@
 fandcf noise: input-referred noise, 1 kHz to 1 GHz, at the input of COMP2's differential-to-single-ended stage
+* ----------------------------------------------------------------------------------------
+* noise.sp -- input-referred noise, 1 kHz to 1 GHz
+* ----------------------------------------------------------------------------------------
 * Output: v(e_p) - v(e_n) inside comp2, the input of its differential-to-single-ended stage
 * (the architecture's noise table; since COMP2's third cut that stage is the output OTA after
 * a fourth preamp, so stages 1..4 are all in the figure).  Input: one

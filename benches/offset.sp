@@ -1,4 +1,7 @@
 comp2 offset bench: input-referred offset of COMP2 alone, one mismatch sample a run
+* ----------------------------------------------------------------------------------------
+* offset.sp -- offset of COMP2 alone, one sample a run
+* ----------------------------------------------------------------------------------------
 * The differential input is swept around the front end's common mode, taken from a front
 * end (bias, inamp, diff, mix) at zero input at the corner, with ofd = ofr = 0 V; vos_mv
 * is the differential input (m_p - m_n) at which c2 crosses avdd/2, signed, in mV. A coarse

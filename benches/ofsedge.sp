@@ -1,4 +1,7 @@
 fandcf ofsedge: the transistors' edge at 20, 100 and 600 mV against the offset pin vofs
+* ----------------------------------------------------------------------------------------
+* ofsedge.sp -- edge against the offset pin
+* ----------------------------------------------------------------------------------------
 * The transistor points beside the model's edge-against-offset sweep (tools/model_sweeps.tcl,
 * the datasheet): vofs = -20, -10, +10, +20 mV (vofs = 0 is the walk bench's), the
 * threshold at its nominal 50 mV.  One transient per amplitude and pin value.  Edge = out's

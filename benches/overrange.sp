@@ -1,4 +1,7 @@
 fandcf overrange: pulses beyond the 600 mV range, one transient per amplitude
+* ----------------------------------------------------------------------------------------
+* overrange.sp -- pulses beyond the 600 mV range
+* ----------------------------------------------------------------------------------------
 * The datasheet's overrange run (milestone 3).  As the walk bench: one transient per
 * amplitude (the lattice remembers a pulse for ~25 ns: the design review, R10), 20 ns of
 * idle, a 10 ns edge, 30 ns top, 10 ns fall and 15 ns of tail, nominal pins (vth = 50 mV,

@@ -1,4 +1,7 @@
 fandcf pileup: a 600 mV pulse, then a 20 mV pulse 20, 30, 50 or 80 ns after its trailing edge (review finding R10)
+* ----------------------------------------------------------------------------------------
+* pileup.sp -- a 20 mV pulse after a 600 mV one
+* ----------------------------------------------------------------------------------------
 * Each side is the sum of two trapezoids (10 ns edges, 30 ns top): the first, of {a1} mV,
 * ends its trailing edge at 70 ns; the second, of 20 mV, starts {gap} ns later.  The run
 * with a1 = 0 is the lone 20 mV pulse.  tools/pileup.tcl compares the second pulse's edge

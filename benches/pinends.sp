@@ -1,4 +1,7 @@
 fandcf pinends: the pins at the ends of their ranges, edges at 20, 100 and 600 mV
+* ----------------------------------------------------------------------------------------
+* pinends.sp -- pins at the ends of their ranges
+* ----------------------------------------------------------------------------------------
 * The datasheet's pin-range run (milestone 3).  Cases, one pin moved at a time from the
 * nominal (vth = 50 mV, vofs = 0, ibias = 20 uA):
 *   1 nom     nominal

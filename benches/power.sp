@@ -1,4 +1,7 @@
 fandcf power: average power over 200 ns holding one 600 mV pulse, idle power, and each block's supply current at idle
+* ----------------------------------------------------------------------------------------
+* power.sp -- power with one pulse, idle power, block currents
+* ----------------------------------------------------------------------------------------
 * power_mw (the row's figure): both supplies' average over 0..200 ns, one 600 mV pulse at
 * 20 ns.  idle_mw: the larger of the averages before the pulse (5..19.5 ns) and after the
 * lattice has recovered (150..200 ns), both from this transient (COMP2 may idle in either

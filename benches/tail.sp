@@ -1,4 +1,7 @@
 fandcf tail: the inamp's tail node, least over a slow +/-600 mV input sweep and idle, whole circuit
+* ----------------------------------------------------------------------------------------
+* tail.sp -- the inamp's tail node over the input range
+* ----------------------------------------------------------------------------------------
 * The design review, R15: the inamp's common tail must keep 0.2 V (R3) wherever the input
 * goes, idle included, with the inamp fed by its own bias block as in the product; the tail
 * sits lowest near balance.  The whole circuit on the top-level fixture, 200 ns idle from

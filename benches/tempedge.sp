@@ -1,4 +1,7 @@
 fandcf tempedge: the transistors' edge at 20, 100 and 600 mV at 0, 35 and 70 C
+* ----------------------------------------------------------------------------------------
+* tempedge.sp -- edge at 0, 35 and 70 C
+* ----------------------------------------------------------------------------------------
 * The transistor points beside the model's edge-against-temperature sweep (tools/model_sweeps.tcl,
 * the datasheet).  One transient per amplitude and temperature (the lattice remembers a pulse);
 * the corner sets process and supply, this deck the temperature (allowed for a deck that runs

@@ -1,4 +1,7 @@
 fandcf trim: the die's offset trim on c2_mon at 27 C and 1.8 V, then the residual at OUT over 1.62/1.8/1.98 V x 0/27/70 C
+* ----------------------------------------------------------------------------------------
+* trim.sp -- offset trim on c2_mon, then the residual at OUT
+* ----------------------------------------------------------------------------------------
 * Each mismatch sample is one run (signoff draws it; alterparam and reset keep it).
 * The trim is the die's (README, "Using the IP"; the design review, R22): zero input, vth at
 * its lowest (-100 mV) so that COMP1 is held armed, vofs moved until c2_mon toggles, and held.

@@ -1,4 +1,7 @@
 fandcf walk: one transient per amplitude, waveforms measured by tools/walk.tcl
+* ----------------------------------------------------------------------------------------
+* walk.sp -- edge time against amplitude, one transient each
+* ----------------------------------------------------------------------------------------
 * One transient per amplitude (the lattice remembers a pulse for ~25 ns: review finding
 * R10), 20 ns of idle from the operating point, a 10 ns edge, 30 ns top, 10 ns fall and
 * 15 ns of tail.  Also written, for diagnosis: m at the COMP2 input and c1.

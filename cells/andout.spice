@@ -1,3 +1,6 @@
+* ----------------------------------------------------------------------------------------
+* andout.spice -- AND, c1 delay, output driver and monitors
+* ----------------------------------------------------------------------------------------
 * andout: output logic of fandcf, static CMOS on dvdd/dvss.
 * c1_d = c1 through an even chain of inverters whose delay matches COMP2's longer output
 * chain (R1): retune by the number of stages (keep it even) or their L.
@@ -29,9 +32,11 @@ XD2P c1_y c1_x dvdd dvdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.3 nf=1 ad=0.244 as=0
 XD2N c1_y c1_x dvss dvss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 * delay stage 3, a NAND with bg: bg low holds c1_d, and so out and c2_mon, low
 XD3P c1_z c1_y dvdd dvdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.3 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26
+* bg's pull-up, as wide as XD3P; L = 0.15: bg is static, no delay wanted
 XD3G c1_z bg dvdd dvdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26
 * stack of two at twice the inverter's width: same pull-down, c1_y on top (the late input)
 XD3N c1_z c1_y c1_s dvss sky130_fd_pr__nfet_01v8 w=0.84 l=0.3 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26
+* bg at the stack's foot, the same 0.84/0.3 as XD3N: two equal halves
 XD3B c1_s bg dvss dvss sky130_fd_pr__nfet_01v8 w=0.84 l=0.3 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26
 * delay stage 4: drives both NANDs' c1_d inputs
 XD4P c1_d c1_z dvdd dvdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.3 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26
@@ -66,8 +71,11 @@ XA3N out ab dvss dvss sky130_fd_pr__nfet_01v8 w=32 l=0.15 nf=4 ad=4.64 as=6.96 p
 * ---- monitors: two stages each, x5 taper into 0.1 pF ----
 * c1_mon input stage, a NAND with bg; c1 sees the same two gates as before
 XM1P m1x c1 dvdd dvdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* bg's pull-up, 1 um: static input, half of XM1P
 XM1G m1x bg dvdd dvdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* stack top on c1, 1 um as the old inverter's NMOS: c1's load unchanged
 XM1N m1x c1 m1s dvss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* stack foot on bg, 2 um: the stack pulls down near a lone 1 um NMOS
 XM1B m1s bg dvss dvss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * c1_mon output stage for 0.1 pF
 XM2P c1_mon m1x dvdd dvdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=11.2 ps=22.3

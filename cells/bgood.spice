@@ -7,6 +7,7 @@
 * The bias block clamps ib to avss until its core runs, then pushes ~1 uA into it.
 * 3 pF, two 1.5 pF plates: bg rises after the core current is within 10 % at every corner
 XC1 ib avss sky130_fd_pr__cap_mim_m3_1 w=27.32 l=27.32
+* second 1.5 pF plate, equal to XC1
 XC2 ib avss sky130_fd_pr__cap_mim_m3_1 w=27.32 l=27.32
 
 * ---- trip inverter with snap ----
@@ -21,12 +22,18 @@ XF ib gb avdd avdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.
 
 * ---- good, avdd domain ----
 * ga is the only net that crosses to dvdd, so ga at 0 V must read "not good"
+* weak pull-up, 0.84/0.5: ga rises only once gb is well down
 XT2P ga gb avdd avdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.244 as=0.244 pd=2.26 ps=2.26
+* strong pull-down, 0.84/0.15 against XT2P's L = 0.5: ga stays low while gb is mid-rail
 XT2N ga gb avss avss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 
 * ---- dvdd buffer ----
+* strong pull-up, 1.68/0.15: bgb high (not good) while ga is low or uncertain
 XB1P bgb ga dvdd dvdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
+* weak pull-down, 0.42/0.5: flips only once ga is well up
 XB1N bgb ga dvss dvss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* weak pull-up, 0.84/0.5: bg rises only once bgb is well down
 XB2P bg bgb dvdd dvdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.244 as=0.244 pd=2.26 ps=2.26
+* strong pull-down, 0.84/0.15: holds bg low while bgb is high or uncertain; bg drives four gates in andout
 XB2N bg bgb dvss dvss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 .ends bgood

@@ -1,4 +1,7 @@
-* bias -- fandcf's bias distribution (second cut).
+* ----------------------------------------------------------------------------------------
+* bias.spice -- bias currents: ibias mirrors and constant-gm core
+* ----------------------------------------------------------------------------------------
+* Bias distribution of fandcf (second cut).
 * ibias: 20 uA from the SoC into a diode-connected NMOS, mirrored 1:1 into PMOS sources
 *   ib_inamp, ib_diff (20 uA pushed into each NMOS block's diode), as in the first cut.
 * ib_comp1, ib_comp2: NMOS sinks pulling 20 uA (27 C, tt) out of each comparator's PMOS diode,

@@ -1,3 +1,6 @@
+* ----------------------------------------------------------------------------------------
+* comp1.spice -- leading-edge arming comparator
+* ----------------------------------------------------------------------------------------
 * comp1: COMP1, the leading-edge arming comparator of fandcf.
 * c1 = avdd when (f_p - f_n) > Gf*(thd - thr), Gf = gm(thd/thr pair)/gm(f pair) = 0.96, so a
 * threshold of vth/10 given on thd - thr is input-referred at the inp/inn pins (inamp and

@@ -1,3 +1,6 @@
+* ----------------------------------------------------------------------------------------
+* comp2.spice -- zero-crossing comparator on the lattice's sum
+* ----------------------------------------------------------------------------------------
 * comp2: COMP2 of fandcf, the zero-crossing comparator of the CFD sum m = m_p - m_n.
 * Four continuous-time preamps (pfet_01v8 pairs, res_high_po loads) and a symmetric OTA
 * whose output c2 is held at avdd/2 by a resistive divider; no latch, no hysteresis.

@@ -1,3 +1,6 @@
+* ----------------------------------------------------------------------------------------
+* diff.spice -- differentiator: NMOS followers and the lattice's MIM capacitors
+* ----------------------------------------------------------------------------------------
 * diff: fandcf differentiator. NMOS source followers f_p <- o_p, f_n <- o_n,
 * each 0.55 mA from a sink mirrored (x27.5) from the 20 uA that flows into ib;
 * MIM C = 2.4 pF (four 0.6 pF units per side) from f_p to m_p and f_n to m_n.

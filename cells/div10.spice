@@ -1,3 +1,6 @@
+* ----------------------------------------------------------------------------------------
+* div10.spice -- a pin divided by ten, low-passed
+* ----------------------------------------------------------------------------------------
 * div10: divide-by-ten of a trim or threshold pin (vofs -> ofd/ofr, vth -> thd/thr).
 * out = in/10 by a 9R:R res_high_po divider to avss, low-passed by a MIM capacitor.
 * ref is an equal-impedance filtered tap of avss: R in parallel with 9R (the same unit

@@ -1,4 +1,7 @@
-* fandcf -- differentiation constant-fraction discriminator, top level: instances only.
+* ----------------------------------------------------------------------------------------
+* fandcf.spice -- top level of the discriminator, instances only
+* ----------------------------------------------------------------------------------------
+* Differentiation constant-fraction discriminator, top level: instances only.
 * Ports as the architecture's port table.
 .subckt fandcf inp inn vth vofs ibias out c1_mon c2_mon avdd avss dvdd dvss
 xbias  ibias ib_inamp ib_diff ib_comp1 ib_comp2 ib_good avdd avss bias

@@ -1,3 +1,6 @@
+* ----------------------------------------------------------------------------------------
+* inamp.spice -- source-degenerated input stage
+* ----------------------------------------------------------------------------------------
 * inamp: fandcf input stage. Source-degenerated NMOS differential pair with
 * res_high_po loads: o_p - o_n = +G (inp - inn), G = 1.14 at tt (1.02..1.21 over
 * corners); output common mode avdd - 0.32 V. o_p rises with inp.

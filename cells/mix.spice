@@ -1,3 +1,6 @@
+* ----------------------------------------------------------------------------------------
+* mix.spice -- resistive summing mixer of the lattice
+* ----------------------------------------------------------------------------------------
 * mix: fandcf resistive summing mixer. R = 1.5 kohm res_high_po from f_n to
 * m_p and from f_p to m_n, each as two 750 ohm units in series: a matched
 * array of four separate instances (ABBA in layout). With diff's C = 2.4 pF,

@@ -89,13 +89,7 @@ proc powerup::measure {dir} {
 }
 
 proc powerup::main {argv} {
-    set dir [expr {[llength $argv] ? [lindex $argv 0] : [expr {[info exists ::env(SIGNOFF_DIR)] ? $::env(SIGNOFF_DIR) : {}}]}]
-    if {$dir eq {}} { puts stderr "powerup: no folder given"; return 1 }
-    if {[catch {measure $dir} res]} {
-        puts stderr "powerup: $res"
-        puts "powerup: no figure ($res)"
-        return 1
-    }
+    if {[walk::post_measure powerup powerup::measure $argv res]} { return 1 }
     foreach c [dict get $res cases] {
         set r [dict get $res $c]
         puts "out_edges_ramp_$c = [dict get $r out]"

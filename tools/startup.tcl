@@ -106,13 +106,7 @@ proc startup::at {t y tx} {
 
 proc startup::main {argv} {
     variable ramps
-    set dir [expr {[llength $argv] ? [lindex $argv 0] : [expr {[info exists ::env(SIGNOFF_DIR)] ? $::env(SIGNOFF_DIR) : {}}]}]
-    if {$dir eq {}} { puts stderr "startup: no folder given"; return 1 }
-    if {[catch {measure $dir} res]} {
-        puts stderr "startup: $res"
-        puts "startup: no figure ($res)"
-        return 1
-    }
+    if {[walk::post_measure startup startup::measure $argv res]} { return 1 }
     puts [format "ib_op_ua = %.3f" [expr {[dict get $res iop] * 1e6}]]
     foreach r $ramps {
         set m [dict get $res $r]

@@ -285,6 +285,22 @@ proc walk::main {argv} {
     return 0
 }
 
+# ---- a post script's measure on its run folder ----
+# The folder is the first argument, else signoff's SIGNOFF_DIR.  Sets resvar to cmd's result
+# and returns 0; on a missing folder or a failed measure prints "NAME: no figure" and
+# returns 1 (the power-up and startup scripts).
+proc walk::post_measure {name cmd argv resvar} {
+    upvar 1 $resvar res
+    set dir [expr {[llength $argv] ? [lindex $argv 0] : [expr {[info exists ::env(SIGNOFF_DIR)] ? $::env(SIGNOFF_DIR) : {}}]}]
+    if {$dir eq {}} { puts stderr "$name: no folder given"; return 1 }
+    if {[catch {uplevel 1 [list $cmd $dir]} res]} {
+        puts stderr "$name: $res"
+        puts "$name: no figure ($res)"
+        return 1
+    }
+    return 0
+}
+
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
     exit [walk::main $argv]
 }

@@ -152,3 +152,14 @@ cpu-table` restored, the datasheet runs' list) gave the same spec/values.csv to 
 digit, "41 passed, 0 failed" and SIGNOFF PASS for mix, comp2 and fandcf, in 24.3 minutes
 (1458 s) on 8 cores and 150.7 CPU-minutes by the CPU table it printed (at least 75 minutes on
 2 cores).
+
+Headroom at the locked corners that row `headroom_margin` does not run (`signoff sim
+signoff/fandcf.toml headroom --corner tt,ss_hot,fs_hot --samples 0`, the cells of commit
+dc70a02; the rule asks |Vds| - |Vdsat| ≥ 50 mV): tt 132.2 mV (COMP2's XN3, idle), met;
+ss_hot -80.3 mV (COMP2's fold cascode XK3 at +600 mV; COMP1's XT9 -10.9 mV there; COMP2's
+XN3 31.4 mV and XT1/XT1B 33.3 mV idle); fs_hot -23.7 mV (COMP2's XN3 idle; COMP1's XT9
+-17.8 mV at +600 mV; COMP2's output mirror XM7/XM8 12.7 mV idle). These are the design
+review's R25 cases, plus XM7/XM8 at fs_hot, which R25 does not name; "Release, part 2" adds
+fs_hot and the crossings to the row and mends them. Until then they gate nothing. The
+bias-good block adds no saturated analog device to these lists: its devices are logic, and
+its charge copy in the bias block idles at avdd once bg has risen.
