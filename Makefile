@@ -205,3 +205,24 @@ datasheet-plots: deps
 	gnuplot -e "datafile='$(DSDIR)/pileup.dat'; outfile='docs/ds_pileup.png'; commit='$(DSCOMMIT)'" tools/plot_ds_pileup.gp
 	v=$$(sed -n 's/^vth_eff_mv = //p' $(call DSSIM,comp1curve)/tt/post.log); test -n "$$v" || exit 1; \
 	gnuplot -e "datafile='$(call DSSIM,comp1curve)/tt/comp1curve.txt'; outfile='docs/ds_comp1walk.png'; commit='$(DSCOMMIT)'; vtheff='$$v'" tools/plot_ds_comp1.gp
+
+# ---- the crossings of the ranges, outside CI ----
+#   make crossings   each block's shortest bench at the crossings (crossings/crossings.toml adds
+#   them to the locked corners; fs_hot, once a crossing, is locked now), then the tables of
+#   tools/crossings.tcl into build/crossings.md and docs/review.md's generated section.  A
+#   figure missing from the tables fails the job after both are written.
+XCONFIG  := crossings/crossings.toml
+XCORNERS := $(shell awk '/^\[\[corner\]\]/ {c = 1; next} c && /^name *=/ {gsub(/"/, "", $$3); print $$3; c = 0}' $(XCONFIG)) fs_hot
+XBENCHES := walk headroom tail arming alpha comp2 comp1 inamp lattice bias power startup
+XDIR     := build/crossings
+XJOBS    ?= 8
+XRUN     ?= make crossings at commit $(shell git rev-parse --short HEAD)$(shell git diff --quiet HEAD -- cells layout benches tools signoff crossings || echo ' with uncommitted changes')
+
+.PHONY: crossings
+crossings: deps layout model
+	@mkdir -p build
+	-signoff sim -j $(XJOBS) $(XCONFIG) $(XBENCHES) --corner $(subst $(space),$(comma),$(XCORNERS)) --samples 0 --out $(XDIR) > build/crossings.log 2>&1; \
+	  echo "signoff sim exit $$? (build/crossings.log)"
+	tclsh tools/crossings.tcl $(XDIR) "$(XRUN)" $(XCORNERS) > build/crossings.md; s=$$?; \
+	  tclsh tools/review_section.tcl docs/review.md crossings build/crossings.md || exit 1; \
+	  cat build/crossings.md; exit $$s

@@ -124,10 +124,11 @@ XT5 t5 nb avss avss sky130_fd_pr__nfet_01v8 w=8 l=0.5 nf=2 ad=1.16 as=2.32 pd=8.
 XN5a o5a o4a t5 avss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * stage-5 pair, second device
 XN5b o5b o4b t5 avss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* load ~17.5 kOhm at 20 uA
-XR5a o5a avdd avss sky130_fd_pr__res_high_po w=0.35 l=16
+* load ~14 kOhm at 20 uA: the fully steered side stays 0.57 V under avdd, so the
+* decision pair's lower gate keeps the tail XT9 saturated (+600 mV in, fs_hot)
+XR5a o5a avdd avss sky130_fd_pr__res_high_po w=0.35 l=13
 * load, second device
-XR5b o5b avdd avss sky130_fd_pr__res_high_po w=0.35 l=16
+XR5b o5b avdd avss sky130_fd_pr__res_high_po w=0.35 l=13
 
 * ---- decision: NMOS pair into a PMOS mirror, replica stage, inverters ----
 * gb idles near avdd (o5a above o5b before the threshold) and falls when the input crosses it.

@@ -23,27 +23,29 @@
 * Junction areas from the kit's finger rule (0.29 um diffusion): ad = int((nf+1)/2)*W/nf*0.29.
 .subckt comp2 m_p m_n ofd ofr c2 ib avdd avss
 
-* ---- bias: 20 uA reference, PMOS mirror unit W/L = 30/1 per 20 uA ----
-* diode: unit 30/1 sets 0.67 uA/sq, Vdsat ~0.13 V in the tails (0.15 V at the first cuts'
-* 20/1 left the main tail XT1 33 mV over Vdsat at ss_cold: headroom rule); L = 1 for low CLM
-XPB ib ib avdd avdd sky130_fd_pr__pfet_01v8 w=30 l=1 nf=3 ad=5.8 as=5.8 pd=41.16 ps=41.16
+* ---- bias: 20 uA reference, PMOS mirror unit W/L = 30/0.5 per 20 uA ----
+* diode: unit 30/0.5 sets 0.33 uA/sq, Vdsat ~0.1 V in the tails; at 30/1 the main tail XT1
+* sat 17 mV under the headroom rule at ss_hot (1 mA at 70 C, m common mode 0.66 V).
+* 28.8, not 30: the tails sit at Vsd 0.2..0.5 V against the diode's ~1 V and lose ~4% at
+* L = 0.5 (channel-length modulation); a narrower diode gives their currents back
+XPB ib ib avdd avdd sky130_fd_pr__pfet_01v8 w=28.8 l=0.5 nf=3 ad=5.568 as=5.568 pd=39.78 ps=39.78
 
 * ---- stage 1: main pair, offset-injection pair, poly loads (1.53 mA) ----
-* main tail: 42 units = 0.84 mA nominal (0.79 at its Vsd ~0.28 V; Vsd 0.185 V, 56 mV over
-* Vdsat at ss_cold with the front end's 0.58 V common mode), in two halves;
-* twice the first cut: stage-1 noise power halves (it is most of comp2's noise)
-XT1 cs1 ib avdd avdd sky130_fd_pr__pfet_01v8 w=630 l=1 nf=42 ad=91.35 as=95.7 pd=642.18 ps=672.76
+* main tail: 42 units = 0.84 mA nominal, in two halves; Vsd - Vdsat 78 mV at ss_hot, the
+* least of the locked corners; twice the first cut: stage-1 noise power halves (it is most
+* of comp2's noise)
+XT1 cs1 ib avdd avdd sky130_fd_pr__pfet_01v8 w=630 l=0.5 nf=42 ad=91.35 as=95.7 pd=642.18 ps=672.76
 * main tail, second half (the kit's model bins stop below w = 1260 in one device)
-XT1B cs1 ib avdd avdd sky130_fd_pr__pfet_01v8 w=630 l=1 nf=42 ad=91.35 as=95.7 pd=642.18 ps=672.76
+XT1B cs1 ib avdd avdd sky130_fd_pr__pfet_01v8 w=630 l=0.5 nf=42 ad=91.35 as=95.7 pd=642.18 ps=672.76
 * main pair: WL = 40.5 um^2 each (sigma 0.92 mV/device), L = 0.15 for the lowest |Vth|;
 * 0.4 mA in W/L = 1800: moderate inversion, gm 5.5 mS (gm/Id ~14/V); width kept for C_in
 XM1 o1_n m_p cs1 cs1 sky130_fd_pr__pfet_01v8 w=270 l=0.15 nf=18 ad=39.15 as=43.5 pd=275.2 ps=305.8
 * main pair, second device (separate instance: own mismatch draw)
 XM2 o1_p m_n cs1 cs1 sky130_fd_pr__pfet_01v8 w=270 l=0.15 nf=18 ad=39.15 as=43.5 pd=275.2 ps=305.8
 * injection tail: 38 units = 0.76 mA (0.74 at Vsd ~0.8 V): k = gm_inj/gm_main ~ 0.9; two halves
-XT0 cs0 ib avdd avdd sky130_fd_pr__pfet_01v8 w=570 l=1 nf=38 ad=82.65 as=87 pd=581.02 ps=611.6
+XT0 cs0 ib avdd avdd sky130_fd_pr__pfet_01v8 w=570 l=0.5 nf=38 ad=82.65 as=87 pd=581.02 ps=611.6
 * injection tail, second half
-XT0B cs0 ib avdd avdd sky130_fd_pr__pfet_01v8 w=570 l=1 nf=38 ad=82.65 as=87 pd=581.02 ps=611.6
+XT0B cs0 ib avdd avdd sky130_fd_pr__pfet_01v8 w=570 l=0.5 nf=38 ad=82.65 as=87 pd=581.02 ps=611.6
 * injection pair: WL = 81 um^2 each; L = 0.3 (not 0.18 at W = 540) halves its width and
 * its drain capacitance on o1 (stage-1 pole); W/L = 900 at the main pair's current per
 * device keeps gm/Id alike (k 0.89..0.96 over corners); gates at ofd/ofr
@@ -65,7 +67,7 @@ XR2B o1_n avss avss sky130_fd_pr__res_high_po_5p73 l=13.61
 * ---- stage 2 (0.4 mA) ----
 * tail: 20 units = 0.4 mA (was 0.15): 2.7x the current against stage 2's own noise (the
 * largest comp2 term at ss_hot), at a third of the load R: a third of the o2 time constant
-XT2 cs2 ib avdd avdd sky130_fd_pr__pfet_01v8 w=600 l=1 nf=40 ad=87 as=91.35 pd=611.6 ps=642.18
+XT2 cs2 ib avdd avdd sky130_fd_pr__pfet_01v8 w=600 l=0.5 nf=40 ad=87 as=91.35 pd=611.6 ps=642.18
 * pair: W/L = 160/0.25 (40 um^2: 1.3 mV pair sigma, /A1 ~2.3 at the input) at 0.2 mA;
 * L = 0.25 cuts gds 4x against L = 0.15; ~0.3 pF on stage 1 (80 ps of delay, no walk)
 XM3 o2_n o1_p cs2 cs2 sky130_fd_pr__pfet_01v8 w=160 l=0.25 nf=16 ad=23.2 as=26.1 pd=164.6 ps=185.2
@@ -79,7 +81,7 @@ XR4 o2_n avss avss sky130_fd_pr__res_high_po_5p73 l=24.18
 
 * ---- stage 3 (0.25 mA), outputs d_p, d_n ----
 * tail: 12.5 units = 0.25 mA (was 0.15): a shorter d time constant at the same gain
-XT3 cs3 ib avdd avdd sky130_fd_pr__pfet_01v8 w=375 l=1 nf=25 ad=56.55 as=56.55 pd=397.54 ps=397.54
+XT3 cs3 ib avdd avdd sky130_fd_pr__pfet_01v8 w=375 l=0.5 nf=25 ad=56.55 as=56.55 pd=397.54 ps=397.54
 * pair: W/L = 40/0.25 (10 um^2: 2.6 mV pair sigma, /A1A2 ~6 at the input) at 0.125 mA
 XM5 d_n o2_p cs3 cs3 sky130_fd_pr__pfet_01v8 w=40 l=0.25 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
 * pair, second device
@@ -94,7 +96,7 @@ XR6 d_n avss avss sky130_fd_pr__res_high_po_2p85 l=19.31
 * A fourth resistive preamp: the back end's gain, not a high-impedance node, makes c2 move
 * fast at the 1 mV/ns crossing of a 20 mV pulse (the design review, R13).
 * tail: 4 units = 80 uA
-XT5 cs5 ib avdd avdd sky130_fd_pr__pfet_01v8 w=120 l=1 nf=8 ad=17.4 as=21.75 pd=122.32 ps=152.9
+XT5 cs5 ib avdd avdd sky130_fd_pr__pfet_01v8 w=120 l=0.5 nf=8 ad=17.4 as=21.75 pd=122.32 ps=152.9
 * pair: W/L = 24/0.2 at 40 uA (gm ~0.6 mS); its mismatch is divided by A1A2A3 ~15
 XM9 e_n d_p cs5 cs5 sky130_fd_pr__pfet_01v8 w=24 l=0.2 nf=2 ad=3.48 as=6.96 pd=24.58 ps=49.16
 * pair, second device
@@ -116,7 +118,7 @@ XR8 e_n avss avss sky130_fd_pr__res_high_po_0p69 l=14.2
 * Mirrors: L = 0.75 and 5 kOhm of source resistance (0.2 V) each keep the copy ratios
 * within ~2% of 2 over corners, where the drains sit at avdd/2 and the diodes at Vgs.
 * tail: 4 units = 80 uA (was 120: the gain now comes from stage 4)
-XT4 cs4 ib avdd avdd sky130_fd_pr__pfet_01v8 w=120 l=1 nf=8 ad=17.4 as=21.75 pd=122.32 ps=152.9
+XT4 cs4 ib avdd avdd sky130_fd_pr__pfet_01v8 w=120 l=0.5 nf=8 ad=17.4 as=21.75 pd=122.32 ps=152.9
 * pair: W/L = 24/0.2 at 40 uA; M8 takes e_p and carries more when m < 0 (pull-up side)
 XM7 xa e_n cs4 cs4 sky130_fd_pr__pfet_01v8 w=24 l=0.2 nf=2 ad=3.48 as=6.96 pd=24.58 ps=49.16
 * pair, second device (xb side)

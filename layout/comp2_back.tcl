@@ -340,7 +340,7 @@ proc b_draw {} {
     # one n-well, n-tap ring on avdd, a dummy finger at each end of each device (XT3's 25 fingers end on a drain column at
     # the right, so its only dummy is on the left), the real fingers' bottom pads on one ib line
     set tails {XT2 40 1 1 XT4 8 1 1 XT5 8 1 1 XT3 25 1 0}
-    set tL 1.0
+    set tL 0.5
     set tw 15
     set ty1 [expr {$b_yt - 9.5}]
     set ty2 [expr {$b_yt + 9.5}]
@@ -375,7 +375,8 @@ proc b_draw {} {
     foreach nm {XT2 XT3 XT5 XT4} k {s2 s3 s4 ot} net {cs2 cs3 cs5 cs4} y $b_chA {
         lassign [dict get $T $nm] dlo dhi
         set xp [dict get $b_P $k cx]
-        set xt [expr {min(max($xp, $dlo + 0.3), $dhi - 0.3)}]
+        # both landings (xt and xt + 0.5) inside the tail's drain bus
+        set xt [expr {min(max($xp, $dlo + 0.3), $dhi - 0.8)}]
         # two verticals side by side (1 um of metal3, two vias at each end): up to 0.4 mA
         set yr [expr {[dict get $b_P $k y2] - 0.25}]
         b_net $net $y [list [list $xt $tyd m2] [list [expr {$xt + 0.5}] $tyd m2] \

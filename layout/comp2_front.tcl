@@ -87,7 +87,7 @@ set yL [expr {$cy - 7.8025}]
 # tail rows, folded in one n-well at L = 1: the upper row XT1 XT1B, the lower row XT0 XPB XT0B,
 # both centred on the diode XPB, so each tail's two halves share its centroid; a dummy finger at
 # each end of each row, on avdd
-set Lt 1.0
+set Lt 0.5
 set yTb 22.5                     ;# lower row (XT0 XPB XT0B): cs0 next to the injection pair below
 set yTa [expr {$yTb + 17.5}]     ;# upper row (XT1 XT1B), room for an n-tap strip between the rows
 
@@ -105,14 +105,17 @@ set xmB [expr {$xmA - 2.5}]                          ;# m_n join (2.5 um off: le
 # ---- tail rows: names and finger counts (the end devices carry the row's dummy finger) ----
 set rowA {XT1 43 XT1B 43}
 set rowB {XT0 39 XPB 3 XT0B 39}
-proc f_roww {row} {
+proc f_roww {row {L ""}} {
     global Lt
+    if {$L eq ""} { set L $Lt }
     set t -0.6
-    foreach {nm n} $row { set t [expr {$t + 2 * [f_hw $n $Lt] + 0.6}] }
+    foreach {nm n} $row { set t [expr {$t + 2 * [f_hw $n $L] + 0.6}] }
     return $t
 }
+# the ring keeps the width of rows at L = 1: the pairs and the m joins below set the half's
+# width, and the tail buses reach over to the pair columns
 set trx2 [expr {$xe - 2.0}]
-set trx1 [expr {$trx2 - 2 * (0.5 + $rin) - [f_roww $rowA]}]
+set trx1 [expr {$trx2 - 2 * (0.5 + $rin) - max([f_roww $rowA], [f_roww $rowA 1.0])}]
 set xc [expr {($trx1 + $trx2) / 2.0}]               ;# the rows' axis: XPB's centre
 set try1 [expr {$yTb - 9.5}]
 set try2 [expr {$yTa + 9.5}]
@@ -124,8 +127,8 @@ set oy2 [expr {$try2 + 1.5}]
 
 # ================= tail rows =================
 # per device: columns on avdd, on its drain, and its fingers on ib (the rest are dummies)
-# XPB's fingers are 10 um (w = 30, nf = 3): it sits low, its gate pads in line with the tails'
-set tw_ {XT0 15 XT1 15 XPB 10 XT1B 15 XT0B 15}
+# XPB's fingers are 9.6 um (w = 28.8, nf = 3): it sits low, its gate pads in line with the tails'
+set tw_ {XT0 15 XT1 15 XPB 9.6 XT1B 15 XT0B 15}
 set tcx {}
 foreach {row yT} [list $rowA $yTa $rowB $yTb] {
     set yTav [expr {$yT + 5.0}]   ;# avdd bus, 2 um
@@ -186,6 +189,8 @@ foreach {row yT} [list $rowA $yTa $rowB $yTb] {
     }
     # buses across the row: avdd out to the pad column, the tail bus, ib
     rect metal2 [expr {$trx1 + 0.1}] [expr {$yTav - 1.0}] [expr {$ox2 - 0.5}] [expr {$yTav + 1.0}]
+    set xcol [expr {$row eq $rowA ? $cxM : $cxI}]
+    lappend xcs1 [expr {$xcol - 0.75}] [expr {$xcol + 0.75}]
     set xcs1 [lsort -real $xcs1]
     rect metal2 [lindex $xcs1 0] [expr {$yTcs - 0.75}] [lindex $xcs1 end] [expr {$yTcs + 0.75}]
     rect metal2 [expr {$trx1 + 1.0}] [expr {$yib - 0.25}] [expr {$ox2 - 1.0}] [expr {$yib + 0.25}]

@@ -14,22 +14,7 @@ package require csv
 lassign $argv csvfile runname
 if {$csvfile eq ""} { puts stderr "usage: results_table.tcl VALUES.CSV RUNNAME"; exit 2 }
 
-# [[spec]] blocks of a TOML file: name -> dict (about, max, min, unit, stretch, figure)
-proc specs {file} {
-    set f [open $file]; set text [read $f]; close $f
-    set out [dict create]
-    foreach block [lrange [split [string map {"\[\[spec\]\]" \x01} $text] \x01] 1 end] {
-        set block [lindex [split [string map {"\[\[" \x02 "\n\[" \x02} $block] \x02] 0]
-        set d [dict create stretch 0 unit ""]
-        foreach line [split $block \n] {
-            if {[regexp {^(name|about|unit|figure)\s*=\s*"(.*)"\s*$} $line -> k v]} { dict set d $k $v }
-            if {[regexp {^(max|min)\s*=\s*(\S+)} $line -> k v]} { dict set d $k $v }
-            if {[regexp {^stretch\s*=\s*true} $line]} { dict set d stretch 1 }
-        }
-        if {[dict exists $d name]} { dict set out [dict get $d name] $d }
-    }
-    return $out
-}
+source [file join [file dirname [info script]] specs.tcl]
 set rows [dict merge [specs signoff/fandcf.limits.toml] [specs signoff/fandcf.toml]]
 
 # the run's values: row -> list of {where value unit netlist}

@@ -126,3 +126,8 @@ One note a failure met while designing: symptom, cause, fix.  Newest at the end 
 - **The results table stopped on a row whose limit is 0.** Cause: the margin in percent divided by the limit (the power-up rows count edges, at most 0). Fix: a zero limit gets the margin alone.
 - **CI still took 29.7 minutes after the sweeps were cut.** Symptom: the clean-clone CI run of 7cdcb9d ended green in 1783 s on 8 cores (168 CPU-minutes), 17 s under the 30-minute budget. Cause: two waits in series with idle cores. The sign-off starts benches in the order of the rows, and comp2's bench (four minutes a corner) fed the last-but-power-up project row, so five comp2 runs held the spec check for three minutes on five cores; and the model bench ran its four transistor decks (modelfit, the walk, the two offset runs) one after another, 219 s at tt, which the dropped-MIM fault repeats as the faults check's longest item (236 s). Fix: the comp2 and csens rows lead the project rows; the model bench runs its four transistor decks at once and fits while nothing else of its own runs (127 s clean and 148 s faulted, `signoff sim signoff/fandcf.toml model --corner tt` in the working tree and in a patched copy; every figure equal to the serial run's).
 - **`make release` and `make cpu-table` were gone.** Symptom: both stood in the Makefile's list of jobs and in .PHONY, but make had no rule for either. Cause: a merge of a helper's branch (04dfcec) resolved a conflict in the .PHONY line by keeping both lines and dropping the two rules between them. Fix: both rules restored as first committed; `make cpu-table` now writes `docs/cpu.md` (generated, with the run it names), and the CPU table counts the model bench's own CPU figure, since that bench runs four ngspice at once.
+
+## Release, part 2: crossings and wire loads
+- **COMP1's decision tail XT9 out of saturation with +600 mV in.** Symptom: headroom margin -17.8 mV at fs_hot and -10.9 mV at ss_hot (the rule asks 50 mV). Cause: stage 5 steers its whole 40 uA into one 17.5 kOhm load, so that side falls 0.7 V under avdd; the decision pair's other side is starved by its mirror, so the pair's lower gate carries the tail, and the tail node sits one Vgs under that gate. Fix: stage-5 loads 14 kOhm (l = 13 um): the low side stays 0.57 V under avdd, XT9 70.0 mV at fs_hot and 75.2 mV at ss_hot (headroom bench); COMP1's delay and threshold move by under 1 % (comp1 bench, fs_hot and ss_hot).
+- **COMP2's stage-1 tail XT1 short of headroom at the hot and low-R corners.** Symptom: idle margin 33.3 mV at ss_hot, -17.8 mV at ss with R and C low at 0 C, -8.2 mV at sf 70 C. Cause: the tail's Vsd is avdd minus m's common mode minus the pair's Vsg, and at low R both the common mode (a smaller drop across the inamp's loads) and the tail's current (the comparator bias rises as R falls) go up. Fix: every COMP2 tail and the diode XPB at L = 0.5 in place of 1 (half the current density), XPB 28.8 um wide so the tails keep their currents: 77.5 mV at ss_hot; the two crossings stay short (16.0 and 35.5 mV) and are listed.
+- **COMP2's tail rows at L = 0.5 broke the drawing.** Symptom: LVS shorted cs1 to avss and left a tail drain open; after that, metal2 notches at a back-end tail's drain bus. Cause: the front's outer ring took its width from the tail rows, which shrank under the pairs and the m joins; in the back, a tail's drain bus shrank under the second of the two vertical links that land on it. Fix: the front's ring keeps the width of L = 1 rows and each tail bus reaches over to its pair's column; in the back the links land inside the drain bus.
