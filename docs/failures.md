@@ -126,3 +126,6 @@ One note a failure met while designing: symptom, cause, fix.  Newest at the end 
 - **The results table stopped on a row whose limit is 0.** Cause: the margin in percent divided by the limit (the power-up rows count edges, at most 0). Fix: a zero limit gets the margin alone.
 - **CI still took 29.7 minutes after the sweeps were cut.** Symptom: the clean-clone CI run of 7cdcb9d ended green in 1783 s on 8 cores (168 CPU-minutes), 17 s under the 30-minute budget. Cause: two waits in series with idle cores. The sign-off starts benches in the order of the rows, and comp2's bench (four minutes a corner) fed the last-but-power-up project row, so five comp2 runs held the spec check for three minutes on five cores; and the model bench ran its four transistor decks (modelfit, the walk, the two offset runs) one after another, 219 s at tt, which the dropped-MIM fault repeats as the faults check's longest item (236 s). Fix: the comp2 and csens rows lead the project rows; the model bench runs its four transistor decks at once and fits while nothing else of its own runs (127 s clean and 148 s faulted, `signoff sim signoff/fandcf.toml model --corner tt` in the working tree and in a patched copy; every figure equal to the serial run's).
 - **`make release` and `make cpu-table` were gone.** Symptom: both stood in the Makefile's list of jobs and in .PHONY, but make had no rule for either. Cause: a merge of a helper's branch (04dfcec) resolved a conflict in the .PHONY line by keeping both lines and dropping the two rules between them. Fix: both rules restored as first committed; `make cpu-table` now writes `docs/cpu.md` (generated, with the run it names), and the CPU table counts the model bench's own CPU figure, since that bench runs four ngspice at once.
+
+## Release, part 2
+- **COMP2's input capacitance ratio over 0.15 in the top level.** Symptom: the alpha bench (whole circuit at idle, route loads from the floorplan) reads 0.1562 at ss_hot, 0.1550 at fs_hot, 0.1520 at ff_hot and 0.1570 at ss_rclow_cold, where the comp2 bench had said 0.143 at ss_hot. Without the route loads the top level still reads 0.1518 at ss_hot. Cause: the comp2 bench biases its lone COMP2 from an ideal 20 uA, while the bias block gives it 27.1 uA at ss_hot (8.7 fF more input capacitance), and it leaves out the mixer's own 6.2 fF at m and the 9.3 fF m route. Fix: not made. The lattice re-scaled (MIM units 18.19 um, mixer units 669 ohm) reads 0.1398 at the worst corner in a scratch run (the floorplan, section 6).
