@@ -128,4 +128,4 @@ One note a failure met while designing: symptom, cause, fix.  Newest at the end 
 - **`make release` and `make cpu-table` were gone.** Symptom: both stood in the Makefile's list of jobs and in .PHONY, but make had no rule for either. Cause: a merge of a helper's branch (04dfcec) resolved a conflict in the .PHONY line by keeping both lines and dropping the two rules between them. Fix: both rules restored as first committed; `make cpu-table` now writes `docs/cpu.md` (generated, with the run it names), and the CPU table counts the model bench's own CPU figure, since that bench runs four ngspice at once.
 
 ## Release, part 2
-- **COMP2's input capacitance ratio over 0.15 in the top level.** Symptom: the alpha bench (whole circuit at idle, route loads from the floorplan) reads 0.1562 at ss_hot, 0.1550 at fs_hot, 0.1520 at ff_hot and 0.1570 at ss_rclow_cold, where the comp2 bench had said 0.143 at ss_hot. Without the route loads the top level still reads 0.1518 at ss_hot. Cause: the comp2 bench biases its lone COMP2 from an ideal 20 uA, while the bias block gives it 27.1 uA at ss_hot (8.7 fF more input capacitance), and it leaves out the mixer's own 6.2 fF at m and the 9.3 fF m route. Fix: not made. The lattice re-scaled (MIM units 18.19 um, mixer units 669 ohm) reads 0.1398 at the worst corner in a scratch run (the floorplan, section 6).
+- **COMP2's input capacitance ratio over 0.15 in the top level.** Symptom: the alpha bench (whole circuit at idle, route loads from the floorplan) reads 0.1562 at ss_hot, 0.1550 at fs_hot, 0.1520 at ff_hot and 0.1570 at ss_rclow_cold, where the comp2 bench had said 0.143 at ss_hot. Without the route loads the top level still reads 0.1518 at ss_hot. Cause: the comp2 bench biases its lone COMP2 from an ideal 20 uA, while the bias block gives it 27.1 uA at ss_hot (8.6 fF more input capacitance), and it leaves out the mixer's own 6.2 fF at m and the 9.3 fF m route. Fix: not made. The lattice re-scaled (MIM units 18.19 um, mixer units 669 ohm) reads 0.1398 at the worst corner in a scratch run (the floorplan, section 6).
