@@ -43,14 +43,16 @@ plate strap come on top. COMP2's MOS factor applies to short and long channels a
 the blocks with long-channel mirrors (bias, the diff's sinks) come out larger than they will
 be drawn, which lengthens their routes.
 
-The layout factors and outlines are as follows (run F). Coordinates are the lower-left
-corners.
+The layout factors are as follows (run F).
 
 | Factor | Value | From |
 |---|---|---|
 | MOS | 7.28 | COMP2's outline less its resistors |
 | Resistor | 3.22 | the mixer's outline |
 | MIM | 1.30 | stated |
+
+The outlines and their places are given in the following table (run F). Coordinates are
+the lower-left corners.
 
 | Block | Source | MOS W x L, um2 | Resistors, um2 | MIM, um2 | Outline, um | x, um | y, um |
 |---|---|---|---|---|---|---|---|
@@ -178,21 +180,32 @@ for two reasons. It leaves out the mixer's 6.2 fF at m, and it biases its COMP2 
 ideal 20 uA, while the bias block gives COMP2 27.1 uA at ss_hot. With an ideal 20 uA in the
 top level at ss_hot, Cx falls from 318.5 to 309.8 fF on the p side (run V).
 
-## 5. Walk with the route loads
+## 5. Other rows with the route loads
 
 The walk (walk bench, mixer and COMP2 extracted) with and without the loads is given in the
 following table.
 
-| Netlist | tt, ps | fs_hot, ps | Run |
-|---|---|---|---|
-| no route loads, c2 at 20 fF | 191.0 | 507.8 | W0 |
-| route loads, c2 at 2.1 fF | 193.2 | 491.8 | W |
-| route loads, c2 kept at 20 fF | 190.9 | 508.8 | W20 |
+| Netlist | tt, ps | ss_cold, ps | ss_hot, ps | ff_hot, ps | fs_hot, ps | Runs |
+|---|---|---|---|---|---|---|
+| no route loads, c2 at 20 fF | 191.0 | 326.9 | 248.0 | 146.3 | 507.8 | W0, and the CI run of 15d144a for ss_cold, ss_hot and ff_hot |
+| route loads, c2 at 2.1 fF | 193.2 | 334.2 | 239.3 | 133.5 | 491.8 | W |
+| route loads, c2 kept at 20 fF | 190.9 | | | | 508.8 | W20 |
 
-The loads other than c2 move the walk by 1 ps or less, and delay m's crossing and every
-edge by about 10 ps at tt. The c2 load from the floorplan is 18 fF smaller than the old
-guess, which moves every edge about 135 ps earlier at tt and takes 17 ps off the walk at
-fs_hot.
+The loads other than c2 move the walk at tt and fs_hot by 1 ps or less, and delay m's
+crossing and every edge by about 10 ps at tt. The c2 load from the floorplan is 18 fF
+smaller than the old guess, which moves every edge about 135 ps earlier at tt and takes
+17 ps off the walk at fs_hot.
+
+The other rows that were re-run with the loads are given in the following table, against
+the CI run of 15d144a. Each is met.
+
+| Row | Limit | Without loads | With loads (run O) |
+|---|---|---|---|
+| noise | at most 400 uV | 338.2 tt, 319.6 ss_cold, 355.1 ss_hot | 341.3 tt, 322.7 ss_cold, 358.4 ss_hot |
+| power | at most 12 mW | 11.08 tt | 11.08 tt |
+| arm_margin | at least 0.5 ns | 1.45 fs_hot (least) | 1.299 fs_hot (least) |
+| c2_ready | at least 0.2 ns | 0.428 ff_hot (least) | 0.522 ff_hot (least) |
+| arm_no_runt, arm_edge | exactly 1 | 1 at every corner | 1 at every corner |
 
 ## 6. Holding alpha
 
@@ -227,10 +240,11 @@ other block from its schematic, unless it says otherwise.
 | X | Magic (`extract`, `ext2spice`) on 100 um met2 wires 0.3 um wide, alone and in pairs 0.3 and 0.6 um apart, scratch cells | the kit's `sky130A.magicrc` |
 | A | `signoff sim signoff/fandcf.toml alpha --corner tt,ss_cold,ss_hot,ff_hot,fs_hot`, and ss_rclow_cold through the crossings' configuration (which includes `signoff/fandcf.toml`) | commit 5b4859c |
 | A0 | as A | commit 5b4859c with `cells/fandcf.spice` of d7eb5f5 (no route loads, c2 at 20 fF) |
-| V | scratch copies of run A0's tt deck and of run A0's ss_hot deck, run with the run folder's own start-up file | as A0, with the changes of section 4 |
-| W | `signoff sim signoff/fandcf.toml walk --corner tt,fs_hot` | commit 5b4859c |
-| W0 | as W | commit d7eb5f5 |
-| W20 | as W | commit 5b4859c with `croute_c2` at 20 fF |
+| V | scratch copies of run A0's tt and ss_hot decks, run by ngspice with the run folder's own start-up file | as A0, with the changes of section 4 |
+| W | `signoff sim signoff/fandcf.toml walk --corner tt,fs_hot`, then `--corner ss_cold,ss_hot,ff_hot` | commit 5b4859c |
+| W0 | `signoff sim signoff/fandcf.toml walk --corner tt,fs_hot` | commit d7eb5f5 |
+| W20 | `signoff sim signoff/fandcf.toml walk --corner tt,fs_hot` | commit 5b4859c with `croute_c2` at 20 fF |
+| O | `signoff sim signoff/fandcf.toml` with the benches noise and power at tt, noise at ss_cold and ss_hot, arming at the five locked corners | commit 5b4859c |
 | C2 | `signoff sim signoff/fandcf.toml comp2 --corner tt` | commit 5b4859c (the comp2 bench's cells are those of d7eb5f5) |
-| R | alpha as A, walk as W, lattice at ss_hot | commit 5b4859c with the MIM units at 18.19 um and the mixer's units at l = 10.515 um in `cells/diff.spice`, `cells/mix.spice` and `layout/mix.tcl`, then `make layout` |
-| P | `signoff sim ... alpha --corner ss_rclow_cold --schematic` | commit 5b4859c every block from its schematic, with XM1 and XM2 at 270 um and at 255 um (nf 17) |
+| R | alpha as A, the walk at tt and fs_hot, the lattice bench at ss_hot | commit 5b4859c with the MIM units at 18.19 um and the mixer's units at l = 10.515 um in `cells/diff.spice`, `cells/mix.spice` and `layout/mix.tcl`, then `make layout` |
+| P | alpha at ss_rclow_cold as A, with `--schematic` | commit 5b4859c, every block from its schematic, with XM1 and XM2 at 270 um and at 255 um (nf 17) |
