@@ -8,8 +8,8 @@ Every other block is an estimate from its device areas. Each net between blocks 
 estimated, marked route load in the top level (`cells/fandcf.spice`) until the whole IP is
 drawn.
 
-The tables of sections 2 and 3 and the netlist lines of the route loads are printed by
-`tclsh tools/floorplan.tcl` (after `make layout`, which builds the two GDS files). The same
+The tables of sections 2 and 3 come from `tclsh tools/floorplan.tcl` (after `make layout`,
+which builds the two GDS files), which also prints the netlist lines of the route loads. The same
 script with `-plot build/floorplan/blocks.dat` writes the data from which
 `tools/plot_floorplan.gp` draws the picture below. Every figure of this document names its
 run, and the runs are listed in section 7.
