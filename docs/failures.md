@@ -131,3 +131,4 @@ One note a failure met while designing: symptom, cause, fix.  Newest at the end 
 - **COMP1's decision tail XT9 out of saturation with +600 mV in.** Symptom: headroom margin -17.8 mV at fs_hot and -10.9 mV at ss_hot (the rule asks 50 mV). Cause: stage 5 steers its whole 40 uA into one 17.5 kOhm load, so that side falls 0.7 V under avdd; the decision pair's other side is starved by its mirror, so the pair's lower gate carries the tail, and the tail node sits one Vgs under that gate. Fix: stage-5 loads 14 kOhm (l = 13 um): the low side stays 0.57 V under avdd, XT9 70.0 mV at fs_hot and 75.2 mV at ss_hot (headroom bench); COMP1's delay and threshold move by under 1 % (comp1 bench, fs_hot and ss_hot).
 - **COMP2's stage-1 tail XT1 short of headroom at the hot and low-R corners.** Symptom: idle margin 33.3 mV at ss_hot, -17.8 mV at ss with R and C low at 0 C, -8.2 mV at sf 70 C. Cause: the tail's Vsd is avdd minus m's common mode minus the pair's Vsg, and at low R both the common mode (a smaller drop across the inamp's loads) and the tail's current (the comparator bias rises as R falls) go up. Fix: every COMP2 tail and the diode XPB at L = 0.5 in place of 1 (half the current density), XPB 28.8 um wide so the tails keep their currents: 77.5 mV at ss_hot; the two crossings stay short (16.0 and 35.5 mV) and are listed.
 - **COMP2's tail rows at L = 0.5 broke the drawing.** Symptom: LVS shorted cs1 to avss and left a tail drain open; after that, metal2 notches at a back-end tail's drain bus. Cause: the front's outer ring took its width from the tail rows, which shrank under the pairs and the m joins; in the back, a tail's drain bus shrank under the second of the two vertical links that land on it. Fix: the front's ring keeps the width of L = 1 rows and each tail bus reaches over to its pair's column; in the back the links land inside the drain bus.
+- **COMP2's input capacitance ratio over 0.15 in the top level.** Symptom: the alpha bench (whole circuit at idle, route loads from the floorplan) reads 0.1562 at ss_hot, 0.1550 at fs_hot, 0.1520 at ff_hot and 0.1570 at ss_rclow_cold, where the comp2 bench had said 0.143 at ss_hot. Without the route loads the top level still reads 0.1518 at ss_hot. Cause: the comp2 bench biases its lone COMP2 from an ideal 20 uA, while the bias block gives it 27.1 uA at ss_hot (8.6 fF more input capacitance), and it leaves out the mixer's own 6.2 fF at m and the 9.3 fF m route. Fix: not made. The lattice re-scaled (MIM units 18.19 um, mixer units 669 ohm) reads 0.1398 at the worst corner in a scratch run (the floorplan, section 6).
