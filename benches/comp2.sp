@@ -12,7 +12,7 @@ comp2 bench: in-circuit delay against pulse amplitude (walk), offset, k, current
 * the circuit. comp2_walk_ps is the spread of the five delays.
 * A sixth copy gives the systematic offset and k by DC sweeps, a seventh C_in by AC.
 * alpha = C_in / C (the design review, R12 and R21): C is the lattice's real capacitor at
-* the corner, four cap_mim_m3_1 units of 17.17 um square a side, as the lattice bench
+* the corner, four cap_mim_m3_1 units of 18.19 um square a side, as the lattice bench
 * computes it; C_in is COMP2's input capacitance a side with its drawn gate straps, since
 * COMP2 is simulated from its extracted layout (the schematic-era 30 fF strap estimate is gone).
 * Common mode: (m_p + m_n)/2 of a front end (bias, inamp, diff, mix) at zero input at the
@@ -46,7 +46,7 @@ bn mn 0 v = v(cm) - 0.5*(time > {t0} ? {s}*(2*{tau}*(1 - exp(-(time - {t0})/{tau
 .ends lat
 
 * the lattice C at the corner
-.param cmim={4*sw_cap_mim_ca*(17.17+sw_cap_mim_dw*1e6)*(17.17+sw_cap_mim_dw*1e6)}
+.param cmim={4*sw_cap_mim_ca*(18.19+sw_cap_mim_dw*1e6)*(18.19+sw_cap_mim_dw*1e6)}
 .csparam cmimv = {cmim}
 vdd avdd 0 {vdd}
 vofr ofr 0 0

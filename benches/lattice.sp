@@ -20,8 +20,8 @@
 *   tstar_20_edge_ns, tstar_600_edge_ns  the same measured from the edge start t0
 *   walk_lattice_ps  tstar_600 - tstar_20 (the lattice's own walk, COMP2's input capacitance included)
 *   lobe_20_mv   peak of m = m_p - m_n in the 20 mV pulse
-*   c_lattice_pf the lattice C a side at the corner: 4 MIM units of 17.17 um square as drawn in
-*                cells/diff.spice, by the kit's formula 4*sw_cap_mim_ca*(17.17+sw_cap_mim_dw*1e6)^2
+*   c_lattice_pf the lattice C a side at the corner: 4 MIM units of 18.19 um square as drawn in
+*                cells/diff.spice, by the kit's formula 4*sw_cap_mim_ca*(18.19+sw_cap_mim_dw*1e6)^2
 *                (alpha = C_in/C is the comp2 bench's figure)
 *   f_delay_ns   (f_p - f_n) 50 % crossing after the input's 50 % crossing (20 mV)
 *   fcm_v        f common mode (f_p + f_n)/2 before the pulse
@@ -36,8 +36,8 @@
 
 .param vcm=1.1 t0=5n tr=10n
 .param a1=0.02 a2=0.6
-* lattice C as drawn in cells/diff.spice: 4 MIM units of 17.17 um square, kit formula and corner
-.param cmim={4*sw_cap_mim_ca*(17.17+sw_cap_mim_dw*1e6)*(17.17+sw_cap_mim_dw*1e6)}
+* lattice C as drawn in cells/diff.spice: 4 MIM units of 18.19 um square, kit formula and corner
+.param cmim={4*sw_cap_mim_ca*(18.19+sw_cap_mim_dw*1e6)*(18.19+sw_cap_mim_dw*1e6)}
 * carries the lattice C (in pF) into the control block as a node voltage
 vclat kclat 0 {cmim*1e12}
 

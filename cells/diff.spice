@@ -3,12 +3,12 @@
 * ----------------------------------------------------------------------------------------
 * diff: fandcf differentiator. NMOS source followers f_p <- o_p, f_n <- o_n,
 * each 0.55 mA from a sink mirrored (x27.5) from the 20 uA that flows into ib;
-* MIM C = 2.4 pF (four 0.6 pF units per side) from f_p to m_p and f_n to m_n.
+* MIM C = 2.7 pF (four 0.67 pF units per side) from f_p to m_p and f_n to m_n.
 * With the mixer's R (cells/mix.spice) this is the all-pass lattice
 * m = f (s tau - 1)/(s tau + 1), tau ~ 3.6 ns.
 * Followers: nfet_01v8 with body tied to source (own p-well), no body effect,
-* gain ~0.96; R_o = 1/gm ~ 101 ohm, 2 R_o C = 0.49 ns <= 0.2 tau = 0.73 ns at tt (R2);
-* gm >= 9.27 mS at every corner (ss_hot least: 2 R_o C = 0.46 ns <= 0.2 tau = 0.56 ns).
+* gain ~0.96; R_o = 1/gm ~ 101 ohm; 2 R_o C / 0.2 tau (R2) is 0.74 at tt and 0.90 at
+* ss_hot, the most of the locked corners (lattice bench, r2_ratio).
 * Second cut, for noise: above ~500 MHz a follower's output impedance rises from
 * 1/gm toward the inamp's R_L (zero at 1/(R_L C_gs)), and its own and its sink's noise
 * currents rise with it. Minimum L (0.15, was 0.3) halves C_gs per gm: followers
@@ -39,23 +39,23 @@ XMFP avdd o_p f_p f_p sky130_fd_pr__nfet_01v8 w=240 l=0.15 nf=24 ad=34.8 as=37.7
 * follower n: same as p (separate instance)
 XMFN avdd o_n f_n f_n sky130_fd_pr__nfet_01v8 w=240 l=0.15 nf=24 ad=34.8 as=37.7 pd=246.96 ps=267.54
 
-* lattice C, p side: 4 x 0.6 pF (2 fF/um2 x 17.17+0.15 squared); 2.4 pF rather than 2 pF so that COMP2's input
-* capacitance with its drawn gate straps stays under 0.15 of C (R21); top plate (c0) on the high-impedance m node,
+* lattice C, p side: 4 x 0.67 pF (2 fF/um2 x 18.19+0.15 squared); 2.7 pF so that COMP2's input, the
+* mixer and the m route stay under 0.15 of C in the top level (alpha bench; R21, R27); top plate (c0) on the high-impedance m node,
 * bottom plate (met3) on the low-impedance follower output; units for a common-centroid array
-XCP1 m_p f_p sky130_fd_pr__cap_mim_m3_1 w=17.17 l=17.17
+XCP1 m_p f_p sky130_fd_pr__cap_mim_m3_1 w=18.19 l=18.19
 * lattice C, p side, unit 2
-XCP2 m_p f_p sky130_fd_pr__cap_mim_m3_1 w=17.17 l=17.17
+XCP2 m_p f_p sky130_fd_pr__cap_mim_m3_1 w=18.19 l=18.19
 * lattice C, p side, unit 3
-XCP3 m_p f_p sky130_fd_pr__cap_mim_m3_1 w=17.17 l=17.17
+XCP3 m_p f_p sky130_fd_pr__cap_mim_m3_1 w=18.19 l=18.19
 * lattice C, p side, unit 4
-XCP4 m_p f_p sky130_fd_pr__cap_mim_m3_1 w=17.17 l=17.17
+XCP4 m_p f_p sky130_fd_pr__cap_mim_m3_1 w=18.19 l=18.19
 * lattice C, n side, unit 1: same as p
-XCN1 m_n f_n sky130_fd_pr__cap_mim_m3_1 w=17.17 l=17.17
+XCN1 m_n f_n sky130_fd_pr__cap_mim_m3_1 w=18.19 l=18.19
 * lattice C, n side, unit 2
-XCN2 m_n f_n sky130_fd_pr__cap_mim_m3_1 w=17.17 l=17.17
+XCN2 m_n f_n sky130_fd_pr__cap_mim_m3_1 w=18.19 l=18.19
 * lattice C, n side, unit 3
-XCN3 m_n f_n sky130_fd_pr__cap_mim_m3_1 w=17.17 l=17.17
+XCN3 m_n f_n sky130_fd_pr__cap_mim_m3_1 w=18.19 l=18.19
 * lattice C, n side, unit 4
-XCN4 m_n f_n sky130_fd_pr__cap_mim_m3_1 w=17.17 l=17.17
+XCN4 m_n f_n sky130_fd_pr__cap_mim_m3_1 w=18.19 l=18.19
 
 .ends diff

@@ -1,4 +1,4 @@
-# layout/mix.tcl -- the mixer's layout: four 750 ohm res_high_po units (5.73 x 11.945 um) in
+# layout/mix.tcl -- the mixer's layout: four 669 ohm res_high_po units (5.73 x 10.515 um) in
 # one row, A1 B1 B2 A2 (ABBA: both branches share one centroid, so a linear gradient of sheet
 # resistance cancels between them), with a dummy unit at each end so that every active unit
 # sees a neighbour on both sides, all in a substrate-tap ring on avss.
@@ -11,7 +11,7 @@ file mkdir build/layout
 cd build/layout
 cellname rename (UNNAMED) mix
 
-set l 11.945
+set l 10.515
 # pitch 6.73 um: 1 um between unit bodies, clear of the kit's implant spacing rules
 set pitch 6.73
 # terminal pads: metal1 from l/2 to l/2 + 2 um beyond the body's centre line, both ends
