@@ -226,3 +226,11 @@ crossings: deps layout model
 	tclsh tools/crossings.tcl $(XDIR) "$(XRUN)" $(XCORNERS) > build/crossings.md; s=$$?; \
 	  tclsh tools/review_section.tcl docs/review.md crossings build/crossings.md || exit 1; \
 	  cat build/crossings.md; exit $$s
+
+# ---- floorplan: block outlines from the drawn blocks and the cells' device areas, the
+# estimated route loads (cells/routes.spice, generated) and the picture docs/floorplan.png
+.PHONY: floorplan
+floorplan: deps layout
+	tclsh tools/floorplan.tcl -plot build/floorplan/plot.dat -routes cells/routes.spice > build/floorplan.txt
+	gnuplot -e "datafile='build/floorplan/plot.dat'; outfile='docs/floorplan.png'" tools/plot_floorplan.gp
+	cat build/floorplan.txt

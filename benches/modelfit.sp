@@ -64,7 +64,8 @@ i2 ib2 0 20u
 * its offset pin ofd (ofr at avss as in the top level at vofs = 0) carries the kofs measurement
 vof2 of2 0 dc 0
 x2 mp2 mn2 of2 0 c22 ib2 avdd2 0 comp2
-cr2 c22 0 20f
+* c2's route load alone, as in the top level
+xr2 0 0 0 0 0 0 0 c22 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 routes
 xa2 dvdd2 c22 dvdd2 o22 m12 m22 dvdd2 0 andout
 co2 o22 0 0.5p
 cm12 m12 0 0.1p

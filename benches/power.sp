@@ -31,8 +31,9 @@ xcomp1 f_p f_n thd thr c1 ib_comp1 a_comp1 avss comp1
 xcomp2 m_p m_n ofd ofr c2 ib_comp2 a_comp2 avss comp2
 xgood  ib_good bg a_good avss d_good dvss bgood
 xand   c1 c2 bg out c1_mon c2_mon d_and dvss andout
-* the estimated c2 route, as in cells/fandcf.spice (no DC current; kept so the copy is the same)
-cc2route c2 avss 20f
+* the estimated route loads, as in cells/fandcf.spice (no DC current; kept so the copy is the same)
+xroutes o_p o_n f_p f_n m_p m_n c1 c2 thd thr ofd ofr ib_inamp ib_diff ib_comp1 ib_comp2 ib_good
++ bg out c1_mon c2_mon avss dvss routes
 .ends fandcf_pm
 vpa pa 0 {vdd}
 vpd pd 0 {dvdd}

@@ -37,7 +37,8 @@ xcomp1 f_p f_n thd thr c1 ib_comp1 avdd avss comp1
 xcomp2 m_p m_n ofd ofr c2 ib_comp2 avdd avss comp2
 xgood  ib_good bg avdd avss dvdd dvss bgood
 xand   c1 c2 bg out c1_mon c2_mon dvdd dvss andout
-cc2route c2 avss 20f
+xroutes o_p o_n f_p f_n m_p m_n c1 c2 thd thr ofd ofr ib_inamp ib_diff ib_comp1 ib_comp2 ib_good
++ bg out c1_mon c2_mon avss dvss routes
 .ends fandcf_su
 
 xdut inp inn vth vofs ibias out c1_mon c2_mon avdd 0 dvdd 0 fandcf_su
