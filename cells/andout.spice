@@ -13,6 +13,8 @@
 * AND chain's P/N ratio, tapered for 0.1 pF: c2_mon shows c2 while COMP1 is armed (c1_d
 * high), and its toggle point on c2 is the AND's own (the design review, R16, R22).  At idle
 * c1_d is low: both NAND stacks are open and no gate conducts a crowbar current (R14).
+* c2's DC load is here: a scaled copy of the NAND's c2 input with gate and drain on c2, so
+* COMP2's current output rests on this gate's own toggle point at every skew (R26).
 * All devices L = 0.15 um: the kit's pfet_01v8 |Vth| grows to ~1 V at longer L.
 * Ports: c1 c2 (inputs, rail to rail from the comparators), bg (bias good, dvdd logic), out,
 * c1_mon, c2_mon (outputs, dvdd/dvss), dvdd, dvss.
@@ -46,8 +48,8 @@ XD4N c1_d c1_z dvss dvss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 nf=1 ad=0.122 as=0
 * ---- NAND2: nd = not(c1_d and c2) ----
 * pull-up on c1_d, 2x minimum: equal rise strength to the 2-high NMOS stack
 XNP1 nd c1_d dvdd dvdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* pull-up on c2, 4 um: puts the gate's toggle point on c2 within -60..+10 mV of dvdd/2
-* over corners (-80..-40 mV at 2 um), where COMP2 holds c2 at balance
+* pull-up on c2, 4 um: the toggle point sits 38 mV under dvdd/2 at tt (-64..+62 mV over
+* the locked corners); the c2 replica below copies this ratio, so c2 rests there too
 XNP2 nd c2 dvdd dvdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * stack top on c2 (the late, timing input): only nd is left to discharge when c2 rises; 2x for the stack
 XNN2 nd c2 nx dvss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -104,4 +106,25 @@ XM5N m2b m2a dvss dvss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 p
 XM6P c2_mon m2b dvdd dvdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 nf=2 ad=2.32 as=4.64 pd=16.6 ps=33.2
 * its NMOS half
 XM6N c2_mon m2b dvss dvss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=1 ad=2.32 as=2.32 pd=16.6 ps=16.6
+
+* ---- c2 replica: COMP2's load, a copy of the NAND's c2 input ----
+* Every device of the NAND scaled to 0.21 of its width and split into two L = 0.15 units in
+* series: it keeps the NAND's short-channel thresholds and P/N ratio, so its self-biased
+* point stays within -25..+70 mV of the NAND's toggle point while that moves over 250 mV
+* across the corners. With COMP2's gain into its ~17 kOhm (tt) to ~90 kOhm (ss_cold), the
+* AND trips within 0.03 mV of m = 0 at the locked corners and the skewed crossings; an avdd/2 divider in COMP2 left it at
+* -0.29 mV at fs_hot, the walk's worst corner. It draws 3.7 uA at tt. Its PMOS drain on c2 sits in a dvdd well: with dvdd down and avdd
+* up, COMP2's pull-up (at most twice its 80 uA tail) flows into dvdd through that junction.
+* PMOS, upper unit (the NAND's XNP2, gate c2)
+XRP1 rp1 c2 dvdd dvdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
+* PMOS, lower unit, drain on c2
+XRP2 c2 c2 rp1 dvdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
+* NMOS on c2, upper unit (the NAND's XNN2, stack top)
+XRN1 c2 c2 rt1 dvss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+* lower unit
+XRN2 rt1 c2 rt2 dvss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+* NMOS on dvdd, upper unit (the NAND's XNN1, c1_d high while it decides)
+XRB1 rt2 dvdd rb1 dvss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+* lower unit
+XRB2 rb1 dvdd dvss dvss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 .ends andout

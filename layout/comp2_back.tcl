@@ -1,5 +1,5 @@
-# layout/comp2_back.tcl -- COMP2's back: stages 2..4, the output OTA, its mirrors and the
-# c2 divider, with their tails. Sourced by layout/comp2.tcl after layout/common.tcl; paints
+# layout/comp2_back.tcl -- COMP2's back: stages 2..4, the output OTA and its mirrors, with
+# their tails. Sourced by layout/comp2.tcl after layout/common.tcl; paints
 # flat into the current edit cell at absolute coordinates (um), wholly at x >= 8 but for the
 # interface pads (metal3, left edge at x = 6): avdd, avss, ib, o1_p, o1_n.
 # Floor plan, top to bottom:
@@ -11,11 +11,11 @@
 #   channel B      metal2 tracks, one a net, reached by metal3 verticals from above and below
 #   bottom row     loads of stages 2..4 (stage 4's raised into the channel, right under
 #                  stage 4), the mirrors' source resistors, the NMOS mirrors,
-#                  XT3R/XT9A/XT9B, the divider; each group in a p-tap ring on avss
+#                  XT3R/XT9A/XT9B; each group in a p-tap ring on avss
 # The pairs, the tails, XP3/XP9 and XK3 are drawn with their columns' metal1 over half the
 # finger width (60% in the tails), the diffusion contacts and local interconnect over all
 # of it: less coupling between neighbouring drain and source columns.
-# c2's drains sit at the right end (XP9, XN9, XRU/XRD) with its pin on the right edge.
+# c2's drains sit at the right end (XP9, XN9) with its pin on the right edge.
 # Words of this file (b_ prefix); the rest are layout/common.tcl's.
 
 # ---- placement variables ----
@@ -29,6 +29,7 @@ set b_ybot 10.5      ;# top edge of the bottom row's rings
 set b_yg3 21.5       ;# top edge of stage 4's load ring (raised under stage 4, see g3)
 set b_ypb 28.5       ;# bottom edge of XP3's and XP9's rings
 set b_rp69 2.0       ;# pitch of 0.69 um resistor units (1.31 um between bodies)
+set b_nL 0.5         ;# length of the NMOS mirrors
 
 # ---- record of metal3 verticals and metal2 tracks, checked for clashes at the end ----
 set b_m3 {}
@@ -268,8 +269,9 @@ proc b_rcy {l} {
 
 # x of device i's left (0) and right (1) columns
 proc b_nc {i s} {
-    global b_xd0
-    return [expr {$b_xd0 + 2.0 * $i + ($s ? 0.52 : -0.52)}]
+    global b_xd0 b_nL
+    set h [expr {[pitch $b_nL] / 2.0}]
+    return [expr {$b_xd0 + 2.0 * $i + ($s ? $h : -$h)}]
 }
 
 # resistor row k's unit i: centre x; y of its top end's inner edge + d; of its bottom's - d
@@ -296,7 +298,7 @@ proc b_p {k key} {
 # The drawing, in one proc so that its working variables stay local; it leaves b_pads (each
 # interface pad: net, y1, y2) and b_bbox (x1 y1 x2 y2 of the outer ring) for comp2.tcl.
 proc b_draw {} {
-    global b_x0 b_gap b_yt b_ytop b_chA b_chB b_ybot b_yg3 b_ypb b_pdm b_pdb b_rp69 b_G b_P b_xd0 b_m3 b_m2 b_pads b_bbox
+    global b_x0 b_gap b_yt b_ytop b_chA b_chB b_ybot b_yg3 b_ypb b_pdm b_pdb b_rp69 b_nL b_G b_P b_xd0 b_m3 b_m2 b_pads b_bbox
     # ---- pairs row: stage 2, stage 3, stage 4, OTA (left to right, in signal order) ----
     # Stage 2: XM3 (A: gate o1_p, drain o2_n) / XM4 (B: gate o1_n, drain o2_p), 8 units a side
     # (16 fingers of 10 um) as ABBA x 4: both centroids on the device's centre.
@@ -400,8 +402,8 @@ proc b_draw {} {
     foreach {k names gen wr l p keep top} [list \
             g1 {XR4d XR4 XR3 XR3d} sky130_fd_pr__res_high_po_5p73 5.73 24.18 6.73 {} $b_ybot \
             g2 {XR6d XR6 XR5 XR5d} sky130_fd_pr__res_high_po_2p85 2.85 19.31 3.85 {} $b_ybot \
-            g3 {XR8d XR8 XR7 XR7d} sky130_fd_pr__res_high_po_0p69 0.69 14.2 $b_rp69 {} $b_yg3 \
-            g4 {XSd1 XS9A XS2 XS1 XS3 XS9B XSd2} sky130_fd_pr__res_high_po_0p69 0.69 9.5 $b_rp69 {} $b_ybot] {
+            g3 {XR8d XR8 XR7 XR7d} sky130_fd_pr__res_high_po_0p69 0.69 16 $b_rp69 {} $b_yg3 \
+            g4 {XSd1 XS9A XS2 XS1 XS3 XS9B XSd2} sky130_fd_pr__res_high_po_0p69 0.69 7.2 $b_rp69 {} $b_ybot] {
         set cyr [g [expr {$top - 1.5 - 2.08 - $l / 2.0}]]
         set r [b_resrow $names $gen $wr $l [expr {$x + $wr / 2.0}] $cyr $p $keep]
         dict set b_G $k $r
@@ -410,16 +412,16 @@ proc b_draw {} {
 
     # ---- XT3R / XT9A / XT9B (avdd to t3 / t9): D T9A T3R T9B D, T3R on the centroid of T9A+T9B.
     # Their bottom ends (avdd) share one metal1 strip, leaving on metal3 beside T9B.
-    set r [b_resrow {XTd1 XT9A XT3R XT9B XTd2} sky130_fd_pr__res_high_po_0p69 0.69 9.5 [expr {$x + 0.345}] [b_rcy 9.5] $b_rp69 {1 2 3}]
+    set r [b_resrow {XTd1 XT9A XT3R XT9B XTd2} sky130_fd_pr__res_high_po_0p69 0.69 7.4 [expr {$x + 0.345}] [b_rcy 7.4] $b_rp69 {1 2 3}]
     dict set b_G g5 $r
     set x [expr {[lindex $r 4] + $b_gap}]
 
     # ---- NMOS mirrors, one p-tap ring on avss: row 1 D XN9a XN1 XN9b D (XN9's two fingers
     # either side of XN1: common centroid), row 2 D XN2 XN3 D (one finger each: centroids
-    # 2 um apart) and the cascode XK3 (4 fingers of 6 um) beside XN3, sharing n3.
-    # Exits on metal3 at the left (s9 s1 xa s2 s3 xb) and right (c2 pg cs4).
+    # 2 um apart) and the cascode XK3 (6 fingers of 6 um) beside XN3, sharing n3.
+    # Exits on metal3 at the left (s9 s1 xa s2 s3 xb) and right (c2 pg cs5).
     set nx1 $x
-    set nL 0.75
+    set nL $b_nL
     set xe {}
     for {set i 0} {$i < 6} {incr i} { lappend xe [expr {$nx1 + 1.0 + $i}] }
     set b_xd0 [expr {$nx1 + 7.5}]
@@ -452,11 +454,11 @@ proc b_draw {} {
     v1 [expr {$b_xd0 + 4.0}] $ysa
     rect metal2 [expr {[lindex $xe 2] - 0.2}] [expr {$ysa - 0.25}] [expr {$b_xd0 + 4.0}] [expr {$ysa + 0.25}]
     # c2: XN9A's right and XN9B's left columns; s9: their outer columns; s1: XN1's left column
-    set xk [expr {$b_xd0 + 8.3}]
-    set xv [expr {$xk + 1.51}]
+    set xk [expr {$b_xd0 + 8.6}]
+    set xv [expr {$xk + 2.0}]
     set xc2 [expr {$xv + 1.2}]
     set xpg [expr {$xv + 2.2}]
-    set xcs4 [expr {$xv + 3.2}]
+    set xcs5 [expr {$xv + 3.2}]
     set nx2 [expr {$xv + 4.2}]
     foreach {yy cols xa xb} [list \
             [expr {$cy1 + 1.5}] [list [b_nc 1 1] [b_nc 3 0]] [b_nc 1 1] $xc2 \
@@ -471,23 +473,23 @@ proc b_draw {} {
     set ysb [expr {$cy2 + 3.34}]
     v1 [expr {$b_xd0 + 2.0}] $ysb
     rect metal2 [expr {[lindex $xe 5] - 0.2}] [expr {$ysb - 0.25}] [expr {$b_xd0 + 2.0}] [expr {$ysb + 0.25}]
-    # XK3: nfet_01v8, 4 fingers of 6 um (24 um), source n3 (columns 0 2 4), drain pg (1 3),
-    # gate cs4: its top and bottom gate strips joined at xv
-    dev XK3 sky130_fd_pr__nfet_01v8 $xk $cy2 {w 6 l 0.15 nf 4 guard 0 viasrc 50 viadrn 50}
-    set kt [gatestrip n $xk $cy2 6 4 0.15 1]
-    set kb [gatestrip n $xk $cy2 6 4 0.15 -1]
-    rect metal1 [fingx $xk 4 0.15 3] [expr {$kt - 0.18}] [expr {$xv + 0.15}] [expr {$kt + 0.18}]
-    rect metal1 [fingx $xk 4 0.15 2] [expr {$kb - 0.18}] [expr {$xv + 0.15}] [expr {$kb + 0.18}]
+    # XK3: nfet_01v8, 6 fingers of 6 um (36 um), source n3 (columns 0 2 4 6), drain pg (1 3 5),
+    # gate cs5: its top and bottom gate strips joined at xv
+    dev XK3 sky130_fd_pr__nfet_01v8 $xk $cy2 {w 6 l 0.15 nf 6 guard 0 viasrc 50 viadrn 50}
+    set kt [gatestrip n $xk $cy2 6 6 0.15 1]
+    set kb [gatestrip n $xk $cy2 6 6 0.15 -1]
+    rect metal1 [fingx $xk 6 0.15 5] [expr {$kt - 0.18}] [expr {$xv + 0.15}] [expr {$kt + 0.18}]
+    rect metal1 [fingx $xk 6 0.15 4] [expr {$kb - 0.18}] [expr {$xv + 0.15}] [expr {$kb + 0.18}]
     rect metal1 [expr {$xv - 0.15}] [expr {$kb - 0.18}] [expr {$xv + 0.15}] [expr {$kt + 0.18}]
     v1 $xv $cy2
-    rect metal2 [expr {$xv - 0.2}] [expr {$cy2 - 0.25}] [expr {$xcs4 + 0.2}] [expr {$cy2 + 0.25}]
+    rect metal2 [expr {$xv - 0.2}] [expr {$cy2 - 0.25}] [expr {$xcs5 + 0.2}] [expr {$cy2 + 0.25}]
     # n3: XN3's left column to XK3's sources; pg: XK3's drains; s3: XN3's right; s2: XN2's left
     set yn3 [expr {$cy2 + 1.5}]
-    rect metal2 [expr {[b_nc 2 0] - 0.2}] [expr {$yn3 - 0.25}] [expr {[colx $xk 4 0.15 4] + 0.2}] [expr {$yn3 + 0.25}]
-    foreach c [list [b_nc 2 0] [colx $xk 4 0.15 0] [colx $xk 4 0.15 2] [colx $xk 4 0.15 4]] { v1 $c $yn3 }
+    rect metal2 [expr {[b_nc 2 0] - 0.2}] [expr {$yn3 - 0.25}] [expr {[colx $xk 6 0.15 6] + 0.2}] [expr {$yn3 + 0.25}]
+    foreach c [list [b_nc 2 0] [colx $xk 6 0.15 0] [colx $xk 6 0.15 2] [colx $xk 6 0.15 4] [colx $xk 6 0.15 6]] { v1 $c $yn3 }
     netlabel n3 metal2 [expr {[b_nc 3 0]}] [expr {$yn3 - 0.25}] [expr {[b_nc 3 1]}] [expr {$yn3 + 0.25}]
     foreach {yy cols xa xb} [list \
-            [expr {$cy2 - 1.5}] [list [colx $xk 4 0.15 1] [colx $xk 4 0.15 3]] [colx $xk 4 0.15 1] $xpg \
+            [expr {$cy2 - 1.5}] [list [colx $xk 6 0.15 1] [colx $xk 6 0.15 3] [colx $xk 6 0.15 5]] [colx $xk 6 0.15 1] $xpg \
             [expr {$cy2 + 0.5}] [list [b_nc 2 1]] [lindex $xe 4] [b_nc 2 1] \
             [expr {$cy2 - 0.5}] [list [b_nc 1 0]] [lindex $xe 3] [b_nc 1 0]] {
         rect metal2 [expr {$xa - 0.2}] [expr {$yy - 0.25}] [expr {$xb + 0.2}] [expr {$yy + 0.25}]
@@ -496,13 +498,8 @@ proc b_draw {} {
     tapring p $nx1 $ny1 $nx2 $ny2
     set x [expr {$nx2 + $b_gap}]
 
-    # ---- the divider XRD (c2 to avss) / XRU (c2 to avdd): D RD RU D, at the right end next to
-    # the NMOS mirrors (XN9) and under XP9, their c2 ends adjacent on top
-    set r [b_resrow {XRDd XRD XRU XRUd} sky130_fd_pr__res_high_po_0p69 0.69 52 [expr {$x + 0.345}] [b_rcy 52] $b_rp69 {2}]
-    dict set b_G g6 $r
-
-    # XP3 and XP9 at the right end of the pairs row, over the divider and the NMOS mirrors (c2's
-    # drains close together), their rings' bottoms at the top of channel B
+    # XP3 and XP9 at the right end of the pairs row, over the NMOS mirrors (c2's drains close
+    # together), their rings' bottoms at the top of channel B
     set cyp [g [expr {$b_ypb + 6.215 / 2.0 + 0.565 + $b_pdb}]]
     # (XP9's gate leaves at p9xl = c0 - 1: placed so that it falls on the mirrors' pg exit)
     set cx9 [g [expr {$xpg + 1.0 + 10 * [pitch 0.75] / 2.0}]]
@@ -518,7 +515,7 @@ proc b_draw {} {
     rect metal2 [expr {$p3xl - 0.25}] [expr {$p3sy - 0.25}] [expr {$p3xl + 0.25}] [expr {$p3yd + 0.25}]
     rect metal2 [expr {$p3xl - 0.25}] [expr {$p3yd - 0.25}] [expr {$p3c0 + 2 * [pitch 0.75]}] [expr {$p3yd + 0.25}]
     v2 $p3xl $p3yd
-    # XP9: gate (pg) leaves on the left, drain (c2) on the right, towards the divider and the pin
+    # XP9: gate (pg) leaves on the left, drain (c2) on the right, towards the pin
     set p9xl [expr {$p9c0 - 1.0}]
     set p9xr [expr {$p9cn + 1.0}]
     rect metal2 [expr {$p9cn - 2 * [pitch 0.75]}] [expr {$p9yd - 0.25}] [expr {$p9xr + 0.25}] [expr {$p9yd + 0.25}]
@@ -536,14 +533,9 @@ proc b_draw {} {
     # T9A T3R T9B bottoms (avdd)
     set xav5 [expr {[b_rx g5 3] + 1.0}]
     rect metal1 [expr {[b_rx g5 1] - 0.295}] [b_rb g5 1.2] [expr {$xav5 + 0.2}] [b_rb g5 0.7]
-    # RD (1) and RU (2) tops (c2) on metal1; RU's bottom (avdd) jogs right on metal2
-    rect metal1 [expr {[b_rx g6 1] - 0.295}] [b_rt g6 0.5] [expr {[b_rx g6 2] + 0.295}] [b_rt g6 1.5]
-    set xav6 [expr {[b_rx g6 2] + 1.0}]
-    v1 [b_rx g6 2] [b_rb g6 1.0]
-    rect metal2 [expr {[b_rx g6 2] - 0.2}] [b_rb g6 1.25] [expr {$xav6 + 0.25}] [b_rb g6 0.75]
 
     # ---- channel B: one metal2 track a net, 1 um apart from b_chB down, in this order; c2's
-    # the lowest, closest to XN9's and the divider's ends (XP9's drain comes down to it);
+    # the lowest, closest to XN9's drains (XP9's drain comes down to it);
     # e_n's and e_p's tracks are only the short hops from stage 4 down to its loads (e_n
     # from the gap between stage 4 and the OTA, e_p from stage 4's right exit)
     set nets [list \
@@ -555,16 +547,16 @@ proc b_draw {} {
         e_p  [list [list [b_p s4 xr2] [b_p s4 ydB] m3] [list [b_rx g3 2] [b_rt g3 1.0] m1]] \
         xa   [list [list [b_p ot xr2] [b_p ot ydB] m3] [list [lindex $xe 2] $ysa m2]] \
         xb   [list [list [b_p ot xl2] [b_p ot ydA] m3] [list [lindex $xe 5] $ysb m2]] \
-        cs4  [list [list [expr {[b_p ot cx] + 1.0}] [expr {[b_p ot y1] + 0.25}] m1] [list $xcs4 $cy2 m2]] \
+        cs5  [list [list [expr {[b_p s4 cx] + 1.0}] [expr {[b_p s4 y1] + 0.25}] m1] [list $xcs5 $cy2 m2]] \
         pg   [list [list $p3xl $p3yd m3] [list $p9xl $p9sy m3] [list $xpg [expr {$cy2 - 1.5}] m2]] \
         t3   [list [list [expr {$p3cn + 1.0}] [expr {$p3y1 + 0.25}] m1] [list [b_rx g5 2] [b_rt g5 0.5] m1]] \
         t9   [list [list $cx9 [expr {$p9y1 + 0.25}] m1] [list [b_rx g5 1] [b_rt g5 1.5] m2]] \
-        avdd [list [list [expr {[b_p ot x2] + 1.0}] [expr {$ty1 + 0.25}] m1] [list $xav5 [b_rb g5 0.95] m1] [list $xav6 [b_rb g6 1.0] m2]] \
+        avdd [list [list [expr {[b_p ot x2] + 1.0}] [expr {$ty1 + 0.25}] m1] [list $xav5 [b_rb g5 0.95] m1]] \
         s9   [list [list [b_rx g4 1] [b_rt g4 1.5] m2] [list [lindex $xe 0] [expr {$cy1 + 0.5}] m2]] \
         s1   [list [list [b_rx g4 3] [b_rt g4 0.5] m1] [list [lindex $xe 1] [expr {$cy1 - 0.5}] m2]] \
         s2   [list [list [b_rx g4 2] [b_rt g4 0.5] m1] [list [lindex $xe 3] [expr {$cy2 - 0.5}] m2]] \
         s3   [list [list [b_rx g4 4] [b_rt g4 0.5] m1] [list [lindex $xe 4] [expr {$cy2 + 0.5}] m2]] \
-        c2   [list [list $p9xr $p9yd m3] [list $xc2 [expr {$cy1 + 1.5}] m2] [list [b_rx g6 1] [b_rt g6 1.0] m1]]]
+        c2   [list [list $p9xr $p9yd m3] [list $xc2 [expr {$cy1 + 1.5}] m2]]]
     set y $b_chB
     set Y {}
     foreach {net terms} $nets {
@@ -582,18 +574,16 @@ proc b_draw {} {
     # same avss: their currents reach the strap from either side, alike), and a 1.55 um metal2
     # bus over the ring's bottom side from the straps to the avss pad at the bottom left
     # (the loads' return current, ~0.9 mA)
-    set ox2 [expr {max($tx2, $p9x2, [lindex [dict get $b_G g6] 4]) + 1.5}]
-    set oy1 [expr {min([lindex [dict get $b_G g6] 5], [lindex [dict get $b_G g1] 5], $ny1) - 1.5}]
+    set ox2 [expr {max($tx2, $p9x2) + 1.5}]
+    set oy1 [expr {min([lindex [dict get $b_G g1] 5], $ny1) - 1.5}]
     set oy2 [expr {$ty2 + 1.5}]
     tapring p 8.0 $oy1 $ox2 $oy2
-    foreach k {g1 g2 g3 g4 g5 g6} {
+    foreach k {g1 g2 g3 g4 g5} {
         lassign [dict get $b_G $k] xs yt yb x1 x2 y1 y2
         set xm [g [expr {($x1 + $x2) / 2.0}]]
         rect metal1 [expr {$xm - 0.25}] [expr {$oy1 + 0.25}] [expr {$xm + 0.25}] [expr {$y1 + 0.25}]
-        if {$k ne "g6"} {
-            v1 $xm [expr {$oy1 + 0.35}]
-            set xss $xm
-        }
+        v1 $xm [expr {$oy1 + 0.35}]
+        set xss $xm
     }
     set yss [expr {$oy1 + 1.0}]
     rect metal2 8.3 [expr {$oy1 + 0.1}] [expr {$xss + 0.3}] [expr {$oy1 + 1.65}]
