@@ -20,7 +20,7 @@
 * Resistors at the kit's drawn widths only (0.69, 2.85, 5.73 um; R17), written as the kit's fixed-width
 * sky130_fd_pr__res_high_po_0p69 / _2p85 / _5p73 (the generic resistor at that w), the class that
 * Magic extracts from the drawn units (layout/comp2.tcl).
-* Current: ~2.44 mA at tt (stage 1 1.53, stages 2-3 0.63, stage 4 0.08, OTA 0.2).
+* Current: ~2.41 mA at tt (stage 1 1.53, stages 2-3 0.63, stage 4 0.08, OTA 0.15).
 * Junction areas from the kit's finger rule (0.29 um diffusion): ad = int((nf+1)/2)*W/nf*0.29.
 .subckt comp2 m_p m_n ofd ofr c2 ib avdd avss
 
@@ -100,13 +100,12 @@ XT5 cs5 ib avdd avdd sky130_fd_pr__pfet_01v8 w=120 l=1 nf=8 ad=17.4 as=21.75 pd=
 XM9 e_n d_p cs5 cs5 sky130_fd_pr__pfet_01v8 w=24 l=0.2 nf=2 ad=3.48 as=6.96 pd=24.58 ps=49.16
 * pair, second device
 XM10 e_p d_n cs5 cs5 sky130_fd_pr__pfet_01v8 w=24 l=0.2 nf=2 ad=3.48 as=6.96 pd=24.58 ps=49.16
-* load: 40 uA x 8.1 kOhm = 0.31 V CM, 20 mV over d's, for the OTA pair's headroom over
-* xa and xb (XM7/XM8 at fs_hot); gain ~5, tau ~0.3 ns
-XR7 e_p avss avss sky130_fd_pr__res_high_po_0p69 l=16
+* load: 40 uA x 7.2 kOhm = 0.29 V CM (the OTA tail's headroom, as d); gain ~4, tau ~0.25 ns
+XR7 e_p avss avss sky130_fd_pr__res_high_po_0p69 l=14.2
 * load, second device
-XR8 e_n avss avss sky130_fd_pr__res_high_po_0p69 l=16
+XR8 e_n avss avss sky130_fd_pr__res_high_po_0p69 l=14.2
 
-* ---- output stage: symmetric OTA, current output on c2 (80 uA tail, 80 uA out) ----
+* ---- output stage: symmetric OTA, current output on c2 (60 uA tail, 60 uA out) ----
 * Each side of the pair feeds an NMOS diode; the side that conducts more when m < 0 (xb)
 * is folded through an NMOS copy and a PMOS diode into the pull-up XP9, the other side (xa)
 * into the pull-down XN9. Both copy the tail's half current x2, so the output stage's
@@ -114,53 +113,56 @@ XR8 e_n avss avss sky130_fd_pr__res_high_po_0p69 l=16
 * pull on c2 is the whole tail x2.
 * c2 has no load here. andout's replica of its NAND holds it at that gate's threshold
 * when pull-up = pull-down (no reference node to move, R18), and its small-signal
-* resistance (~15 kOhm at tt, ~30 kOhm at ss_cold) lets the whole tail x2 swing c2 to the
+* resistance (~17 kOhm at tt, ~90 kOhm at ss_cold) lets the whole tail x2 swing c2 to the
 * rails on every edge. The AND's trip point referred to m lies within -0.03..+0.03 mV
 * over the corners (it was -0.29..+0.10 mV with an avdd/2 divider here).
-* Mirrors: L = 0.5 and 3.9 kOhm of source resistance (0.15 V) each keep the copy ratios
-* near 2 over corners; L = 0.75 with 5 kOhm left XN3 under the headroom rule at fs_hot.
-* tail: 4 units = 80 uA (was 120: the gain now comes from stage 4)
-XT4 cs4 ib avdd avdd sky130_fd_pr__pfet_01v8 w=120 l=1 nf=8 ad=17.4 as=21.75 pd=122.32 ps=152.9
-* pair: W/L = 24/0.2 at 40 uA; M8 takes e_p and carries more when m < 0 (pull-up side)
+* Mirrors: L = 0.75 and 5 kOhm of source resistance (0.2 V) each keep the copy ratios
+* within ~2% of 2 over corners, where the drains sit at avdd/2 and the diodes at Vgs.
+* tail: 3 units = 60 uA. At 80 uA XN3 sat 24 mV under its Vdsat at fs_hot idle and XM7/XM8
+* 13 mV over theirs (headroom rule); 60 uA gives both and XK3 their 50 mV with no resistor
+* or length changed in the mirrors, and a slower large-signal edge that costs less walk.
+XT4 cs4 ib avdd avdd sky130_fd_pr__pfet_01v8 w=90 l=1 nf=6 ad=13.05 as=17.4 pd=91.74 ps=122.32
+* pair: W/L = 24/0.2 at 30 uA; M8 takes e_p and carries more when m < 0 (pull-up side)
 XM7 xa e_n cs4 cs4 sky130_fd_pr__pfet_01v8 w=24 l=0.2 nf=2 ad=3.48 as=6.96 pd=24.58 ps=49.16
 * pair, second device (xb side)
 XM8 xb e_p cs4 cs4 sky130_fd_pr__pfet_01v8 w=24 l=0.2 nf=2 ad=3.48 as=6.96 pd=24.58 ps=49.16
-* diode, pull-down side: lvt 6/0.5 at 40 uA (xa ~0.83 V at tt with its source resistor)
-XN1 xa xa s1 avss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
-* its source resistor, 3.9 kOhm (0.15 V): degeneration, the copies' ratio set by resistors
-XS1 s1 avss avss sky130_fd_pr__res_high_po_0p69 l=7.2
+* diode, pull-down side: lvt 6/0.75 at 30 uA (xa ~0.8 V with its source resistor)
+XN1 xa xa s1 avss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.75 ad=1.74 as=1.74 pd=12.58 ps=12.58
+* its source resistor, 5 kOhm (0.2 V): degeneration, the copies' ratio set by resistors
+XS1 s1 avss avss sky130_fd_pr__res_high_po_0p69 l=9.5
 * diode, pull-up side, matched to XN1
-XN2 xb xb s2 avss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XN2 xb xb s2 avss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.75 ad=1.74 as=1.74 pd=12.58 ps=12.58
 * its source resistor
-XS2 s2 avss avss sky130_fd_pr__res_high_po_0p69 l=7.2
-* pull-down: x2 copy of XN1 (80 uA at balance), drain at c2
-XN9 c2 xa s9 avss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.5 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16
-* its source resistance: two 3.9 kOhm units in parallel (1.96 kOhm for the x2 copy)
-XS9A s9 avss avss sky130_fd_pr__res_high_po_0p69 l=7.2
+XS2 s2 avss avss sky130_fd_pr__res_high_po_0p69 l=9.5
+* pull-down: x2 copy of XN1 (60 uA at balance), drain at c2
+XN9 c2 xa s9 avss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.75 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16
+* its source resistance: two 5 kOhm units in parallel (2.5 kOhm for the x2 copy)
+XS9A s9 avss avss sky130_fd_pr__res_high_po_0p69 l=9.5
 * second unit
-XS9B s9 avss avss sky130_fd_pr__res_high_po_0p69 l=7.2
+XS9B s9 avss avss sky130_fd_pr__res_high_po_0p69 l=9.5
 * fold: x1 copy of XN2 into the PMOS diode
-XN3 n3 xb s3 avss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XN3 n3 xb s3 avss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.75 ad=1.74 as=1.74 pd=12.58 ps=12.58
 * its source resistor
-XS3 s3 avss avss sky130_fd_pr__res_high_po_0p69 l=7.2
+XS3 s3 avss avss sky130_fd_pr__res_high_po_0p69 l=9.5
 * cascode of XN3: holds XN3's drain near 0.45 V whatever avdd (without it the copy gained
 * ~2% at ff_hot, where the PMOS diode leaves it at 1.3 V); nfet_01v8 (not lvt). Its gate is
 * on stage 4's tail cs5, not the OTA's cs4: both idle alike, but cs5 falls ~0.24 V when
 * stage 4 is steered, where cs4 rises. On cs4, XK3 fell into triode with the whole tail in
 * the fold (-117 mV at sf_hot, +600 mV). The fall also throttles the fold on large pulses,
-* which slows c2's edge at 600 mV more than at 20 mV (walk). 36 um (not 24) raises n3
-* for XN3 at fs_hot and leaves XK3 72 mV over its Vdsat at sf_hot (XN3 60 at fs_hot).
-XK3 pg cs5 n3 avss sky130_fd_pr__nfet_01v8 w=36 l=0.15 nf=6 ad=5.22 as=6.96 pd=37.74 ps=50.32
-* PMOS diode: lvt 24/0.75 at 40 uA, Vsg ~0.75 V at sf_hot (room for XK3 and XN3 below)
+* which slows c2's edge at 600 mV more than at 20 mV (less walk).
+* 36 um in 6 fingers (not 24 in 4) raises n3 so that XN3 keeps 70 mV over its Vdsat at
+* fs_hot idle (52 mV at 24 um); XK3 keeps 104 mV over its own at sf_hot.
+XK3 pg cs5 n3 avss sky130_fd_pr__nfet_01v8 w=36 l=0.15 ad=5.22 as=6.96 pd=37.74 ps=50.32 nf=6
+* PMOS diode: lvt 24/0.75 at 30 uA (room for XK3 and XN3 below)
 XP3 pg pg t3 t3 sky130_fd_pr__pfet_01v8_lvt w=24 l=0.75 nf=4 ad=3.48 as=5.22 pd=25.16 ps=37.74
-* its source resistor, 4 kOhm from avdd (5 kOhm left XK3 32 mV over its Vdsat at sf_hot)
-XT3R avdd t3 avss sky130_fd_pr__res_high_po_0p69 l=7.4
+* its source resistor, 5 kOhm from avdd
+XT3R avdd t3 avss sky130_fd_pr__res_high_po_0p69 l=9.5
 * pull-up: x2 copy of XP3, 49.7 not 48 (set in simulation with the earlier avdd/2 divider to
 * centre the systematic offset between ss_hot and ff_hot; with andout's replica load each %
 * of this width moves the AND's trip point, referred to m, by ~5 uV)
 XP9 c2 pg t9 t9 sky130_fd_pr__pfet_01v8_lvt w=49.7 l=0.75 nf=8 ad=7.207 as=9.008 pd=52.02 ps=65.03
-* its source resistance: two 4 kOhm units in parallel
-XT9A avdd t9 avss sky130_fd_pr__res_high_po_0p69 l=7.4
+* its source resistance: two 5 kOhm units in parallel
+XT9A avdd t9 avss sky130_fd_pr__res_high_po_0p69 l=9.5
 * second unit
-XT9B avdd t9 avss sky130_fd_pr__res_high_po_0p69 l=7.4
+XT9B avdd t9 avss sky130_fd_pr__res_high_po_0p69 l=9.5
 .ends comp2

@@ -29,7 +29,6 @@ set b_ybot 10.5      ;# top edge of the bottom row's rings
 set b_yg3 21.5       ;# top edge of stage 4's load ring (raised under stage 4, see g3)
 set b_ypb 28.5       ;# bottom edge of XP3's and XP9's rings
 set b_rp69 2.0       ;# pitch of 0.69 um resistor units (1.31 um between bodies)
-set b_nL 0.5         ;# length of the NMOS mirrors
 
 # ---- record of metal3 verticals and metal2 tracks, checked for clashes at the end ----
 set b_m3 {}
@@ -269,9 +268,8 @@ proc b_rcy {l} {
 
 # x of device i's left (0) and right (1) columns
 proc b_nc {i s} {
-    global b_xd0 b_nL
-    set h [expr {[pitch $b_nL] / 2.0}]
-    return [expr {$b_xd0 + 2.0 * $i + ($s ? $h : -$h)}]
+    global b_xd0
+    return [expr {$b_xd0 + 2.0 * $i + ($s ? 0.52 : -0.52)}]
 }
 
 # resistor row k's unit i: centre x; y of its top end's inner edge + d; of its bottom's - d
@@ -298,7 +296,7 @@ proc b_p {k key} {
 # The drawing, in one proc so that its working variables stay local; it leaves b_pads (each
 # interface pad: net, y1, y2) and b_bbox (x1 y1 x2 y2 of the outer ring) for comp2.tcl.
 proc b_draw {} {
-    global b_x0 b_gap b_yt b_ytop b_chA b_chB b_ybot b_yg3 b_ypb b_pdm b_pdb b_rp69 b_nL b_G b_P b_xd0 b_m3 b_m2 b_pads b_bbox
+    global b_x0 b_gap b_yt b_ytop b_chA b_chB b_ybot b_yg3 b_ypb b_pdm b_pdb b_rp69 b_G b_P b_xd0 b_m3 b_m2 b_pads b_bbox
     # ---- pairs row: stage 2, stage 3, stage 4, OTA (left to right, in signal order) ----
     # Stage 2: XM3 (A: gate o1_p, drain o2_n) / XM4 (B: gate o1_n, drain o2_p), 8 units a side
     # (16 fingers of 10 um) as ABBA x 4: both centroids on the device's centre.
@@ -341,7 +339,7 @@ proc b_draw {} {
     # stage 4's tail nodes, the faster ones, get the short links; XT3 last, at the right end),
     # one n-well, n-tap ring on avdd, a dummy finger at each end of each device (XT3's 25 fingers end on a drain column at
     # the right, so its only dummy is on the left), the real fingers' bottom pads on one ib line
-    set tails {XT2 40 1 1 XT4 8 1 1 XT5 8 1 1 XT3 25 1 0}
+    set tails {XT2 40 1 1 XT4 6 1 1 XT5 8 1 1 XT3 25 1 0}
     set tL 1.0
     set tw 15
     set ty1 [expr {$b_yt - 9.5}]
@@ -402,8 +400,8 @@ proc b_draw {} {
     foreach {k names gen wr l p keep top} [list \
             g1 {XR4d XR4 XR3 XR3d} sky130_fd_pr__res_high_po_5p73 5.73 24.18 6.73 {} $b_ybot \
             g2 {XR6d XR6 XR5 XR5d} sky130_fd_pr__res_high_po_2p85 2.85 19.31 3.85 {} $b_ybot \
-            g3 {XR8d XR8 XR7 XR7d} sky130_fd_pr__res_high_po_0p69 0.69 16 $b_rp69 {} $b_yg3 \
-            g4 {XSd1 XS9A XS2 XS1 XS3 XS9B XSd2} sky130_fd_pr__res_high_po_0p69 0.69 7.2 $b_rp69 {} $b_ybot] {
+            g3 {XR8d XR8 XR7 XR7d} sky130_fd_pr__res_high_po_0p69 0.69 14.2 $b_rp69 {} $b_yg3 \
+            g4 {XSd1 XS9A XS2 XS1 XS3 XS9B XSd2} sky130_fd_pr__res_high_po_0p69 0.69 9.5 $b_rp69 {} $b_ybot] {
         set cyr [g [expr {$top - 1.5 - 2.08 - $l / 2.0}]]
         set r [b_resrow $names $gen $wr $l [expr {$x + $wr / 2.0}] $cyr $p $keep]
         dict set b_G $k $r
@@ -412,7 +410,7 @@ proc b_draw {} {
 
     # ---- XT3R / XT9A / XT9B (avdd to t3 / t9): D T9A T3R T9B D, T3R on the centroid of T9A+T9B.
     # Their bottom ends (avdd) share one metal1 strip, leaving on metal3 beside T9B.
-    set r [b_resrow {XTd1 XT9A XT3R XT9B XTd2} sky130_fd_pr__res_high_po_0p69 0.69 7.4 [expr {$x + 0.345}] [b_rcy 7.4] $b_rp69 {1 2 3}]
+    set r [b_resrow {XTd1 XT9A XT3R XT9B XTd2} sky130_fd_pr__res_high_po_0p69 0.69 9.5 [expr {$x + 0.345}] [b_rcy 9.5] $b_rp69 {1 2 3}]
     dict set b_G g5 $r
     set x [expr {[lindex $r 4] + $b_gap}]
 
@@ -421,7 +419,7 @@ proc b_draw {} {
     # 2 um apart) and the cascode XK3 (6 fingers of 6 um) beside XN3, sharing n3.
     # Exits on metal3 at the left (s9 s1 xa s2 s3 xb) and right (c2 pg cs5).
     set nx1 $x
-    set nL $b_nL
+    set nL 0.75
     set xe {}
     for {set i 0} {$i < 6} {incr i} { lappend xe [expr {$nx1 + 1.0 + $i}] }
     set b_xd0 [expr {$nx1 + 7.5}]
@@ -454,7 +452,7 @@ proc b_draw {} {
     v1 [expr {$b_xd0 + 4.0}] $ysa
     rect metal2 [expr {[lindex $xe 2] - 0.2}] [expr {$ysa - 0.25}] [expr {$b_xd0 + 4.0}] [expr {$ysa + 0.25}]
     # c2: XN9A's right and XN9B's left columns; s9: their outer columns; s1: XN1's left column
-    set xk [expr {$b_xd0 + 8.6}]
+    set xk [expr {$b_xd0 + 8.8}]
     set xv [expr {$xk + 2.0}]
     set xc2 [expr {$xv + 1.2}]
     set xpg [expr {$xv + 2.2}]
