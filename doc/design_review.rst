@@ -45,3 +45,28 @@ both, and a die whose c1_mon does not rise within the pin's range gives no figur
 project row ``vth_cal_in_range`` checks on 10 mismatch samples at each corner that the vth
 it sets lies inside the pin's -100..+200 mV.  The comp1walk bench also measures COMP1's
 threshold on a rising sweep.
+
+Review after the three milestones: the crossings and the wire loads
+-------------------------------------------------------------------
+
+Findings R25, R26, R27 and R36 of the design review, with what the project did about each.
+The locked corners' figures are from the clean-clone CI run named in ``docs/review.md``
+(section "Release, part 2"), the crossings' from ``make crossings`` at commit 1b87560
+(tables in the same section).
+
+=====  ========  =====================================================  ==============================================  =======================================
+ID     Severity  Failing case                                           Fix                                             Test or run
+=====  ========  =====================================================  ==============================================  =======================================
+R25    limits    headroom rule missed by COMP2's XK3, XN3, XM7/XM8 and  COMP1's stage-5 loads 14 kOhm; COMP2's tails     row ``headroom_margin`` at every locked
+                 XT1/XT1B and COMP1's XT9 at ss_hot, fs_hot and five    and bias diode at L = 0.5; COMP2's OTA mirrors  corner; headroom bench at every crossing
+                 crossings                                              at L = 0.5 with smaller source resistors, XK3's  (``make crossings``); XT1 at two
+                                                                        gate on stage 4's tail                          crossings listed on ``signoff/pending``
+R26    operation c2 -> OUT 808 ps at 20 mV against 490 ps at 600 mV    c2 rests on a scaled copy of the AND's NAND      walk split at fs_hot; row
+                 at fs_hot; walk 508 ps there                           input (andout) in place of COMP2's avdd/2       ``walk_full_width`` at fs_hot
+                                                                        divider: the AND's trip tracks the skew
+R27    budget    no wire load on the nets between blocks; alpha at      floorplan (``docs/floorplan.md``); generated    every row in CI with the loads;
+                 its limit with no m route                              route loads ``cells/routes.spice``; lattice C    row ``comp2_alpha``
+                                                                        2.4 -> 2.7 pF with the mixer's R re-scaled
+R36    limits    alpha from a lone COMP2 over a typed C                 alpha bench: the whole circuit at idle, AC at   row ``comp2_alpha`` (alpha bench) at
+                                                                        100 MHz, C from the diff's own instances        every locked corner
+=====  ========  =====================================================  ==============================================  =======================================

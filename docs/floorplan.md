@@ -1,17 +1,17 @@
 # fandcf floorplan
 
-The IP is placed on an outline of 565.9 x 391.4 um in three rows. The signal runs from
+The IP is placed on an outline of 644.0 x 363.6 um in three rows. The signal runs from
 west to east along the middle row (inamp, diff, mix, COMP2, andout). The input pins (inp,
 inn, vth, vofs, ibias) sit on the west edge, and out, c1_mon and c2_mon on the east edge.
 The mixer and COMP2 are drawn, so their outlines and port positions come from their GDS.
 Every other block is an estimate from its device areas. Each net between blocks carries an
-estimated, marked route load in the top level (`cells/fandcf.spice`) until the whole IP is
-drawn.
+estimated, marked route load until the whole IP is drawn: the subcircuit `routes`
+(`cells/routes.spice`), instantiated by the top level (`cells/fandcf.spice`).
 
-The tables of sections 2 and 3 come from `tclsh tools/floorplan.tcl` (after `make layout`,
-which builds the two GDS files), which also prints the netlist lines of the route loads. The same
-script with `-plot build/floorplan/blocks.dat` writes the data from which
-`tools/plot_floorplan.gp` draws the picture below. Every figure of this document names its
+The tables of sections 2 and 3 come from `make floorplan` (after `make layout`, which
+builds the two GDS files): `tools/floorplan.tcl` prints them into `build/floorplan.txt`,
+writes `cells/routes.spice` (generated) and the data from which `tools/plot_floorplan.gp`
+draws the picture below. Every figure of this document names its
 run, and the runs are listed in section 7.
 
 ![floorplan](floorplan.png)
@@ -47,8 +47,8 @@ The layout factors are as follows (run F).
 
 | Factor | Value | From |
 |---|---|---|
-| MOS | 7.28 | COMP2's outline less its resistors |
-| Resistor | 3.22 | the mixer's outline |
+| MOS | 9.85 | COMP2's outline less its resistors |
+| Resistor | 3.40 | the mixer's outline |
 | MIM | 1.30 | stated |
 
 The outlines and their places are given in the following table (run F). Coordinates are
@@ -56,18 +56,18 @@ the lower-left corners.
 
 | Block | Source | MOS W x L, um2 | Resistors, um2 | MIM, um2 | Outline, um | x, um | y, um |
 |---|---|---|---|---|---|---|---|
-| inamp | estimate | 808 | 1172 | 0 | 96.6 x 100.0 | 0.0 | 145.7 |
-| diff (followers, sinks) | estimate | 1326 | 0 | 0 | 78.2 x 123.4 | 106.6 | 134.0 |
-| diff_mim (8 MIM units) | estimate | 0 | 0 | 2358 | 43.6 x 70.3 | 189.8 | 86.7 |
-| mix | drawn | 0 | 274 | 0 | 43.6 x 20.2 | 189.8 | 162.0 |
-| comp1 | estimate | 957 | 435 | 0 | 104.6 x 80.0 | 397.0 | 267.4 |
-| comp2 | drawn | 4089 | 843 | 0 | 263.2 x 123.4 | 238.4 | 134.0 |
-| divth (div10 on vth) | estimate | 0 | 211 | 11942 | 130.7 x 124.0 | 0.0 | 267.4 |
-| divof (div10 on vofs) | estimate | 0 | 211 | 11942 | 130.7 x 124.0 | 238.4 | 0.0 |
-| bias | estimate | 2130 | 18 | 0 | 125.5 x 124.0 | 0.0 | 0.0 |
-| bgood | estimate | 3 | 0 | 1493 | 44.3 x 44.3 | 511.6 | 132.7 |
-| andout | estimate | 33 | 0 | 0 | 15.6 x 15.6 | 511.6 | 187.0 |
-| IP | | | | | 565.9 x 391.4 | 0 | 0 |
+| inamp | estimate | 808 | 1172 | 0 | 119.4 x 100.0 | 0.0 | 131.8 |
+| diff (followers, sinks) | estimate | 1326 | 0 | 0 | 136.7 x 95.6 | 129.4 | 134.0 |
+| diff_mim (8 MIM units) | estimate | 0 | 0 | 2647 | 43.6 x 78.9 | 271.1 | 50.3 |
+| mix | drawn | 0 | 241 | 0 | 43.6 x 18.8 | 271.1 | 134.2 |
+| comp1 | estimate | 957 | 433 | 0 | 136.2 x 80.0 | 443.4 | 239.6 |
+| comp2 | drawn | 2260 | 761 | 0 | 259.9 x 95.6 | 319.7 | 134.0 |
+| divth (div10 on vth) | estimate | 0 | 211 | 11942 | 131.0 x 124.0 | 0.0 | 239.6 |
+| divof (div10 on vofs) | estimate | 0 | 211 | 11942 | 131.0 x 124.0 | 319.7 | 0.0 |
+| bias | estimate | 2130 | 18 | 0 | 169.7 x 124.0 | 0.0 | 0.0 |
+| bgood | estimate | 3 | 0 | 1493 | 44.4 x 44.4 | 589.6 | 103.5 |
+| andout | estimate | 34 | 0 | 0 | 18.3 x 18.3 | 589.6 | 157.8 |
+| IP | | | | | 644.0 x 363.6 | 0 | 0 |
 
 ## 3. Routes and their loads
 
@@ -95,24 +95,24 @@ neighbour, and a drawn block's port is its label in the GDS. Both sides of a dif
 pair take the load of the longer side. out and the monitors run to the east edge.
 
 The route loads are listed in the following table (run F). Each is one capacitor named
-`croute_NET` in `cells/fandcf.spice`, to avss (to dvss for bg, out and the monitors).
+`croute_NET` in `cells/routes.spice`, to avss (to dvss for bg, out and the monitors).
 
 | Net | Joins | met2, um | met3, um | Load, fF |
 |---|---|---|---|---|
-| o_p, o_n | inamp, diff | 10.0 | 1.2 | 2.2 |
-| f_p, f_n | diff, diff_mim, mix, comp1 | 212.2 | 168.6 | 80.1 |
+| o_p, o_n | inamp, diff | 10.0 | 0.2 | 2.0 |
+| f_p, f_n | diff, diff_mim, mix, comp1 | 177.4 | 173.8 | 74.6 |
 | m_p, m_n | diff_mim, mix, comp2 | 38.5 | 8.1 | 9.3 |
-| c1 | comp1, andout | 17.8 | 80.8 | 22.3 |
+| c1 | comp1, andout | 19.1 | 79.5 | 22.2 |
 | c2 | comp2, andout | 10.7 | 0.0 | 2.1 |
-| thd, thr | divth, comp1 | 266.4 | 4.2 | 52.1 |
-| ofd, ofr | divof, comp2 | 0.0 | 39.1 | 9.1 |
-| ib_inamp | bias, inamp | 1.9 | 21.7 | 5.4 |
-| ib_diff | bias, diff | 20.2 | 22.4 | 9.1 |
-| ib_comp1 | bias, comp1 | 323.8 | 168.2 | 101.4 |
-| ib_comp2 | bias, comp2 | 235.2 | 124.5 | 74.2 |
-| ib_good | bias, bgood | 408.2 | 83.1 | 97.8 |
-| bg | bgood, andout | 14.3 | 10.0 | 5.1 |
-| out, c1_mon, c2_mon | andout, east edge | 38.7 | 0.0 | 7.4 |
+| thd, thr | divth, comp1 | 312.5 | 4.2 | 60.9 |
+| ofd, ofr | divof, comp2 | 0.2 | 11.3 | 2.7 |
+| ib_inamp | bias, inamp | 8.2 | 7.8 | 3.4 |
+| ib_diff | bias, diff | 28.1 | 22.4 | 10.6 |
+| ib_comp1 | bias, comp1 | 341.9 | 140.4 | 98.4 |
+| ib_comp2 | bias, comp2 | 272.4 | 96.7 | 74.9 |
+| ib_good | bias, bgood | 442.1 | 53.9 | 97.4 |
+| bg | bgood, andout | 13.0 | 10.0 | 4.8 |
+| out, c1_mon, c2_mon | andout, east edge | 36.1 | 0.0 | 6.9 |
 
 The c2 load is 2.1 fF, down from the 20 fF guess that stood before the floorplan, because
 andout is placed next to COMP2's c2 port. The input pin nets carry no load. inp and inn
