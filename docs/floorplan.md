@@ -28,7 +28,7 @@ andout sits 11 um east of COMP2's c2 port, with bgood under it.
 The threshold divider and the bias are placed at the west edge with their pins. The offset
 divider is placed under COMP2, so that its outputs rise straight into COMP2's ofd and ofr
 ports. COMP1 is placed above the east end of COMP2 to keep c1 short. Its input f then
-crosses the top of the lattice, which costs 80 fF on a node driven by the followers (about
+crosses the top of the lattice, which costs 75 fF on a node driven by the followers (about
 100 ohm). vofs reaches its divider along the south edge.
 
 ## 2. Block outlines
@@ -43,7 +43,7 @@ plate strap come on top. COMP2's MOS factor applies to short and long channels a
 the blocks with long-channel mirrors (bias, the diff's sinks) come out larger than they will
 be drawn, which lengthens their routes.
 
-The layout factors are as follows (run F).
+The layout factors are as follows (run F2).
 
 | Factor | Value | From |
 |---|---|---|
@@ -51,7 +51,7 @@ The layout factors are as follows (run F).
 | Resistor | 3.40 | the mixer's outline |
 | MIM | 1.30 | stated |
 
-The outlines and their places are given in the following table (run F). Coordinates are
+The outlines and their places are given in the following table (run F2). Coordinates are
 the lower-left corners.
 
 | Block | Source | MOS W x L, um2 | Resistors, um2 | MIM, um2 | Outline, um | x, um | y, um |
@@ -79,7 +79,7 @@ figure errs high. Magic's own extraction of 100 um met2 wires (run X) agrees wit
 terms: 81.0 aF/um to substrate for a lone wire 0.3 um wide, and 83.3 and 55.6 aF/um
 between two wires 0.3 and 0.6 um apart, which is 50 / (s + 0.30).
 
-The capacitance of each metal is given in the following table (run F).
+The capacitance of each metal is given in the following table (run F2).
 
 | Metal | Area, aF/um2 | Perimeter, aF/um | Sidewall, aF/um | To substrate, aF/um | Neighbours, aF/um | Total, fF/um |
 |---|---|---|---|---|---|---|
@@ -94,7 +94,7 @@ met2 and vertical runs on met3. An estimated block's port sits on the side that 
 neighbour, and a drawn block's port is its label in the GDS. Both sides of a differential
 pair take the load of the longer side. out and the monitors run to the east edge.
 
-The route loads are listed in the following table (run F). Each is one capacitor named
+The route loads are listed in the following table (run F2). Each is one capacitor named
 `croute_NET` in `cells/routes.spice`, to avss (to dvss for bg, out and the monitors).
 
 | Net | Joins | met2, um | met3, um | Load, fF |
@@ -159,31 +159,33 @@ method. The mixer's own 6.19 fF is its extracted 1.60 fF at m_p, twice the
 Between 10 MHz and 1 GHz, Cx at tt (p side) moves from 315.5 to 306.2 fF.
 
 The ratio at each locked corner and at the crossing ss_rclow_cold (ss, 1.62 V, 0 C, res
-and cap low) is given in the following table. The figures are from the extracted mixer and
-COMP2 and every other block from its schematic, without route loads (run A0) and with them
-(run A). Cx is the worse side's.
+and cap low) is given in the following table, first for the lattice of 2.4 pF and 1.5 kOhm
+without and with the route loads (runs A0 and A), then for the lattice as built, 2.7 pF and
+1.34 kOhm, with the route loads and COMP2's new back end (run A2). Cx is the worse side's.
 
-| Corner | C, fF | Cx without loads, fF | alpha without loads | Cx with loads, fF | alpha with loads |
+| Corner | alpha, 2.4 pF, no loads | alpha, 2.4 pF, loads | C as built, fF | Cx as built, fF | alpha as built |
 |---|---|---|---|---|---|
-| tt | 2399.9 | 317.3 | 0.1322 | 326.6 | 0.1361 |
-| ss_cold | 2705.3 | 321.1 | 0.1187 | 330.4 | 0.1221 |
-| ss_hot | 2112.5 | 320.7 | 0.1518 | 330.0 | **0.1562** |
-| ff_hot | 2112.5 | 311.9 | 0.1476 | 321.2 | **0.1520** |
-| fs_hot | 2112.5 | 318.1 | 0.1506 | 327.4 | **0.1550** |
-| ss_rclow_cold | 2112.5 | 322.3 | 0.1526 | 331.6 | **0.1570** |
+| tt | 0.1322 | 0.1361 | 2690.8 | 325.7 | 0.1211 |
+| ss_cold | 0.1187 | 0.1221 | 3031.5 | 328.1 | 0.1082 |
+| ss_hot | 0.1518 | 0.1562 | 2370.1 | 328.6 | 0.1387 |
+| ff_hot | 0.1476 | 0.1520 | 2370.1 | 320.7 | 0.1353 |
+| fs_hot | 0.1506 | 0.1550 | 2370.1 | 326.1 | 0.1376 |
+| ss_rclow_cold | 0.1526 | 0.1570 | 2370.1 | 330.6 | 0.1395 |
 
-The row `comp2_alpha` (at most 0.15, every locked corner) now reads this bench and is
-missed at ss_hot, ff_hot and fs_hot. The m route adds 9.3 fF, and the top-level figure was
-already over the limit at three corners without it. The comp2 bench reads lower (0.1284 at
-tt in run C2 against 0.1322 here, and 0.143 at ss_hot in the CI run of 15d144a against 0.1518 here)
-for two reasons. It leaves out the mixer's 6.2 fF at m, and it biases its COMP2 from an
-ideal 20 uA, while the bias block gives COMP2 27.1 uA at ss_hot. With an ideal 20 uA in the
-top level at ss_hot, Cx falls from 318.5 to 309.8 fF on the p side (run V).
+With the 2.4 pF lattice the top level was over the limit at three locked corners even
+without the m route, which adds 9.3 fF. The comp2 bench read lower (0.143 at ss_hot in the
+CI run of 15d144a against 0.1518 here) for two reasons. It leaves out the mixer's 6.2 fF at
+m, and it biases its COMP2 from an ideal 20 uA, while the bias block gives COMP2 27.1 uA at
+ss_hot. With an ideal 20 uA in the top level at ss_hot, Cx falls from 318.5 to 309.8 fF on
+the p side (run V). The row `comp2_alpha` (at most 0.15, every locked corner) reads the
+alpha bench.
 
 ## 5. Other rows with the route loads
 
-The walk (walk bench, mixer and COMP2 extracted) with and without the loads is given in the
-following table.
+The route loads alone were judged on the cells of commit 5b4859c (the 2.4 pF lattice and
+COMP2's earlier back end). The rows of the design as built, loads included, are the CI
+run's in the README's results. The walk (walk bench, mixer and COMP2 extracted) with and
+without the loads is given in the following table.
 
 | Netlist | tt, ps | ss_cold, ps | ss_hot, ps | ff_hot, ps | fs_hot, ps | Runs |
 |---|---|---|---|---|---|---|
@@ -209,25 +211,21 @@ the CI run of 15d144a. Each is met.
 
 ## 6. Holding alpha
 
-With the route loads, alpha is over 0.15 by 0.0070 at ss_rclow_cold (Cx 14.7 fF over the
-316.9 fF that 0.15 allows with C = 2112.5 fF), and by 0.0062 at ss_hot (13.1 fF). The
-means of holding it are compared in the following table, for the worst case
-(ss_rclow_cold, Cx = 331.6 fF).
+The means of holding alpha under 0.15 were compared for the worst case of the 2.4 pF
+lattice (ss_rclow_cold, Cx = 331.6 fF) in the following table.
 
 | Means | Change | Worst alpha | Cost |
 |---|---|---|---|
 | placement alone | m route from 9.3 fF to 0 | 0.1526 (run A0) | not enough on its own |
 | lattice C up, R down in proportion (tau unchanged) | MIM units 17.17 -> 17.57 um, mixer units 750 -> 717 ohm (l = 11.36 um) | 0.150 (computed) | no margin |
-| the same, with margin | MIM units 17.17 -> 18.19 um (C +12.1 %), mixer units 750 -> 669 ohm (l = 10.515 um) | 0.1398 (run R) | walk 196.0 ps at tt and 497.6 ps at fs_hot against 193.2 and 491.8 (run R), 12 % more MIM area, the mixer redrawn |
+| the same, with margin | MIM units 17.17 -> 18.19 um (C +12.1 %), mixer units 750 -> 669 ohm (l = 10.515 um) | 0.1398 (run R) | 12 % more MIM area, the mixer redrawn |
 | smaller stage-1 pair in COMP2 | XM1, XM2 from 270 um to about 255 um (0.15) or 234 um (0.14) | 0.150 or 0.140 (from 1.0 fF per um of pair width, run P) | the pair's offset sigma up by 3 % or 7 %, and the stage-1 noise with it |
 
-The re-scaled lattice is the cleanest fix, because C is the denominator and the mixer's
-unit length is one value in its layout script. With it, tau at ss_hot stays at 2.83 ns
-(run R). The followers' ratio 2 R_o C / (0.2 tau) rises from 0.81 to 0.90 (at most 1, the
-design review, R2), scaled here by the new C because the lattice bench writes its C into
-the deck. The mixer units' mismatch grows from 0.25 % to 0.27 % a unit. Shorter m routes
-help only at the margin. COMP2's outline has a corner under its front end, 121 x 27 um,
-that is clear of shapes, and the mixer placed there would roughly halve the m route.
+The third line is built: C is the denominator, and the mixer's unit length is one value in
+its layout script. tau stays at 2.83 ns at ss_hot, and the followers' ratio 2 R_o C / (0.2
+tau) of the design review's R2 is 0.90 at ss_hot (lattice bench, which now takes the new
+MIM size). The mixer's own row (`mix_match`, its units' mismatch) is met in
+`signoff/mix.toml`.
 
 ## 7. Runs
 
@@ -236,7 +234,7 @@ other block from its schematic, unless it says otherwise.
 
 | Run | Command or change | Netlist and commit |
 |---|---|---|
-| F | `make layout`, then `tclsh tools/floorplan.tcl` | commit 5b4859c |
+| F | `make layout`, then `tclsh tools/floorplan.tcl` (the factors and tables of sections 2 and 3 are of run F2) | commit 5b4859c |
 | X | Magic (`extract`, `ext2spice`) on 100 um met2 wires 0.3 um wide, alone and in pairs 0.3 and 0.6 um apart, scratch cells | the kit's `sky130A.magicrc` |
 | A | `signoff sim signoff/fandcf.toml alpha --corner tt,ss_cold,ss_hot,ff_hot,fs_hot`, and ss_rclow_cold through the crossings' configuration (which includes `signoff/fandcf.toml`) | commit 5b4859c |
 | A0 | as A | commit 5b4859c with `cells/fandcf.spice` of d7eb5f5 (no route loads, c2 at 20 fF) |
@@ -248,3 +246,5 @@ other block from its schematic, unless it says otherwise.
 | C2 | `signoff sim signoff/fandcf.toml comp2 --corner tt` | commit 5b4859c (the comp2 bench's cells are those of d7eb5f5) |
 | R | alpha as A, the walk at tt and fs_hot, the lattice bench at ss_hot | commit 5b4859c with the MIM units at 18.19 um and the mixer's units at l = 10.515 um in `cells/diff.spice`, `cells/mix.spice` and `layout/mix.tcl`, then `make layout` |
 | P | alpha at ss_rclow_cold as A, with `--schematic` | commit 5b4859c, every block from its schematic, with XM1 and XM2 at 270 um and at 255 um (nf 17) |
+| F2 | `make floorplan` (the tables of sections 2 and 3) | commit 6a90beb |
+| A2 | `signoff sim crossings/crossings.toml headroom walk arming alpha power --corner tt,ss_cold,ss_hot,ff_hot,fs_hot`; ss_rclow_cold from `make crossings` | commit 6a90beb |
