@@ -111,10 +111,11 @@ XM6N c2_mon m2b dvss dvss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=1 ad=2.32 as=2.3
 * Every device of the NAND scaled to 0.21 of its width and split into two L = 0.15 units in
 * series: it keeps the NAND's short-channel thresholds and P/N ratio, so its self-biased
 * point stays within -25..+70 mV of the NAND's toggle point while that moves over 250 mV
-* across the corners. With COMP2's gain into its ~17 kOhm (tt) to ~90 kOhm (ss_cold), the
-* AND trips within 0.03 mV of m = 0 at the locked corners and the skewed crossings; an avdd/2 divider in COMP2 left it at
-* -0.29 mV at fs_hot, the walk's worst corner. It draws 3.7 uA at tt. Its PMOS drain on c2 sits in a dvdd well: with dvdd down and avdd
-* up, COMP2's pull-up (at most twice its 80 uA tail) flows into dvdd through that junction.
+* across the corners. With COMP2's gain into its ~16 kOhm (tt) to ~95 kOhm (ss_cold), the
+* AND trips within -0.02..+0.06 mV of m = 0 at the locked corners and sf_hot; an avdd/2
+* divider in COMP2 left it at -0.29 mV at fs_hot, the walk's worst corner. It draws
+* 3.5 uA at tt. Its PMOS drain on c2 sits in a dvdd well: with dvdd down and avdd
+* up, COMP2's pull-up (at most twice its 60 uA tail) flows into dvdd through that junction.
 * PMOS, upper unit (the NAND's XNP2, gate c2)
 XRP1 rp1 c2 dvdd dvdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
 * PMOS, lower unit, drain on c2

@@ -20,7 +20,7 @@
 * Resistors at the kit's drawn widths only (0.69, 2.85, 5.73 um; R17), written as the kit's fixed-width
 * sky130_fd_pr__res_high_po_0p69 / _2p85 / _5p73 (the generic resistor at that w), the class that
 * Magic extracts from the drawn units (layout/comp2.tcl).
-* Current: ~2.41 mA at tt (stage 1 1.53, stages 2-3 0.63, stage 4 0.08, OTA 0.15).
+* Current: ~2.39 mA at tt (stage 1 1.53, stages 2-3 0.63, stage 4 0.08, OTA 0.15).
 * Junction areas from the kit's finger rule (0.29 um diffusion): ad = int((nf+1)/2)*W/nf*0.29.
 .subckt comp2 m_p m_n ofd ofr c2 ib avdd avss
 
@@ -113,9 +113,9 @@ XR8 e_n avss avss sky130_fd_pr__res_high_po_0p69 l=14.2
 * pull on c2 is the whole tail x2.
 * c2 has no load here. andout's replica of its NAND holds it at that gate's threshold
 * when pull-up = pull-down (no reference node to move, R18), and its small-signal
-* resistance (~17 kOhm at tt, ~90 kOhm at ss_cold) lets the whole tail x2 swing c2 to the
-* rails on every edge. The AND's trip point referred to m lies within -0.03..+0.03 mV
-* over the corners (it was -0.29..+0.10 mV with an avdd/2 divider here).
+* resistance (~16 kOhm at tt, 9 at ff_hot, 95 at ss_cold) lets the whole tail x2 swing c2
+* to the rails on every edge. The AND's trip point referred to m lies within -0.02..+0.06 mV
+* over the locked corners and sf_hot (it was -0.29..+0.10 mV with an avdd/2 divider here).
 * Mirrors: L = 0.75 and 5 kOhm of source resistance (0.2 V) each keep the copy ratios
 * within ~2% of 2 over corners, where the drains sit at avdd/2 and the diodes at Vgs.
 * tail: 3 units = 60 uA. At 80 uA XN3 sat 24 mV under its Vdsat at fs_hot idle and XM7/XM8
