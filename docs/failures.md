@@ -126,3 +126,13 @@ One note a failure met while designing: symptom, cause, fix.  Newest at the end 
 - **The results table stopped on a row whose limit is 0.** Cause: the margin in percent divided by the limit (the power-up rows count edges, at most 0). Fix: a zero limit gets the margin alone.
 - **CI still took 29.7 minutes after the sweeps were cut.** Symptom: the clean-clone CI run of 7cdcb9d ended green in 1783 s on 8 cores (168 CPU-minutes), 17 s under the 30-minute budget. Cause: two waits in series with idle cores. The sign-off starts benches in the order of the rows, and comp2's bench (four minutes a corner) fed the last-but-power-up project row, so five comp2 runs held the spec check for three minutes on five cores; and the model bench ran its four transistor decks (modelfit, the walk, the two offset runs) one after another, 219 s at tt, which the dropped-MIM fault repeats as the faults check's longest item (236 s). Fix: the comp2 and csens rows lead the project rows; the model bench runs its four transistor decks at once and fits while nothing else of its own runs (127 s clean and 148 s faulted, `signoff sim signoff/fandcf.toml model --corner tt` in the working tree and in a patched copy; every figure equal to the serial run's).
 - **`make release` and `make cpu-table` were gone.** Symptom: both stood in the Makefile's list of jobs and in .PHONY, but make had no rule for either. Cause: a merge of a helper's branch (04dfcec) resolved a conflict in the .PHONY line by keeping both lines and dropping the two rules between them. Fix: both rules restored as first committed; `make cpu-table` now writes `docs/cpu.md` (generated, with the run it names), and the CPU table counts the model bench's own CPU figure, since that bench runs four ngspice at once.
+
+## Release, part 2: COMP2's back end
+Runs: `signoff sim` of the headroom, walk, arming, csens, comp2, power and trim benches with `--samples 0`, COMP2 extracted. "Before" is commit d7eb5f5 and "after" is commit 68b7bbf. The crossings are the corners of the crossings configuration, which is kept outside CI.
+- **XK3 in triode with +600 mV in (the design review, R25).** Symptom: the headroom bench gave XK3 -116.9 mV over its Vdsat at sf_hot, -80.3 at ss_hot, 0.6 at ss_rclow_cold, 9.8 at ff_lowv_hot and 28.1 at sf_cold, all with +600 mV in, and 31.6 mV at sf_hot idle (before). Cause: its gate sat on the OTA's tail cs4, which rises towards xb when XM8 takes the whole tail, while pg falls by that tail's extra current through XP3 and XT3R. Fix: XK3's gate on stage 4's tail cs5. It idles within 20 mV of cs4 but falls about 0.24 V when stage 4 is steered. XK3's least margin is now 104 mV (sf_hot idle, after).
+- **XN3 and XM7/XM8 under the rule at fs_hot idle.** Symptom: XN3 -23.7 mV (Vds 200, Vdsat 224 mV) and XM7/XM8 12.7 mV (before), and XN3 -37 mV once XK3's gate was on cs5. Cause: 49 uA in a 6/0.75 lvt device over 0.22 V of source resistor, and xa and xb high under the OTA's tail node. Fix: the OTA's tail from 4 units to 3 (60 uA) and XK3 from 24 to 36 um. XN3 keeps 70.2 mV, XM7/XM8 98.1 mV (after). With XK3 at 24 um XN3 kept 52.3 mV, too close to the rule.
+- **A first mend of the mirrors cost walk.** Symptom: mirrors at L = 0.5 with 3.9 kOhm under the NMOS and 4 kOhm over the PMOS met the rule (59.6 mV least), but the walk rose to 467 ps at ss_cold and 644 ps at sf_cold (commit 78d6a4a). Cause: smaller drops and less capacitance made COMP2's 600 mV edge faster, and the larger idle margin of XN3 kept the fall of cs5 from throttling the fold on large pulses, so the 20 mV edge lost more than the 600 mV one. Fix: the 60 uA tail instead, with the mirrors, their resistors and stage 4's loads as they were.
+- **c2 -> OUT 808 ps at 20 mV and 490 ps at 600 mV at fs_hot (R26).** Symptom: walk 507.8 ps at fs_hot against 326.9 ps at the worst other locked corner (before). Cause: the AND's NAND toggles 62 mV above dvdd/2 at fs_hot and 105 mV below at sf_cold (in the kit's fs models the NMOS is the slow device and the PMOS the fast one), while the divider held c2's balance at avdd/2. Referred to m through COMP2's gain (322 at fs_hot), the AND tripped at -0.294 mV, so a 20 mV pulse decided about 0.3 ns late. At tt and sf_hot it tripped at +0.06 and +0.10 mV. Fix: the divider is gone and andout carries a copy of the NAND's c2 input, scaled to 0.21 of its width with every device split into two L = 0.15 units, as c2's load. c2 now rests near the NAND's own threshold and COMP2's gain into that load is 344 to 1240. The AND trips within -0.02..+0.06 mV of m = 0 at the locked corners and sf_hot. Walk at fs_hot 171.0 ps (after).
+- **A replica that did not track.** Symptom: one L = 0.15 diode pair in place of the divider left the trip point at -0.23 mV at ff_hot with a gain of 146, and single L = 0.3 devices settled at 0.77 V against the NAND's 0.87 V at tt. Cause: the single pair's current, and so its resistance, moves too much with supply, and at L = 0.3 the PMOS threshold is far from the NAND's. Fix: stacks of L = 0.15 units. They sit in andout because the headroom bench lists every MOS of COMP2, and the stacks' lower units work in triode by design.
+- **Walk up at the cold corners.** Symptom: the walk at ss_cold went from 326.9 to 366.1 ps and at sf_cold from 336.9 to 568.4 ps, where fs_hot fell from 507.8 to 171.0 ps and tt from 191.0 to 120.4 ps. Cause: with the divider, the AND tripped on the early side at the slow-PMOS cold corners (+0.21 mV at sf_cold, +0.09 mV at ss_cold), which hid part of COMP2's longer delay at small overdrive there. The trip point is now -0.003 and +0.013 mV. A die trimmed at tt loses that anyway. Fix: none in the back end. sf_cold is a crossing and is listed, and ss_cold holds its row.
+- **COMP2 alone has a current output now.** Symptom: the comp2 bench's systematic offset and delays, read where c2 crosses avdd/2, moved (sysvos -143.5 -> +27.0 uV, comp2_walk 229.8 -> 308.7 ps at fs_hot). Cause: c2's balance is andout's threshold, not avdd/2, and the bench's offset copy (like the offset benches) reads an open c2. Fix: none needed. The AND's own trip point and the whole circuit's walk are the figures to read.
