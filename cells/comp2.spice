@@ -116,8 +116,8 @@ XR8 e_n avss avss sky130_fd_pr__res_high_po_0p69 l=14.2
 * resistance (~16 kOhm at tt, 9 at ff_hot, 95 at ss_cold) lets the whole tail x2 swing c2
 * to the rails on every edge. The AND's trip point referred to m lies within -0.02..+0.06 mV
 * over the locked corners and sf_hot (it was -0.29..+0.10 mV with an avdd/2 divider here).
-* Mirrors: L = 0.75 and 5 kOhm of source resistance (0.2 V) each keep the copy ratios
-* within ~2% of 2 over corners, where the drains sit at avdd/2 and the diodes at Vgs.
+* Mirrors: L = 0.75 and 5 kOhm of source resistance (0.15 V at 30 uA) each keep the copy ratios
+* within ~2% of 2 over corners, where the drains sit near mid-supply and the diodes at Vgs.
 * tail: 3 units = 60 uA. At 80 uA XN3 sat 24 mV under its Vdsat at fs_hot idle and XM7/XM8
 * 13 mV over theirs (headroom rule); 60 uA gives both and XK3 their 50 mV with no resistor
 * or length changed in the mirrors, and a slower large-signal edge that costs less walk.
