@@ -31,15 +31,16 @@ original.
                 └─► bgood ──bg──► andout (holds out, c1_mon, c2_mon low until the bias has settled)
 ```
 
-The differentiator's C (2.4 pF, from f_p to m_p, f_n to m_n) and the mixer's R (1.5 kΩ,
+The differentiator's C (2.7 pF, from f_p to m_p, f_n to m_n) and the mixer's R (1.34 kΩ,
 from f_n to m_p, f_p to m_n) make a first-order all-pass per side, m = f (sτ - 1)/(sτ + 1),
 τ = RC ≈ 3.6 ns: for a ramp, m is positive from the start of the edge and crosses zero at
 t* = 1.594 τ whatever the amplitude.
 
 COMP2 (since milestone 2) is four resistively loaded PMOS preamps and a current-biased
-symmetric OTA whose output c2 is held at avdd/2 by a resistive divider: every node up to c2
-is resistive, no current after the preamps depends on avdd, and c2's swing is bounded by
-the OTA's current. c2 drives the AND and, through a copy of the AND's NAND gated by COMP1's
+symmetric OTA with a current output on c2. c2 rests on a load in andout, a scaled copy of
+the AND's NAND input with gate and drain on c2, so c2 idles at the AND's own toggle point
+under every NMOS/PMOS skew; no current after the preamps depends on avdd, and c2's swing is
+bounded by the OTA's current. c2 drives the AND and, through a copy of the AND's NAND gated by COMP1's
 delayed output c1_d, the monitor c2_mon.
 
 ## Results
@@ -227,8 +228,9 @@ Notes on the extraction that the whole circuit simulates:
   order, and mix's and COMP2's extracted devices draw again: every mismatch figure of the
   extracted column in the results above is of new dies; the schematic's beside them are of
   the old ones.
-- The c2 route from COMP2 to the AND stays undrawn in the top level: the 20 fF estimate in
-  `cells/fandcf.spice` stands until the whole IP is drawn (the specification, milestone 2).
+- Every net between blocks stays undrawn in the top level: its estimated route load, from
+  the floorplan (`docs/floorplan.md`, `make floorplan`), stands in the generated subcircuit
+  `routes` (`cells/routes.spice`) until the whole IP is drawn.
 - Only avss taps the substrate in the drawn blocks (dvss has no device in them), so the two
   grounds are not shorted in any extraction.
 - The back draws its pairs' and tails' column metal1 over part of each finger to cut the
