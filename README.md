@@ -45,20 +45,23 @@ delayed output c1_d, the monitor c2_mon.
 
 ## Results
 
-Run: `bash .ci/run` on a clean clone of commit 15d144a, with a read-only copy of shared/
+Run: `bash .ci/run` on a clean clone of commit abede3e, with a read-only copy of shared/
 beside the clone as CI lays it and an empty HOME (`make walk`, then `make test`: the walk
 script's tests, `make layout`, then `signoff run` of `signoff/mix.toml`, `signoff/comp2.toml`
 and `signoff/fandcf.toml` with its four planted faults; then `make model-sweeps`, the results
 table and the CPU table). The mixer and COMP2 are simulated from their extracted layout
 (capacitance only; see Layout below), every other block from its schematic netlist; signoff
-words each row "met on the schematic" while any block of the run is a schematic. The c2
-route (COMP2 to the AND, top level) is an estimated 20 fF, marked in `cells/fandcf.spice`.
-The run took 25.7 minutes (1544 s) on 8 cores (158 CPU-minutes, so at least 79 minutes on a 2-core
-machine; `docs/cpu.md` gives each bench and fault) and ended "41 passed, 0 failed".
-Verdicts: mix, comp2 and **fandcf SIGNOFF PASS**, each fault caught; `signoff/pending` is
-empty. Five corners: tt (1.8 V, 27 C), ss_cold (1.62 V, 0 C, res and cap high), ss_hot (1.62
+words each row "met on the schematic" while any block of the run is a schematic. Every net
+between blocks carries an estimated route load (ESTIMATE, from the floorplan,
+`docs/floorplan.md`; the generated subcircuit `cells/routes.spice`) until the whole IP is
+drawn. The run took 29.3 minutes (1756 s) on 8 cores (185 CPU-minutes by `docs/cpu.md`, so
+at least 92 minutes on a 2-core machine; one or two other ngspice runs shared the 8 cores
+for its first quarter of an hour, which the CPU table counts in) and ended "41 passed, 0
+failed". Verdicts: mix, comp2 and **fandcf SIGNOFF PASS**, each fault caught.
+`signoff/pending` holds four items of the crossings run and the model's cards, none a row
+of the sign-off (below). Five corners: tt (1.8 V, 27 C), ss_cold (1.62 V, 0 C, res and cap high), ss_hot (1.62
 V, 70 C, res and cap low), ff_hot (1.98 V, 70 C, res and cap low) and fs_hot (fs, 1.62 V,
-70 C, res and cap low), where the walk is worst. The datasheet (`docs/datasheet.md`,
+70 C, res and cap low). The datasheet (`docs/datasheet.md`,
 section 4) has every row at every corner with its margin, generated from this run.
 
 Binding rows (`signoff/fandcf.limits.toml`), worst value over the corners (or samples) and
@@ -66,61 +69,60 @@ where:
 
 | Row | Limit | Worst | Where (other corners) | Status |
 |---|---|---|---|---|
-| Walk full width 20..600 mV, every corner, extracted core | ≤ 1000 ps | 507.8 ps | fs_hot (tt 191.0, ss_cold 326.9, ss_hot 248.0, ff_hot 146.3) | met |
-| Walk full width, typical | ≤ 400 ps | 191.0 ps | tt | met |
-| Input-referred noise, 1 kHz..1 GHz | ≤ 400 uV | 355.1 uV | ss_hot (tt 338.2, ss_cold 319.6) | met |
-| Jitter estimate (noise / 10 mV/ns) | ≤ 40 ps | 35.5 ps | ss_hot | met |
-| COMP2 offset sigma, 30 samples | ≤ 3 mV | 1.98 mV | tt (new dies, below) | met |
-| Trim residual, 30 samples, 3 V x 3 T | ≤ 0.5 mV | 0.234 mV | tt sample 26 (new dies) | met |
-| Edge drift at 100 mV, 0..70 C | ≤ 10 ps/C | 3.88 ps/C | ss_cold (tt 3.10, ss_hot 1.66, ff_hot 2.69, fs_hot 1.12) | met |
-| Power, typical (one 600 mV pulse in 200 ns) | ≤ 12 mW | 11.08 mW | tt (idle 11.05 mW) | met, 7.7 % margin |
-| Model against extracted transistors (Verilog-A, every walk amplitude) | ≤ 150 ps | 44.0 ps | tt (model walk 208.7 against 191.0 ps) | met, 71 % margin |
+| Walk full width 20..600 mV, every corner, extracted core | ≤ 1000 ps | 406.0 ps | ss_cold (tt 136.1, ss_hot 94.0, ff_hot 95.0, fs_hot 143.1) | met |
+| Walk full width, typical | ≤ 400 ps | 136.1 ps | tt | met |
+| Input-referred noise, 1 kHz..1 GHz | ≤ 400 uV | 362.4 uV | ss_hot (tt 346.6, ss_cold 330.5) | met |
+| Jitter estimate (noise / 10 mV/ns) | ≤ 40 ps | 36.2 ps | ss_hot | met |
+| COMP2 offset sigma, 30 samples | ≤ 3 mV | 1.96 mV | tt (new dies, below) | met |
+| Trim residual, 30 samples, 3 V x 3 T | ≤ 0.5 mV | 0.246 mV | tt sample 19 (new dies) | met |
+| Edge drift at 100 mV, 0..70 C | ≤ 10 ps/C | 5.80 ps/C | ss_cold (tt 4.63, ss_hot 2.96, ff_hot 3.31, fs_hot 1.34) | met |
+| Power, typical (one 600 mV pulse in 200 ns) | ≤ 12 mW | 10.97 mW | tt | met, 8.6 % margin |
+| Model against extracted transistors (Verilog-A, every walk amplitude) | ≤ 150 ps | 47.9 ps | tt (model walk 189.2 against 136.1 ps) | met, 68 % margin |
 | Bias core starts from zero charge, three ramps | 1 | 1 | every corner | met |
-| Stretch: walk at typical | ≤ 100 ps | 191.0 ps | tt | missed (gates nothing) |
-| Stretch: drift | ≤ 3 ps/C | 3.88 ps/C | ss_cold (tt 3.10) | missed at ss_cold and tt (gates nothing) |
+| Stretch: walk at typical | ≤ 100 ps | 136.1 ps | tt | missed (gates nothing) |
+| Stretch: drift | ≤ 3 ps/C | 5.80 ps/C | ss_cold (tt 4.63, ff_hot 3.31) | missed at ss_cold, tt and ff_hot (gates nothing) |
 
 Project rows (design review; `signoff/fandcf.toml`), same run:
 
 | Row | Limit | Worst (where) | Status |
 |---|---|---|---|
 | R1: one OUT edge per pulse, 20/30/600 mV, COMP2 idle forced high and low | exactly 1 | 1 at every corner | met |
-| R1: COMP2 settled to m > 0 before c1_d rises | ≥ 0.2 ns | 0.428 ns (ff_hot; tt 0.733, fs_hot 0.594) | met |
-| R7: arm margin at 20 and 30 mV with ±0.3 mV at COMP2 | ≥ 0.5 ns | 1.45 ns (fs_hot; ss_hot 1.71) | met |
+| R1: COMP2 settled to m > 0 before c1_d rises | ≥ 0.2 ns | 0.549 ns (fs_hot; ff_hot 0.552, tt 0.777) | met |
+| R7: arm margin at 20 and 30 mV with ±0.3 mV at COMP2 | ≥ 0.5 ns | 1.64 ns (ff_hot; fs_hot 1.78) | met |
 | R9: one OUT edge per noisy 20 mV pulse (20 pulses, 400 uV rms) | exactly 1 | 1 at every corner | met |
 | R3, R15: inamp tail, least over a ±600 mV sweep and idle, whole circuit | ≥ 0.2 V | 0.212 V (ss_cold) | met |
-| R12, R21: COMP2 C_in (extracted, with its straps) / lattice C | ≤ 0.15 | 0.144 (fs_hot; ss_hot 0.143) | met |
-| R13, R24: walk change per fF on c2 or a COMP2 back-end node, ss_cold | ≤ 5 ps/fF | 2.36 ps/fF | met |
-| R16, R22: c2_mon's toggle point against OUT's, 30 trimmed samples | ≤ 0.05 mV | 0.040 mV (tt sample 27, new dies) | met |
-| R16: the same at each corner's process | ≤ 0.05 mV | 0 mV (under the bisection's step) | met |
-| Headroom rule: least Vds - Vdsat, idle and ±600 mV, ss_cold and ff_hot | ≥ 50 mV | 55.7 mV (ff_hot; ss_cold 68.2) | met |
+| R12, R21, R27, R36: capacitance on m besides the lattice C (COMP2's input, the m route, the mixer), over the diff's C, whole circuit | ≤ 0.15 | 0.139 (ss_hot; fs_hot 0.138) | met |
+| R13, R24: walk change per fF on c2 or a COMP2 back-end node, ss_cold | ≤ 5 ps/fF | 1.84 ps/fF | met |
+| R16, R22: c2_mon's toggle point against OUT's, 30 trimmed samples | ≤ 0.05 mV | 0.0496 mV (tt sample 11, new dies) | met |
+| R16: the same at each corner's process | ≤ 0.05 mV | 0.0016 mV (fs_hot, one bisection step) | met |
+| Headroom rule: least Vds - Vdsat, idle and ±600 mV, every corner | ≥ 50 mV | 55.8 mV (ff_hot; ss_cold 68.2, fs_hot 68.1, ss_hot 71.7) | met |
 | R6: vth set by the calibration, 10 samples a corner | -100..+200 mV | -19.2..83.8 mV (new dies) | met |
-| Trimmed walk, 10 samples a corner (second review, case 1) | ≤ 1000 ps | 515.2 ps (ss_cold sample 6; tt 239.6, ss_hot 348.5, ff_hot 305.5) | met; fs_hot not run (below) |
+| Trimmed walk, 10 samples a corner (second review, case 1) | ≤ 1000 ps | 602.5 ps (ss_cold sample 9; tt 229.2, ss_hot 188.7, ff_hot 317.4) | met; fs_hot not run (below) |
 | R32: OUT, c1_mon, c2_mon edges while the supplies ramp (100 ns, 1 µs, 10 µs) | 0 | 0 at every corner | met |
 | R32: OUT edges for a 20 mV pulse after each ramp | exactly 1 | 1 at every corner | met |
 | R32: the same with avdd or dvdd 1 µs first, or ibias 1 µs late | 0; exactly 1 | 0; 1 (ss_cold, ff_hot) | met |
 | R29: committed model card against the card fitted in the run | ≤ 20 ps | 0 ps (tt) | met |
-| R29: the model's own walk on the card fitted in the run | ≤ 400 ps | 208.7 ps (tt) | met |
-| R10: pileup recovery after 600 mV (stretch) | ≤ 80 ns | 80 ns (ss_cold; 50 elsewhere) | printed |
-| COMP1's own walk at 5 mV against the peaking-time equation (stretch) | 2.42 ns | 3.07..3.23 ns (ff_hot) | printed; see below |
+| R29: the model's own walk on the card fitted in the run | ≤ 400 ps | 189.2 ps (tt) | met |
+| R10: pileup recovery after 600 mV (stretch) | ≤ 80 ns | 50 ns at every corner | printed |
+| COMP1's own walk at 5 mV against the peaking-time equation (stretch) | 2.42 ns | 3.12..3.26 ns (ff_hot) | printed; see below |
 
 `trimmed_walk` and `vth_cal_in_range` run at four corners: fs_hot's ten trimmed walks (about
 18 CPU-minutes) are left out for CI time; fs_hot's untrimmed walk runs in the binding walk
 row. The planted faults (datasheet, section 5): the start-up kick's gate on the wrong node
 (caught by `bias_startup`, 0 at every corner), one of the lattice's MIM units left out
-(caught by `model_card_drift`, 872 ps) and a COMP2 dummy's gate on the input (caught by
+(caught by `model_card_drift`, 886.8 ps) and a COMP2 dummy's gate on the input (caught by
 comp2's lvs).
 
 Drawn blocks' own configurations (same run): mix `mix_match`, the two branches' relative
-mismatch, sigma of 30 samples, 0.394 % (limit 0.5; 0.31 % designed: 0.25 % from each unit's
-body and 0.17 % from its heads); comp2 `comp2_vos`, COMP2 alone at a fixed 0.836 V common
-mode, extracted, sigma of 30 samples, 1.52 mV (limit 3). Both: drc, lvs and pex pass.
+mismatch, sigma of 30 samples, 0.359 % (limit 0.5; the units are 669 ohm since the lattice
+was re-scaled); comp2 `comp2_vos`, COMP2 alone at a fixed 0.836 V common mode, extracted,
+sigma of 30 samples, 1.41 mV (limit 3). Both: drc, lvs and pex pass.
 
-Mismatch figures: the bias-good block (release, part 1) renumbered the netlist that the fixed
-seeds draw on, so the whole circuit's mismatch rows are of new dies: COMP2's offset sigma
-1.68 -> 1.98 mV, the worst trim residual 0.316 -> 0.234 mV, the worst mon_gap 0.048 -> 0.040
-mV, the worst trimmed walk 521 ps (ff_hot) -> 515 ps (ss_cold), vth set by the calibration
--10.3..89.3 -> -19.2..83.8 mV (CI run of ceaeae4 against this one). COMP2 alone
-(`comp2_vos`, its own netlist) drew the same dies: 1.52 mV in both.
+Mismatch figures: the route loads and COMP2's new back end renumbered the netlist that the
+fixed seeds draw on, so the mismatch rows are of new dies against the CI run of 15d144a:
+COMP2's offset sigma 1.98 -> 1.96 mV, the worst trim residual 0.234 -> 0.246 mV, the worst
+mon_gap 0.040 -> 0.0496 mV, the worst trimmed walk 515 -> 602 ps (both ss_cold), COMP2 alone
+1.52 -> 1.41 mV.
 
 What the drawing moved (milestone 2): COMP2's wiring (2.39 pF over its nets, most of it on
 the supplies and the tails' nodes) slows its chain. At tt the delay from m's crossing to c2
@@ -133,7 +135,7 @@ input's own 50 % crossing:
 
 | mV | 20 | 30 | 50 | 70 | 100 | 150 | 200 | 300 | 400 | 500 | 600 |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| edge, ps | 4487 | 4485 | 4485 | 4494 | 4509 | 4518 | 4512 | 4480 | 4437 | 4386 | 4327 |
+| edge, ps | 4562 | 4560 | 4568 | 4566 | 4552 | 4533 | 4523 | 4514 | 4499 | 4472 | 4432 |
 
 ![walk curve at tt](docs/walk_tt.png)
 
@@ -149,37 +151,37 @@ mV, and the difference):
 | corner | m crosses zero | m → c2 | c2 → OUT | walk |
 |---|---|---|---|---|
 | tt, schematic | 1280 / 1169 ps (111) | 2226 / 2270 ps (-44) | 337 / 318 ps (19) | 134 ps |
-| tt, extracted | 1299 / 1187 ps (112) | 2850 / 2813 ps (36) | 339 / 327 ps (12) | 191 ps |
 | ss_cold, schematic | 2839 / 2609 ps (230) | 2552 / 2569 ps (-17) | 564 / 524 ps (40) | 282 ps |
-| ss_cold, extracted | 2861 / 2629 ps (232) | 3275 / 3216 ps (59) | 579 / 552 ps (27) | 327 ps |
-| ss_hot, extracted | -90 / -148 ps (58) | 2534 / 2435 ps (99) | 577 / 485 ps (91) | 248 ps |
-| ff_hot, extracted | -69 / -114 ps (45) | 2366 / 2342 ps (24) | 352 / 274 ps (77) | 146 ps |
-| fs_hot, extracted | -74 / -128 ps (54) | 2476 / 2341 ps (136) | 808 / 490 ps (318) | 508 ps |
+| tt, extracted | 1316 / 1200 ps (116) | 2906 / 2899 ps (7) | 339 / 333 ps (7) | 136 ps |
+| ss_cold, extracted | 2875 / 2635 ps (241) | 3647 / 3494 ps (153) | 543 / 531 ps (12) | 406 ps |
+| ss_hot, extracted | -63 / -132 ps (69) | 2774 / 2860 ps (-86) | 517 / 490 ps (27) | 94 ps |
+| ff_hot, extracted | -52 / -98 ps (46) | 2175 / 2360 ps (-185) | 370 / 295 ps (76) | 95 ps |
+| fs_hot, extracted | -58 / -112 ps (54) | 2472 / 2690 ps (-218) | 620 / 520 ps (100) | 143 ps |
 
-At fs_hot (fast NMOS, slow PMOS, 1.62 V, 70 C) c2 -> OUT carries the walk: 808 ps at 20 mV
-against 490 at 600 mV, the AND's decision on a slow c2 moving with the NMOS/PMOS skew (the
-design review, R26; mended in "Release, part 2"). At tt and ss_cold m's own zero crossing
-still carries most of the walk, ahead of COMP2's decision (the lattice
-bench, with COMP2 in place, puts t* at 600 mV 111 ps before t* at 20 mV at tt); the drawn
-COMP2 adds about 80 ps between the amplitudes' m -> c2 delays (the walk figure is the whole
-curve's spread, whose greatest edge is near 150 mV at tt).
+At fs_hot c2 -> OUT carried the walk before this release: 808 ps at 20 mV against 490 at
+600 mV (walk 508 ps), because COMP2's avdd/2 divider held c2 away from the AND's toggle
+point, which moves with the NMOS/PMOS skew (the kit's fs models are NMOS slow, PMOS fast).
+c2 now rests on a copy of the AND's NAND input in andout, and the AND trips within 0.03 mV
+of m = 0 referred to COMP2's input (the design review, R26). At ss_cold m's own zero crossing
+and COMP2's overdrive-dependent delay carry the walk; at the hot corners COMP2's 600 mV edge
+is now the slower one, its OTA's smaller tail slewing c2.
 
 Current at tt, idle (power bench, each block's own supply pin; same run), against the
 specification's budget of about 3.3 mA (5.9 mW):
 
 | bias | bgood | inamp | diff (followers) | COMP1 | COMP2 | andout | ibias pin | total |
 |---|---|---|---|---|---|---|---|---|
-| 0.10 mA | 0.8 nA | 1.79 mA | 1.09 mA | 0.66 mA | 2.47 mA | 0.00001 mA | 0.02 mA | 6.14 mA (11.05 mW) |
+| 0.10 mA | 0.8 nA | 1.79 mA | 1.09 mA | 0.66 mA | 2.39 mA | 0.0035 mA | 0.02 mA | 6.06 mA (10.97 mW with one pulse) |
 
-The design draws 1.9 times the specification's budget, inside the 12 mW limit with 7.7 %
+The design draws 1.8 times the specification's budget, inside the 12 mW limit with 8.6 %
 of margin. The inamp's 1.79 mA and the followers' 2 x 0.55 mA are set by the noise limit
-(design failures, front end; 0.5 mA followers miss R2's bandwidth bound); COMP2's 2.47 mA is
+(design failures, front end; 0.5 mA followers miss R2's bandwidth bound); COMP2's 2.39 mA is
 mostly stage 1 (1.53 mA, noise) and stages 2 and 3 (0.63 mA, the speed that keeps the walk
 small at ss_cold).
-andout draws no current at idle: c2 idles at its trip point, but both NAND stacks that read
-it are open while c1_d is low.
+andout draws 3.5 uA at idle, all in c2's load (the copy of the NAND's input); the NAND
+stacks that read c2 are open while c1_d is low.
 
-COMP1's own walk (comp1walk bench, same run): 3.07 to 3.23 ns from 20 to 600 mV over the
+COMP1's own walk (comp1walk bench, same run): 3.12 to 3.26 ns from 20 to 600 mV over the
 corners. The peaking-time equation dt = (Vth/Vmin - Vth/Vmax) x 10 ns gives 2.42 ns at
 5 mV; the rest is COMP1's own delay, longer at the small overdrive of a 20 mV ramp than at
 600 mV (milestone 2 widened two of COMP1's pairs for offset, which made it slower; the
@@ -199,12 +201,12 @@ one row on the block alone. In `signoff/fandcf.toml` both carry their layout and
 
 | Block | Size | Area | Drawn | drc / lvs / pex | Block row |
 |---|---|---|---|---|---|
-| mix | 43.6 x 20.2 um | 881 um2 | four 5.73 x 11.945 um res_high_po units in one row, A1 B1 B2 A2 (ABBA), a dummy unit at each end, substrate-tap ring on avss | pass (4 devices, 5 ports match; 16.2 fF of wiring) | `mix_match`: branch mismatch sigma 0.394 % of 30 samples (limit 0.5; 0.31 designed) |
-| comp2 | 263.2 x 123.4 um | 32,478 um2 | front: tails in two rows round the bias diode, main and injection pairs (each one generator device of 18 two-finger units ABBAABBAA BAABBAABB with a dummy finger at each end, its own n-well and n-tap ring on its common source), stage-1 loads D P N N P D; back: tails, stages 2 to 4 and the OTA's pair interdigitated with dummies in their own wells, the OTA's NMOS mirrors and their source resistors matched rows, XP3 and XP9 in wells on their own sources, the c2 divider; p-tap rings on avss round every group and each half | pass (48 devices, 8 ports match; 2.39 pF of wiring) | `comp2_vos`: COMP2 alone, extracted, offset sigma 1.52 mV of 30 samples (limit 3) |
+| mix | 43.6 x 18.8 um | 819 um2 | four 5.73 x 10.515 um res_high_po units in one row, A1 B1 B2 A2 (ABBA), a dummy unit at each end, substrate-tap ring on avss | pass (4 devices, 5 ports match; 16.2 fF of wiring) | `mix_match`: branch mismatch sigma 0.394 % of 30 samples (limit 0.5; 0.31 designed) |
+| comp2 | 260.1 x 95.6 um | 24,863 um2 | front: tails in two rows round the bias diode, main and injection pairs (each one generator device of 18 two-finger units ABBAABBAA BAABBAABB with a dummy finger at each end, its own n-well and n-tap ring on its common source), stage-1 loads D P N N P D; back: tails, stages 2 to 4 and the OTA's pair interdigitated with dummies in their own wells, the OTA's NMOS mirrors and their source resistors matched rows, XP3 and XP9 in wells on their own sources; p-tap rings on avss round every group and each half | pass (48 devices, 8 ports match; 2.39 pF of wiring) | `comp2_vos`: COMP2 alone, extracted, offset sigma 1.52 mV of 30 samples (limit 3) |
 
 ![mixer layout](docs/layout_mix.png)
 
-![COMP2 layout: the front (stage 1 and its tails) on the left, the back (stages 2 to 4, the OTA, the c2 divider) on the right, joined across a 12 um channel](docs/layout_comp2.png)
+![COMP2 layout: the front (stage 1 and its tails) on the left, the back (stages 2 to 4 and the OTA) on the right, joined across a 12 um channel](docs/layout_comp2.png)
 
 The pictures are drawn by `tools/layout_png.py` from the built GDS (`make layout-png`).
 

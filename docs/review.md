@@ -167,8 +167,9 @@ its charge copy in the bias block idles at avdd once bg has risen.
 ## Release, part 2 (R25..R27, R36)
 
 This section answers the design review's R25, R26, R27 and R36. The locked corners' figures
-come from the clean-clone CI run named in the README's results (`bash .ci/run`; every
-row with the route loads), the crossings' from `make crossings` at commit 6a90beb (the tables below). The
+come from the clean-clone CI run of commit abede3e (`bash .ci/run`, 29.3 minutes on 8
+cores, "41 passed, 0 failed", SIGNOFF PASS for mix, comp2 and fandcf; every row with the
+route loads), the crossings' from `make crossings` at commit 6a90beb (the tables below). The
 mixer and COMP2 are extracted in both, every other block is its schematic with the
 estimated route loads of `cells/routes.spice`.
 
@@ -179,7 +180,7 @@ estimated route loads of `cells/routes.spice`.
 | R27 | no wire load on the nets between blocks; alpha at 0.147 with no m route | floorplan (`docs/floorplan.md`, `make floorplan`): outlines of the drawn blocks from their GDS, the others from device areas; one estimated load a net in the generated subcircuit `routes` (`cells/routes.spice`), instantiated by the top level and by the power, startup and modelfit benches' copies; lattice C 2.4 -> 2.7 pF (MIM units 18.19 um) with the mixer's units 750 -> 669 ohm, tau unchanged | every row of the CI run with the loads (README results) | met |
 | R36 | `comp2_alpha` divided a lone COMP2's C_in by a typed C | `alpha` bench: the whole circuit at idle, AC at 100 MHz; alpha = Re(b/a) / Re(v(m)/a) from the node voltages around the mixer unit that ends on m, so no C is typed; it prints the diff's C as its instances simulate it; row `comp2_alpha` reads it | CI run: 0.139 (ss_hot); ss_rclow_cold 0.140 (crossings) | met |
 
-The walk split at the locked corners (walk bench of the CI run; times after the input's
+The walk split at the locked corners (walk bench of the CI run of abede3e; times after the input's
 50 % crossing, 20 mV / 600 mV):
 
 | corner | m crosses zero | m → c2 | c2 → OUT | walk |
