@@ -23,6 +23,9 @@
 #                              (docs/model_*.png, build/model/sweeps/summary.txt); the walk
 #                              at every corner from make test's sign-off run or from
 #   make walk-corners          the walk bench at the locked corners
+#   make floorplan             block outlines, cells/routes.spice (generated) and docs/floorplan.png
+#   make crossings             the blocks' shortest benches at the crossings of the ranges (outside
+#                              CI; crossings/crossings.toml), tables into docs/review.md
 CONFIG  := signoff/fandcf.toml
 BENCH   ?= walk
 CORNER  ?= tt

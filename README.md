@@ -278,7 +278,10 @@ signoff loads in every run). Other jobs: `make sim BENCH=noise CORNER=ss_hot` (o
 one corner), `make signoff`, `make signoff-blocks`, `make plots`, `make layout-png`;
 `make model-params` (the model's cards from the modelfit bench at the locked corners, five today),
 `make model-sweeps` (the datasheet's model sweeps; after `make test` or `make walk-corners`),
-`make datasheet-runs` (the datasheet's integration runs, about 16 minutes), `make layout-gds`
+`make datasheet-runs` (the datasheet's integration runs, about 16 minutes), `make floorplan`
+(block outlines, the estimated route loads `cells/routes.spice`, `docs/floorplan.png`),
+`make crossings` (the blocks' shortest benches at the crossings of the ranges, outside CI;
+its tables go into `docs/review.md`), `make layout-gds`
 (the GDS alone, without COMP2's extraction), `make cpu-table RUN=...` (`docs/cpu.md`, the CPU
 minutes of each bench and fault of the last sign-off runs). `make release` runs `signoff run --release` on
 mix, comp2 and fandcf after building the layout and the model; it goes on after a failure
