@@ -55,9 +55,9 @@ words each row "met on the schematic" while any block of the run is a schematic.
 between blocks carries an estimated route load (ESTIMATE, from the floorplan,
 `docs/floorplan.md`; the generated subcircuit `cells/routes.spice`) until the whole IP is
 drawn. The run took 29.3 minutes (1756 s) on 8 cores (185 CPU-minutes by `docs/cpu.md`, so
-at least 92 minutes on a 2-core machine; one or two other ngspice runs shared the 8 cores
-for its first quarter of an hour, which the CPU table counts in) and ended "41 passed, 0
-failed". Verdicts: mix, comp2 and **fandcf SIGNOFF PASS**, each fault caught.
+at least 92 minutes on a 2-core machine) and ended "41 passed, 0 failed". The clean-clone
+CI run of commit 24600c0 (docs and comments since) gave the same spec/values.csv in 29.6
+minutes and 186 CPU-minutes. Verdicts: mix, comp2 and **fandcf SIGNOFF PASS**, each fault caught.
 `signoff/pending` holds four items of the crossings run and the model's cards, none a row
 of the sign-off (below). Five corners: tt (1.8 V, 27 C), ss_cold (1.62 V, 0 C, res and cap high), ss_hot (1.62
 V, 70 C, res and cap low), ff_hot (1.98 V, 70 C, res and cap low) and fs_hot (fs, 1.62 V,
