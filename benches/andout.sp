@@ -20,7 +20,7 @@ Cout out 0 0.5p
 Cm1 c1_mon 0 0.1p
 Cm2 c2_mon 0 0.1p
 
-Xdut c1 c2 dvdd out c1_mon c2_mon dvdd 0 andout
+Xdut c1 c2 dvdd dvdd out c1_mon c2_mon dvdd 0 andout
 
 .save v(c1) v(c2) v(out) v(c1_mon) v(c2_mon) v(xdut.c1_d) v(half) v(p10) v(p90) i(Vdvdd)
 .tran 2p 50n 0 20p

@@ -8,7 +8,7 @@ fandcf bias: comparator sink currents over temperature and supply, mirror branch
 * the corner's process and supply; supply 1.62 and 1.98 V at 27 C; then a transient with
 * avdd ramping 0 -> vdd in 1 us at the corner's temperature, which must start the core.
 * gm_dev_pct: worst deviation over 0..70 C of I/T (a weak-inversion pair's gm) from 27 C.
-xb ibias ib_inamp ib_diff ib_comp1 ib_comp2 ib_good avdd avss bias
+xb ibias avdd ib_inamp ib_diff ib_comp1 ib_comp2 ib_good avdd avss bias
 vavdd avdd 0 dc {vdd} pwl(0 0 1u {vdd})
 vavss avss 0 0
 iib avdd ibias 20u

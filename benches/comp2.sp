@@ -31,7 +31,7 @@ vfe sfe 0 1.1
 rfep sfe inp0 1k
 rfen sfe inn0 1k
 iibias0 avdd ibias0 20u
-xbias0 ibias0 ib_in0 ib_di0 ib_c10 ib_c20 ib_gd0 avdd 0 bias
+xbias0 ibias0 avdd ib_in0 ib_di0 ib_c10 ib_c20 ib_gd0 avdd 0 bias
 xin0 inp0 inn0 o_p0 o_n0 ib_in0 avdd 0 inamp
 xdf0 o_p0 o_n0 f_p0 f_n0 m_p0 m_n0 ib_di0 avdd 0 diff
 xmx0 f_p0 f_n0 m_p0 m_n0 0 mix
@@ -55,23 +55,23 @@ vofd ofd 0 0
 xl20 mp20 mn20 cm lat s={s20}
 i20 ib20 0 20u
 x20 mp20 mn20 ofd ofr c20 ib20 avdd 0 comp2
-xa20 avdd c20 avdd o20 m1_20 m2_20 avdd 0 andout
+xa20 avdd c20 avdd avdd o20 m1_20 m2_20 avdd 0 andout
 xl50 mp50 mn50 cm lat s={s50}
 i50 ib50 0 20u
 x50 mp50 mn50 ofd ofr c50 ib50 avdd 0 comp2
-xa50 avdd c50 avdd o50 m1_50 m2_50 avdd 0 andout
+xa50 avdd c50 avdd avdd o50 m1_50 m2_50 avdd 0 andout
 xl100 mp100 mn100 cm lat s={s100}
 i100 ib100 0 20u
 x100 mp100 mn100 ofd ofr c100 ib100 avdd 0 comp2
-xa100 avdd c100 avdd o100 m1_100 m2_100 avdd 0 andout
+xa100 avdd c100 avdd avdd o100 m1_100 m2_100 avdd 0 andout
 xl300 mp300 mn300 cm lat s={s300}
 i300 ib300 0 20u
 x300 mp300 mn300 ofd ofr c300 ib300 avdd 0 comp2
-xa300 avdd c300 avdd o300 m1_300 m2_300 avdd 0 andout
+xa300 avdd c300 avdd avdd o300 m1_300 m2_300 avdd 0 andout
 xl600 mp600 mn600 cm lat s={s600}
 i600 ib600 0 20u
 x600 mp600 mn600 ofd ofr c600 ib600 avdd 0 comp2
-xa600 avdd c600 avdd o600 m1_600 m2_600 avdd 0 andout
+xa600 avdd c600 avdd avdd o600 m1_600 m2_600 avdd 0 andout
 * andout's loads as in the circuit: 0.5 pF on out, 0.1 pF on each monitor
 co20 o20 0 0.5p
 co50 o50 0 0.5p

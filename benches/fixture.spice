@@ -7,7 +7,7 @@ vvth vth 0 {vth}
 vvofs vofs 0 {vofs}
 * reference current from the SoC into the ibias pin, taken from avdd so power counts it
 iibias avdd ibias 20u
-xdut inp inn vth vofs ibias out c1_mon c2_mon avdd 0 dvdd 0 fandcf
+xdut inp inn vth vofs ibias dvdd out c1_mon c2_mon avdd 0 dvdd 0 fandcf
 * loads: output 0.5 pF, monitors 0.1 pF each
 cout out 0 0.5p
 cmon1 c1_mon 0 0.1p

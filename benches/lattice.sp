@@ -50,7 +50,7 @@ vn1 sn1 0 pulse({vcm} {vcm-a1/2} {t0} {tr} {tr} 40n 200n)
 rp1 sp1 inp1 1k
 rn1 sn1 inn1 1k
 ib1 avdd ibias1 20u
-xb1 ibias1 iba1 ibd1 avdd ibc1 ibg1 avdd avss bias
+xb1 ibias1 avdd iba1 ibd1 avdd ibc1 ibg1 avdd avss bias
 xa1 inp1 inn1 op1 on1 iba1 avdd avss inamp
 xd1 op1 on1 fp1 fn1 mp1 mn1 ibd1 avdd avss diff
 xm1 fp1 fn1 mp1 mn1 avss mix
@@ -62,7 +62,7 @@ vn2 sn2 0 pulse({vcm} {vcm-a2/2} {t0} {tr} {tr} 40n 200n)
 rp2 sp2 inp2 1k
 rn2 sn2 inn2 1k
 ib2 avdd ibias2 20u
-xb2 ibias2 iba2 ibd2 avdd ibc2 ibg2 avdd avss bias
+xb2 ibias2 avdd iba2 ibd2 avdd ibc2 ibg2 avdd avss bias
 xa2 inp2 inn2 op2 on2 iba2 avdd avss inamp
 xd2 op2 on2 fp2 fn2 mp2 mn2 ibd2 avdd avss diff
 xm2 fp2 fn2 mp2 mn2 avss mix
@@ -77,7 +77,7 @@ en3 sn3 cm3 d3 0 -0.5
 rp3 sp3 inp3 1k noisy=0
 rn3 sn3 inn3 1k noisy=0
 ib3 avdd ibias3 20u
-xb3 ibias3 iba3 ibd3 avdd ibc3 ibg3 avdd avss bias
+xb3 ibias3 avdd iba3 ibd3 avdd ibc3 ibg3 avdd avss bias
 xa3 inp3 inn3 op3 on3 iba3 avdd avss inamp
 xd3 op3 on3 fp3 fn3 mp3 mn3 ibd3 avdd avss diff
 xm3 fp3 fn3 mp3 mn3 avss mix

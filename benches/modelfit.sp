@@ -49,7 +49,7 @@ ep sp cm d 0 0.5
 en sn cm d 0 -0.5
 rsp sp inp 1k noisy=0
 rsn sn inn 1k noisy=0
-xdut inp inn vth vofs ibias out c1_mon c2_mon avdd 0 dvdd 0 fandcf
+xdut inp inn vth vofs ibias dvdd out c1_mon c2_mon avdd 0 dvdd 0 fandcf
 cout out 0 0.5p
 cmon1 c1_mon 0 0.1p
 cmon2 c2_mon 0 0.1p
@@ -66,7 +66,7 @@ vof2 of2 0 dc 0
 x2 mp2 mn2 of2 0 c22 ib2 avdd2 0 comp2
 * c2's route load alone, as in the top level
 xr2 0 0 0 0 0 0 0 c22 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 routes
-xa2 dvdd2 c22 dvdd2 o22 m12 m22 dvdd2 0 andout
+xa2 dvdd2 c22 dvdd2 dvdd2 o22 m12 m22 dvdd2 0 andout
 co2 o22 0 0.5p
 cm12 m12 0 0.1p
 cm22 m22 0 0.1p

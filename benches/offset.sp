@@ -19,7 +19,7 @@ vfe sfe 0 1.1
 rfep sfe inp0 1k
 rfen sfe inn0 1k
 iibias0 avdd ibias0 20u
-xbias0 ibias0 ib_in0 ib_di0 ib_c10 ib_c20 ib_gd0 avdd 0 bias
+xbias0 ibias0 avdd ib_in0 ib_di0 ib_c10 ib_c20 ib_gd0 avdd 0 bias
 xin0 inp0 inn0 o_p0 o_n0 ib_in0 avdd 0 inamp
 xdf0 o_p0 o_n0 f_p0 f_n0 m_p0 m_n0 ib_di0 avdd 0 diff
 xmx0 f_p0 f_n0 m_p0 m_n0 0 mix

@@ -20,8 +20,8 @@ fandcf power: average power over 200 ns holding one 600 mV pulse, idle power, an
 .include benches/pulse.spice
 
 * ---- top level copy with one supply pin a block (mirrors cells/fandcf.spice) ----
-.subckt fandcf_pm inp inn vth vofs ibias out c1_mon c2_mon avss dvss a_bias a_inamp a_diff a_comp1 a_comp2 a_good d_good d_and
-xbias  ibias ib_inamp ib_diff ib_comp1 ib_comp2 ib_good a_bias avss bias
+.subckt fandcf_pm inp inn vth vofs ibias en out c1_mon c2_mon avss dvss a_bias a_inamp a_diff a_comp1 a_comp2 a_good d_good d_and
+xbias  ibias en ib_inamp ib_diff ib_comp1 ib_comp2 ib_good a_bias avss bias
 xinamp inp inn o_p o_n ib_inamp a_inamp avss inamp
 xdiff  o_p o_n f_p f_n m_p m_n ib_diff a_diff avss diff
 xmix   f_p f_n m_p m_n avss mix
@@ -29,8 +29,8 @@ xdivth vth thd thr avss div10
 xdivof vofs ofd ofr avss div10
 xcomp1 f_p f_n thd thr c1 ib_comp1 a_comp1 avss comp1
 xcomp2 m_p m_n ofd ofr c2 ib_comp2 a_comp2 avss comp2
-xgood  ib_good bg a_good avss d_good dvss bgood
-xand   c1 c2 bg out c1_mon c2_mon d_and dvss andout
+xgood  ib_good en bg a_good avss d_good dvss bgood
+xand   c1 c2 bg en out c1_mon c2_mon d_and dvss andout
 * the estimated route loads, as in cells/fandcf.spice (no DC current; kept so the copy is the same)
 xroutes o_p o_n f_p f_n m_p m_n c1 c2 thd thr ofd ofr ib_inamp ib_diff ib_comp1 ib_comp2 ib_good
 + bg out c1_mon c2_mon avss dvss routes
@@ -50,7 +50,7 @@ ipmib pa_ib pibias 20u
 vpvth pvth 0 {vth}
 vpvofs pvofs 0 {vofs}
 vpin pin 0 1.1
-xpm pin pin pvth pvofs pibias pout pc1m pc2m 0 0 pa_bias pa_inamp pa_diff pa_comp1 pa_comp2 pa_good pd_good pd_and fandcf_pm
+xpm pin pin pvth pvofs pibias pd pout pc1m pc2m 0 0 pa_bias pa_inamp pa_diff pa_comp1 pa_comp2 pa_good pd_good pd_and fandcf_pm
 cpout pout 0 0.5p
 cpc1m pc1m 0 0.1p
 cpc2m pc2m 0 0.1p

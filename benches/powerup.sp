@@ -21,7 +21,7 @@ vvth vth 0 pwl(0 0 10n {vth})
 vvofs vofs 0 pwl(0 0 10n {vofs})
 * reference current from the SoC: ib0 from t = 0, 20 uA from tib
 iibias avdd ibias pwl(0 {ib0} {tib + 1p} {ib0} {tib + 10n} 20u)
-xdut inp inn vth vofs ibias out c1_mon c2_mon avdd 0 dvdd 0 fandcf
+xdut inp inn vth vofs ibias dvdd out c1_mon c2_mon avdd 0 dvdd 0 fandcf
 cout out 0 0.5p
 cmon1 c1_mon 0 0.1p
 cmon2 c2_mon 0 0.1p

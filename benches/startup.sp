@@ -24,8 +24,8 @@ rsp sp inp 1k
 rsn sn inn 1k
 
 * ---- top level with ammeters in the comparator sinks (mirrors cells/fandcf.spice) ----
-.subckt fandcf_su inp inn vth vofs ibias out c1_mon c2_mon avdd avss dvdd dvss
-xbias  ibias ib_inamp ib_diff k1 k2 ib_good avdd avss bias
+.subckt fandcf_su inp inn vth vofs ibias en out c1_mon c2_mon avdd avss dvdd dvss
+xbias  ibias en ib_inamp ib_diff k1 k2 ib_good avdd avss bias
 vk1    ib_comp1 k1 0
 vk2    ib_comp2 k2 0
 xinamp inp inn o_p o_n ib_inamp avdd avss inamp
@@ -35,13 +35,13 @@ xdivth vth thd thr avss div10
 xdivof vofs ofd ofr avss div10
 xcomp1 f_p f_n thd thr c1 ib_comp1 avdd avss comp1
 xcomp2 m_p m_n ofd ofr c2 ib_comp2 avdd avss comp2
-xgood  ib_good bg avdd avss dvdd dvss bgood
-xand   c1 c2 bg out c1_mon c2_mon dvdd dvss andout
+xgood  ib_good en bg avdd avss dvdd dvss bgood
+xand   c1 c2 bg en out c1_mon c2_mon dvdd dvss andout
 xroutes o_p o_n f_p f_n m_p m_n c1 c2 thd thr ofd ofr ib_inamp ib_diff ib_comp1 ib_comp2 ib_good
 + bg out c1_mon c2_mon avss dvss routes
 .ends fandcf_su
 
-xdut inp inn vth vofs ibias out c1_mon c2_mon avdd 0 dvdd 0 fandcf_su
+xdut inp inn vth vofs ibias dvdd out c1_mon c2_mon avdd 0 dvdd 0 fandcf_su
 cout out 0 0.5p
 cmon1 c1_mon 0 0.1p
 cmon2 c2_mon 0 0.1p

@@ -16,9 +16,9 @@
 * c2's DC load is here: a scaled copy of the NAND's c2 input with gate and drain on c2, so
 * COMP2's current output rests on this gate's own toggle point at every skew (R26).
 * All devices L = 0.15 um: the kit's pfet_01v8 |Vth| grows to ~1 V at longer L.
-* Ports: c1 c2 (inputs, rail to rail from the comparators), bg (bias good, dvdd logic), out,
-* c1_mon, c2_mon (outputs, dvdd/dvss), dvdd, dvss.
-.subckt andout c1 c2 bg out c1_mon c2_mon dvdd dvss
+* Ports: c1 c2 (inputs, rail to rail from the comparators), bg (bias good, dvdd logic), en
+* (the enable pin, dvdd logic), out, c1_mon, c2_mon (outputs, dvdd/dvss), dvdd, dvss.
+.subckt andout c1 c2 bg en out c1_mon c2_mon dvdd dvss
 
 * ---- c1 delay: four inverters, L = 0.3 um for ~60-100 ps each; a minimum gate on c1 ----
 * Four, not two: COMP2's third cut is ~1 ns slower from m to c2 (its fourth preamp and the
@@ -66,9 +66,19 @@ XA2P ab a dvdd dvdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 nf=2 ad=2.32 as=4.64 pd=
 * its NMOS half
 XA2N ab a dvss dvss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=1 ad=2.32 as=2.32 pd=16.6 ps=16.6
 * driver stage 3, x4: ~0.15 pF of gate against 0.5 pF of load
-XA3P out ab dvdd dvdd sky130_fd_pr__pfet_01v8 w=64 l=0.15 nf=8 ad=9.28 as=11.6 pd=74.3 ps=92.9
+XA3P out ab dvo dvdd sky130_fd_pr__pfet_01v8 w=64 l=0.15 nf=8 ad=9.28 as=11.6 pd=74.3 ps=92.9
 * its NMOS half
 XA3N out ab dvss dvss sky130_fd_pr__nfet_01v8 w=32 l=0.15 nf=4 ad=4.64 as=6.96 pd=37.2 ps=55.7
+
+* ---- power-down headers ----
+* The three output PMOS leak 24 nA/um with OUT and the monitors low at ff_hot (2.2 uA in
+* all), so each sits under an hvt header that en low turns off.
+XH0P enx en dvdd dvdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XH0N enx en dvss dvss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* OUT's header, twice XA3P's width
+XH1 dvo enx dvdd dvdd sky130_fd_pr__pfet_01v8_hvt w=256 l=0.15 nf=32 ad=37.12 as=39.44 pd=297.2 ps=315.7
+* the monitors' header, twice their output PMOS
+XH2 dvm enx dvdd dvdd sky130_fd_pr__pfet_01v8_hvt w=52 l=0.15 nf=8 ad=7.54 as=8.7 pd=61.2 ps=69.6
 
 * ---- monitors: two stages each, x5 taper into 0.1 pF ----
 * c1_mon input stage, a NAND with bg; c1 sees the same two gates as before
@@ -80,7 +90,7 @@ XM1N m1x c1 m1s dvss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=
 * stack foot on bg, 2 um: the stack pulls down near a lone 1 um NMOS
 XM1B m1s bg dvss dvss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * c1_mon output stage for 0.1 pF
-XM2P c1_mon m1x dvdd dvdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=11.2 ps=22.3
+XM2P c1_mon m1x dvm dvdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=11.2 ps=22.3
 * its NMOS half
 XM2N c1_mon m1x dvss dvss sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=1 ad=1.45 as=1.45 pd=10.6 ps=10.6
 * ---- c2 monitor: NAND2 (c2, c1_d), a copy of the AND's NAND, + three inverters ----
@@ -103,7 +113,7 @@ XM5P m2b m2a dvdd dvdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=1 ad=2.32 as=2.32 p
 * its NMOS half
 XM5N m2b m2a dvss dvss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * c2_mon driver, x2 again, into 0.1 pF (a monitor, not a timing path)
-XM6P c2_mon m2b dvdd dvdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 nf=2 ad=2.32 as=4.64 pd=16.6 ps=33.2
+XM6P c2_mon m2b dvm dvdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 nf=2 ad=2.32 as=4.64 pd=16.6 ps=33.2
 * its NMOS half
 XM6N c2_mon m2b dvss dvss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=1 ad=2.32 as=2.32 pd=16.6 ps=16.6
 
@@ -124,8 +134,9 @@ XRP2 c2 c2 rp1 dvdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
 XRN1 c2 c2 rt1 dvss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 * lower unit
 XRN2 rt1 c2 rt2 dvss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-* NMOS on dvdd, upper unit (the NAND's XNN1, c1_d high while it decides)
-XRB1 rt2 dvdd rb1 dvss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+* NMOS on en, upper unit (the NAND's XNN1, c1_d high while it decides).  en, not dvdd:
+* with COMP2 off the replica alone would hold c2 at its own trip point and draw its 3.5 uA.
+XRB1 rt2 en rb1 dvss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 * lower unit
-XRB2 rb1 dvdd dvss dvss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XRB2 rb1 en dvss dvss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 .ends andout

@@ -1,14 +1,12 @@
 * ----------------------------------------------------------------------------------------
 * bgood.spice -- bias-good flag that gates the AND and monitors
 * ----------------------------------------------------------------------------------------
-.subckt bgood ib bg avdd avss dvdd dvss
+.subckt bgood ib en bg avdd avss dvdd dvss
 
 * ---- delay capacitor ----
-* The bias block clamps ib to avss until its core runs, then pushes ~1 uA into it.
-* 3 pF, two 1.5 pF plates: bg rises after the core current is within 10 % at every corner
+* The bias block clamps ib to avss until its core runs, then pushes ~2 uA into it.
+* 1.5 pF: bg rises 0.7 to 1 us after the core at full supply, short enough for a 2 us wake
 XC1 ib avss sky130_fd_pr__cap_mim_m3_1 w=27.32 l=27.32
-* second 1.5 pF plate, equal to XC1
-XC2 ib avss sky130_fd_pr__cap_mim_m3_1 w=27.32 l=27.32
 
 * ---- trip inverter with snap ----
 * Every stage is skewed towards "not good": at a supply under the thresholds the strong
@@ -32,8 +30,17 @@ XT2N ga gb avss avss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=
 XB1P bgb ga dvdd dvdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
 * weak pull-down, 0.42/0.5: flips only once ga is well up
 XB1N bgb ga dvss dvss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* ---- bg = good and en, a NOR of bgb and en's inverse ----
+* en low must drop bg at once: the comparators' outputs go high as their bias dies, long
+* before the bias-good capacitor has been emptied.
+XB3P enx en dvdd dvdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XB3N enx en dvss dvss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 * weak pull-up, 0.84/0.5: bg rises only once bgb is well down
-XB2P bg bgb dvdd dvdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XB2P bgs bgb dvdd dvdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.244 as=0.244 pd=2.26 ps=2.26
+* its series partner on enx, 1.68/0.15 so the stack keeps XB2P's strength
+XB4P bg enx bgs dvdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
 * strong pull-down, 0.84/0.15: holds bg low while bgb is high or uncertain; bg drives four gates in andout
 XB2N bg bgb dvss dvss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+* pull-down on enx, as XB2N
+XB4N bg enx dvss dvss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 .ends bgood

@@ -22,9 +22,38 @@
 *     high and XS3 pulls the PMOS mirror's gate n2 low: the PMOS mirror pushes current into
 *     XQ1 until n1 rises, XS2 pulls sx to a few mV and XS3 is off (sx << Vth).
 * Current from avdd: 20 (pin) + 20 (PMOS diode) + 2 x 20 (sources) + 2 x 20 (core)
-*   + ~2 (start-up stack) = ~122 uA, plus the 2 x 20 uA the sinks take through the comparators.
-*   ib_good: ~1 uA into the bias-good block's capacitor at power-up, none once it is charged.
-.subckt bias ibias ib_inamp ib_diff ib_comp1 ib_comp2 ib_good avdd avss
+*   + ~2 (start-up stack) + ~2 (bias-good charge branch) = ~124 uA, plus the 2 x 20 uA the
+*   sinks take through the comparators.
+* Power-down: en (dvdd logic) low shunts the ibias pin, clamps every output and both core
+*   gates to the rail that holds their mirrors off, and opens the kick, so sx rises and XG2
+*   empties the bias-good capacitor.  en high releases them all at once and the core starts
+*   through its kick as at power-up.
+.subckt bias ibias en ib_inamp ib_diff ib_comp1 ib_comp2 ib_good avdd avss
+
+* ---- enable, dvdd to avdd ----
+* A static inverter is enough: with avdd 0.36 V above dvdd its weak 0.42/0.15 PMOS is still
+* far from on when en is high, and en low draws nothing.
+XL1P enb en avdd avdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XL1N enb en avss avss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XL2P ena enb avdd avdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XL2N ena enb avss avss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+
+* ---- power-down switches ----
+* All minimum-length 1 um devices: they carry leakage or a short discharge only, except XE0.
+* ibias shunt: the SoC's 20 uA into avss at ~5 mV, so XMN0, XMN3 and XG3 are off
+XE0 ibias enb avss avss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* PMOS diode to avdd
+XE1 pd ena avdd avdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* inamp and diff diodes to avss
+XE2 ib_inamp enb avss avss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XE3 ib_diff enb avss avss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* comparator diodes to avdd: COMP2 copies its diode about 120 times, so it is not left to leakage
+XE4 ib_comp1 ena avdd avdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XE5 ib_comp2 ena avdd avdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* core gates: n1 to avss, n2 to avdd
+XE6 n1 enb avss avss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XE7 n2 ena avdd avdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
 * ---- ibias distribution to the NMOS-diode blocks (unchanged) ----
 * master diode: W/L = 16/2 keeps Vov ~0.13 V at 20 uA (0.27 V at 4/2 at ss_cold, which left
 * XMN3 only 22 mV above Vdsat under the PMOS diode's 1.37 V of Vsg there)
@@ -64,7 +93,10 @@ XS1c sx avss sxb avdd sky130_fd_pr__pfet_01v8 w=1 l=4
 * sense: 20/1 on n1 sinks far more than the pull-up once the core runs, sx falls to a few mV
 XS2 sx n1 avss avss sky130_fd_pr__nfet_01v8 w=20 l=1
 * kick: 1/1 pulls n2 low while sx is high (zero-current state); off in operation
-XS3 n2 sx avss avss sky130_fd_pr__nfet_01v8 w=1 l=1
+XS3 n2 sx sk avss sky130_fd_pr__nfet_01v8 w=1 l=1
+* kick enable: open while en is low, where sx sits high and the kick would fight XE7; 2/0.15
+* leaves the kick's strength to XS3
+XS4 sk ena avss avss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * ---- comparator sinks: 1:1 copies of XQ1 (same unit), drains at the comparator PMOS diodes ----
 * sink for comp1: 0.8 of XQ1's width (32/4, its own instance), 16 uA at tt: COMP1 runs at 0.8 of
 * its drawn currents (0.66 mA), which keeps power under 12 mW with margin; COMP1 only arms, so
@@ -74,8 +106,17 @@ XK1 ib_comp1 n1 avss avss sky130_fd_pr__nfet_01v8 w=32 l=4 ad=9.28 as=9.28 pd=64
 XK2 ib_comp2 n1 avss avss sky130_fd_pr__nfet_01v8 w=40 l=4 ad=11.6 as=11.6 pd=80.6 ps=80.6
 
 * ---- bias-good charge current ----
-* 1/20 copy of XP1, ~1 uA into the bias-good block's delay capacitor
-XG1 ib_good n2 avdd avdd sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* ~2 uA from the ibias pin, turned round by a long PMOS diode, charges the bias-good
+* capacitor.  The pin's current keeps the delay near 0.7 to 1 us at every corner, where a
+* copy of the core's PTAT current made it 2.3 times longer cold than hot.  The diode needs
+* more supply than the core's own mirror, so on a slow ramp the charge starts only once the
+* core current has settled, which happens near avdd = 1.34 V at every corner.
+* sink, 1/10 of XMN0
+XG3 gd ibias avss avss sky130_fd_pr__nfet_01v8 w=1.6 l=2 ad=0.464 as=0.464 pd=3.78 ps=3.78
+* diode, L = 4 as XP2 at ten times its current density, so its Vsg is the larger
+XG4 gd gd avdd avdd sky130_fd_pr__pfet_01v8 w=0.84 l=4 ad=0.244 as=0.244 pd=2.26 ps=2.26
+* 1:1 mirror into ib_good
+XG1 ib_good gd avdd avdd sky130_fd_pr__pfet_01v8 w=0.84 l=4 ad=0.244 as=0.244 pd=2.26 ps=2.26
 * clamp: holds ib_good at avss while sx is high, so the delay counts only once the core runs
 XG2 ib_good sx avss avss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 .ends bias

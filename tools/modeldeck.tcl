@@ -60,7 +60,7 @@ vdvdd dvdd 0 {dvdd}
 vvth vth 0 {vth}
 vvofs vofs 0 {vofs}
 iibias avdd ibias 20u
-nfd inp inn vth vofs ibias out c1_mon c2_mon avdd 0 dvdd 0 fmodel
+nfd inp inn vth vofs ibias dvdd out c1_mon c2_mon avdd 0 dvdd 0 fmodel
 cout out 0 0.5p
 cmon1 c1_mon 0 0.1p
 cmon2 c2_mon 0 0.1p
