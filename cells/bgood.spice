@@ -5,7 +5,7 @@
 
 * ---- delay capacitor ----
 * The bias block clamps ib to avss until its core runs, then pushes ~2 uA into it.
-* 1.5 pF: bg rises 0.7 to 1 us after the core at full supply, short enough for a 2 us wake
+* 1.5 pF: bg rises 0.75 to 1.1 us after the core at full supply, short enough for a 2 us wake
 XC1 ib avss sky130_fd_pr__cap_mim_m3_1 w=27.32 l=27.32
 
 * ---- trip inverter with snap ----

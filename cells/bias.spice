@@ -107,7 +107,7 @@ XK2 ib_comp2 n1 avss avss sky130_fd_pr__nfet_01v8 w=40 l=4 ad=11.6 as=11.6 pd=80
 
 * ---- bias-good charge current ----
 * ~2 uA from the ibias pin, turned round by a long PMOS diode, charges the bias-good
-* capacitor.  The pin's current keeps the delay near 0.7 to 1 us at every corner, where a
+* capacitor.  The pin's current keeps the delay at 0.75 to 1.1 us at every corner, where a
 * copy of the core's PTAT current made it 2.3 times longer cold than hot.  The diode needs
 * more supply than the core's own mirror, so on a slow ramp the charge starts only once the
 * core current has settled, which happens near avdd = 1.34 V at every corner.

@@ -145,7 +145,7 @@ Runs: `signoff sim` of the headroom, walk, arming, csens, comp2, power and trim 
 ## Power-down mode
 Runs: `signoff sim signoff/fandcf.toml` of the enable, startup and powerup benches with `--samples 0`, schematic netlists with COMP2 and the mixer extracted, on commit 7b5dfef; the first two notes come from scratch runs of the same benches on earlier cuts of that work.
 - **No wake within 2.5 us.** Symptom: the first enable runs at tt gave no OUT edge in the 2.5 us after en rose. Cause: the bias-good delay (3 pF charged with about 1 uA) was sized for the power-up bench, whose pulse comes 4 us after the ramp, and raised bg 2.5 us after the core. Fix: 1.5 pF and about 2 uA of charge current. The wake is now 1.04 to 1.24 us at the locked corners.
-- **A shorter delay let bg rise before the core had settled.** Symptom: with 1 pF and the old charge current, bg rose 450 ns before the core current was within 10 % of its value on the 10 us ramp at ss_hot (bg at avdd = 1.27 V, the core settled at 1.34 V), while at ss_cold the delay at full supply was 2.3 times the hot one. Cause: the charge started when the start-up sense saw the core run, near avdd = 1.1 V, and the charge current was a copy of the core's PTAT current. Fix: the charge current is a tenth of the ibias pin's current, turned round by a long PMOS diode at ten times the current density of the core's mirror, so the charge needs more supply than the core. bg now rises 312 to 1016 ns after the core has settled on the 10 us ramp (fs_hot least) and 0.75 to 1.06 us after it at full supply.
+- **A shorter delay let bg rise before the core had settled.** Symptom: with 1 pF and the old charge current, bg rose 450 ns before the core current was within 10 % of its value on the 10 us ramp at ss_hot (bg at avdd = 1.27 V, the core settled at 1.34 V), while at ss_cold the delay at full supply was 2.3 times the hot one. Cause: the charge started when the start-up sense saw the core run, near avdd = 1.1 V, and the charge current was a copy of the core's PTAT current. Fix: the charge current is a tenth of the ibias pin's current, turned round by a long PMOS diode at ten times the current density of the core's mirror, so the charge needs more supply than the core. bg now rises 312 to 1006 ns after the core has settled on the 10 us ramp (fs_hot least) and 0.76 to 1.06 us after it at full supply (100 ns ramp).
 - **OUT, c1_mon and c2_mon rose when en fell.** Symptom: one rising edge on each, 7 ns after en fell, at tt and ff_hot. Cause: the comparators' outputs go high as their bias dies, and bg stayed high until the bias-good capacitor had been emptied. Fix: bg is a NOR of the flag and en's inverse in the dvdd domain, so en low drops it within two gate delays.
 - **Standby 2.39 uA at ff_hot.** Symptom: every node sat at a rail, yet andout drew 2.37 uA from dvdd. Cause: with OUT and the monitors low their output PMOS are off with the whole of dvdd across them, and pfet_01v8 at L = 0.15 leaks about 24 nA/um at ff_hot (XA3P alone 1.56 uA), about 500 times the NMOS. Fix: hvt headers in series with those PMOS (256 um over XA3P, 52 um over the monitors' drivers), off while en is low. Standby is 0.248 uA at ff_hot. OUT's edge comes 10.8 ps later at tt for every amplitude (walk 136.13 ps as before), where a 128 um header cost 22.5 ps.
 - **A standby figure below zero.** Symptom: -0.6 nA at ss_cold. Cause: solver error of a few hundred picoamperes on a sum of two supplies. Fix: the post script adds the magnitudes of each supply's mean current.
