@@ -30,6 +30,7 @@ XT2N ga gb avss avss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=
 XB1P bgb ga dvdd dvdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
 * weak pull-down, 0.42/0.5: flips only once ga is well up
 XB1N bgb ga dvss dvss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
+
 * ---- bg = good and en, a NOR of bgb and en's inverse ----
 * en low must drop bg at once: the comparators' outputs go high as their bias dies, long
 * before the bias-good capacitor has been emptied.
