@@ -141,3 +141,9 @@ Runs: `signoff sim` of the headroom, walk, arming, csens, comp2, power and trim 
 - **A replica that did not track.** Symptom: one L = 0.15 diode pair in place of the divider left the trip point at -0.23 mV at ff_hot with a gain of 146, and single L = 0.3 devices settled at 0.77 V against the NAND's 0.87 V at tt. Cause: the single pair's current, and so its resistance, moves too much with supply, and at L = 0.3 the PMOS threshold is far from the NAND's. Fix: stacks of L = 0.15 units. They sit in andout because the headroom bench lists every MOS of COMP2, and the stacks' lower units work in triode by design.
 - **Walk up at the cold corners.** Symptom: the walk at ss_cold went from 326.9 to 366.1 ps and at sf_cold from 336.9 to 568.4 ps, where fs_hot fell from 507.8 to 171.0 ps and tt from 191.0 to 120.4 ps. Cause: with the divider, the AND tripped on the early side at the slow-PMOS cold corners (+0.21 mV at sf_cold, +0.09 mV at ss_cold), which hid part of COMP2's longer delay at small overdrive there. The trip point is now -0.003 and +0.013 mV. A die trimmed at tt loses that anyway. Fix: none in the back end. sf_cold is a crossing and is listed, and ss_cold holds its row.
 - **COMP2 alone has a current output now.** Symptom: the comp2 bench's systematic offset and delays, read where c2 crosses avdd/2, moved (sysvos -143.5 -> +27.0 uV, comp2_walk 229.8 -> 308.7 ps at fs_hot). Cause: c2's balance is andout's threshold, not avdd/2, and the bench's offset copy (like the offset benches) reads an open c2. Fix: none needed. The AND's own trip point and the whole circuit's walk are the figures to read.
+
+## COMP1 at its share of current
+Runs: `signoff sim` of the comp1, power, arming, headroom and chatter benches with `--samples 0`, and the comp1 bench once with 30 mismatch samples at tt, COMP1 from its schematic. "Before" is commit 73f2002 and "after" is commit 6ac3828.
+- **COMP1 drew 0.373 mA in the top level after every width was scaled by 0.53.** Symptom: the comp1 bench read 0.466 mA on its 20 uA reference where 0.44 mA was expected, and the hysteresis rose from 3.11 to 3.60 mV at tt. Cause: the narrow mirror devices carry more current per micron than the wide ones they were scaled from. The followers' sources kept 0.56 of their current, the NMOS sinks 0.57 to 0.58 and the hysteresis source 0.63. Fix: each tail sized from its simulated current to about half of its old one, and the hysteresis source from 1.855 to 1.24 um. COMP1 now draws 0.346 mA at tt (power bench) with a hysteresis of 3.13 mV at tt and 3.42 mV at ss_hot (comp1 bench).
+- **COMP1's stage-3 and decision tails under the headroom rule at fs_hot.** Symptom: XT3 28.9 mV at idle and XT9 17.0 mV with +600 mV in, against 97.8 and 70.0 mV before (headroom bench, fs_hot). Cause: the followers stay 30 um wide for the path offset, so at half their current their Vsg fell by 50 mV and took h and t3 down with it. The NMOS reference diode at 1.82 um carried 6 uA per micron, which raised every sink's Vdsat by 11 mV. Stage 5's current came to 0.52 of its old value on loads of twice the old resistance, so its steered side sat 26 mV lower. Fix: XNB 2.6 um wide at 4 uA per micron with every sink widened in proportion, preamp-2 loads 10 % longer (e at 0.33 V) and stage-5 loads 8 % shorter. XT3 keeps 69.6 mV and XT9 73.8 mV at fs_hot, and COMP1's least margin at ff_hot is 62.7 mV (XN4A/XN4B, decided).
+- **One mismatch sample of the comp1 bench printed no delay.** Symptom: sample 18 of 30 at tt failed its t20 and t600 measures. Cause: its rising threshold sits at -1.87 mV at the pins, so c1 is already high at zero input and no rising edge falls in the measure windows. The vth calibration sets such a die up (about 119 mV at the pin for a 5 mV threshold). Fix: none needed. The rising-threshold sigma of the 30 samples is 2.79 mV at the pins, against 2.1 mV before.
