@@ -21,6 +21,8 @@
 * Delay from the threshold crossing to c1 on the 20 mV ramp (1.93 mV/ns at f), comp1 bench:
 * 1.96 ns tt, 2.19 ns ss_hot. Most of it is preamp 1, whose drains carry the two pairs and
 * preamp 2's gates on 3.4 kOhm. The arming rows judge it (0.5 ns of margin needed).
+* Rising-threshold sigma of COMP1 alone 2.8 mV pin-referred (comp1 bench, 30 samples at tt),
+* well inside what the vth pin's range can set up (R6).
 * Hysteresis: while c1 is high 2.1 uA is steered into d2, which holds the decision and lowers
 * the falling threshold by I/gm(f pair) (~3 mV pin-referred); while c1 is low the current goes
 * to avss, so the rising threshold is unchanged.
