@@ -149,3 +149,9 @@ Runs: `signoff sim signoff/fandcf.toml` of the enable, startup and powerup bench
 - **OUT, c1_mon and c2_mon rose when en fell.** Symptom: one rising edge on each, 7 ns after en fell, at tt and ff_hot. Cause: the comparators' outputs go high as their bias dies, and bg stayed high until the bias-good capacitor had been emptied. Fix: bg is a NOR of the flag and en's inverse in the dvdd domain, so en low drops it within two gate delays.
 - **Standby 2.39 uA at ff_hot.** Symptom: every node sat at a rail, yet andout drew 2.37 uA from dvdd. Cause: with OUT and the monitors low their output PMOS are off with the whole of dvdd across them, and pfet_01v8 at L = 0.15 leaks about 24 nA/um at ff_hot (XA3P alone 1.56 uA), about 500 times the NMOS. Fix: hvt headers in series with those PMOS (256 um over XA3P, 52 um over the monitors' drivers), off while en is low. Standby is 0.248 uA at ff_hot. OUT's edge comes 10.8 ps later at tt for every amplitude (walk 136.13 ps as before), where a 128 um header cost 22.5 ps.
 - **A standby figure below zero.** Symptom: -0.6 nA at ss_cold. Cause: solver error of a few hundred picoamperes on a sum of two supplies. Fix: the post script adds the magnitudes of each supply's mean current.
+
+## COMP1 at its share of current
+Runs: `signoff sim` of the comp1, power, arming, headroom and chatter benches with `--samples 0`, and the comp1 bench once with 30 mismatch samples at tt, COMP1 from its schematic. "Before" is commit 73f2002 and "after" is commit 6ac3828.
+- **COMP1 drew 0.373 mA in the top level after every width was scaled by 0.53.** Symptom: the comp1 bench read 0.466 mA on its 20 uA reference where 0.44 mA was expected, and the hysteresis rose from 3.11 to 3.60 mV at tt. Cause: the narrow mirror devices carry more current per micron than the wide ones they were scaled from. The followers' sources kept 0.56 of their current, the NMOS sinks 0.57 to 0.58 and the hysteresis source 0.63. Fix: each tail sized from its simulated current to about half of its old one, and the hysteresis source from 1.855 to 1.24 um. COMP1 now draws 0.346 mA at tt (power bench) with a hysteresis of 3.13 mV at tt and 3.42 mV at ss_hot (comp1 bench).
+- **COMP1's stage-3 and decision tails under the headroom rule at fs_hot.** Symptom: XT3 28.9 mV at idle and XT9 17.0 mV with +600 mV in, against 97.8 and 70.0 mV before (headroom bench, fs_hot). Cause: the followers stay 30 um wide for the path offset, so at half their current their Vsg fell by 50 mV and took h and t3 down with it. The NMOS reference diode at 1.82 um carried 6 uA per micron, which raised every sink's Vdsat by 11 mV. Stage 5's current came to 0.52 of its old value on loads of twice the old resistance, so its steered side sat 26 mV lower. Fix: XNB 2.6 um wide at 4 uA per micron with every sink widened in proportion, preamp-2 loads 10 % longer (e at 0.33 V) and stage-5 loads 8 % shorter. XT3 keeps 69.6 mV and XT9 73.8 mV at fs_hot, and COMP1's least margin at ff_hot is 62.7 mV (XN4A/XN4B, decided).
+- **One mismatch sample of the comp1 bench printed no delay.** Symptom: sample 18 of 30 at tt failed its t20 and t600 measures. Cause: its rising threshold sits at -1.87 mV at the pins, so c1 is already high at zero input and no rising edge falls in the measure windows. The vth calibration sets such a die up (about 119 mV at the pin for a 5 mV threshold). Fix: none needed. The rising-threshold sigma of the 30 samples is 2.79 mV at the pins, against 2.1 mV before.
