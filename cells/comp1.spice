@@ -16,13 +16,12 @@
 *              two inverters to c1 (no latch)
 * Current share: every branch runs at about half the current of a 0.82 mA cut, its widths
 * scaled by 0.53 and its loads by the inverse of its current, so the drops, gains and RC of
-* each stage hold. The wiring and the fixed loads do not scale, and the preamp-2 pair and the
-* followers stay wider for the path's offset (R6).
+* each stage hold. The wiring and the fixed loads do not scale. The f pair, the injection pair,
+* the preamp-2 pair and the followers keep their full widths for the path's offset (R6).
 * Delay from the threshold crossing to c1 on the 20 mV ramp (1.93 mV/ns at f), comp1 bench:
-* 1.96 ns tt, 2.19 ns ss_hot. Most of it is preamp 1, whose drains carry the two pairs and
-* preamp 2's gates on 3.4 kOhm. The arming rows judge it (0.5 ns of margin needed).
-* Rising-threshold sigma of COMP1 alone 2.8 mV pin-referred (comp1 bench, 30 samples at tt),
-* well inside what the vth pin's range can set up (R6).
+* 2.57 ns tt, 2.84 ns ss_hot. Most of it is preamp 1, whose drains carry the two 540 um pairs
+* and preamp 2's gates on 3.4 kOhm. The arming rows judge it (0.5 ns of margin needed, 0.87 ns
+* left at ff_lowv_hot).
 * Hysteresis: while c1 is high 2.1 uA is steered into d2, which holds the decision and lowers
 * the falling threshold by I/gm(f pair) (~3 mV pin-referred); while c1 is low the current goes
 * to avss, so the rising threshold is unchanged.
@@ -55,16 +54,16 @@ XNB nb nb avss avss sky130_fd_pr__nfet_01v8 w=2.6 l=0.5 nf=2 ad=0.377 as=0.754 p
 XMT1 s1 ib avdd avdd sky130_fd_pr__pfet_01v8 w=97.5 l=1 nf=10 ad=14.1375 as=16.965 pd=100.4 ps=120.48
 * injection tail, 0.96 x the f-pair tail's width, with 0.96 x the f pair's width below
 XMT2 si ib avdd avdd sky130_fd_pr__pfet_01v8 w=93.6 l=1 nf=10 ad=13.572 as=16.2864 pd=96.5 ps=115.8
-* f pair 286/0.15: WL = 43 um^2 per device (1.3 mV pair sigma); 47 uA in W/L = 1900 is weak
-* inversion
-XM1 d1 f_p s1 s1 sky130_fd_pr__pfet_01v8 w=286.2 l=0.15 nf=18 ad=41.499 as=46.11 pd=291.42 ps=323.8
+* f pair 540/0.15: WL = 81 um^2 per device (0.95 mV pair sigma, R6); 47 uA in W/L = 3600 is
+* weak inversion
+XM1 d1 f_p s1 s1 sky130_fd_pr__pfet_01v8 w=540 l=0.15 nf=36 ad=78.3 as=82.65 pd=550.44 ps=581.02
 * f pair, second device (separate instance: own mismatch draw)
-XM2 d2 f_n s1 s1 sky130_fd_pr__pfet_01v8 w=286.2 l=0.15 nf=18 ad=41.499 as=46.11 pd=291.42 ps=323.8
+XM2 d2 f_n s1 s1 sky130_fd_pr__pfet_01v8 w=540 l=0.15 nf=36 ad=78.3 as=82.65 pd=550.44 ps=581.02
 * injection pair: 0.96 x the f-pair W at 0.96 x its current, same type, L and current density,
 * so gm(inj)/gm(f) = 0.96 = Gf; gates at thd/thr near avss, drains at d (Vsd >= 0.2 V)
-XM3 d1 thr si si sky130_fd_pr__pfet_01v8 w=274.752 l=0.15 nf=18 ad=39.839 as=44.2656 pd=279.972 ps=311.08
+XM3 d1 thr si si sky130_fd_pr__pfet_01v8 w=518.4 l=0.15 nf=36 ad=75.168 as=79.344 pd=528.84 ps=558.22
 * injection pair, second device
-XM4 d2 thd si si sky130_fd_pr__pfet_01v8 w=274.752 l=0.15 nf=18 ad=39.839 as=44.2656 pd=279.972 ps=311.08
+XM4 d2 thd si si sky130_fd_pr__pfet_01v8 w=518.4 l=0.15 nf=36 ad=75.168 as=79.344 pd=528.84 ps=558.22
 * load ~3.4 kOhm: 95 uA puts d at ~0.32 V (injection pair saturated, preamp 2 input in range),
 * gain 1.4; w = 2.85 x l = 28.55 for 0.32 % pair sigma (~0.55 mV at f)
 XR1 d1 avss avss sky130_fd_pr__res_high_po w=2.85 l=28.55
@@ -74,11 +73,11 @@ XR2 d2 avss avss sky130_fd_pr__res_high_po w=2.85 l=28.55
 * ---- preamp 2 (47 uA) ----
 * tail, 47 uA
 XT2 s2 ib avdd avdd sky130_fd_pr__pfet_01v8 w=49.5 l=1 nf=2 ad=7.1775 as=14.355 pd=50.08 ps=100.16
-* pair 84/0.15 (12.6 um^2, 2.3 mV pair sigma, /1.4 at f): wider than its current's share for
-* the path offset against the vth pin's range (R6); its gates on d cost ~0.1 ns of delay
-XP2a e_a d1 s2 s2 sky130_fd_pr__pfet_01v8 w=84 l=0.15 nf=4 ad=12.18 as=18.27 pd=85.16 ps=127.74
+* pair 120/0.15 (18 um^2, 1.9 mV pair sigma, /1.4 at f): full width at half the current for
+* the path offset against the vth pin's range (R6); 120 um against 84 um costs 0.18 ns at tt
+XP2a e_a d1 s2 s2 sky130_fd_pr__pfet_01v8 w=120 l=0.15 nf=8 ad=17.4 as=21.75 pd=122.32 ps=152.9
 * pair, second device
-XP2b e_b d2 s2 s2 sky130_fd_pr__pfet_01v8 w=84 l=0.15 nf=4 ad=12.18 as=18.27 pd=85.16 ps=127.74
+XP2b e_b d2 s2 s2 sky130_fd_pr__pfet_01v8 w=120 l=0.15 nf=8 ad=17.4 as=21.75 pd=122.32 ps=152.9
 * load ~14.3 kOhm: 24 uA puts e at ~0.33 V, high enough that h keeps the stage-3 tail saturated
 * at fs_hot
 XR2a e_a avss avss sky130_fd_pr__res_high_po w=0.69 l=29.2
