@@ -22,6 +22,8 @@
 * 2.57 ns tt, 2.84 ns ss_hot. Most of it is preamp 1, whose drains carry the two 540 um pairs
 * and preamp 2's gates on 3.4 kOhm. The arming rows judge it (0.5 ns of margin needed, 0.87 ns
 * left at ff_lowv_hot).
+* Rising-threshold sigma of COMP1 alone 2.49 mV pin-referred (comp1 bench, 30 samples at tt),
+* well inside what the vth pin's range can set up (R6).
 * Hysteresis: while c1 is high 2.1 uA is steered into d2, which holds the decision and lowers
 * the falling threshold by I/gm(f pair) (~3 mV pin-referred); while c1 is low the current goes
 * to avss, so the rising threshold is unchanged.

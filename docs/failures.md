@@ -155,3 +155,5 @@ Runs: `signoff sim` of the comp1, power, arming, headroom and chatter benches wi
 - **COMP1 drew 0.373 mA in the top level after every width was scaled by 0.53.** Symptom: the comp1 bench read 0.466 mA on its 20 uA reference where 0.44 mA was expected, and the hysteresis rose from 3.11 to 3.60 mV at tt. Cause: the narrow mirror devices carry more current per micron than the wide ones they were scaled from. The followers' sources kept 0.56 of their current, the NMOS sinks 0.57 to 0.58 and the hysteresis source 0.63. Fix: each tail sized from its simulated current to about half of its old one, and the hysteresis source from 1.855 to 1.24 um. COMP1 now draws 0.346 mA at tt (power bench) with a hysteresis of 3.13 mV at tt and 3.42 mV at ss_hot (comp1 bench).
 - **COMP1's stage-3 and decision tails under the headroom rule at fs_hot.** Symptom: XT3 28.9 mV at idle and XT9 17.0 mV with +600 mV in, against 97.8 and 70.0 mV before (headroom bench, fs_hot). Cause: the followers stay 30 um wide for the path offset, so at half their current their Vsg fell by 50 mV and took h and t3 down with it. The NMOS reference diode at 1.82 um carried 6 uA per micron, which raised every sink's Vdsat by 11 mV. Stage 5's current came to 0.52 of its old value on loads of twice the old resistance, so its steered side sat 26 mV lower. Fix: XNB 2.6 um wide at 4 uA per micron with every sink widened in proportion, preamp-2 loads 10 % longer (e at 0.33 V) and stage-5 loads 8 % shorter. XT3 keeps 69.6 mV and XT9 73.8 mV at fs_hot, and COMP1's least margin at ff_hot is 62.7 mV (XN4A/XN4B, decided).
 - **One mismatch sample of the comp1 bench printed no delay.** Symptom: sample 18 of 30 at tt failed its t20 and t600 measures. Cause: its rising threshold sits at -1.87 mV at the pins, so c1 is already high at zero input and no rising edge falls in the measure windows. The vth calibration sets such a die up (about 119 mV at the pin for a 5 mV threshold). Fix: none needed. The rising-threshold sigma of the 30 samples is 2.79 mV at the pins, against 2.1 mV before.
+- **The f pair at 43 um^2 per device fell short of the architecture's 80 um^2.** Symptom: the block table asks for a pfet_01v8 pair of at least 80 um^2 per device in preamp 1, and the rising-threshold sigma had risen from 2.1 to 2.79 mV. Cause: the f pair and the injection pair were scaled by 0.53 with their currents. Fix: the f pair back to 540/0.15 (81 um^2) and the injection pair to 518.4/0.15 on the same tails, so Gf stays 0.96 (rising threshold 5.16 mV at the pins at tt, 5.15 mV before), and the preamp-2 pair back to 120/0.15. The sigma of the same 30 samples at tt is now 2.49 mV (comp1 bench, commit bc8eea1), and sample 18 again arms at zero input (-0.83 mV). The gain of preamp 1 is only 1.4, so preamp 2, the followers and stage 3 still carry most of it. COMP1 draws 0.347 mA at tt (power bench).
+- **Preamp 1 slower with the wide pairs on its drains.** Symptom: the delay on the 20 mV ramp rose from 1.96 to 2.57 ns at tt and from 2.19 to 2.84 ns at ss_hot (comp1 bench), and the arming margin fell to 0.87 ns at ff_lowv_hot, against 1.35 ns before. Cause: the drains of both 540 um pairs and preamp 2's wider gates load d at its 3.4 kOhm. The preamp-2 pair alone costs 0.18 ns at tt over 84/0.15 (2.39 ns with 84 um). Fix: none needed, because every arming row still holds. With commit bc8eea1 (arming bench) the margin is 2.81 ns at tt, 4.45 ns at ss_cold, 0.99 ns at ss_hot, 0.95 ns at ff_hot and 1.00 ns at fs_hot, and 0.87 ns at ff_lowv_hot and 4.50 ns at sf_cold. The least c2_ready time is 0.98 ns (ff_hot). Chatter gives one edge a pulse at tt, ss_hot and ff_hot. COMP1's least headroom margin is 63.2 mV at ff_hot (XN4A/XN4B, decided) and 69.7 mV at fs_hot (XT3), and none of its devices is among the ten smallest at ss_cold.
