@@ -17,7 +17,8 @@
 * Current share: every branch runs at about half the current of a 0.82 mA cut, its widths
 * scaled by 0.53 and its loads by the inverse of its current, so the drops, gains and RC of
 * each stage hold. The wiring and the fixed loads do not scale. The f pair, the injection pair,
-* the preamp-2 pair and the followers keep their full widths for the path's offset (R6).
+* the preamp-2 pair and the followers keep their full widths for the path's offset (R6), so
+* preamp 1's RC doubles.
 * Delay from the threshold crossing to c1 on the 20 mV ramp (1.93 mV/ns at f), comp1 bench:
 * 2.57 ns tt, 2.84 ns ss_hot. Most of it is preamp 1, whose drains carry the two 540 um pairs
 * and preamp 2's gates on 3.4 kOhm. The arming rows judge it (0.5 ns of margin needed, 0.87 ns
