@@ -20,7 +20,7 @@ fandcf trim: the die's offset trim on c2_mon at 27 C and 1.8 V, then the residua
 * review, R5) or whose toggle point lies at the end of the input's range prints no
 * residual_mv, so its run gives no value and the row fails; a low OUT with c1 low at the
 * toggle point (COMP1 not held armed) counts as out of range too.
-* Jobs (vl, tl, mode): 1 = the chain's offset at OUT before trim (vofs = 0), 2 = the trim,
+* Jobs (vl, tl, mode): 1 = the chain's offset at OUT before trim (vofs = 0; signed), 2 = the trim,
 * 3 = c2_mon's toggle point on the input at the trim, 4..12 = the grid at OUT (the 1.8 V,
 * 27 C point also gives the gap).  Operating points: 18 + 16 + 16 + 9 x 18 = 212 a sample.
 * The corner's process is used; supply and temperature are the trim's and the grid's.
@@ -147,7 +147,7 @@ repeat 12
       let k = abs(($mp - (v(xdut.m_p) - v(xdut.m_n))) / 0.01)
       let r = abs($vd0 * k) * 1e3
       if $j = 1
-        let chain_vos_mv = r
+        let chain_vos_mv = $vd0 * k * 1e3
         print chain_vos_mv
       else
         echo "grid $vl[$j] V $tl[$j] C: residual $&r mV (gain to m $&k)"

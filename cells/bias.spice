@@ -98,9 +98,8 @@ XS3 n2 sx sk avss sky130_fd_pr__nfet_01v8 w=1 l=1
 * leaves the kick's strength to XS3
 XS4 sk ena avss avss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * ---- comparator sinks: 1:1 copies of XQ1 (same unit), drains at the comparator PMOS diodes ----
-* sink for comp1: 0.8 of XQ1's width (32/4, its own instance), 16 uA at tt: COMP1 runs at 0.8 of
-* its drawn currents (0.66 mA), which keeps power under 12 mW with margin; COMP1 only arms, so
-* its speed costs arming margin (checked at every corner by the arming rows), not walk
+* sink for comp1: 0.8 of XQ1's width (32/4, its own instance), 16 uA at tt, COMP1 0.35 mA in all;
+* COMP1 only arms, so its speed costs arming margin (arming rows, every corner), not walk
 XK1 ib_comp1 n1 avss avss sky130_fd_pr__nfet_01v8 w=32 l=4 ad=9.28 as=9.28 pd=64.6 ps=64.6
 * sink for comp2, unit as XQ1
 XK2 ib_comp2 n1 avss avss sky130_fd_pr__nfet_01v8 w=40 l=4 ad=11.6 as=11.6 pd=80.6 ps=80.6

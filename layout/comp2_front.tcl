@@ -104,7 +104,7 @@ set xmB [expr {$xmA - 2.5}]                          ;# m_n join (2.5 um off: le
 
 # ---- tail rows: names and finger counts (the end devices carry the row's dummy finger) ----
 set rowA {XT1 43 XT1B 43}
-set rowB {XT0 39 XPB 3 XT0B 39}
+set rowB {XT0 47 XPB 3 XT0B 47}
 proc f_roww {row {L ""}} {
     global Lt
     if {$L eq ""} { set L $Lt }
@@ -112,10 +112,10 @@ proc f_roww {row {L ""}} {
     foreach {nm n} $row { set t [expr {$t + 2 * [f_hw $n $L] + 0.6}] }
     return $t
 }
-# the ring keeps the width of rows at L = 1: the pairs and the m joins below set the half's
-# width, and the tail buses reach over to the pair columns
+# the ring keeps the width of rows at L = 1 or of the longer row: the pairs and the m joins
+# below set the half's width, and the tail buses reach over to the pair columns
 set trx2 [expr {$xe - 2.0}]
-set trx1 [expr {$trx2 - 2 * (0.5 + $rin) - max([f_roww $rowA], [f_roww $rowA 1.0])}]
+set trx1 [expr {$trx2 - 2 * (0.5 + $rin) - max([f_roww $rowA], [f_roww $rowB], [f_roww $rowA 1.0])}]
 set xc [expr {($trx1 + $trx2) / 2.0}]               ;# the rows' axis: XPB's centre
 set try1 [expr {$yTb - 9.5}]
 set try2 [expr {$yTa + 9.5}]
