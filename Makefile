@@ -26,6 +26,8 @@
 #   make floorplan             block outlines, cells/routes.spice (generated) and docs/floorplan.png
 #   make crossings             the blocks' shortest benches at the crossings of the ranges (outside
 #                              CI; crossings/crossings.toml), tables into docs/review.md
+#   make trade                 noise at ss_hot against idle current, scaled groups (docs/ds_trade.png)
+#   make power-table PRUN=...  the datasheet's power table from a sign-off run's power and enable benches
 CONFIG  := signoff/fandcf.toml
 BENCH   ?= walk
 CORNER  ?= tt
@@ -237,3 +239,20 @@ floorplan: deps layout
 	tclsh tools/floorplan.tcl -plot build/floorplan/plot.dat -routes cells/routes.spice > build/floorplan.txt
 	gnuplot -e "datafile='build/floorplan/plot.dat'; outfile='docs/floorplan.png'" tools/plot_floorplan.gp
 	cat build/floorplan.txt
+
+# ---- trade: noise at ss_hot against idle current at tt, one group of the front end scaled
+# at a time (schematic), the table build/trade/trade.txt and the plot docs/ds_trade.png
+TJOBS ?= 6
+.PHONY: trade
+trade: deps layout model
+	tclsh tools/trade.tcl -j $(TJOBS)
+	gnuplot -e "dir='build/trade'; outfile='docs/ds_trade.png'; commit='$(shell git rev-parse --short HEAD)'" tools/plot_ds_trade.gp
+
+# ---- power table: the datasheet's per-block currents at every locked corner with the
+# standby current and wake time, from a sign-off run's power and enable benches
+PRUN ?= build/signoff/fandcf/spec
+.PHONY: power-table
+power-table: deps
+	@mkdir -p build
+	tclsh tools/ds_data.tcl power $(PRUN) $(CORNERS) > build/power_table.md
+	tclsh tools/review_section.tcl docs/datasheet.md power build/power_table.md

@@ -8,6 +8,8 @@
 #                           (nV/sqrt(Hz)) from inoise_density.dat (the noise bench's wrdata)
 #   pileup ROOT corner...   gap (ns), then each corner's shift of the 20 mV pulse's edge (ps)
 #                           from the lines shift_<gap>_ps that tools/pileup.tcl prints
+#   power  ROOT corner...   the datasheet's power table (markdown) from ROOT/power/<corner>/run.log
+#                           and ROOT/enable/<corner>/post.log (a sign-off run's spec folder)
 # Exits 1 when a corner's folder or file is missing.
 lassign $argv mode root
 set corners [lrange $argv 2 end]
@@ -49,6 +51,43 @@ if {[catch {
                 set row [list [lindex $col($c0) $i 0]]
                 foreach c $corners { lappend row [format %.4g [expr {[lindex $col($c) $i 1] * 1e9}]] }
                 puts [join $row " "]
+            }
+        }
+        power {
+            foreach c $corners {
+                set p($c) [figures [file join $root power $c run.log]]
+                set e($c) [figures [file join $root enable $c post.log]]
+            }
+            set rows {
+                inamp            1.0      i_inamp_ma  %.3f
+                {diff (followers)} 0.7    i_diff_ma   %.3f
+                comp1            0.35     i_comp1_ma  %.3f
+                comp2            1.05     i_comp2_ma  %.3f
+                bias             0.15     i_bias_ma   %.3f
+                {ibias pin}      {(in bias)} i_ibias_ma %.3f
+                {bias good}      -        i_bgood_ma  %.4f
+                {andout (idle)}  dynamic  i_andout_ma %.4f
+                {**total at idle**} **3.3** iidle_ma  **%.3f**
+                {power_mw, one 600 mV pulse in 200 ns} {≤ 12} power_mw %.2f
+                {idle_mw}        -        idle_mw     %.2f
+            }
+            puts "| Block | Budget (mA) | [join $corners { | }] |"
+            puts "|---|---|[string repeat ---| [llength $corners]]"
+            foreach {name budget key fmt} $rows {
+                set row [list $name $budget]
+                foreach c $corners {
+                    if {![dict exists $p($c) $key]} { error "no $key at $c" }
+                    lappend row [format $fmt [dict get $p($c) $key]]
+                }
+                puts "| [join $row { | }] |"
+            }
+            foreach {name key fmt} {{standby, en low (µA)} standby_ua %.4f {wake, en to the first good edge (µs)} wake_us %.2f} {
+                set row [list $name -]
+                foreach c $corners {
+                    if {![dict exists $e($c) $key]} { error "no $key at $c" }
+                    lappend row [format $fmt [dict get $e($c) $key]]
+                }
+                puts "| [join $row { | }] |"
             }
         }
         default { error "unknown mode $mode" }

@@ -157,3 +157,10 @@ Runs: `signoff sim` of the comp1, power, arming, headroom and chatter benches wi
 - **One mismatch sample of the comp1 bench printed no delay.** Symptom: sample 18 of 30 at tt failed its t20 and t600 measures. Cause: its rising threshold sits at -1.87 mV at the pins, so c1 is already high at zero input and no rising edge falls in the measure windows. The vth calibration sets such a die up (about 119 mV at the pin for a 5 mV threshold). Fix: none needed. The rising-threshold sigma of the 30 samples is 2.79 mV at the pins, against 2.1 mV before.
 - **The f pair at 43 um^2 per device fell short of the architecture's 80 um^2.** Symptom: the block table asks for a pfet_01v8 pair of at least 80 um^2 per device in preamp 1, and the rising-threshold sigma had risen from 2.1 to 2.79 mV. Cause: the f pair and the injection pair were scaled by 0.53 with their currents. Fix: the f pair back to 540/0.15 (81 um^2) and the injection pair to 518.4/0.15 on the same tails, so Gf stays 0.96 (rising threshold 5.16 mV at the pins at tt, 5.15 mV before), and the preamp-2 pair back to 120/0.15. The sigma of the same 30 samples at tt is now 2.49 mV (comp1 bench, commit bc8eea1), and sample 18 again arms at zero input (-0.83 mV). The gain of preamp 1 is only 1.4, so preamp 2, the followers and stage 3 still carry most of it. COMP1 draws 0.347 mA at tt (power bench).
 - **Preamp 1 slower with the wide pairs on its drains.** Symptom: the delay on the 20 mV ramp rose from 1.96 to 2.57 ns at tt and from 2.19 to 2.84 ns at ss_hot (comp1 bench), and the arming margin fell to 0.87 ns at ff_lowv_hot, against 1.35 ns before. Cause: the drains of both 540 um pairs and preamp 2's wider gates load d at its 3.4 kOhm. The preamp-2 pair alone costs 0.18 ns at tt over 84/0.15 (2.39 ns with 84 um). Fix: none needed, because every arming row still holds. With commit bc8eea1 (arming bench) the margin is 2.81 ns at tt, 4.45 ns at ss_cold, 0.99 ns at ss_hot, 0.95 ns at ff_hot and 1.00 ns at fs_hot, and 0.87 ns at ff_lowv_hot and 4.50 ns at sf_cold. The least c2_ready time is 0.98 ns (ff_hot). Chatter gives one edge a pulse at tt, ss_hot and ff_hot. COMP1's least headroom margin is 63.2 mV at ff_hot (XN4A/XN4B, decided) and 69.7 mV at fs_hot (XT3), and none of its devices is among the ten smallest at ss_cold.
+
+## Power against the budget
+Runs: `signoff sim ... --schematic` of the noise (ss_hot), power (tt), comp2 and trim benches on scratch copies of commits 49cd710 and 7641ca4, and `make trade` at 7641ca4.
+- **The chain's offset was past the trim range before any current was cut.** Symptom: the trim bench's 30 dies of the CI run of abede3e give a chain offset at the COMP2 input of mean 0.22 mV and sigma 2.69 mV, so 3 sigma about the mean is 8.3 mV, against 3/3.5 x 10 mV x k_min = 7.75 mV with k 0.904 at fs_cold (comp2 bench in the crossings). Cause: k = gm_inj/gm_main of 0.90 to 0.97 was chosen against a sigma near 2 to 2.4 mV, and the inamp pair alone gives about 1.7 mV of it. Fix: the injection tails from 38 to 46 units took k to 1.03 (ss_cold) .. 1.15 (ff_hot); the wider injection pair then gave the same k on the old current.
+- **A smaller inamp broke the trim range.** Symptom: the inamp at 0.8 of its current and area, the least-noise point of its trade curve, gave sigma 3.02 mV and 3 sigma 9.4 mV of chain offset against 8.8 mV. Cause: its pair is the chain's largest offset term. Fix: the inamp kept its size; the attempt is recorded in `docs/attempts/idle_current_target.md`.
+- **The inamp's current bought no noise.** Symptom: the inamp at 1.25 of its size gave more noise at ss_hot than at 1.0 (354.4 against 345.6 uV), and a smaller tail with the pair kept at full size gave more still (371.5 uV at 0.6). Cause: three quarters of the noise power lies between 300 MHz and 1 GHz, where the pair's input capacitance against the shaper's 1 kOhm and its gm/Id decide how much of COMP2's noise reaches the input. Fix: none; the trade curve records it.
+- **COMP2's stage 3 at half its current cost 10 uV.** Symptom: 355.9 against 345.6 uV at ss_hot for 0.12 mA. Cause: stage 3's own noise over A1 A2, and its slower output pole. Fix: stage 3 kept.
