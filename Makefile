@@ -120,7 +120,10 @@ walk: deps layout model
 unit: deps
 	tclsh tests/all.tcl
 
-test: unit layout signoff-blocks signoff
+# the drawn blocks' runs take a minute or two beside the whole IP's, so the three run at once
+# (each keeps its output together)
+test: unit layout
+	$(MAKE) --no-print-directory -j 3 --output-sync=target signoff-blocks signoff
 
 # the drawn blocks' own configurations (drc, lvs, pex and one row each), before the whole IP
 signoff-blocks: signoff-mix signoff-comp2
