@@ -20,7 +20,7 @@
 * Resistors at the kit's drawn widths only (0.69, 2.85, 5.73 um; R17), written as the kit's fixed-width
 * sky130_fd_pr__res_high_po_0p69 / _2p85 / _5p73 (the generic resistor at that w), the class that
 * Magic extracts from the drawn units (layout/comp2.tcl).
-* Current: ~2.55 mA at tt (stage 1 1.69, stages 2-3 0.63, stage 4 0.08, OTA 0.15).
+* Current: ~2.39 mA at tt (stage 1 1.53, stages 2-3 0.63, stage 4 0.08, OTA 0.15).
 * Junction areas from the kit's finger rule (0.29 um diffusion): ad = int((nf+1)/2)*W/nf*0.29.
 .subckt comp2 m_p m_n ofd ofr c2 ib avdd avss
 
@@ -31,7 +31,7 @@
 * L = 0.5 (channel-length modulation); a narrower diode gives their currents back
 XPB ib ib avdd avdd sky130_fd_pr__pfet_01v8 w=28.8 l=0.5 nf=3 ad=5.568 as=5.568 pd=39.78 ps=39.78
 
-* ---- stage 1: main pair, offset-injection pair, poly loads (1.69 mA) ----
+* ---- stage 1: main pair, offset-injection pair, poly loads (1.53 mA) ----
 * main tail: 42 units = 0.84 mA nominal, in two halves; Vsd - Vdsat 78 mV at ss_hot, the
 * least of the locked corners; twice the first cut: stage-1 noise power halves (it is most
 * of comp2's noise)
@@ -43,20 +43,21 @@ XT1B cs1 ib avdd avdd sky130_fd_pr__pfet_01v8 w=630 l=0.5 nf=42 ad=91.35 as=95.7
 XM1 o1_n m_p cs1 cs1 sky130_fd_pr__pfet_01v8 w=270 l=0.15 nf=18 ad=39.15 as=43.5 pd=275.2 ps=305.8
 * main pair, second device (separate instance: own mismatch draw)
 XM2 o1_p m_n cs1 cs1 sky130_fd_pr__pfet_01v8 w=270 l=0.15 nf=18 ad=39.15 as=43.5 pd=275.2 ps=305.8
-* injection tail: 46 units = 0.92 mA, two halves. k = gm_inj/gm_main is 1.03 to 1.15 over the
-* corners: 10 mV of pin at COMP2 times the least k must cover 3.5 sigma of the whole chain's
-* offset plus its mean (the design review, R40); at 38 units k fell to 0.90 at fs_cold
-XT0 cs0 ib avdd avdd sky130_fd_pr__pfet_01v8 w=690 l=0.5 nf=46 ad=100.05 as=104.4 pd=702.94 ps=733.52
+* injection tail: 38 units = 0.76 mA, two halves. 10 mV of pin at COMP2 times the least
+* k = gm_inj/gm_main must cover 3.5 sigma of the whole chain's offset plus its mean (the
+* design review, R40): k 1.030 at ss_cold (comp2 bench, schematic). 46 units on the
+* 270-wide pair gave the same k for 0.16 mA more
+XT0 cs0 ib avdd avdd sky130_fd_pr__pfet_01v8 w=570 l=0.5 nf=38 ad=82.65 as=87 pd=581.02 ps=611.6
 * injection tail, second half
-XT0B cs0 ib avdd avdd sky130_fd_pr__pfet_01v8 w=690 l=0.5 nf=46 ad=100.05 as=104.4 pd=702.94 ps=733.52
-* injection pair: WL = 81 um^2 each; L = 0.3 (not 0.18 at W = 540) halves its width and
-* its drain capacitance on o1 (stage-1 pole); gates at ofd/ofr. W = 540 at L = 0.3 would
-* give the same k at 0.76 mA, but its drains on o1 cost 7.6 uV of noise at ss_hot against
-* 5.2 uV for the added tail current (schematic runs)
-XI1 o1_n ofd cs0 cs0 sky130_fd_pr__pfet_01v8 w=270 l=0.3 nf=18 ad=39.15 as=43.5 pd=275.2 ps=305.8
+XT0B cs0 ib avdd avdd sky130_fd_pr__pfet_01v8 w=570 l=0.5 nf=38 ad=82.65 as=87 pd=581.02 ps=611.6
+* injection pair: W/L = 540/0.3 (162 um^2 each), deeper in weak inversion than the main
+* pair, so more gm per uA; gates at ofd/ofr. Its wider drains on o1 cost little noise:
+* 347.9 uV at ss_hot against 345.6 uV with the 270-wide pair on 46-unit tails (noise
+* bench, schematic)
+XI1 o1_n ofd cs0 cs0 sky130_fd_pr__pfet_01v8 w=540 l=0.3 nf=36 ad=78.3 as=82.65 pd=550.4 ps=581
 * injection pair, second device
-XI2 o1_p ofr cs0 cs0 sky130_fd_pr__pfet_01v8 w=270 l=0.3 nf=18 ad=39.15 as=43.5 pd=275.2 ps=305.8
-* stage-1 load: 0.85 mA x ~0.42 kOhm = 0.36 V CM (the injection drains keep Vsd > 0.5 V
+XI2 o1_p ofr cs0 cs0 sky130_fd_pr__pfet_01v8 w=540 l=0.3 nf=36 ad=78.3 as=82.65 pd=550.4 ps=581
+* stage-1 load: 0.77 mA x ~0.42 kOhm = 0.32 V CM (the injection drains keep Vsd > 0.5 V
 * at ff_hot with L = 0.3); gain A1 ~2.3 keeps stage 2's noise down at ss_hot; each load
 * is two kit-width units of 5.73 x 13.61 in parallel (0.845 kOhm each, head included: the
 * first cut's 11.46 x 13.6), 156 um^2 a load for a pair dR/R sigma near 0.25% (R17)
