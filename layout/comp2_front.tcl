@@ -43,10 +43,10 @@ proc f_padto {cx cy w nf L j side x} {
 }
 
 # metal1 grown 0.36 um out from finger j's gate pad (one left open must still meet metal1's area)
-proc f_padgrow {cx L j side} {
-    global w cy nfp
+proc f_padgrow {cx nf L j side} {
+    global w cy
     set e [padedge p $cy $w $side]
-    set x [fingx $cx $nfp $L $j]
+    set x [fingx $cx $nf $L $j]
     set h [expr {[padw $L] / 2.0}]
     rect metal1 [expr {$x - $h}] [expr {min($e, $e + $side * 0.36)}] [expr {$x + $h}] [expr {max($e, $e + $side * 0.36)}]
 }
@@ -70,10 +70,14 @@ set Lm 0.15
 set nfp 38
 # unit order: 9 A (XM1: o1_n, gate m_p) and 9 B (XM2: o1_p, gate m_n), runs of two at most;
 # nine of each cannot share one centroid in a row of 18: A's centroid sits 1/18 unit left of
-# the row's centre and B's as far right (0.11 um apart in the main pair, 0.13 um in the injection pair)
-set order {A B B A A B B A A B A B B A A B B A}
-# injection pair, 0.3 um: the same scheme (A: XI1 o1_n, gate ofd; B: XI2 o1_p, gate ofr)
+# the row's centre and B's as far right (0.11 um apart)
+set order_m {A B B A A B B A A B A B B A A B B A}
+# injection pair, 0.3 um: 36 units of two fingers + two dummies (nf 74), A: XI1 o1_n, gate ofd;
+# B: XI2 o1_p, gate ofr. The order is mirror-symmetric about the row's centre, so both
+# centroids sit on it
 set Li 0.3
+set nfi 74
+set order_i {A B B A A B B A A B B A A B B A A B B A A B B A A B B A A B B A A B B A}
 
 # load row: D P N N P D, 5.73 um units, 1 um apart (pitch 6.73, as the mixer)
 set lr 13.61
@@ -95,7 +99,7 @@ set yTa [expr {$yTb + 17.5}]     ;# upper row (XT1 XT1B), room for an n-tap stri
 set lrx2 [expr {$xe - 4.0}]                         ;# load ring right outer edge (o1 jogs beside it)
 set lrx1 [expr {$lrx2 - (5 * $rp + 2 * ($rhalf + $rclr + 0.5))}]
 set xL0 [expr {$lrx1 + 0.5 + $rclr + $rhalf}]       ;# first load unit (dummy)
-set hwi [f_hw $nfp $Li]
+set hwi [f_hw $nfi $Li]
 set cxI [expr {$lrx1 - $gap - ($hwi + $rin + 0.5)}]
 set hwm [f_hw $nfp $Lm]
 set cxM [expr {$cxI - ($hwi + $rin + 0.5) - $gap - ($hwm + $rin + 0.5)}]
@@ -104,7 +108,7 @@ set xmB [expr {$xmA - 2.5}]                          ;# m_n join (2.5 um off: le
 
 # ---- tail rows: names and finger counts (the end devices carry the row's dummy finger) ----
 set rowA {XT1 43 XT1B 43}
-set rowB {XT0 47 XPB 3 XT0B 47}
+set rowB {XT0 39 XPB 3 XT0B 39}
 proc f_roww {row {L ""}} {
     global Lt
     if {$L eq ""} { set L $Lt }
@@ -112,10 +116,10 @@ proc f_roww {row {L ""}} {
     foreach {nm n} $row { set t [expr {$t + 2 * [f_hw $n $L] + 0.6}] }
     return $t
 }
-# the ring keeps the width of rows at L = 1 or of the longer row: the pairs and the m joins
-# below set the half's width, and the tail buses reach over to the pair columns
+# the ring is as wide as the widest of the rows at L = 1, the longer row and the pair row with
+# its m joins, so the outer ring takes in the pairs and the tail buses reach over to the pair columns
 set trx2 [expr {$xe - 2.0}]
-set trx1 [expr {$trx2 - 2 * (0.5 + $rin) - max([f_roww $rowA], [f_roww $rowB], [f_roww $rowA 1.0])}]
+set trx1 [expr {min($trx2 - 2 * (0.5 + $rin) - max([f_roww $rowA], [f_roww $rowB], [f_roww $rowA 1.0]), $xmB - 2.0)}]
 set xc [expr {($trx1 + $trx2) / 2.0}]               ;# the rows' axis: XPB's centre
 set try1 [expr {$yTb - 9.5}]
 set try2 [expr {$yTa + 9.5}]
@@ -216,45 +220,46 @@ rect locali $trx1 [expr {$ymt - 0.25}] $trx2 [expr {$ymt + 0.25}]
 rect nsc [expr {$trx1 + 0.6}] [expr {$ymt - 0.085}] [expr {$trx2 - 0.6}] [expr {$ymt + 0.085}]
 
 # ================= pairs =================
-# one pair in one generator device centred at (cx, cy): source columns on the source bus, A and B
-# drain columns on o1_n and o1_p, its ring and body; returns the ring's left and right outer x
-proc f_pair {nm cx L} {
-    global w cy nfp order yon yop ycs rin pry
-    dev $nm sky130_fd_pr__pfet_01v8 $cx $cy [list w $w l $L nf $nfp guard 0]
+# one pair in one generator device of nf fingers centred at (cx, cy), its two-finger units in
+# the given order: source columns on the source bus, A and B drain columns on o1_n and o1_p, its
+# ring and body; returns the ring's left and right outer x
+proc f_pair {nm cx L nf order} {
+    global w cy yon yop ycs rin pry
+    dev $nm sky130_fd_pr__pfet_01v8 $cx $cy [list w $w l $L nf $nf guard 0]
     set S {}; set DA {}; set DB {}
-    for {set k 0} {$k <= $nfp} {incr k} {
-        if {$k % 2 == 1 || $k == 0 || $k == $nfp} { lappend S $k; continue }
+    for {set k 0} {$k <= $nf} {incr k} {
+        if {$k % 2 == 1 || $k == 0 || $k == $nf} { lappend S $k; continue }
         if {[lindex $order [expr {$k / 2 - 1}]] eq "A"} { lappend DA $k } else { lappend DB $k }
     }
-    set hw [f_hw $nfp $L]
+    set hw [f_hw $nf $L]
     set x1 [expr {$cx - $hw - $rin - 0.5}]
     set x2 [expr {$cx + $hw + $rin + 0.5}]
     # the end columns' vias sit higher on the bus, clear of their neighbours' (0.48 um pitch)
-    colbus $cx $nfp $L [lrange $S 1 end-1] $ycs 1.5 [expr {$x1 + 0.1}] [expr {$x2 - 0.1}]
-    v1 [colx $cx $nfp $L 0] [expr {$ycs + 0.55}]
-    v1 [colx $cx $nfp $L $nfp] [expr {$ycs + 0.55}]
-    foreach k $DA { v1 [colx $cx $nfp $L $k] $yon }
-    foreach k $DB { v1 [colx $cx $nfp $L $k] $yop }
+    colbus $cx $nf $L [lrange $S 1 end-1] $ycs 1.5 [expr {$x1 + 0.1}] [expr {$x2 - 0.1}]
+    v1 [colx $cx $nf $L 0] [expr {$ycs + 0.55}]
+    v1 [colx $cx $nf $L $nf] [expr {$ycs + 0.55}]
+    foreach k $DA { v1 [colx $cx $nf $L $k] $yon }
+    foreach k $DB { v1 [colx $cx $nf $L $k] $yop }
     f_nring $x1 [expr {$cy - $pry}] $x2 [expr {$cy + $pry}]
     # body: source bus onto both sides of the ring
     foreach x [list [expr {$x1 + 0.25}] [expr {$x2 - 0.25}]] { f_vias v1 $x [expr {$ycs - 0.4}] $x [expr {$ycs + 0.4}] }
     return [list $x1 $x2]
 }
 # gate stubs of fingers j (1..nf-2) of the A or B units on one side, to the bus levels y1 (A), y2 (B)
-proc f_gates {cx L side yA yB} {
-    global w cy nfp order
-    for {set j 1} {$j < $nfp - 1} {incr j} {
+proc f_gates {cx L nf order side yA yB} {
+    global w cy
+    for {set j 1} {$j < $nf - 1} {incr j} {
         if {![haspad $L $j $side]} continue
         set u [lindex $order [expr {($j - 1) / 2}]]
-        gatestub p $cx $cy $w $nfp $L $j $side [expr {$u eq "A" ? $yA : $yB}]
+        gatestub p $cx $cy $w $nf $L $j $side [expr {$u eq "A" ? $yA : $yB}]
     }
 }
 
 # main pair: gates joined on metal3 around its left end, opposite the drain buses' exit to the
 # right, so m_p and m_n never cross o1_p or o1_n (COMP2's input capacitance)
-lassign [f_pair XM12 $cxM $Lm] mx1 mx2
+lassign [f_pair XM12 $cxM $Lm $nfp $order_m] mx1 mx2
 foreach s {1 -1} {
-    f_gates $cxM $Lm $s [expr {$cy + $s * $yg1}] [expr {$cy + $s * $yg2}]
+    f_gates $cxM $Lm $nfp $order_m $s [expr {$cy + $s * $yg1}] [expr {$cy + $s * $yg2}]
     set xr [fingx $cxM $nfp $Lm [expr {$nfp - 2}]]
     rect metal2 [expr {$xmA - 0.3}] [expr {$cy + $s * $yg1 - 0.25}] [expr {$xr + 0.2}] [expr {$cy + $s * $yg1 + 0.25}]
     rect metal2 [expr {$xmB - 0.3}] [expr {$cy + $s * $yg2 - 0.25}] [expr {$xr + 0.2}] [expr {$cy + $s * $yg2 + 0.25}]
@@ -271,10 +276,10 @@ f_padto $cxM $cy $w $nfp $Lm [expr {$nfp - 1}] 1 [expr {$mx2 - 0.4}]
 netlabel cs1 metal2 [expr {$cxM - 2}] [expr {$ycs - 0.75}] [expr {$cxM + 2}] [expr {$ycs + 0.75}]
 
 # injection pair: pads on both sides at L = 0.3; its gates below, to ofd and ofr straight down
-lassign [f_pair XI12 $cxI $Li] ix1 ix2
-f_gates $cxI $Li -1 [expr {$cy - $yg1}] [expr {$cy - $yg2}]
-set xl [fingx $cxI $nfp $Li 1]
-set xr [fingx $cxI $nfp $Li [expr {$nfp - 2}]]
+lassign [f_pair XI12 $cxI $Li $nfi $order_i] ix1 ix2
+f_gates $cxI $Li $nfi $order_i -1 [expr {$cy - $yg1}] [expr {$cy - $yg2}]
+set xl [fingx $cxI $nfi $Li 1]
+set xr [fingx $cxI $nfi $Li [expr {$nfi - 2}]]
 set xofd [expr {$cxI - 3.0}]
 set xofr [expr {$cxI - 1.8}]
 rect metal2 [expr {$xl - 0.2}] [expr {$cy - $yg1 - 0.25}] [expr {$xr + 0.2}] [expr {$cy - $yg1 + 0.25}]
@@ -286,11 +291,11 @@ rect metal3 [expr {$xofr - 0.3}] $oy1 [expr {$xofr + 0.3}] [expr {$cy - $yg2 + 0
 pin ofd metal3 [expr {$xofd - 0.3}] $oy1 [expr {$xofd + 0.3}] [expr {$oy1 + 1.0}]
 pin ofr metal3 [expr {$xofr - 0.3}] $oy1 [expr {$xofr + 0.3}] [expr {$oy1 + 1.0}]
 # the pads left open (active fingers on top, dummies below) grown to metal1's minimum area
-for {set j 1} {$j < $nfp - 1} {incr j} { f_padgrow $cxI $Li $j 1 }
-foreach j {0 37} { f_padgrow $cxI $Li $j -1 }
+for {set j 1} {$j < $nfi - 1} {incr j} { f_padgrow $cxI $nfi $Li $j 1 }
+foreach j [list 0 [expr {$nfi - 1}]] { f_padgrow $cxI $nfi $Li $j -1 }
 # dummy fingers: their top pads to the ring (cs0)
-f_padto $cxI $cy $w $nfp $Li 0 1 [expr {$ix1 + 0.4}]
-f_padto $cxI $cy $w $nfp $Li [expr {$nfp - 1}] 1 [expr {$ix2 - 0.4}]
+f_padto $cxI $cy $w $nfi $Li 0 1 [expr {$ix1 + 0.4}]
+f_padto $cxI $cy $w $nfi $Li [expr {$nfi - 1}] 1 [expr {$ix2 - 0.4}]
 netlabel cs0 metal2 [expr {$cxI - 2}] [expr {$ycs - 0.75}] [expr {$cxI + 2}] [expr {$ycs + 0.75}]
 
 # tails to pair sources: metal3, 1.5 um (0.8 mA); cs1 rises over the lower tail row to the upper
