@@ -1,6 +1,6 @@
 # fandcf floorplan
 
-The IP is placed on an outline of 644.0 x 363.6 um in three rows. The signal runs from
+The IP is placed on an outline of 635.9 x 363.6 um in three rows. The signal runs from
 west to east along the middle row (inamp, diff, mix, COMP2, andout). The input pins (inp,
 inn, vth, vofs, ibias) sit on the west edge, and out, c1_mon and c2_mon on the east edge.
 The mixer and COMP2 are drawn, so their outlines and port positions come from their GDS.
@@ -22,13 +22,13 @@ The middle row follows the signal. The inamp sits at the west edge beside its pi
 the diff's followers and sinks east of it. The diff's eight MIM units (diff_mim) are placed
 directly under the mixer, and COMP2 is placed 5 um east of both. The mixer's ports lie on
 its lower edge, 2 um above COMP2's m_p and m_n ports, and the top plates of the MIM units
-face them from below. The m route is therefore about 47 um long (the design review, R27).
+face them from below. The m route is therefore about 35 um long (the design review, R27).
 andout sits 11 um east of COMP2's c2 port, with bgood under it.
 
 The threshold divider and the bias are placed at the west edge with their pins. The offset
 divider is placed under COMP2, so that its outputs rise straight into COMP2's ofd and ofr
 ports. COMP1 is placed above the east end of COMP2 to keep c1 short. Its input f then
-crosses the top of the lattice, which costs 75 fF on a node driven by the followers (about
+crosses the top of the lattice, which costs 85 fF on a node driven by the followers (about
 100 ohm). vofs reaches its divider along the south edge.
 
 ## 2. Block outlines
@@ -43,31 +43,31 @@ plate strap come on top. COMP2's MOS factor applies to short and long channels a
 the blocks with long-channel mirrors (bias, the diff's sinks) come out larger than they will
 be drawn, which lengthens their routes.
 
-The layout factors are as follows (run F2).
+The layout factors are as follows (run F3).
 
 | Factor | Value | From |
 |---|---|---|
-| MOS | 9.85 | COMP2's outline less its resistors |
+| MOS | 9.60 | COMP2's outline less its resistors |
 | Resistor | 3.40 | the mixer's outline |
 | MIM | 1.30 | stated |
 
-The outlines and their places are given in the following table (run F2). Coordinates are
+The outlines and their places are given in the following table (run F3). Coordinates are
 the lower-left corners.
 
 | Block | Source | MOS W x L, um2 | Resistors, um2 | MIM, um2 | Outline, um | x, um | y, um |
 |---|---|---|---|---|---|---|---|
-| inamp | estimate | 808 | 1172 | 0 | 119.4 x 100.0 | 0.0 | 131.8 |
-| diff (followers, sinks) | estimate | 1326 | 0 | 0 | 136.7 x 95.6 | 129.4 | 134.0 |
-| diff_mim (8 MIM units) | estimate | 0 | 0 | 2647 | 43.6 x 78.9 | 271.1 | 50.3 |
-| mix | drawn | 0 | 241 | 0 | 43.6 x 18.8 | 271.1 | 134.2 |
-| comp1 | estimate | 957 | 433 | 0 | 136.2 x 80.0 | 443.4 | 239.6 |
-| comp2 | drawn | 2260 | 761 | 0 | 259.9 x 95.6 | 319.7 | 134.0 |
+| inamp | estimate | 808 | 1172 | 0 | 117.4 x 100.0 | 0.0 | 131.8 |
+| diff (followers, sinks) | estimate | 1326 | 0 | 0 | 133.2 x 95.6 | 127.4 | 134.0 |
+| diff_mim (8 MIM units) | estimate | 0 | 0 | 2647 | 43.6 x 78.9 | 265.7 | 50.3 |
+| mix | drawn | 0 | 241 | 0 | 43.6 x 18.8 | 265.7 | 134.2 |
+| comp1 | estimate | 667 | 259 | 0 | 91.1 x 80.0 | 493.2 | 239.6 |
+| comp2 | drawn | 2414 | 771 | 0 | 269.9 x 95.6 | 314.3 | 134.0 |
 | divth (div10 on vth) | estimate | 0 | 211 | 11942 | 131.0 x 124.0 | 0.0 | 239.6 |
-| divof (div10 on vofs) | estimate | 0 | 211 | 11942 | 131.0 x 124.0 | 319.7 | 0.0 |
-| bias | estimate | 2130 | 18 | 0 | 169.7 x 124.0 | 0.0 | 0.0 |
-| bgood | estimate | 3 | 0 | 1493 | 44.4 x 44.4 | 589.6 | 103.5 |
-| andout | estimate | 34 | 0 | 0 | 18.3 x 18.3 | 589.6 | 157.8 |
-| IP | | | | | 644.0 x 363.6 | 0 | 0 |
+| divof (div10 on vofs) | estimate | 0 | 211 | 11942 | 131.0 x 124.0 | 314.3 | 0.0 |
+| bias | estimate | 2126 | 18 | 0 | 165.1 x 124.0 | 0.0 | 0.0 |
+| bgood | estimate | 3 | 0 | 746 | 31.7 x 31.7 | 594.3 | 111.4 |
+| andout | estimate | 80 | 0 | 0 | 27.8 x 27.8 | 594.3 | 153.1 |
+| IP | | | | | 635.9 x 363.6 | 0 | 0 |
 
 ## 3. Routes and their loads
 
@@ -79,7 +79,7 @@ figure errs high. Magic's own extraction of 100 um met2 wires (run X) agrees wit
 terms: 81.0 aF/um to substrate for a lone wire 0.3 um wide, and 83.3 and 55.6 aF/um
 between two wires 0.3 and 0.6 um apart, which is 50 / (s + 0.30).
 
-The capacitance of each metal is given in the following table (run F2).
+The capacitance of each metal is given in the following table (run F3).
 
 | Metal | Area, aF/um2 | Perimeter, aF/um | Sidewall, aF/um | To substrate, aF/um | Neighbours, aF/um | Total, fF/um |
 |---|---|---|---|---|---|---|
@@ -94,25 +94,25 @@ met2 and vertical runs on met3. An estimated block's port sits on the side that 
 neighbour, and a drawn block's port is its label in the GDS. Both sides of a differential
 pair take the load of the longer side. out and the monitors run to the east edge.
 
-The route loads are listed in the following table (run F2). Each is one capacitor named
+The route loads are listed in the following table (run F3). Each is one capacitor named
 `croute_NET` in `cells/routes.spice`, to avss (to dvss for bg, out and the monitors).
 
 | Net | Joins | met2, um | met3, um | Load, fF |
 |---|---|---|---|---|
 | o_p, o_n | inamp, diff | 10.0 | 0.2 | 2.0 |
-| f_p, f_n | diff, diff_mim, mix, comp1 | 177.4 | 173.8 | 74.6 |
-| m_p, m_n | diff_mim, mix, comp2 | 38.5 | 8.1 | 9.3 |
-| c1 | comp1, andout | 19.1 | 79.5 | 22.2 |
+| f_p, f_n | diff, diff_mim, mix, comp1 | 232.5 | 173.8 | 85.2 |
+| m_p, m_n | diff_mim, mix, comp2 | 27.1 | 8.1 | 7.1 |
+| c1 | comp1, andout | 23.9 | 74.7 | 22.0 |
 | c2 | comp2, andout | 10.7 | 0.0 | 2.1 |
-| thd, thr | divth, comp1 | 312.5 | 4.2 | 60.9 |
-| ofd, ofr | divof, comp2 | 0.2 | 11.3 | 2.7 |
-| ib_inamp | bias, inamp | 8.2 | 7.8 | 3.4 |
-| ib_diff | bias, diff | 28.1 | 22.4 | 10.6 |
-| ib_comp1 | bias, comp1 | 341.9 | 140.4 | 98.4 |
-| ib_comp2 | bias, comp2 | 272.4 | 96.7 | 74.9 |
-| ib_good | bias, bgood | 442.1 | 53.9 | 97.4 |
-| bg | bgood, andout | 13.0 | 10.0 | 4.8 |
-| out, c1_mon, c2_mon | andout, east edge | 36.1 | 0.0 | 6.9 |
+| thd, thr | divth, comp1 | 362.2 | 4.2 | 70.5 |
+| ofd, ofr | divof, comp2 | 0.9 | 11.3 | 2.8 |
+| ib_inamp | bias, inamp | 7.3 | 7.8 | 3.2 |
+| ib_diff | bias, diff | 28.9 | 22.4 | 10.8 |
+| ib_comp1 | bias, comp1 | 373.6 | 140.4 | 104.5 |
+| ib_comp2 | bias, comp2 | 281.3 | 96.7 | 76.6 |
+| ib_good | bias, bgood | 445.0 | 61.8 | 99.8 |
+| bg | bgood, andout | 1.9 | 10.0 | 2.7 |
+| out, c1_mon, c2_mon | andout, east edge | 13.9 | 0.0 | 2.7 |
 
 The c2 load is 2.1 fF, down from the 20 fF guess that stood before the floorplan, because
 andout is placed next to COMP2's c2 port. The input pin nets carry no load. inp and inn
@@ -234,7 +234,7 @@ other block from its schematic, unless it says otherwise.
 
 | Run | Command or change | Netlist and commit |
 |---|---|---|
-| F | `make layout`, then `tclsh tools/floorplan.tcl` (the factors and tables of sections 2 and 3 are of run F2) | commit 5b4859c |
+| F | `make layout`, then `tclsh tools/floorplan.tcl` (the factors and tables of sections 2 and 3 are of run F3) | commit 5b4859c |
 | X | Magic (`extract`, `ext2spice`) on 100 um met2 wires 0.3 um wide, alone and in pairs 0.3 and 0.6 um apart, scratch cells | the kit's `sky130A.magicrc` |
 | A | `signoff sim signoff/fandcf.toml alpha --corner tt,ss_cold,ss_hot,ff_hot,fs_hot`, and ss_rclow_cold through the crossings' configuration (which includes `signoff/fandcf.toml`) | commit 5b4859c |
 | A0 | as A | commit 5b4859c with `cells/fandcf.spice` of d7eb5f5 (no route loads, c2 at 20 fF) |
@@ -246,5 +246,5 @@ other block from its schematic, unless it says otherwise.
 | C2 | `signoff sim signoff/fandcf.toml comp2 --corner tt` | commit 5b4859c (the comp2 bench's cells are those of d7eb5f5) |
 | R | alpha as A, the walk at tt and fs_hot, the lattice bench at ss_hot | commit 5b4859c with the MIM units at 18.19 um and the mixer's units at l = 10.515 um in `cells/diff.spice`, `cells/mix.spice` and `layout/mix.tcl`, then `make layout` |
 | P | alpha at ss_rclow_cold as A, with `--schematic` | commit 5b4859c, every block from its schematic, with XM1 and XM2 at 270 um and at 255 um (nf 17) |
-| F2 | `make floorplan` (the tables of sections 2 and 3) | commit 6a90beb |
+| F3 | `make floorplan` (the tables of sections 2 and 3) | commit 0b0a66a |
 | A2 | `signoff sim crossings/crossings.toml headroom walk arming alpha power --corner tt,ss_cold,ss_hot,ff_hot,fs_hot`; ss_rclow_cold from `make crossings` | commit 6a90beb |
