@@ -45,15 +45,15 @@ XM1 o1_n m_p cs1 cs1 sky130_fd_pr__pfet_01v8 w=270 l=0.15 nf=18 ad=39.15 as=43.5
 XM2 o1_p m_n cs1 cs1 sky130_fd_pr__pfet_01v8 w=270 l=0.15 nf=18 ad=39.15 as=43.5 pd=275.2 ps=305.8
 * injection tail: 38 units = 0.76 mA, two halves. 10 mV of pin at COMP2 times the least
 * k = gm_inj/gm_main must cover 3.5 sigma of the whole chain's offset plus its mean (the
-* design review, R40): k 1.030 at ss_cold (comp2 bench, schematic). 46 units on the
-* 270-wide pair gave the same k for 0.16 mA more
+* design review, R40): k 1.030 at ss_cold (comp2 bench, schematic and extracted). 46
+* units on the 270-wide pair gave the same k for 0.16 mA more
 XT0 cs0 ib avdd avdd sky130_fd_pr__pfet_01v8 w=570 l=0.5 nf=38 ad=82.65 as=87 pd=581.02 ps=611.6
 * injection tail, second half
 XT0B cs0 ib avdd avdd sky130_fd_pr__pfet_01v8 w=570 l=0.5 nf=38 ad=82.65 as=87 pd=581.02 ps=611.6
 * injection pair: W/L = 540/0.3 (162 um^2 each), deeper in weak inversion than the main
-* pair, so more gm per uA; gates at ofd/ofr. Its wider drains on o1 cost little noise:
-* 347.9 uV at ss_hot against 345.6 uV with the 270-wide pair on 46-unit tails (noise
-* bench, schematic)
+* pair, so more gm per uA; gates at ofd/ofr. Its drains and their wiring on o1 cost noise
+* at ss_hot: 347.9 against 345.6 uV in the schematic, 374.6 against 366.7 uV extracted
+* (noise bench, against the 270-wide pair on 46-unit tails)
 XI1 o1_n ofd cs0 cs0 sky130_fd_pr__pfet_01v8 w=540 l=0.3 nf=36 ad=78.3 as=82.65 pd=550.4 ps=581
 * injection pair, second device
 XI2 o1_p ofr cs0 cs0 sky130_fd_pr__pfet_01v8 w=540 l=0.3 nf=36 ad=78.3 as=82.65 pd=550.4 ps=581

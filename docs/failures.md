@@ -157,3 +157,8 @@ Runs: `signoff sim` of the comp1, power, arming, headroom and chatter benches wi
 - **One mismatch sample of the comp1 bench printed no delay.** Symptom: sample 18 of 30 at tt failed its t20 and t600 measures. Cause: its rising threshold sits at -1.87 mV at the pins, so c1 is already high at zero input and no rising edge falls in the measure windows. The vth calibration sets such a die up (about 119 mV at the pin for a 5 mV threshold). Fix: none needed. The rising-threshold sigma of the 30 samples is 2.79 mV at the pins, against 2.1 mV before.
 - **The f pair at 43 um^2 per device fell short of the architecture's 80 um^2.** Symptom: the block table asks for a pfet_01v8 pair of at least 80 um^2 per device in preamp 1, and the rising-threshold sigma had risen from 2.1 to 2.79 mV. Cause: the f pair and the injection pair were scaled by 0.53 with their currents. Fix: the f pair back to 540/0.15 (81 um^2) and the injection pair to 518.4/0.15 on the same tails, so Gf stays 0.96 (rising threshold 5.16 mV at the pins at tt, 5.15 mV before), and the preamp-2 pair back to 120/0.15. The sigma of the same 30 samples at tt is now 2.49 mV (comp1 bench, commit bc8eea1), and sample 18 again arms at zero input (-0.83 mV). The gain of preamp 1 is only 1.4, so preamp 2, the followers and stage 3 still carry most of it. COMP1 draws 0.347 mA at tt (power bench).
 - **Preamp 1 slower with the wide pairs on its drains.** Symptom: the delay on the 20 mV ramp rose from 1.96 to 2.57 ns at tt and from 2.19 to 2.84 ns at ss_hot (comp1 bench), and the arming margin fell to 0.87 ns at ff_lowv_hot, against 1.35 ns before. Cause: the drains of both 540 um pairs and preamp 2's wider gates load d at its 3.4 kOhm. The preamp-2 pair alone costs 0.18 ns at tt over 84/0.15 (2.39 ns with 84 um). Fix: none needed, because every arming row still holds. With commit bc8eea1 (arming bench) the margin is 2.81 ns at tt, 4.45 ns at ss_cold, 0.99 ns at ss_hot, 0.95 ns at ff_hot and 1.00 ns at fs_hot, and 0.87 ns at ff_lowv_hot and 4.50 ns at sf_cold. The least c2_ready time is 0.98 ns (ff_hot). Chatter gives one edge a pulse at tt, ss_hot and ff_hot. COMP1's least headroom margin is 63.2 mV at ff_hot (XN4A/XN4B, decided) and 69.7 mV at fs_hot (XT3), and none of its devices is among the ten smallest at ss_cold.
+
+## COMP2's injection pair in weak inversion
+Runs: `signoff sim signoff/fandcf.toml` of the noise, alpha, headroom, walk and comp2 benches with `--samples 0`, COMP2 extracted (`make layout`). "Before" is commit 7641ca4 (injection pair 270/0.3 on tails of 46 units) and "after" is commit 0b0a66a (540/0.3 on tails of 38 units).
+- **Noise rose three times as much as the schematic runs said.** Symptom: the noise bench at ss_hot read 366.7 uV before and 374.6 uV after, where the schematic runs had given 345.6 and 347.9 uV. Cause: the injection pair's 72 fingers under its source bus put 77 fF of wiring between cs0 and each o1 node, against 39 fF with 36 fingers, and o1_n carries 190 fF of wiring in all against 142 fF. The slower o1 node raises the input-referred noise of stages 2 to 4 by about a tenth, more than the injection pair's own noise falls. Fix: none needed, because the row's limit is 400 uV. The same load delays COMP2's edge by about 50 ps at ss_cold (comp2 bench) and every OUT edge by about 40 ps, while the walk moves by less than 1.5 ps (134.2 ps at tt and 143.2 ps at fs_hot after, 135.3 and 141.9 ps before).
+- **The route loads in the tree did not match the outlines they came from.** Symptom: `make floorplan` at commit 7641ca4, before any change to COMP2, rewrote `cells/routes.spice`: f_p and f_n from 74.6 to 83.7 fF, thd and thr from 61.0 to 68.0 fF, out and the monitors from 6.9 to 2.7 fF. Cause: the estimated blocks (COMP1, bgood, andout) changed size after the last `make floorplan` (commit 6a90beb), and the loads were not made again. Fix: the loads and the floorplan's tables are made from COMP2's new outline (269.9 x 95.6 um, against 259.9 x 95.6). COMP2's m ports now sit 11 um further west in the block, nearer the mixer, so m_p and m_n carry 7.1 fF in place of 9.3 fF. alpha at ss_hot reads 0.1386 with the old loads and 0.1377 with the new ones (alpha bench, after).
