@@ -164,3 +164,7 @@ Runs: `signoff sim ... --schematic` of the noise (ss_hot), power (tt), comp2 and
 - **A smaller inamp broke the trim range.** Symptom: the inamp at 0.8 of its current and area, the least-noise point of its trade curve, gave sigma 3.02 mV and 3 sigma 9.4 mV of chain offset against 8.8 mV. Cause: its pair is the chain's largest offset term. Fix: the inamp kept its size; the attempt is recorded in `docs/attempts/idle_current_target.md`.
 - **The inamp's current bought no noise.** Symptom: the inamp at 1.25 of its size gave more noise at ss_hot than at 1.0 (354.4 against 345.6 uV), and a smaller tail with the pair kept at full size gave more still (371.5 uV at 0.6). Cause: three quarters of the noise power lies between 300 MHz and 1 GHz, where the pair's input capacitance against the shaper's 1 kOhm and its gm/Id decide how much of COMP2's noise reaches the input. Fix: none; the trade curve records it.
 - **COMP2's stage 3 at half its current cost 10 uV.** Symptom: 355.9 against 345.6 uV at ss_hot for 0.12 mA. Cause: stage 3's own noise over A1 A2, and its slower output pole. Fix: stage 3 kept.
+## COMP2's injection pair in weak inversion
+Runs: `signoff sim signoff/fandcf.toml` of the noise, alpha, headroom, walk and comp2 benches with `--samples 0`, COMP2 extracted (`make layout`). "Before" is commit 7641ca4 (injection pair 270/0.3 on tails of 46 units) and "after" is commit 0b0a66a (540/0.3 on tails of 38 units).
+- **Noise rose three times as much as the schematic runs said.** Symptom: the noise bench at ss_hot read 366.7 uV before and 374.6 uV after, where the schematic runs had given 345.6 and 347.9 uV. Cause: the injection pair's 72 fingers under its source bus put 77 fF of wiring between cs0 and each o1 node, against 39 fF with 36 fingers, and o1_n carries 190 fF of wiring in all against 142 fF. The slower o1 node raises the input-referred noise of stages 2 to 4 by about a tenth, more than the injection pair's own noise falls. Fix: none needed, because the row's limit is 400 uV. The same load delays COMP2's edge by about 50 ps at ss_cold (comp2 bench) and every OUT edge by about 40 ps, while the walk moves by less than 1.5 ps (134.2 ps at tt and 143.2 ps at fs_hot after, 135.3 and 141.9 ps before).
+- **The route loads in the tree did not match the outlines they came from.** Symptom: `make floorplan` at commit 7641ca4, before any change to COMP2, rewrote `cells/routes.spice`: f_p and f_n from 74.6 to 83.7 fF, thd and thr from 61.0 to 68.0 fF, out and the monitors from 6.9 to 2.7 fF. Cause: the estimated blocks (COMP1, bgood, andout) changed size after the last `make floorplan` (commit 6a90beb), and the loads were not made again. Fix: the loads and the floorplan's tables are made from COMP2's new outline (269.9 x 95.6 um, against 259.9 x 95.6). COMP2's m ports now sit 11 um further west in the block, nearer the mixer, so m_p and m_n carry 7.1 fF in place of 9.3 fF. alpha at ss_hot reads 0.1386 with the old loads and 0.1377 with the new ones (alpha bench, after).
