@@ -77,7 +77,7 @@ set devs {
     xdut.xcomp1.xm3    "COMP1 threshold-injection pair (518.4/0.15)"
     xdut.xcomp2.xm1    "COMP2 stage-1 main pair (pfet_01v8 270/0.15)"
     xdut.xcomp2.xm2    "COMP2 stage-1 main pair, second device"
-    xdut.xcomp2.xi1    "COMP2 offset-injection pair (270/0.3)"
+    xdut.xcomp2.xi1    "COMP2 offset-injection pair (540/0.3)"
 }
 set vt [expr {1.380649e-23 * ($temp + 273.15) / 1.602176634e-19}]
 puts [format "gm/Id at idle, %s, %s C; a bipolar transistor gives I/Vt = %.1f /V" $corner $temp [expr {1.0 / $vt}]]
