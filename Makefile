@@ -221,7 +221,7 @@ datasheet-plots: deps
 #   figure missing from the tables fails the job after both are written.
 XCONFIG  := crossings/crossings.toml
 XCORNERS := $(shell awk '/^\[\[corner\]\]/ {c = 1; next} c && /^name *=/ {gsub(/"/, "", $$3); print $$3; c = 0}' $(XCONFIG)) fs_hot
-XBENCHES := walk headroom tail arming alpha comp2 comp1 inamp lattice bias power startup
+XBENCHES := walk headroom tail arming alpha comp2 comp1 inamp lattice bias power startup enable
 XDIR     := build/crossings
 XJOBS    ?= 8
 XRUN     ?= make crossings at commit $(shell git rev-parse --short HEAD)$(shell git diff --quiet HEAD -- cells layout benches tools signoff crossings || echo ' with uncommitted changes')

@@ -95,10 +95,11 @@ puts ""
 # ---- table 2: the figures ----
 puts "Table 2 gives the main figures at each crossing. The headroom margin is the least"
 puts "|Vds| - |Vdsat| over every saturated analog MOS, idle and at +/-600 mV, with its device"
-puts "and state. Power is the power bench's average with one 600 mV pulse."
+puts "and state. Power is the power bench's average with one 600 mV pulse; standby and wake"
+puts "come from the enable bench (en low, then en rising to the first settled OUT edge)."
 puts ""
-puts "| Crossing | Walk (ps) | Headroom margin (mV) | Arm margin (ns) | c2 ready (ns) | Power (mW) | inamp tail (V) | alpha | COMP1 delay, 20 mV (ns) | tau (ns) | Bias started |"
-puts "|---|---:|---|---:|---:|---:|---:|---:|---:|---:|---:|"
+puts "| Crossing | Walk (ps) | Headroom margin (mV) | Arm margin (ns) | c2 ready (ns) | Power (mW) | inamp tail (V) | alpha | COMP1 delay, 20 mV (ns) | tau (ns) | Bias started | Standby (uA) | Wake (us) |"
+puts "|---|---:|---|---:|---:|---:|---:|---:|---:|---:|---:|---:|---:|"
 foreach c $corners {
     set cells [list \
         [fig walk $c walk_ps] \
@@ -110,7 +111,9 @@ foreach c $corners {
         [fig alpha $c alpha %.3f] \
         [fig comp1 $c delay_20_ns %.2f] \
         [fig lattice $c tau_ns %.2f] \
-        [fig startup $c bias_started %.0f]]
+        [fig startup $c bias_started %.0f] \
+        [fig enable $c standby_ua %.3f] \
+        [fig enable $c wake_us %.2f]]
     puts "| $c | [join $cells { | }] |"
 }
 puts ""

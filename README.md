@@ -28,7 +28,7 @@ original.
                                   mix (res_high_po) ──m_p,m_n────► comp2 ──c2─────┘           c2_mon
                                                                       ▲ ofd,ofr
   ibias ─► bias ─► currents to every block                            div10(vofs)
-                └─► bgood ──bg──► andout (holds out, c1_mon, c2_mon low until the bias has settled)
+  en ────┘      └─► bgood ──bg──► andout (holds out, c1_mon, c2_mon low until the bias has settled)
 ```
 
 The differentiator's C (2.7 pF, from f_p to m_p, f_n to m_n) and the mixer's R (1.34 kΩ,
@@ -310,8 +310,9 @@ sign-off run) and the CPU table (`tools/cpu_table.tcl`), prints `signoff/pending
 |---|---|---|---|
 | inp, inn | in | 1.1 V ± A/2 each, A = 20..600 mV | differential pulse from the shaper (1 kΩ source per side in the benches) |
 | vth | in | -100..+200 mV to avss | threshold = vth/10 input-referred, nominal 50 mV (5 mV) |
-| vofs | in | -100..+100 mV to avss | offset trim = k·vofs/10 at the COMP2 input, k = 0.88..0.96 (comp2 bench) |
+| vofs | in | -100..+100 mV to avss | offset trim = k·vofs/10 at the COMP2 input, k = 1.03..1.15 over the corners and crossings (comp2 bench) |
 | ibias | in | 20 µA into the pin | reference current into a diode-connected NMOS |
+| en | in | dvdd/dvss, high = on | power-down: low turns every block's current off (at most 1 µA from both supplies) and holds OUT and the monitors low; high wakes the part through the bias-good delay, within 2 µs |
 | out | out | dvdd/dvss | rising edge at the crossing; 0.5 pF load |
 | c1_mon, c2_mon | out | dvdd/dvss | COMP1 and COMP2 monitors for calibration, 0.1 pF each; c2_mon shows COMP2 only while COMP1 is armed (c1_d, the delayed c1, high) |
 | avdd, avss | supply | 1.62..1.98 V | analog |
