@@ -77,4 +77,5 @@ test enable-4.2 {a missing waveform fails} -body {
     enable::measure [file join $base.none]
 } -returnCodes error -match glob -result {*no such file*}
 
+foreach dir [glob -nocomplain $base.*] { file delete -force $dir }
 cleanupTests
