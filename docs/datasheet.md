@@ -423,7 +423,9 @@ Each point of the figure scales one group of devices by s (widths and currents t
 resistors over s, the block's reference diode left alone, so current densities, drops and
 gains hold) and gives the idle current at tt and the input-referred noise at ss_hot, with
 COMP2 from its schematic (`make trade`, `tools/trade.tcl`; the table is
-`build/trade/trade.txt`). The extraction adds about 21 µV at the design point.
+`build/trade/trade.txt`; run at commit 15a4cb4). The design point reads 5.75 mA and 348.0 µV there;
+with COMP2 extracted the same circuit reads 374.6 µV (noise bench, ss_hot, commit 0b0a66a), so
+the extraction adds about 27 µV to every point.
 
 ![noise against current](ds_trade.png)
 
@@ -432,8 +434,10 @@ shaper's 1 kΩ sees, a larger one adds it, and both ways the noise rises. The fo
 COMP2's first two stages buy noise at 40 to 170 µV per mA, and the followers cannot fall
 below their current, since the lattice's R2 bound (2 R_o C ≤ 0.2 τ) is reached at 0.9 of it.
 COMP2's stage 3 at half its current saves 0.12 mA for 10 µV. Cutting every group toward the
-statement of work's budget (3.43 mA, the point marked "every group cut") gives about 470 µV
-at ss_hot on the schematic, over the 400 µV limit: 3.3 mA is out of reach of this front end.
+statement of work's budget (3.37 mA, the point marked "every group cut") gives 471 µV at
+ss_hot on the schematic, about 500 µV extracted, over the 400 µV limit: 3.3 mA is out of reach
+of this front end. A milder cut of every group (4.71 mA) gives 371 µV on the schematic, about
+398 µV extracted, over the 380 µV target.
 The inamp pair's area also holds the chain's offset inside the trim range (the design review,
 R40), so the inamp cannot shrink along its curve either.
 

@@ -164,6 +164,7 @@ Runs: `signoff sim ... --schematic` of the noise (ss_hot), power (tt), comp2 and
 - **A smaller inamp broke the trim range.** Symptom: the inamp at 0.8 of its current and area, the least-noise point of its trade curve, gave sigma 3.02 mV and 3 sigma 9.4 mV of chain offset against 8.8 mV. Cause: its pair is the chain's largest offset term. Fix: the inamp kept its size; the attempt is recorded in `docs/attempts/idle_current_target.md`.
 - **The inamp's current bought no noise.** Symptom: the inamp at 1.25 of its size gave more noise at ss_hot than at 1.0 (354.4 against 345.6 uV), and a smaller tail with the pair kept at full size gave more still (371.5 uV at 0.6). Cause: three quarters of the noise power lies between 300 MHz and 1 GHz, where the pair's input capacitance against the shaper's 1 kOhm and its gm/Id decide how much of COMP2's noise reaches the input. Fix: none; the trade curve records it.
 - **COMP2's stage 3 at half its current cost 10 uV.** Symptom: 355.9 against 345.6 uV at ss_hot for 0.12 mA. Cause: stage 3's own noise over A1 A2, and its slower output pole. Fix: stage 3 kept.
+- **The bias-good charge sink under the headroom rule at two crossings.** Symptom: `make crossings` at 2a7928d (with the enable bench added) lists XG3 of the bias block at 14.3 mV over its Vdsat at sf_cold and 23.3 mV at sf_hot (63.9 mV at ss_cold, the least locked corner). Cause: XG3's drain sits one Vsg of the charge diode XG4 under avdd, and XG4 runs at ten times the core mirror's current density so that the charge needs more supply than the core; with the PMOS slow at 1.62 V little is left. Fix: none yet; a smaller XG4 Vsg would let bg rise before the core settles on a slow ramp. Listed on `signoff/pending`.
 ## COMP2's injection pair in weak inversion
 Runs: `signoff sim signoff/fandcf.toml` of the noise, alpha, headroom, walk and comp2 benches with `--samples 0`, COMP2 extracted (`make layout`). "Before" is commit 7641ca4 (injection pair 270/0.3 on tails of 46 units) and "after" is commit 0b0a66a (540/0.3 on tails of 38 units).
 - **Noise rose three times as much as the schematic runs said.** Symptom: the noise bench at ss_hot read 366.7 uV before and 374.6 uV after, where the schematic runs had given 345.6 and 347.9 uV. Cause: the injection pair's 72 fingers under its source bus put 77 fF of wiring between cs0 and each o1 node, against 39 fF with 36 fingers, and o1_n carries 190 fF of wiring in all against 142 fF. The slower o1 node raises the input-referred noise of stages 2 to 4 by about a tenth, more than the injection pair's own noise falls. Fix: none needed, because the row's limit is 400 uV. The same load delays COMP2's edge by about 50 ps at ss_cold (comp2 bench) and every OUT edge by about 40 ps, while the walk moves by less than 1.5 ps (134.2 ps at tt and 143.2 ps at fs_hot after, 135.3 and 141.9 ps before).

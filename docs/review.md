@@ -247,12 +247,13 @@ every corner, the headroom rule, and power against its typical-corner limit.
 | sf_hot | `headroom_margin` | 23.3 mV | at least 50 mV |
 <!-- end crossings -->
 
-Every miss of table 3 stands on `signoff/pending`, none mended in this run. COMP2's
-stage-1 tail XT1/XT1B at ss_rclow_cold and sf_hot: its Vsd is avdd less m's common mode
-and the pair's Vsg, and at low R both m's common mode (a smaller drop across the inamp's
-loads) and the tail's current (the comparator bias rises as R falls) go up; the tails at L
-= 0.5 took the two cases from -17.8 and -8.2 mV to 11.8 and 29.6 mV. The power at avdd
-1.98 V and dvdd 1.62 V, 12.38 mW, is over the 12 mW that the specification sets at the
-typical corner. Both wait for the power budget's work, which cuts stage 1's current and the
-front end's. The walk holds at every crossing (worst 588.6 ps at sf_cold, limit 1000),
-and so do the arming rows, alpha and the bias start-up.
+Every miss of table 3 stands on `signoff/pending`. COMP2's stage-1 tail XT1/XT1B at
+ss_rclow_cold and sf_hot: its Vsd is avdd less m's common mode and the pair's Vsg, and at low
+R both m's common mode (a smaller drop across the inamp's loads) and the tail's current (the
+comparator bias rises as R falls) go up. The bias block's bias-good charge sink XG3 at sf_cold
+and sf_hot came with the power-down mode: its drain sits one Vsg of the long charge diode XG4
+under avdd, and XG4 is sized to need more supply than the core. Power at the split supplies
+(11.74 mW at avdd 1.98 V, dvdd 1.62 V) is now under 12 mW, and so is every crossing's. The walk
+holds at every crossing (worst 586.8 ps at sf_cold, limit 1000), and so do the arming rows
+(least arm margin 0.80 ns at ff_lowv_hot, with COMP1 at half its old current), alpha, the bias
+start-up, the standby current (0.120 uA worst) and the wake (1.44 us worst).

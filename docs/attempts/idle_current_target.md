@@ -40,8 +40,8 @@ there. The injection pair's wider devices saved 0.16 mA against the 46-unit tail
 of noise (schematic); COMP2's stage 3 at half its current would save 0.12 mA for 10.3 uV.
 
 ## Where it stands
-Unmet: the part stays over 5.0 mA. At 3.3 mA every group cut (trade point budget_3.3) gives
-469 uV at ss_hot on the schematic, over the 400 uV limit, and the followers at 0.9 of their
+Unmet: the part stays over 5.0 mA. Every group cut toward 3.3 mA (trade point budget_3.3, 3.37 mA
+at commit 15a4cb4) gives 471 uV at ss_hot on the schematic, over the 400 uV limit, and the followers at 0.9 of their
 current leave the lattice's R2 bound (2 R_o C / 0.2 tau 1.007 at ss_hot). Reaching the target
 needs a front end with less input capacitance at the same offset, for example an inamp pair of
 nfet_01v8 (A_Vt 3.36 against 5.46 mV um for the low-Vt device) with its tail headroom found
