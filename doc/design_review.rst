@@ -70,3 +70,26 @@ R27    budget    no wire load on the nets between blocks; alpha at      floorpla
 R36    limits    alpha from a lone COMP2 over a typed C                 alpha bench: the whole circuit at idle, AC at   row ``comp2_alpha`` (alpha bench) at
                                                                         100 MHz, C from the diff's own instances        every locked corner
 =====  ========  =====================================================  ==============================================  =======================================
+
+Review of the power plan: the budget and the trim range
+-------------------------------------------------------
+
+Findings R28 and R40 of the design review, with what the project did about each.  The
+figures are from the clean-clone CI run named in ``docs/review.md`` (section "Power"), the
+crossings' from ``make crossings`` at commit 2a7928d (with the enable bench added, committed in 82bc5cc), the trade curve from ``make trade``.
+
+=====  ========  =====================================================  ==============================================  =======================================
+ID     Severity  Failing case                                           Fix                                             Test or run
+=====  ========  =====================================================  ==============================================  =======================================
+R28    budget    6.14 mA at tt against about 3.3 mA; 14.9 mW at         COMP1 at its 0.35 mA share with its f pair at   rows ``power_corners`` (every locked
+                 ff_hot; 12.47 mW at tt with avdd 1.98 V                80 um^2; COMP2's injection pair 540/0.3 on      corner) and ``idle_current`` (stretch,
+                                                                        0.76 mA; a power-down pin en; the front end     3.3 mA); enable bench rows; power and
+                                                                        kept where the trade curve and R40 put it       enable at the crossings; ``make trade``
+R40    limits    k cut to 0.7 would leave 0.6 % of dies untrimmable,    k = 1.03 or more at every corner (was 0.90      row ``trim_range``: the chain's offset,
+                 unseen by the trim row                                 at fs_cold) by the wider injection pair; the    3 sigma about the mean of 30 dies, at
+                                                                        inamp keeps its pair's area                     most 3/3.5 x 10 mV x k_min = 8.8 mV
+=====  ========  =====================================================  ==============================================  =======================================
+
+Status: R40 met, with little margin (8.76 mV in run CI against 8.8).  R28: power at typical met (10.41 mW), the idle
+current at tt 5.75 mA against the 5.0 mA target and the 3.3 mA budget, and 12 mW missed at
+ff_hot (13.98 mW); both stand on ``signoff/pending`` with their attempts in ``docs/attempts/``.

@@ -4,7 +4,7 @@
 #   EXTRACTED  Magic's extraction as signoff extract writes it (build/extracted/CELL.spice)
 #   SCHEMATIC  the block's schematic (cells/CELL.spice)
 #   OUT        the netlist the whole circuit simulates (build/layout/CELL.merged.spice)
-# Magic gives one device per drawn finger: COMP2 comes out as 414 MOS where its schematic has
+# Magic gives one device per drawn finger: COMP2 comes out as 452 MOS where its schematic has
 # 28, and a whole-circuit walk at tt ran four times slower (4 min 45 s against 1 min 10 s). Here each extracted MOS
 # is matched to the schematic device of the same model and L with the same gate, bulk and
 # drain/source nets (either way round); the fingers of one schematic device become one device

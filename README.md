@@ -45,84 +45,92 @@ delayed output c1_d, the monitor c2_mon.
 
 ## Results
 
-Run: `bash .ci/run` on a clean clone of commit abede3e, with a read-only copy of shared/
+Run: `bash .ci/run` on a clean clone of commit cd98f69, with a read-only copy of shared/
 beside the clone as CI lays it and an empty HOME (`make walk`, then `make test`: the walk
-script's tests, `make layout`, then `signoff run` of `signoff/mix.toml`, `signoff/comp2.toml`
-and `signoff/fandcf.toml` with its four planted faults; then `make model-sweeps`, the results
-table and the CPU table). The mixer and COMP2 are simulated from their extracted layout
-(capacitance only; see Layout below), every other block from its schematic netlist; signoff
-words each row "met on the schematic" while any block of the run is a schematic. Every net
-between blocks carries an estimated route load (ESTIMATE, from the floorplan,
-`docs/floorplan.md`; the generated subcircuit `cells/routes.spice`) until the whole IP is
-drawn. The run took 29.3 minutes (1756 s) on 8 cores (185 CPU-minutes by `docs/cpu.md`, so
-at least 92 minutes on a 2-core machine) and ended "41 passed, 0 failed". The clean-clone
-CI run of commit 24600c0 (docs and comments since) gave the same spec/values.csv in 29.6
-minutes and 186 CPU-minutes. Verdicts: mix, comp2 and **fandcf SIGNOFF PASS**, each fault caught.
-`signoff/pending` holds four items of the crossings run and the model's cards, none a row
-of the sign-off (below). Five corners: tt (1.8 V, 27 C), ss_cold (1.62 V, 0 C, res and cap high), ss_hot (1.62
-V, 70 C, res and cap low), ff_hot (1.98 V, 70 C, res and cap low) and fs_hot (fs, 1.62 V,
-70 C, res and cap low). The datasheet (`docs/datasheet.md`,
-section 4) has every row at every corner with its margin, generated from this run.
+script's and the enable script's tests, `make layout`, then `signoff run` of
+`signoff/mix.toml`, `signoff/comp2.toml` and `signoff/fandcf.toml` with its five planted
+faults; then `make model-sweeps`, the results table and the CPU table). The mixer and COMP2
+are simulated from their extracted layout (capacitance only; see Layout below), every other
+block from its schematic netlist; signoff words each row "met on the schematic" while any
+block of the run is a schematic. Every net between blocks carries an estimated route load
+(ESTIMATE, from the floorplan, `docs/floorplan.md`; the generated subcircuit
+`cells/routes.spice`) until the whole IP is drawn. The run took 25.5 minutes (1528 s) on 8
+cores (175 CPU-minutes by `docs/cpu.md`, so at least 88 minutes on a 2-core machine) and
+ended "48 passed, 0 failed". Verdicts: mix and comp2 **SIGNOFF PASS**; fandcf **SIGNOFF
+OPEN**: every binding row is met and every fault caught, and the one project row that
+misses, `power_corners` (13.98 mW at ff_hot against 12), stands on `signoff/pending` with
+the crossings' items, the model's hot cards and the idle-current target. Five corners: tt
+(1.8 V, 27 C), ss_cold (1.62 V, 0 C, res and cap high), ss_hot (1.62 V, 70 C, res and cap
+low), ff_hot (1.98 V, 70 C, res and cap low) and fs_hot (fs, 1.62 V, 70 C, res and cap low).
+The datasheet (`docs/datasheet.md`, section 4) has every row at every corner with its margin,
+generated from this run.
 
 Binding rows (`signoff/fandcf.limits.toml`), worst value over the corners (or samples) and
 where:
 
 | Row | Limit | Worst | Where (other corners) | Status |
 |---|---|---|---|---|
-| Walk full width 20..600 mV, every corner, extracted core | ≤ 1000 ps | 406.0 ps | ss_cold (tt 136.1, ss_hot 94.0, ff_hot 95.0, fs_hot 143.1) | met |
-| Walk full width, typical | ≤ 400 ps | 136.1 ps | tt | met |
-| Input-referred noise, 1 kHz..1 GHz | ≤ 400 uV | 362.4 uV | ss_hot (tt 346.6, ss_cold 330.5) | met |
-| Jitter estimate (noise / 10 mV/ns) | ≤ 40 ps | 36.2 ps | ss_hot | met |
-| COMP2 offset sigma, 30 samples | ≤ 3 mV | 1.96 mV | tt (new dies, below) | met |
-| Trim residual, 30 samples, 3 V x 3 T | ≤ 0.5 mV | 0.246 mV | tt sample 19 (new dies) | met |
-| Edge drift at 100 mV, 0..70 C | ≤ 10 ps/C | 5.80 ps/C | ss_cold (tt 4.63, ss_hot 2.96, ff_hot 3.31, fs_hot 1.34) | met |
-| Power, typical (one 600 mV pulse in 200 ns) | ≤ 12 mW | 10.97 mW | tt | met, 8.6 % margin |
-| Model against extracted transistors (Verilog-A, every walk amplitude) | ≤ 150 ps | 47.9 ps | tt (model walk 189.2 against 136.1 ps) | met, 68 % margin |
+| Walk full width 20..600 mV, every corner, extracted core | ≤ 1000 ps | 403.4 ps | ss_cold (tt 134.3, ss_hot 94.9, ff_hot 93.4, fs_hot 143.3) | met |
+| Walk full width, typical | ≤ 400 ps | 134.3 ps | tt | met |
+| Input-referred noise, 1 kHz..1 GHz | ≤ 400 uV | 374.7 uV | ss_hot (tt 358.8, ss_cold 345.7) | met, 6 % margin |
+| Jitter estimate (noise / 10 mV/ns) | ≤ 40 ps | 37.5 ps | ss_hot | met |
+| COMP2 offset sigma, 30 samples | ≤ 3 mV | 1.62 mV | tt | met |
+| Trim residual, 30 samples, 3 V x 3 T | ≤ 0.5 mV | 0.327 mV | tt sample 10 | met |
+| Edge drift at 100 mV, 0..70 C | ≤ 10 ps/C | 5.78 ps/C | ss_cold (tt 4.64, ss_hot 2.92, ff_hot 3.32, fs_hot 1.34) | met |
+| Power, typical (one 600 mV pulse in 200 ns) | ≤ 12 mW | 10.41 mW | tt | met, 13 % margin |
+| Model against extracted transistors (Verilog-A, every walk amplitude) | ≤ 150 ps | 45.6 ps | tt (model walk 188.1 against 134.3 ps) | met, 70 % margin |
 | Bias core starts from zero charge, three ramps | 1 | 1 | every corner | met |
-| Stretch: walk at typical | ≤ 100 ps | 136.1 ps | tt | missed (gates nothing) |
-| Stretch: drift | ≤ 3 ps/C | 5.80 ps/C | ss_cold (tt 4.63, ff_hot 3.31) | missed at ss_cold, tt and ff_hot (gates nothing) |
+| Stretch: walk at typical | ≤ 100 ps | 134.3 ps | tt | missed (gates nothing) |
+| Stretch: drift | ≤ 3 ps/C | 5.78 ps/C | ss_cold (tt 4.64, ff_hot 3.32) | missed at ss_cold, tt and ff_hot (gates nothing) |
 
 Project rows (design review; `signoff/fandcf.toml`), same run:
 
 | Row | Limit | Worst (where) | Status |
 |---|---|---|---|
 | R1: one OUT edge per pulse, 20/30/600 mV, COMP2 idle forced high and low | exactly 1 | 1 at every corner | met |
-| R1: COMP2 settled to m > 0 before c1_d rises | ≥ 0.2 ns | 0.549 ns (fs_hot; ff_hot 0.552, tt 0.777) | met |
-| R7: arm margin at 20 and 30 mV with ±0.3 mV at COMP2 | ≥ 0.5 ns | 1.64 ns (ff_hot; fs_hot 1.78) | met |
+| R1: COMP2 settled to m > 0 before c1_d rises | ≥ 0.2 ns | 0.922 ns (ff_hot; fs_hot 0.925, tt 1.228) | met |
+| R7: arm margin at 20 and 30 mV with ±0.3 mV at COMP2 | ≥ 0.5 ns | 0.881 ns (ff_hot; ss_hot 0.937, fs_hot 0.939) | met |
 | R9: one OUT edge per noisy 20 mV pulse (20 pulses, 400 uV rms) | exactly 1 | 1 at every corner | met |
 | R3, R15: inamp tail, least over a ±600 mV sweep and idle, whole circuit | ≥ 0.2 V | 0.212 V (ss_cold) | met |
-| R12, R21, R27, R36: capacitance on m besides the lattice C (COMP2's input, the m route, the mixer), over the diff's C, whole circuit | ≤ 0.15 | 0.139 (ss_hot; fs_hot 0.138) | met |
+| R12, R21, R27, R36: capacitance on m besides the lattice C (COMP2's input, the m route, the mixer), over the diff's C, whole circuit | ≤ 0.15 | 0.138 (ss_hot; fs_hot 0.137) | met |
 | R13, R24: walk change per fF on c2 or a COMP2 back-end node, ss_cold | ≤ 5 ps/fF | 1.84 ps/fF | met |
-| R16, R22: c2_mon's toggle point against OUT's, 30 trimmed samples | ≤ 0.05 mV | 0.0496 mV (tt sample 11, new dies) | met |
+| R16, R22: c2_mon's toggle point against OUT's, 30 trimmed samples | ≤ 0.05 mV | 0.0364 mV (tt sample 22) | met |
 | R16: the same at each corner's process | ≤ 0.05 mV | 0.0016 mV (fs_hot, one bisection step) | met |
-| Headroom rule: least Vds - Vdsat, idle and ±600 mV, every corner | ≥ 50 mV | 55.8 mV (ff_hot; ss_cold 68.2, fs_hot 68.1, ss_hot 71.7) | met |
-| R6: vth set by the calibration, 10 samples a corner | -100..+200 mV | -19.2..83.8 mV (new dies) | met |
-| Trimmed walk, 10 samples a corner (second review, case 1) | ≤ 1000 ps | 602.5 ps (ss_cold sample 9; tt 229.2, ss_hot 188.7, ff_hot 317.4) | met; fs_hot not run (below) |
+| Headroom rule: least Vds - Vdsat, idle and ±600 mV, every corner | ≥ 50 mV | 63.2 mV (ff_hot; ss_cold 63.9, fs_hot 68.0, ss_hot 71.7) | met |
+| R6: vth set by the calibration, 10 samples a corner | -100..+200 mV | 22.8..102.8 mV | met |
+| Trimmed walk, 10 samples a corner (second review, case 1) | ≤ 1000 ps | 637.0 ps (ss_cold sample 8; tt 228.5, ss_hot 269.6, ff_hot 496.3) | met; fs_hot not run (below) |
 | R32: OUT, c1_mon, c2_mon edges while the supplies ramp (100 ns, 1 µs, 10 µs) | 0 | 0 at every corner | met |
 | R32: OUT edges for a 20 mV pulse after each ramp | exactly 1 | 1 at every corner | met |
 | R32: the same with avdd or dvdd 1 µs first, or ibias 1 µs late | 0; exactly 1 | 0; 1 (ss_cold, ff_hot) | met |
 | R29: committed model card against the card fitted in the run | ≤ 20 ps | 0 ps (tt) | met |
-| R29: the model's own walk on the card fitted in the run | ≤ 400 ps | 189.2 ps (tt) | met |
-| R10: pileup recovery after 600 mV (stretch) | ≤ 80 ns | 50 ns at every corner | printed |
-| COMP1's own walk at 5 mV against the peaking-time equation (stretch) | 2.42 ns | 3.12..3.26 ns (ff_hot) | printed; see below |
+| R29: the model's own walk on the card fitted in the run | ≤ 400 ps | 188.1 ps (tt) | met |
+| R10: pileup recovery after 600 mV (stretch) | ≤ 80 ns | 80 ns at every corner (was 50: the wider injection pair) | printed |
+| COMP1's own walk at 5 mV against the peaking-time equation (stretch) | 2.42 ns | 3.52..3.66 ns (ss_hot) | printed; see below |
+| Power-down: avdd plus dvdd current with en low | ≤ 1 µA | 0.248 µA (ff_hot; fs_hot 0.059, tt 0.0024) | met |
+| Power-down: en rising to the first settled OUT edge of a 20 mV pulse, two wakes | ≤ 2 µs | 1.24 µs (ss_cold; tt 1.14) | met |
+| Power-down: OUT, c1_mon, c2_mon edges on either en transition | 0 | 0 at every corner | met |
+| R28: power with one 600 mV pulse, every locked corner | ≤ 12 mW | 13.98 mW (ff_hot; fs_hot 10.94, ss_hot 10.87, tt 10.41, ss_cold 8.06) | missed at ff_hot, on `signoff/pending` |
+| R28: idle current at tt against the budget (stretch) | ≤ 3.3 mA | 5.75 mA | printed (was 6.06) |
+| R40: chain offset at COMP2's input, 3 sigma about the mean of 30 dies, against the trim range | ≤ 8.8 mV | 8.76 mV | met, 0.04 mV margin |
 
 `trimmed_walk` and `vth_cal_in_range` run at four corners: fs_hot's ten trimmed walks (about
 18 CPU-minutes) are left out for CI time; fs_hot's untrimmed walk runs in the binding walk
 row. The planted faults (datasheet, section 5): the start-up kick's gate on the wrong node
-(caught by `bias_startup`, 0 at every corner), one of the lattice's MIM units left out
-(caught by `model_card_drift`, 886.8 ps) and a COMP2 dummy's gate on the input (caught by
-comp2's lvs).
+(caught by `bias_startup`, 0 at every corner), the start-up kick without its enable switch
+(caught by `standby_current`, 76 to 144 uA at every corner), one of the lattice's MIM units
+left out (caught by `model_card_drift`, 884.8 ps) and a COMP2 dummy's gate on the input
+(caught by comp2's lvs).
 
 Drawn blocks' own configurations (same run): mix `mix_match`, the two branches' relative
 mismatch, sigma of 30 samples, 0.359 % (limit 0.5; the units are 669 ohm since the lattice
 was re-scaled); comp2 `comp2_vos`, COMP2 alone at a fixed 0.836 V common mode, extracted,
-sigma of 30 samples, 1.41 mV (limit 3). Both: drc, lvs and pex pass.
+sigma of 30 samples, 1.40 mV (limit 3). Both: drc, lvs and pex pass.
 
-Mismatch figures: the route loads and COMP2's new back end renumbered the netlist that the
-fixed seeds draw on, so the mismatch rows are of new dies against the CI run of 15d144a:
-COMP2's offset sigma 1.98 -> 1.96 mV, the worst trim residual 0.234 -> 0.246 mV, the worst
-mon_gap 0.040 -> 0.0496 mV, the worst trimmed walk 515 -> 602 ps (both ss_cold), COMP2 alone
-1.52 -> 1.41 mV.
+Mismatch figures: the power work's new and resized devices (the enable switches, COMP1,
+COMP2's injection pair) renumbered the netlist that the fixed seeds draw on, so the mismatch
+rows are of new dies against the CI run of 24600c0: COMP2's offset sigma 1.96 -> 1.62 mV, the
+worst trim residual 0.246 -> 0.327 mV, the worst mon_gap 0.0496 -> 0.0364 mV, the worst
+trimmed walk 602 -> 637 ps (both ss_cold), COMP2 alone 1.41 -> 1.40 mV.
 
 What the drawing moved (milestone 2): COMP2's wiring (2.39 pF over its nets, most of it on
 the supplies and the tails' nodes) slows its chain. At tt the delay from m's crossing to c2
@@ -135,7 +143,7 @@ input's own 50 % crossing:
 
 | mV | 20 | 30 | 50 | 70 | 100 | 150 | 200 | 300 | 400 | 500 | 600 |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| edge, ps | 4562 | 4560 | 4568 | 4566 | 4552 | 4533 | 4523 | 4514 | 4499 | 4472 | 4432 |
+| edge, ps | 4611 | 4610 | 4618 | 4617 | 4604 | 4584 | 4575 | 4565 | 4550 | 4524 | 4484 |
 
 ![walk curve at tt](docs/walk_tt.png)
 
@@ -152,11 +160,11 @@ mV, and the difference):
 |---|---|---|---|---|
 | tt, schematic | 1280 / 1169 ps (111) | 2226 / 2270 ps (-44) | 337 / 318 ps (19) | 134 ps |
 | ss_cold, schematic | 2839 / 2609 ps (230) | 2552 / 2569 ps (-17) | 564 / 524 ps (40) | 282 ps |
-| tt, extracted | 1316 / 1200 ps (116) | 2906 / 2899 ps (7) | 339 / 333 ps (7) | 136 ps |
-| ss_cold, extracted | 2875 / 2635 ps (241) | 3647 / 3494 ps (153) | 543 / 531 ps (12) | 406 ps |
-| ss_hot, extracted | -63 / -132 ps (69) | 2774 / 2860 ps (-86) | 517 / 490 ps (27) | 94 ps |
-| ff_hot, extracted | -52 / -98 ps (46) | 2175 / 2360 ps (-185) | 370 / 295 ps (76) | 95 ps |
-| fs_hot, extracted | -58 / -112 ps (54) | 2472 / 2690 ps (-218) | 620 / 520 ps (100) | 143 ps |
+| tt, extracted | 1310 / 1199 ps (111) | 2951 / 2942 ps (10) | 350 / 343 ps (7) | 134 ps |
+| ss_cold, extracted | 2872 / 2635 ps (237) | 3699 / 3545 ps (154) | 563 / 550 ps (12) | 403 ps |
+| ss_hot, extracted | -58 / -134 ps (77) | 2809 / 2901 ps (-92) | 533 / 506 ps (28) | 95 ps |
+| ff_hot, extracted | -47 / -99 ps (52) | 2204 / 2394 ps (-190) | 378 / 302 ps (76) | 93 ps |
+| fs_hot, extracted | -45 / -113 ps (68) | 2494 / 2726 ps (-232) | 632 / 530 ps (101) | 143 ps |
 
 At fs_hot c2 -> OUT carried the walk before this release: 808 ps at 20 mV against 490 at
 600 mV (walk 508 ps), because COMP2's avdd/2 divider held c2 away from the AND's toggle
@@ -171,21 +179,23 @@ specification's budget of about 3.3 mA (5.9 mW):
 
 | bias | bgood | inamp | diff (followers) | COMP1 | COMP2 | andout | ibias pin | total |
 |---|---|---|---|---|---|---|---|---|
-| 0.10 mA | 0.8 nA | 1.79 mA | 1.09 mA | 0.66 mA | 2.39 mA | 0.0035 mA | 0.02 mA | 6.06 mA (10.97 mW with one pulse) |
+| 0.10 mA | 0 | 1.79 mA | 1.10 mA | 0.35 mA | 2.39 mA | 0.0035 mA | 0.02 mA | 5.75 mA (10.41 mW with one pulse) |
 
-The design draws 1.8 times the specification's budget, inside the 12 mW limit with 8.6 %
-of margin. The inamp's 1.79 mA and the followers' 2 x 0.55 mA are set by the noise limit
-(design failures, front end; 0.5 mA followers miss R2's bandwidth bound); COMP2's 2.39 mA is
-mostly stage 1 (1.53 mA, noise) and stages 2 and 3 (0.63 mA, the speed that keeps the walk
-small at ss_cold).
-andout draws 3.5 uA at idle, all in c2's load (the copy of the NAND's input); the NAND
-stacks that read c2 are open while c1_d is low.
+The power work took the idle current from 6.06 to 5.75 mA: COMP1 went to its 0.35 mA share,
+and COMP2's offset-injection pair to twice its width at the same current, which raised its
+k (the trim range, the design review, R40) without the 0.16 mA more that wider tails cost.
+The rest buys noise at ss_hot, now 374.7 uV against 400: the datasheet's trade curve
+(section 5, Noise against current) scales each group and puts 3.3 mA near 470 uV on the
+schematic, and the inamp pair's area holds both the noise and the chain's offset. The
+target of 5.0 mA and power at ff_hot (13.98 mW against 12) stand on `signoff/pending` with
+their attempts in `docs/attempts/`. With en low the part draws 0.25 uA at most (ff_hot) and
+wakes within 1.24 us (datasheet, sections 2 and 5).
 
-COMP1's own walk (comp1walk bench, same run): 3.12 to 3.26 ns from 20 to 600 mV over the
+COMP1's own walk (comp1walk bench, same run): 3.52 to 3.66 ns from 20 to 600 mV over the
 corners. The peaking-time equation dt = (Vth/Vmin - Vth/Vmax) x 10 ns gives 2.42 ns at
 5 mV; the rest is COMP1's own delay, longer at the small overdrive of a 20 mV ramp than at
-600 mV (milestone 2 widened two of COMP1's pairs for offset, which made it slower; the
-arming rows judge COMP1's timing).
+600 mV (milestone 2 widened two of COMP1's pairs for offset, and the power work halved its
+current on the same pairs, which made it slower; the arming rows judge COMP1's timing).
 
 ## Layout
 
@@ -202,7 +212,7 @@ one row on the block alone. In `signoff/fandcf.toml` both carry their layout and
 | Block | Size | Area | Drawn | drc / lvs / pex | Block row |
 |---|---|---|---|---|---|
 | mix | 43.6 x 18.8 um | 819 um2 | four 5.73 x 10.515 um res_high_po units in one row, A1 B1 B2 A2 (ABBA), a dummy unit at each end, substrate-tap ring on avss | pass (4 devices, 5 ports match; 16.2 fF of wiring) | `mix_match`: branch mismatch sigma 0.394 % of 30 samples (limit 0.5; 0.31 designed) |
-| comp2 | 260.1 x 95.6 um | 24,863 um2 | front: tails in two rows round the bias diode, main and injection pairs (each one generator device of 18 two-finger units ABBAABBAA BAABBAABB with a dummy finger at each end, its own n-well and n-tap ring on its common source), stage-1 loads D P N N P D; back: tails, stages 2 to 4 and the OTA's pair interdigitated with dummies in their own wells, the OTA's NMOS mirrors and their source resistors matched rows, XP3 and XP9 in wells on their own sources; p-tap rings on avss round every group and each half | pass (48 devices, 8 ports match; 2.39 pF of wiring) | `comp2_vos`: COMP2 alone, extracted, offset sigma 1.52 mV of 30 samples (limit 3) |
+| comp2 | 269.9 x 95.6 um | 25,804 um2 | front: tails in two rows round the bias diode, main and injection pairs (the main pair one generator device of 18 two-finger units ABBAABBAA BAABBAABB, the injection pair of 36 units ABBA nine times, each with a dummy finger at each end, its own n-well and n-tap ring on its common source), stage-1 loads D P N N P D; back: tails, stages 2 to 4 and the OTA's pair interdigitated with dummies in their own wells, the OTA's NMOS mirrors and their source resistors matched rows, XP3 and XP9 in wells on their own sources; p-tap rings on avss round every group and each half | pass (48 devices, 8 ports match; 2.44 pF of wiring) | `comp2_vos`: COMP2 alone, extracted, offset sigma 1.40 mV of 30 samples (limit 3) |
 
 ![mixer layout](docs/layout_mix.png)
 
@@ -218,7 +228,7 @@ bus below it instead of to the pair's ring. The faults check redraws the GDS wit
 applied by hand, drc still passes, so only lvs sees the slip.
 
 Notes on the extraction that the whole circuit simulates:
-- Magic extracts one device a drawn finger: COMP2 comes out as 414 MOS where its schematic
+- Magic extracts one device a drawn finger: COMP2 comes out as 452 MOS where its schematic
   has 28, and a whole-circuit walk ran four times slower. `tools/merge_fingers.tcl` (run by
   `make layout`) merges each schematic device's fingers into one device of the summed width
   and nf fingers, named after it, drops the shorted dummies and keeps every wiring capacitor;
@@ -250,7 +260,7 @@ and the driver. Its card at each corner (`model/params_CORNER.spice`) is generat
 names the bench figure behind each value. The model bench does not rely on those cards: it
 runs the modelfit deck at tt in the sign-off, fits a fresh card with the same script and
 compares the model on it with the transistors. In the same CI run the model's walk was
-within 44.1 ps of the extracted transistors' at every amplitude at tt (row
+within 45.6 ps of the extracted transistors' at every amplitude at tt (row
 `model_agreement`, limit 150 ps), and one model walk took 1.3 s against 59 s. Row
 `model_card_drift` holds the committed card's edges within 20 ps of the fresh card's, so
 a stale card fails CI. The sweeps

@@ -164,6 +164,7 @@ Runs: `signoff sim ... --schematic` of the noise (ss_hot), power (tt), comp2 and
 - **A smaller inamp broke the trim range.** Symptom: the inamp at 0.8 of its current and area, the least-noise point of its trade curve, gave sigma 3.02 mV and 3 sigma 9.4 mV of chain offset against 8.8 mV. Cause: its pair is the chain's largest offset term. Fix: the inamp kept its size; the attempt is recorded in `docs/attempts/idle_current_target.md`.
 - **The inamp's current bought no noise.** Symptom: the inamp at 1.25 of its size gave more noise at ss_hot than at 1.0 (354.4 against 345.6 uV), and a smaller tail with the pair kept at full size gave more still (371.5 uV at 0.6). Cause: three quarters of the noise power lies between 300 MHz and 1 GHz, where the pair's input capacitance against the shaper's 1 kOhm and its gm/Id decide how much of COMP2's noise reaches the input. Fix: none; the trade curve records it.
 - **COMP2's stage 3 at half its current cost 10 uV.** Symptom: 355.9 against 345.6 uV at ss_hot for 0.12 mA. Cause: stage 3's own noise over A1 A2, and its slower output pole. Fix: stage 3 kept.
+- **Pile-up recovery from 50 to 80 ns.** Symptom: the pileup bench of the CI run of cd98f69 shifts a 20 mV pulse's edge by -204 ps at tt when it comes 50 ns after a 600 mV pulse (-88.5 ps in the CI run of 24600c0), so row `pileup_recovery` (stretch) reads 80 ns at every corner, its limit. Cause: the wider injection pair. On the schematic at tt the shift at 50 ns is -141.4 ps with it, -141.6 ps with COMP1 as before, and -71.4 ps with the 270-wide pair on 46-unit tails (`signoff sim ... pileup --corner tt --schematic`, scratch copies of commit cd98f69); its drains and their wiring add about 50 fF to each o1 node, which recovers more slowly from the 600 mV pulse's overload. Fix: none; the wider pair was kept for its 0.16 mA and its offset, and the datasheet's pulse spacing is 80 ns.
 - **The bias-good charge sink under the headroom rule at two crossings.** Symptom: `make crossings` at 2a7928d (with the enable bench added) lists XG3 of the bias block at 14.3 mV over its Vdsat at sf_cold and 23.3 mV at sf_hot (63.9 mV at ss_cold, the least locked corner). Cause: XG3's drain sits one Vsg of the charge diode XG4 under avdd, and XG4 runs at ten times the core mirror's current density so that the charge needs more supply than the core; with the PMOS slow at 1.62 V little is left. Fix: none yet; a smaller XG4 Vsg would let bg rise before the core settles on a slow ramp. Listed on `signoff/pending`.
 ## COMP2's injection pair in weak inversion
 Runs: `signoff sim signoff/fandcf.toml` of the noise, alpha, headroom, walk and comp2 benches with `--samples 0`, COMP2 extracted (`make layout`). "Before" is commit 7641ca4 (injection pair 270/0.3 on tails of 46 units) and "after" is commit 0b0a66a (540/0.3 on tails of 38 units).

@@ -257,3 +257,15 @@ under avdd, and XG4 is sized to need more supply than the core. Power at the spl
 holds at every crossing (worst 586.8 ps at sf_cold, limit 1000), and so do the arming rows
 (least arm margin 0.80 ns at ff_lowv_hot, with COMP1 at half its old current), alpha, the bias
 start-up, the standby current (0.120 uA worst) and the wake (1.44 us worst).
+
+## Power (R28, R40)
+
+This section answers the design review's R28 and R40. The locked corners' figures come from
+the clean-clone CI run of commit cd98f69 (`bash .ci/run`, 25.5 minutes on 8 cores,
+"48 passed, 0 failed"), the crossings' from `make crossings` at commit 2a7928d (with the enable bench added, committed in 82bc5cc) (the tables above),
+and the trade curve from `make trade` at commit 15a4cb4 (datasheet, section 5).
+
+| ID | Finding | What was built | Run and figures | Status |
+|---|---|---|---|---|
+| R28 | 6.14 mA at tt idle against about 3.3 mA; 14.9 mW at ff_hot; 12.47 mW at tt with avdd 1.98 V and dvdd 1.62 V | COMP1 at its 0.35 mA share (branches at half their current, loads at twice their resistance, the f pair kept at 81 um^2); COMP2's injection pair at 540/0.3 on its old 0.76 mA (more gm per uA, same k as 46 tail units); the front end kept where the trade curve and R40 put it; rows `power_corners` (12 mW at every locked corner) and `idle_current` (stretch, 3.3 mA); a power-down pin en with rows `standby_current`, `wake_time` and three quiet rows at every corner | CI run: idle 5.75 mA at tt (was 6.06), power 10.41 mW at tt, 13.98 mW at ff_hot; standby 0.248 (ff_hot) uA worst, wake 1.24 (ss_cold) us worst; crossings: power 7.99 to 11.74 mW (tt_split_hl, was 12.38), standby 0.120 uA and wake 1.44 us at worst; trade: 3.3 mA would put the noise near 470 uV at ss_hot (schematic) | met at tt; ff_hot and the 5.0 mA target listed on `signoff/pending` with three attempts each (`docs/attempts/`) |
+| R40 | k cut to 0.7 would leave about 0.6 % of dies untrimmable, unseen by the trim row | k = gm_inj/gm_main now 1.03 or more at every corner (it was 0.90 at fs_cold); row `trim_range`: the chain's offset at the COMP2 input before trim (signed), 3 sigma about the mean over 30 dies, at most 3/3.5 x 10 mV x k_min = 8.8 mV | CI run: 8.76 mV, 0.04 mV under the limit; the design before this work gave 8.3 mV against the 7.75 mV its k allowed (trim bench of the CI run of 24600c0) | met |

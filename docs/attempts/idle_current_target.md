@@ -35,8 +35,9 @@ and its gate area is also the input capacitance that sets the noise: neither can
 The inamp and followers as before, COMP1 at 0.35 mA with its f pair at the architecture's
 80 um^2, COMP2's injection pair at twice the width (540/0.3) on its old 0.76 mA (k 1.03
 or more at the same current, the design review, R40).
-Figure: see the README's results (run CI): the idle current at tt and the noise at ss_hot
-there. The injection pair's wider devices saved 0.16 mA against the 46-unit tails at 2.3 uV
+Run: the clean-clone CI run of commit cd98f69 (power and noise benches of its sign-off run).
+Figure: 5.75 mA at tt (COMP1 0.347, COMP2 2.394 mA), noise 374.7 uV at ss_hot, every binding
+row met, `trim_range` 8.76 mV against 8.8. The injection pair's wider devices saved 0.16 mA against the 46-unit tails at 2.3 uV
 of noise (schematic); COMP2's stage 3 at half its current would save 0.12 mA for 10.3 uV.
 
 ## Where it stands

@@ -17,10 +17,11 @@ Run: `signoff sim signoff/fandcf.toml power --corner ff_hot --samples 0`, commit
 Figure: 14.41 mW at ff_hot (7.25 mA), 10.68 mW at tt.
 
 ## Attempt 3: COMP2's injection pair at twice the width on its old current
-Figure: see the README's results (run CI).
+Run: the clean-clone CI run of commit cd98f69.
+Figure: 13.98 mW at ff_hot (7.04 mA; COMP2 3.42, COMP1 0.48 mA), 10.41 mW at tt.
 
 ## Where it stands
-Unmet at ff_hot. Meeting it needs COMP1 and COMP2 at 2.07 mA together at tt, against 2.73 mA
+Unmet at ff_hot. Meeting it needs COMP1 and COMP2 at 2.07 mA together at tt, against 2.74 mA
 after attempt 3, and COMP2's stage 1 and 2 carry the noise at ss_hot, where the same bias is
 also high: a bias that held current, not gm, at the fast corner would need its own row on
 drift and on the comparators' gain at ff_hot.
