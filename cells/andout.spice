@@ -74,6 +74,7 @@ XA3N out ab dvss dvss sky130_fd_pr__nfet_01v8 w=32 l=0.15 nf=4 ad=4.64 as=6.96 p
 * The three output PMOS leak 24 nA/um with OUT and the monitors low at ff_hot (2.2 uA in
 * all), so each sits under an hvt header that en low turns off.
 XH0P enx en dvdd dvdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26
+* its NMOS half, half the PMOS width: a minimum inverter, since the two header gates it drives may switch slowly
 XH0N enx en dvss dvss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 * OUT's header, four times XA3P's width: OUT's edge 10.8 ps later at tt (22.5 ps at twice)
 XH1 dvo enx dvdd dvdd sky130_fd_pr__pfet_01v8_hvt w=256 l=0.15 nf=32 ad=37.12 as=39.44 pd=297.2 ps=315.7

@@ -35,6 +35,7 @@ XB1N bgb ga dvss dvss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=
 * en low must drop bg at once: the comparators' outputs go high as their bias dies, long
 * before the bias-good capacitor has been emptied.
 XB3P enx en dvdd dvdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+* its NMOS half, half the PMOS width: enx only drives XB4P and XB4N
 XB3N enx en dvss dvss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 * weak pull-up, 0.84/0.5: bg rises only once bgb is well down
 XB2P bgs bgb dvdd dvdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.244 as=0.244 pd=2.26 ps=2.26

@@ -34,24 +34,30 @@
 * A static inverter is enough: with avdd 0.36 V above dvdd its weak 0.42/0.15 PMOS is still
 * far from on when en is high, and en low draws nothing.
 XL1P enb en avdd avdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* its NMOS half, 0.84/0.15: twice the PMOS, so enb falls at dvdd 1.62 V against avdd 1.98 V
 XL1N enb en avss avss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+* second inverter, 0.84/0.15 PMOS: ena high turns the four PMOS switches off and XS4 on, gate charge only
 XL2P ena enb avdd avdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+* its NMOS half, 0.42/0.15: ena low turns the PMOS switches on and XS4 off, gate charge only
 XL2N ena enb avss avss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * ---- power-down switches ----
-* All minimum-length 1 um devices: they carry leakage or a short discharge only, except XE0.
+* All 1/0.15: they carry leakage or a short discharge only, except XE0.
 * ibias shunt: the SoC's 20 uA into avss at ~5 mV, so XMN0, XMN3 and XG3 are off
 XE0 ibias enb avss avss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* PMOS diode to avdd
+* PMOS diode to avdd, 1/0.15 as the other switches
 XE1 pd ena avdd avdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* inamp and diff diodes to avss
+* inamp diode to avss, 1/0.15 as the other switches
 XE2 ib_inamp enb avss avss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* diff diode to avss, as XE2
 XE3 ib_diff enb avss avss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * comparator diodes to avdd: COMP2 copies its diode about 120 times, so it is not left to leakage
 XE4 ib_comp1 ena avdd avdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* COMP2 diode to avdd, as XE4
 XE5 ib_comp2 ena avdd avdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* core gates: n1 to avss, n2 to avdd
+* core gates: n1 to avss, 1/0.15 as the other switches
 XE6 n1 enb avss avss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* n2 to avdd, 1/0.15 as the other switches: it holds the core mirror off against leakage only
 XE7 n2 ena avdd avdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * ---- ibias distribution to the NMOS-diode blocks (unchanged) ----
