@@ -36,8 +36,7 @@ from f_n to m_p, f_p to m_n) make a first-order all-pass per side, m = f (sτ - 
 τ = RC ≈ 3.6 ns: for a ramp, m is positive from the start of the edge and crosses zero at
 t* = 1.594 τ whatever the amplitude.
 
-COMP2 (since milestone 2) is four resistively loaded PMOS preamps and a current-biased
-symmetric OTA with a current output on c2. c2 rests on a load in andout, a scaled copy of
+COMP2 is four resistively loaded PMOS preamps and a current-biased symmetric OTA with a current output on c2. c2 rests on a load in andout, a scaled copy of
 the AND's NAND input with gate and drain on c2, so c2 idles at the AND's own toggle point
 under every NMOS/PMOS skew; no current after the preamps depends on avdd, and c2's swing is
 bounded by the OTA's current. c2 drives the AND and, through a copy of the AND's NAND gated by COMP1's
@@ -73,8 +72,8 @@ where:
 |---|---|---|---|---|
 | Walk full width 20..600 mV, every corner, extracted core | ≤ 1000 ps | 403.4 ps | ss_cold (tt 134.3, ss_hot 94.9, ff_hot 93.4, fs_hot 143.3) | met |
 | Walk full width, typical | ≤ 400 ps | 134.3 ps | tt | met |
-| Input-referred noise, 1 kHz..1 GHz | ≤ 400 uV | 374.7 uV | ss_hot (tt 358.8, ss_cold 345.7) | met, 6 % margin |
-| Jitter estimate (noise / 10 mV/ns) | ≤ 40 ps | 37.5 ps | ss_hot | met |
+| Input-referred noise, 1 kHz..1 GHz, output at the input of COMP2's differential-to-single-ended stage (e_p - e_n); the shaper's 1 kOhm noiseless | ≤ 400 uV | 374.7 uV | ss_hot (tt 358.8, ss_cold 345.7) | met, 6 % margin |
+| Jitter estimate (the noise row's figure, same node and conditions, / 10 mV/ns) | ≤ 40 ps | 37.5 ps | ss_hot | met |
 | COMP2 offset sigma, 30 samples | ≤ 3 mV | 1.62 mV | tt | met |
 | Trim residual, 30 samples, 3 V x 3 T | ≤ 0.5 mV | 0.327 mV | tt sample 10 | met |
 | Edge drift at 100 mV, 0..70 C | ≤ 10 ps/C | 5.78 ps/C | ss_cold (tt 4.64, ss_hot 2.92, ff_hot 3.32, fs_hot 1.34) | met |
@@ -96,7 +95,7 @@ Project rows (design review; `signoff/fandcf.toml`), same run:
 | R12, R21, R27, R36: capacitance on m besides the lattice C (COMP2's input, the m route, the mixer), over the diff's C, whole circuit | ≤ 0.15 | 0.138 (ss_hot; fs_hot 0.137) | met |
 | R13, R24: walk change per fF on c2 or a COMP2 back-end node, ss_cold | ≤ 5 ps/fF | 1.84 ps/fF | met |
 | R16, R22: c2_mon's toggle point against OUT's, 30 trimmed samples | ≤ 0.05 mV | 0.0364 mV (tt sample 22) | met |
-| R16: the same at each corner's process | ≤ 0.05 mV | 0.0016 mV (fs_hot, one bisection step) | met |
+| R16: the same at each corner's process | ≤ 0.05 mV | 0.00166 mV (tt; 0 at the other corners) | met |
 | Headroom rule: least Vds - Vdsat, idle and ±600 mV, every corner | ≥ 50 mV | 63.2 mV (ff_hot; ss_cold 63.9, fs_hot 68.0, ss_hot 71.7) | met |
 | R6: vth set by the calibration, 10 samples a corner | -100..+200 mV | 22.8..102.8 mV | met |
 | Trimmed walk, 10 samples a corner (second review, case 1) | ≤ 1000 ps | 637.0 ps (ss_cold sample 8; tt 228.5, ss_hot 269.6, ff_hot 496.3) | met; fs_hot not run (below) |
@@ -105,13 +104,13 @@ Project rows (design review; `signoff/fandcf.toml`), same run:
 | R32: the same with avdd or dvdd 1 µs first, or ibias 1 µs late | 0; exactly 1 | 0; 1 (ss_cold, ff_hot) | met |
 | R29: committed model card against the card fitted in the run | ≤ 20 ps | 0 ps (tt) | met |
 | R29: the model's own walk on the card fitted in the run | ≤ 400 ps | 188.1 ps (tt) | met |
-| R10: pileup recovery after 600 mV (stretch) | ≤ 80 ns | 80 ns at every corner (was 50: the wider injection pair) | printed |
+| R10: pileup recovery after 600 mV (stretch) | ≤ 80 ns | 80 ns at every corner | printed |
 | COMP1's own walk at 5 mV against the peaking-time equation (stretch) | 2.42 ns | 3.52..3.66 ns (ss_hot) | printed; see below |
 | Power-down: avdd plus dvdd current with en low | ≤ 1 µA | 0.248 µA (ff_hot; fs_hot 0.059, tt 0.0024) | met |
 | Power-down: en rising to the first settled OUT edge of a 20 mV pulse, two wakes | ≤ 2 µs | 1.24 µs (ss_cold; tt 1.14) | met |
 | Power-down: OUT, c1_mon, c2_mon edges on either en transition | 0 | 0 at every corner | met |
 | R28: power with one 600 mV pulse, every locked corner | ≤ 12 mW | 13.98 mW (ff_hot; fs_hot 10.94, ss_hot 10.87, tt 10.41, ss_cold 8.06) | missed at ff_hot, on `signoff/pending` |
-| R28: idle current at tt against the budget (stretch) | ≤ 3.3 mA | 5.75 mA | printed (was 6.06) |
+| R28: idle current at tt against the budget (stretch) | ≤ 3.3 mA | 5.75 mA | printed |
 | R40: chain offset at COMP2's input, 3 sigma about the mean of 30 dies, against the trim range | ≤ 8.8 mV | 8.76 mV | met, 0.04 mV margin |
 
 `trimmed_walk` and `vth_cal_in_range` run at four corners: fs_hot's ten trimmed walks (about
@@ -123,20 +122,9 @@ left out (caught by `model_card_drift`, 884.8 ps) and a COMP2 dummy's gate on th
 (caught by comp2's lvs).
 
 Drawn blocks' own configurations (same run): mix `mix_match`, the two branches' relative
-mismatch, sigma of 30 samples, 0.359 % (limit 0.5; the units are 669 ohm since the lattice
-was re-scaled); comp2 `comp2_vos`, COMP2 alone at a fixed 0.836 V common mode, extracted,
-sigma of 30 samples, 1.40 mV (limit 3). Both: drc, lvs and pex pass.
-
-Mismatch figures: the power work's new and resized devices (the enable switches, COMP1,
-COMP2's injection pair) renumbered the netlist that the fixed seeds draw on, so the mismatch
-rows are of new dies against the CI run of 24600c0: COMP2's offset sigma 1.96 -> 1.62 mV, the
-worst trim residual 0.246 -> 0.327 mV, the worst mon_gap 0.0496 -> 0.0364 mV, the worst
-trimmed walk 602 -> 637 ps (both ss_cold), COMP2 alone 1.41 -> 1.40 mV.
-
-What the drawing moved (milestone 2): COMP2's wiring (2.39 pF over its nets, most of it on
-the supplies and the tails' nodes) slows its chain. At tt the delay from m's crossing to c2
-went from 2226 to 2850 ps at 20 mV, and the walk from 134 to 191 ps; at ss_cold from 282 to
-327 ps (the design failures, Layout, give the study of which wiring costs what).
+mismatch, sigma of 30 samples, 0.359 % (limit 0.5; the units are 669 ohm); comp2
+`comp2_vos`, COMP2 alone at a fixed 0.836 V common mode, extracted, sigma of 30 samples,
+1.40 mV (limit 3). Both: drc, lvs and pex pass.
 
 The walk curve at typical (`make walk`: `signoff sim signoff/fandcf.toml walk --corner tt
 --samples 0`, then `tools/walk.tcl`; the same run), edge = OUT's dvdd/2 crossing minus the
@@ -150,30 +138,25 @@ input's own 50 % crossing:
 
 One pulse of that bench at 20 mV and at 600 mV (COMP1 arms, COMP2 leaves its idle state,
 then one OUT edge): `docs/wave_20mV.png`, `docs/wave_600mV.png`. COMP2's four preamps and
-output mirrors make m -> c2 a delay of 2.8 to 2.9 ns at tt, nearly constant, which costs
-little walk.
+output mirrors make m -> c2 a delay of 2.93 to 2.97 ns at tt (walk split below), nearly
+constant, which costs 10 ps of walk. Most of it is the drawn wiring of COMP2 (2.44 pF over
+its nets, most of it on the supplies and the tails' nodes; the design failures, Layout).
 
-Walk split (walk script; "extracted" rows this run, "schematic" rows the CI run of commit
-5678a3b, every block from its schematic; times after the input's 50 % crossing, 20 mV / 600
-mV, and the difference):
+Walk split (walk script, same run; times after the input's 50 % crossing, 20 mV / 600 mV,
+and the difference):
 
 | corner | m crosses zero | m → c2 | c2 → OUT | walk |
 |---|---|---|---|---|
-| tt, schematic | 1280 / 1169 ps (111) | 2226 / 2270 ps (-44) | 337 / 318 ps (19) | 134 ps |
-| ss_cold, schematic | 2839 / 2609 ps (230) | 2552 / 2569 ps (-17) | 564 / 524 ps (40) | 282 ps |
-| tt, extracted | 1310 / 1199 ps (111) | 2951 / 2942 ps (10) | 350 / 343 ps (7) | 134 ps |
-| ss_cold, extracted | 2872 / 2635 ps (237) | 3699 / 3545 ps (154) | 563 / 550 ps (12) | 403 ps |
-| ss_hot, extracted | -58 / -134 ps (77) | 2809 / 2901 ps (-92) | 533 / 506 ps (28) | 95 ps |
-| ff_hot, extracted | -47 / -99 ps (52) | 2204 / 2394 ps (-190) | 378 / 302 ps (76) | 93 ps |
-| fs_hot, extracted | -45 / -113 ps (68) | 2494 / 2726 ps (-232) | 632 / 530 ps (101) | 143 ps |
+| tt | 1310 / 1199 ps (111) | 2951 / 2942 ps (10) | 350 / 343 ps (7) | 134 ps |
+| ss_cold | 2872 / 2635 ps (237) | 3699 / 3545 ps (154) | 563 / 550 ps (12) | 403 ps |
+| ss_hot | -58 / -134 ps (77) | 2809 / 2901 ps (-92) | 533 / 506 ps (28) | 95 ps |
+| ff_hot | -47 / -99 ps (52) | 2204 / 2394 ps (-190) | 378 / 302 ps (76) | 93 ps |
+| fs_hot | -45 / -113 ps (68) | 2494 / 2726 ps (-232) | 632 / 530 ps (101) | 143 ps |
 
-At fs_hot c2 -> OUT carried the walk before this release: 808 ps at 20 mV against 490 at
-600 mV (walk 508 ps), because COMP2's avdd/2 divider held c2 away from the AND's toggle
-point, which moves with the NMOS/PMOS skew (the kit's fs models are NMOS slow, PMOS fast).
-c2 now rests on a copy of the AND's NAND input in andout, and the AND trips within 0.03 mV
-of m = 0 referred to COMP2's input (the design review, R26). At ss_cold m's own zero crossing
-and COMP2's overdrive-dependent delay carry the walk; at the hot corners COMP2's 600 mV edge
-is now the slower one, its OTA's smaller tail slewing c2.
+c2 rests on a copy of the AND's NAND input in andout, so the AND trips at c2's idle level
+under every NMOS/PMOS skew (the kit's fs models are NMOS slow, PMOS fast; the design review,
+R26). At ss_cold m's own zero crossing and COMP2's overdrive-dependent delay carry the walk;
+at the hot corners COMP2's 600 mV edge is the slower one, its OTA's tail slewing c2.
 
 Current at tt, idle (power bench, each block's own supply pin; same run), against the
 specification's budget of about 3.3 mA (5.9 mW):
@@ -182,10 +165,9 @@ specification's budget of about 3.3 mA (5.9 mW):
 |---|---|---|---|---|---|---|---|---|
 | 0.10 mA | 0 | 1.79 mA | 1.10 mA | 0.35 mA | 2.39 mA | 0.0035 mA | 0.02 mA | 5.75 mA (10.41 mW with one pulse) |
 
-The power work took the idle current from 6.06 to 5.75 mA: COMP1 went to its 0.35 mA share,
-and COMP2's offset-injection pair to twice its width at the same current, which raised its
-k (the trim range, the design review, R40) without the 0.16 mA more that wider tails cost.
-The rest buys noise at ss_hot, now 374.7 uV against 400: the datasheet's trade curve
+COMP1 runs at its 0.35 mA share, and COMP2's offset-injection pair (540/0.3) works in weak
+inversion, which gives its k (the trim range, the design review, R40) on the same current
+as the main pair. The rest buys noise at ss_hot, 374.7 uV against 400: the datasheet's trade curve
 (section 5, Noise against current) scales each group and puts 3.3 mA near 470 uV on the
 schematic, and the inamp pair's area holds both the noise and the chain's offset. The
 target of 5.0 mA and power at ff_hot (13.98 mW against 12) stand on `signoff/pending` with
@@ -195,12 +177,12 @@ wakes within 1.24 us (datasheet, sections 2 and 5).
 COMP1's own walk (comp1walk bench, same run): 3.52 to 3.66 ns from 20 to 600 mV over the
 corners. The peaking-time equation dt = (Vth/Vmin - Vth/Vmax) x 10 ns gives 2.42 ns at
 5 mV; the rest is COMP1's own delay, longer at the small overdrive of a 20 mV ramp than at
-600 mV (milestone 2 widened two of COMP1's pairs for offset, and the power work halved its
-current on the same pairs, which made it slower; the arming rows judge COMP1's timing).
+600 mV: its first pairs are wide for offset and run on its 0.35 mA share. The arming rows
+judge COMP1's timing.
 
 ## Layout
 
-The mixer and COMP2 are drawn (milestone 2); the other blocks are still simulated from their
+The mixer and COMP2 are drawn; the other blocks are still simulated from their
 schematics. Each is a short Magic Tcl script (`layout/`) that places the kit's generator
 devices (`magic::gencell sky130::...`) at explicit coordinates and straps them with the
 drawing words of `layout/common.tcl`; `make layout` builds `build/layout/BLOCK.gds` (nothing
@@ -212,7 +194,7 @@ one row on the block alone. In `signoff/fandcf.toml` both carry their layout and
 
 | Block | Size | Area | Drawn | drc / lvs / pex | Block row |
 |---|---|---|---|---|---|
-| mix | 43.6 x 18.8 um | 819 um2 | four 5.73 x 10.515 um res_high_po units in one row, A1 B1 B2 A2 (ABBA), a dummy unit at each end, substrate-tap ring on avss | pass (4 devices, 5 ports match; 16.2 fF of wiring) | `mix_match`: branch mismatch sigma 0.394 % of 30 samples (limit 0.5; 0.31 designed) |
+| mix | 43.6 x 18.8 um | 819 um2 | four 5.73 x 10.515 um res_high_po units in one row, A1 B1 B2 A2 (ABBA), a dummy unit at each end, substrate-tap ring on avss | pass (4 devices, 5 ports match; 16.2 fF of wiring) | `mix_match`: branch mismatch sigma 0.359 % of 30 samples (limit 0.5; 0.31 designed) |
 | comp2 | 269.9 x 95.6 um | 25,804 um2 | front: tails in two rows round the bias diode, main and injection pairs (the main pair one generator device of 18 two-finger units ABBAABBAA BAABBAABB, the injection pair of 36 units ABBA nine times, each with a dummy finger at each end, its own n-well and n-tap ring on its common source), stage-1 loads D P N N P D; back: tails, stages 2 to 4 and the OTA's pair interdigitated with dummies in their own wells, the OTA's NMOS mirrors and their source resistors matched rows, XP3 and XP9 in wells on their own sources; p-tap rings on avss round every group and each half | pass (48 devices, 8 ports match; 2.44 pF of wiring) | `comp2_vos`: COMP2 alone, extracted, offset sigma 1.40 mV of 30 samples (limit 3) |
 
 ![mixer layout](docs/layout_mix.png)
@@ -234,13 +216,11 @@ Notes on the extraction that the whole circuit simulates:
   `make layout`) merges each schematic device's fingers into one device of the summed width
   and nf fingers, named after it, drops the shorted dummies and keeps every wiring capacitor;
   both `signoff/comp2.toml` and `signoff/fandcf.toml` simulate that netlist (`extracted`),
-  and signoff's lvs and pex check it against the schematic and Magic's own extraction. The
-  walk at tt was 213.48 ps merged against 213.54 ps per finger (one run each, earlier drawing).
+  and signoff's lvs and pex check it against the schematic and Magic's own extraction.
 - The extraction renumbers nothing that the benches name (the merged devices keep their
   schematic names), but the mismatch draws of the fixed seeds fall on a netlist of another
-  order, and mix's and COMP2's extracted devices draw again: every mismatch figure of the
-  extracted column in the results above is of new dies; the schematic's beside them are of
-  the old ones.
+  order, and mix's and COMP2's extracted devices draw again: the mismatch figures above are
+  of the dies that the extracted netlist draws.
 - Every net between blocks stays undrawn in the top level: its estimated route load, from
   the floorplan (`docs/floorplan.md`, `make floorplan`), stands in the generated subcircuit
   `routes` (`cells/routes.spice`) until the whole IP is drawn.
@@ -262,11 +242,13 @@ names the bench figure behind each value. The model bench does not rely on those
 runs the modelfit deck at tt in the sign-off, fits a fresh card with the same script and
 compares the model on it with the transistors. In the same CI run the model's walk was
 within 45.6 ps of the extracted transistors' at every amplitude at tt (row
-`model_agreement`, limit 150 ps), and one model walk took 1.3 s against 59 s. Row
-`model_card_drift` holds the committed card's edges within 20 ps of the fresh card's, so
-a stale card fails CI. The sweeps
-(133 amplitudes from 10 to 1000 mV at each corner's card, temperature, the offset pin) and
-where the model holds are in the datasheet, section 6.
+`model_agreement`, limit 150 ps). Row `model_card_drift` holds the committed tt card's
+edges within 20 ps of the fresh card's, so a stale tt card fails CI. The cards of the other
+corners are not held so: the ss_cold and fs_hot cards leave the transistors by up to 179
+and 140 ps between 20 and 600 mV, and the ss_hot and ff_hot cards are stale, 518 and 400 ps
+off (`make model-sweeps` at 0eadf2b; `signoff/pending`). The sweeps (133 amplitudes from 10
+to 1000 mV at each corner's card, temperature, the offset pin) and where the model holds
+are in the datasheet, section 6.
 
 ![model walk at each corner, transistors beside](docs/model_finewalk.png)
 
@@ -289,15 +271,16 @@ signoff loads in every run). Other jobs: `make sim BENCH=noise CORNER=ss_hot` (o
 one corner), `make signoff`, `make signoff-blocks`, `make plots`, `make layout-png`;
 `make model-params` (the model's cards from the modelfit bench at the locked corners, five today),
 `make model-sweeps` (the datasheet's model sweeps; after `make test` or `make walk-corners`),
-`make datasheet-runs` (the datasheet's integration runs, about 16 minutes), `make floorplan`
+`make datasheet-runs` (the datasheet's integration runs, about an hour on two cores), `make floorplan`
 (block outlines, the estimated route loads `cells/routes.spice`, `docs/floorplan.png`),
 `make crossings` (the blocks' shortest benches at the crossings of the ranges, outside CI;
 its tables go into `docs/review.md`), `make layout-gds`
 (the GDS alone, without COMP2's extraction), `make cpu-table RUN=...` (`docs/cpu.md`, the CPU
 minutes of each bench and fault of the last sign-off runs). `make release` runs `signoff run --release` on
 mix, comp2 and fandcf after building the layout and the model; it goes on after a failure
-and lists each verdict at the end. It is run once for a release and is not part of CI; at
-commit 41ac9eb it gave SIGNOFF PASS for all three. CI runs
+and lists each verdict at the end. It is run once for a release and is not part of CI; it
+has not been run on the circuit as shipped, whose fandcf run has an open row
+(`power_corners`), which the release bars do not accept. CI runs
 `bash .ci/run`: it installs what it uses, runs `make walk` and `make test`, then
 `make model-sweeps`, the datasheet's results table (`tools/results_table.tcl` on the
 sign-off run) and the CPU table (`tools/cpu_table.tcl`), prints `signoff/pending` and ends with `N passed, N failed`.
@@ -321,7 +304,7 @@ sign-off run) and the CPU table (`tools/cpu_table.tcl`), prints `signoff/pending
 |---|---|---|---|
 | inp, inn | in | 1.1 V ± A/2 each, A = 20..600 mV | differential pulse from the shaper (1 kΩ source per side in the benches) |
 | vth | in | -100..+200 mV to avss | threshold = vth/10 input-referred, nominal 50 mV (5 mV) |
-| vofs | in | -100..+100 mV to avss | offset trim = k·vofs/10 at the COMP2 input, k = 1.03..1.15 over the corners and crossings (comp2 bench) |
+| vofs | in | -100..+100 mV to avss | offset trim = k·vofs/10 at the COMP2 input; k in the datasheet, section 2 |
 | ibias | in | 20 µA into the pin | reference current into a diode-connected NMOS |
 | en | in | dvdd/dvss, high = on | power-down: low turns every block's current off (at most 1 µA from both supplies) and holds OUT and the monitors low; high wakes the part through the bias-good delay, within 2 µs |
 | out | out | dvdd/dvss | rising edge at the crossing; 0.5 pF load |
@@ -338,7 +321,8 @@ Calibration of a die, at 27 C and 1.8 V, in this order:
    falls would null the falling threshold and leave the rising one 2 mV or more too high.
 2. **Offset (vofs).** With zero input and vth at its lowest (-100 mV), so that COMP1 is
    held armed, move vofs until c2_mon toggles, and hold it there; then set vth to the value
-   of step 1. c2_mon is COMP2's decision seen through a gate matched to the AND's, so the
+   of step 1. Near the trim point c2_mon toggles at random with the input noise: take the
+   vofs at which it is high half of the time. c2_mon is COMP2's decision seen through a gate matched to the AND's, so the
    trim is made where the timing decision is made (design review, R16 and R22).
 
 OUT, c1_mon and c2_mon stay low while the supplies ramp: the bias-good flag holds them
