@@ -55,8 +55,9 @@ block of the run is a schematic. Every net between blocks carries an estimated r
 (ESTIMATE, from the floorplan, `docs/floorplan.md`; the generated subcircuit
 `cells/routes.spice`) until the whole IP is drawn. The run took 25.5 minutes (1528 s) on 8
 cores (175 CPU-minutes by `docs/cpu.md`, so at least 88 minutes on a 2-core machine) and
-ended "48 passed, 0 failed"; the confirming clean-clone run of 1b1b8a1 (docs since) gave the
-same spec/values.csv in 28.2 minutes (1691 s). Verdicts: mix and comp2 **SIGNOFF PASS**; fandcf **SIGNOFF
+ended "48 passed, 0 failed". The clean-clone run of 43f9659 (docs since) gave the same
+results table row by row and "48 passed, 0 failed", but took 57 minutes (3419 s): its runs,
+the same in number, took 387 CPU-minutes on this machine that day against 175. Verdicts: mix and comp2 **SIGNOFF PASS**; fandcf **SIGNOFF
 OPEN**: every binding row is met and every fault caught, and the one project row that
 misses, `power_corners` (13.98 mW at ff_hot against 12), stands on `signoff/pending` with
 the crossings' items, the model's hot cards and the idle-current target. Five corners: tt

@@ -120,7 +120,7 @@ One note a failure met while designing: symptom, cause, fix.  Newest at the end 
 - **c2's idle state misread.** Cause: c2 idles near its trip point, which the AND judges, not dvdd/2. Fix: the pin-ends script prints c2's idle voltage.
 - **`signoff sim` summaries are cut short ("and N more").** Fix: every figure is taken from the run's own log.
 - **A temperature fit drove a delay coefficient to zero.** Symptom: at ss_cold the fit of andout's coefficient to c2 -> OUT's change from 0 to 70 C walked it towards -0.013/C, and a model run at 70 C lost its transient. Cause: the model's c2 -> OUT moves with COMP2's slope as well, so its own pole needs a large coefficient to follow the bench; 1 + tc dT passed zero. Fix: each coefficient stays within +/-0.01/C in the fit (the least-squares residual, 11.8 ps, is in the card) and the model keeps every temperature factor above 0.1.
-- **The pin-ends bench ran out of time.** Symptom: `make datasheet-runs` at 0eadf2b stopped at `pinends`: ngspice had not finished after the bench's 20 minutes at tt (23 of its 24 analyses done) or at ss_cold (8 of 24). Cause: each of its three DC sweeps of COMP1's trip (1201 points of the whole circuit) takes four to five minutes at tt and six to seven at ss_cold, and its eighteen transients about 20 s each, 27 minutes at ss_cold in all; the 20 minutes were set on an earlier circuit. Fix: its time-out is 90 minutes; run again with tt and ss_cold at once, it took 27 minutes.
+- **The pin-ends bench ran out of time.** Symptom: `make datasheet-runs` at 0eadf2b stopped at `pinends`: ngspice had not finished after the bench's 20 minutes at tt (23 of its 24 analyses done) or at ss_cold (8 of 24). Cause: each of its three DC sweeps of COMP1's trip (1201 points of the whole circuit) takes four to five minutes at tt and six to seven at ss_cold, and its eighteen transients about 20 s each, 27 minutes at ss_cold in all, and the machine ran slow that day (the clean-clone CI run of 43f9659 took 387 CPU-minutes for the runs that took 175 in that of cd98f69). Fix: its time-out is 90 minutes; run again with tt and ss_cold at once, it took 27 minutes.
 
 ## Release, part 1
 - **CI took 34.4 minutes on 8 cores (212 CPU-minutes).** Symptom: the clean-clone CI run of 74e7793, with the fifth corner, the startup bench and the three faults, went over the 30-minute budget. Cause: two DC sweeps on fine grids: the walk bench's vth calibration swept 601 points of the whole circuit (49 of a trimmed sample's 150 s), and the comp1walk bench 3001 points for COMP1's threshold (about 4 of its 6 minutes). Fix: each sweeps coarsely first and then on the same fine grid from outside COMP1's hysteresis (the walk: 40 mV above the coarse trip at the pin; comp1walk: 5 mV below at the input), falling back to the whole fine sweep when the comparator does not start in the expected state; the vth_cal and vofs_trim of one trimmed sample (tt, sample 1, its run folder rerun by hand) and COMP1's threshold at tt (signoff sim comp1walk) came out equal to the last printed digit.
